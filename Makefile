@@ -1,0 +1,42 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PYTHON ?= python3
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all netlist rtl system test signoff clean
+
+all: netlist rtl
+
+# LEAF NETLISTS
+# xschem needs a writable ~/.xschem, and parallel runs keep their undo buffer in memory.
+netlist: $(NETLISTS)
+
+build/cells/%.spice: cells/%.sch xschemrc
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschemrc \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/cells $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+	@grep -q '^\.subckt $*' $@ || { echo "$@ has no .subckt $*" >&2; exit 1; }
+
+# SEQUENCER FOR D_COSIM
+rtl: build/rtl/mekra_seq.vvp
+
+build/rtl/mekra_seq.vvp: rtl/mekra_seq.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# MAIN JOB: whole circuit at typical
+system: all
+	signoff sim signoff/mekra.toml system --corner tt --samples 0
+
+# TESTS (what CI runs)
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/mekra.toml
+
+clean:
+	rm -rf build

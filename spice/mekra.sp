@@ -1,0 +1,33 @@
+* mekra: the whole analog circuit of the macro
+.include ind_q10.sp
+.include lna_rf.sp
+.include lna_bias.sp
+
+.subckt mekra rfin rfout tline iref en det_en sel_in sel_out vdd vss
+
+* INPUT AND DEGENERATION INDUCTORS (Q 10 models, off the drawn core)
+.param lg=1n lsn=1n lsp=1n
+xlg rfin g ind_q10 l={lg}
+xlsn sn vss ind_q10 l={lsn}
+xlsp vdd sp ind_q10 l={lsp}
+
+* RF PATH AND BIAS
+xrf g sn sp rfout vbn vbp vbf vbs vdd vss lna_rf
+xbias iref en vbn vbp vbf vbs idet vdd vss lna_bias
+
+* SELF-TEST TAPS
+* Equal small MIM caps ahead of each T switch keep the load on each pin under 25 fF.
+xctin rfin tap_in cap_cmim w=3e-6 l=3e-6 m=1
+xtswin tap_in x sel_in vdd vss tsw
+xctout rfout tap_out cap_cmim w=3e-6 l=3e-6 m=1
+xtswout tap_out x sel_out vdd vss tsw
+
+* X SHUNT
+* Node x is held at VSS whenever neither tap is on, so no path through two off switches
+* couples RFOUT back to RFIN.
+xidle idle sel_in sel_out vdd vss sg13g2_nor2_1
+xmsh x idle vss vss sg13_lv_nmos w=2u l=0.13u ng=2 m=1
+
+* DETECTOR
+xdet x tline det_en idet vdd vss lna_det
+.ends mekra
