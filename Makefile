@@ -5,17 +5,18 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist rtl system test signoff clean
+.PHONY: all netlist rtl system test check signoff clean
 
 all: netlist rtl
 
 # LEAF NETLISTS
-# xschem needs a writable ~/.xschem, and parallel runs keep their undo buffer in memory.
+# xschem wants a writable ~/.xschem, so it gets a home of its own under build/; parallel runs
+# keep their undo buffer in memory.
 netlist: $(NETLISTS)
 
 build/cells/%.spice: cells/%.sch xschemrc
-	@mkdir -p build/cells $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile xschemrc \
+	@mkdir -p build/cells build/xhome/.xschem
+	HOME=$(CURDIR)/build/xhome xschem -n -s -q -x --rcfile xschemrc \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/cells $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 	@grep -q '^\.subckt $*' $@ || { echo "$@ has no .subckt $*" >&2; exit 1; }
@@ -36,6 +37,12 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	signoff run signoff/mekra.toml
+
+# CI: own tests, the open items, then the sign-off verdict as the last line
+check: test
+	@echo "== signoff/pending"
+	@cat signoff/pending
 	signoff run signoff/mekra.toml
 
 clean:

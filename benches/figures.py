@@ -1,0 +1,337 @@
+"""Figures that the benches compute from what their decks write.
+
+Each bench's post step runs `python3 benches/figures.py BENCH` from the project's root. The deck's
+data files and its log sit in $SIGNOFF_DIR. Every figure is printed as `name = number`; any input
+that is missing, garbled or out of range stops the run with a non-zero exit.
+"""
+
+import cmath
+import math
+import os
+import re
+import sys
+
+
+class FigureError(Exception):
+    pass
+
+
+# READING
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    A complex vector takes two columns under one repeated name (real, imaginary), so a name
+    that appears twice in a row comes back as a list of complex numbers.
+    """
+    if not os.path.isfile(path):
+        raise FigureError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 2:
+        raise FigureError(f"{path}: no data rows")
+    header = lines[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise FigureError(f"{path}:{number}: {len(fields)} columns, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise FigureError(f"{path}:{number}: not a number: {' '.join(fields)}")
+    for row in rows:
+        if any(math.isnan(value) or math.isinf(value) for value in row):
+            raise FigureError(f"{path}: nan or inf in the data")
+
+    columns = {"scale": [row[0] for row in rows]}
+    index = 1
+    while index < len(header):
+        name = header[index]
+        if index + 1 < len(header) and header[index + 1] == name:
+            columns[name] = [complex(row[index], row[index + 1]) for row in rows]
+            index += 2
+        else:
+            columns[name] = [row[index] for row in rows]
+            index += 1
+    return columns
+
+
+def read_log(path):
+    """The `name = number` lines of a deck's log, the last value of each name."""
+    if not os.path.isfile(path):
+        raise FigureError(f"{path}: no such file")
+    values = {}
+    pattern = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+    with open(path) as handle:
+        for line in handle:
+            match = pattern.match(line)
+            if not match:
+                continue
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return values
+
+
+def need(values, name, where):
+    if name not in values:
+        raise FigureError(f"{where}: no value for {name}")
+    return values[name]
+
+
+def pick(columns, fragment, where):
+    """The one column whose name contains fragment."""
+    names = [name for name in columns if name != "scale" and fragment in name.lower()]
+    if len(names) != 1:
+        raise FigureError(f"{where}: expected one column with '{fragment}', found {names}")
+    return columns[names[0]]
+
+
+# TWO-PORT STABILITY
+
+def rollett(s11, s21, s12, s22):
+    """Rollett's K and the magnitude of the S determinant."""
+    delta = s11 * s22 - s12 * s21
+    loop = abs(s12 * s21)
+    if loop == 0:
+        return math.inf, abs(delta)
+    k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * loop)
+    return k, abs(delta)
+
+
+def sparam_figures(freq, s11, s21, s12, s22, band=(2.4e9, 2.5e9), span=(1e8, 1e10), f0=2.45e9):
+    in_band = [i for i, f in enumerate(freq) if band[0] * (1 - 1e-9) <= f <= band[1] * (1 + 1e-9)]
+    in_span = [i for i, f in enumerate(freq) if span[0] * (1 - 1e-9) <= f <= span[1] * (1 + 1e-9)]
+    if len(in_band) < 2:
+        raise FigureError("sparam: fewer than two points in 2.4 to 2.5 GHz")
+    if not in_span or min(freq) > span[0] * (1 + 1e-9) or max(freq) < span[1] * (1 - 1e-9):
+        raise FigureError("sparam: the sweep does not cover 100 MHz to 10 GHz")
+    for i in in_band + in_span:
+        if s11[i] == 0 or s21[i] == 0:
+            raise FigureError("sparam: zero S11 or S21, not a real two-port")
+    stability = [rollett(s11[i], s21[i], s12[i], s22[i]) for i in in_span]
+    nearest = min(range(len(freq)), key=lambda i: abs(freq[i] - f0))
+    return {
+        "s11_db": max(20 * math.log10(abs(s11[i])) for i in in_band),
+        "s21_db": 20 * math.log10(abs(s21[nearest])),
+        "k_min": min(k for k, _ in stability),
+        "delta_max": max(d for _, d in stability),
+    }
+
+
+# NOISE
+
+def noise_figures(columns, source="onoise_rs"):
+    """NF from one .noise point: total output noise against the source resistor's share.
+
+    ngspice gives each contribution as a density in V/sqrt(Hz), so F = (total / source)^2.
+    """
+    total = columns.get("onoise_spectrum")
+    if total is None:
+        raise FigureError("noise: no onoise_spectrum")
+    if source not in columns:
+        raise FigureError(f"noise: no {source} (the source resistor must be named rs)")
+    if len(total) != 1:
+        raise FigureError(f"noise: expected one frequency, found {len(total)}")
+    total = abs(total[0])
+    from_source = abs(columns[source][0])
+    if from_source <= 0 or total <= 0:
+        raise FigureError("noise: zero noise density")
+    if total < from_source * (1 - 1e-9):
+        raise FigureError("noise: total output noise below the source's own")
+    names = [n for n in columns if n.startswith("onoise_") and n != "onoise_spectrum"]
+    devices = [n for n in names if not any(n != other and n.startswith(other + "_") for other in names)]
+    shares = sorted(((abs(columns[n][0]) / total) ** 2, n) for n in devices)
+    shares.reverse()
+    return 20 * math.log10(total / from_source), shares
+
+
+# SETTLING
+
+def settle_time(time, value, t0, tol=0.02, final_span=0.02):
+    """Time from t0 until value last leaves the band of tol around its final value.
+
+    The final value is the mean over the record's last final_span share of time. The signal must
+    leave the band after t0 and be back in it for the last five such shares, or the record is too
+    short to tell, which is an error.
+    """
+    if len(time) != len(value) or len(time) < 3:
+        raise FigureError("settle: too few points")
+    if any(b <= a for a, b in zip(time, time[1:])):
+        raise FigureError("settle: time does not increase")
+    end = time[-1]
+    if t0 >= end or t0 < time[0]:
+        raise FigureError("settle: the edge lies outside the record")
+    tail_start = end - final_span * (end - t0)
+    tail = [v for t, v in zip(time, value) if t >= tail_start]
+    final = sum(tail) / len(tail)
+    if final == 0:
+        raise FigureError("settle: final value is zero")
+    band = tol * abs(final)
+    if any(abs(v - final) > band for v in tail):
+        raise FigureError("settle: the record ends outside its own band")
+    last_out = None
+    for i in range(len(time)):
+        if time[i] >= t0 and abs(value[i] - final) > band:
+            last_out = i
+    if last_out is None:
+        raise FigureError("settle: the signal never left the band after the edge")
+    # the crossing back into the band, between last_out and the next point
+    t_a, t_b = time[last_out], time[last_out + 1]
+    e_a, e_b = abs(value[last_out] - final), abs(value[last_out + 1] - final)
+    crossing = t_a + (t_b - t_a) * (e_a - band) / (e_a - e_b) if e_a != e_b else t_b
+    if crossing > t0 + (1 - 5 * final_span) * (end - t0):
+        raise FigureError("settle: the record is too short to show that the signal has settled")
+    return crossing - t0, final
+
+
+# LOOP STABILITY
+
+def phase_margin(freq, gain):
+    """Phase margin and unity-gain frequency of a loop gain T (negative feedback: T > 0 at DC)."""
+    if len(freq) < 3:
+        raise FigureError("loop: too few points")
+    if abs(gain[0]) <= 1:
+        raise FigureError("loop: loop gain below one at the lowest frequency")
+    if gain[0].real <= 0 or abs(gain[0].imag) > abs(gain[0].real):
+        raise FigureError("loop: loop gain not positive at the lowest frequency (positive feedback?)")
+    phase = [cmath.phase(gain[0])]
+    for g in gain[1:]:
+        p = cmath.phase(g)
+        while p - phase[-1] > math.pi:
+            p -= 2 * math.pi
+        while p - phase[-1] < -math.pi:
+            p += 2 * math.pi
+        phase.append(p)
+    for i in range(1, len(freq)):
+        if abs(gain[i]) <= 1 < abs(gain[i - 1]):
+            la, lb = math.log(abs(gain[i - 1])), math.log(abs(gain[i]))
+            share = la / (la - lb)
+            lfa, lfb = math.log(freq[i - 1]), math.log(freq[i])
+            ugf = math.exp(lfa + share * (lfb - lfa))
+            crossing_phase = phase[i - 1] + share * (phase[i] - phase[i - 1])
+            return 180 + math.degrees(crossing_phase), ugf
+    raise FigureError("loop: loop gain never falls through one")
+
+
+# TONE
+
+def tone_amplitude(time, value, f0, t1, t2):
+    """Peak amplitude of the f0 component over [t1, t2], by trapezoids on the simulator's steps."""
+    if t2 <= t1:
+        raise FigureError("tone: empty window")
+    periods = (t2 - t1) * f0
+    if abs(periods - round(periods)) > 1e-3 or round(periods) < 1:
+        raise FigureError(f"tone: window holds {periods:.4f} periods, not a whole number")
+    points = [(t, v) for t, v in zip(time, value) if t1 - 1e-18 <= t <= t2 + 1e-18]
+    if len(points) < 8 * round(periods):
+        raise FigureError("tone: too few points in the window")
+    if points[0][0] > t1 + 1e-15 or points[-1][0] < t2 - 1e-15:
+        raise FigureError("tone: the record does not cover the window")
+    omega = 2 * math.pi * f0
+    total = 0j
+    for (ta, va), (tb, vb) in zip(points, points[1:]):
+        total += 0.5 * (tb - ta) * (va * cmath.exp(-1j * omega * ta) + vb * cmath.exp(-1j * omega * tb))
+    return 2 * abs(total) / (t2 - t1)
+
+
+# SELF-TEST
+
+def selftest_estimate(vbase, vin, vout):
+    """The self-test gain, 20 log10 sqrt((Vout - Vbase) / (Vin - Vbase)), with no constant."""
+    if vin - vbase <= 0:
+        raise FigureError("selftest: input step not above baseline")
+    if vout - vbase <= 0:
+        raise FigureError("selftest: output step not above baseline")
+    return 10 * math.log10((vout - vbase) / (vin - vbase))
+
+
+# BENCHES
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not os.path.isdir(folder):
+        raise FigureError("SIGNOFF_DIR is not set to a run folder")
+    return folder
+
+
+def bench_sparam(folder):
+    columns = read_wrdata(os.path.join(folder, "sparam.dat"))
+    freq = columns["scale"]
+    s = [pick(columns, name, "sparam.dat") for name in ("s_1_1", "s_2_1", "s_1_2", "s_2_2")]
+    if not all(isinstance(v[0], complex) for v in s):
+        raise FigureError("sparam.dat: S vectors are not complex")
+    return sparam_figures(freq, *s)
+
+
+def bench_noise(folder):
+    nf, shares = noise_figures(read_wrdata(os.path.join(folder, "noise.dat")))
+    for share, name in shares[:6]:
+        print(f"contributor {name}: {100 * share:.1f} %")
+    return {"nf_db": nf, "top_share_pct": 100 * shares[0][0]}
+
+
+def bench_startup(folder):
+    log = read_log(os.path.join(folder, "run.log"))
+    columns = read_wrdata(os.path.join(folder, "startup.dat"))
+    signals = [name for name in columns if name != "scale"]
+    if len(signals) != 1:
+        raise FigureError(f"startup.dat: expected one signal, found {signals}")
+    settle, final = settle_time(columns["scale"], columns[signals[0]], need(log, "en_time", "run.log"))
+    return {"settle_us": settle * 1e6, "final_ma": abs(final) * 1e3}
+
+
+def bench_loop(folder):
+    columns = read_wrdata(os.path.join(folder, "loop.dat"))
+    gain = pick(columns, "lg", "loop.dat")
+    if not isinstance(gain[0], complex):
+        raise FigureError("loop.dat: loop gain is not complex")
+    pm, ugf = phase_margin(columns["scale"], gain)
+    return {"pm_deg": pm, "ugf_mhz": ugf / 1e6}
+
+
+def bench_system(folder):
+    log = read_log(os.path.join(folder, "run.log"))
+    columns = read_wrdata(os.path.join(folder, "tone.dat"))
+    f0 = need(log, "tone_f0", "run.log")
+    t1, t2 = need(log, "tone_t1", "run.log"), need(log, "tone_t2", "run.log")
+    out = tone_amplitude(columns["scale"], pick(columns, "rfout", "tone.dat"), f0, t1, t2)
+    emf = tone_amplitude(columns["scale"], pick(columns, "emf", "tone.dat"), f0, t1, t2)
+    if emf <= 0 or out <= 0:
+        raise FigureError("system: no tone in the gain window")
+    figures = {"gain_db": 20 * math.log10(out / (emf / 2))}
+    if "ac_gain_db" in log:
+        figures["tran_vs_ac_db"] = figures["gain_db"] - log["ac_gain_db"]
+    mv = [need(log, name, "run.log") for name in ("vbase_mv", "vin_mv", "vout_mv")]
+    estimate = selftest_estimate(*mv)
+    figures["estimate_db"] = estimate
+    figures["selftest_error_db"] = abs(estimate - need(log, "ac_gain_rf_db", "run.log"))
+    return figures
+
+
+BENCHES = {
+    "sparam": bench_sparam,
+    "noise": bench_noise,
+    "startup": bench_startup,
+    "loop": bench_loop,
+    "system": bench_system,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: figures.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](run_dir())
+    except (FigureError, KeyError, IndexError, ValueError, ZeroDivisionError) as error:
+        print(f"figures.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

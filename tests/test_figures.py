@@ -1,0 +1,226 @@
+import cmath
+import math
+import os
+import shutil
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import figures  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+# S-PARAMETERS
+
+# S11 0.5, S21 2, S12 0.1, S22 0.5 everywhere but: at one edge of the sweep S21 4, S12 0.2
+# (K = 0.8025 / 1.6, delta 0.55); one band edge has S11 -0.3; 5 GHz has S11 0.9j, outside the band.
+K_UNSTABLE = 0.8025 / 1.6
+
+
+@pytest.mark.parametrize("name", ["sparam_lowk_first.dat", "sparam_lowk_last.dat"])
+def test_sparam_picks_worst_in_either_order(name):
+    columns = figures.read_wrdata(case(name))
+    s = [figures.pick(columns, n, name) for n in ("s_1_1", "s_2_1", "s_1_2", "s_2_2")]
+    result = figures.sparam_figures(columns["scale"], *s)
+    assert result["k_min"] == pytest.approx(K_UNSTABLE, abs=1e-9)
+    assert result["delta_max"] == pytest.approx(0.55, abs=1e-9)
+    assert result["s11_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-9)
+    assert result["s21_db"] == pytest.approx(20 * math.log10(2.0), abs=1e-9)
+
+
+def test_rollett_known_values():
+    k, delta = figures.rollett(0.5, 2.0, 0.1, 0.5)
+    assert k == pytest.approx(0.5025 / 0.4, abs=1e-12)
+    assert delta == pytest.approx(0.05, abs=1e-12)
+    # a phase on S21 S12 changes delta, and K with it
+    k, delta = figures.rollett(0.5, 2.0j, 0.1j, 0.5)
+    assert delta == pytest.approx(0.45, abs=1e-12)
+    assert k == pytest.approx((0.5 + 0.45 ** 2) / 0.4, abs=1e-12)
+
+
+@pytest.mark.parametrize("name", ["sparam_nan.dat", "sparam_short_row.dat", "no_such_file.dat"])
+def test_sparam_bad_input_fails(name):
+    with pytest.raises(figures.FigureError):
+        figures.read_wrdata(case(name))
+
+
+def test_sparam_narrow_sweep_fails():
+    columns = figures.read_wrdata(case("sparam_narrow_sweep.dat"))
+    s = [figures.pick(columns, n, "case") for n in ("s_1_1", "s_2_1", "s_1_2", "s_2_2")]
+    with pytest.raises(figures.FigureError):
+        figures.sparam_figures(columns["scale"], *s)
+
+
+# NOISE
+
+def test_noise_figure_known():
+    # total 5 nV/rtHz from 3 (source) and 4 (device): F = 25 / 9
+    nf, shares = figures.noise_figures(figures.read_wrdata(case("noise_known.dat")))
+    assert nf == pytest.approx(10 * math.log10(25 / 9), abs=1e-9)
+    assert shares[0][1] == "onoise_m1"
+    assert shares[0][0] == pytest.approx(0.64, abs=1e-9)
+    assert [name for _, name in shares] == ["onoise_m1", "onoise_rs"]
+
+
+@pytest.mark.parametrize("name", ["noise_no_source.dat", "noise_garbled.dat"])
+def test_noise_bad_input_fails(name):
+    with pytest.raises(figures.FigureError):
+        figures.noise_figures(figures.read_wrdata(case(name)))
+
+
+# SETTLING
+
+def ramp_record(tau, t0, final, start, end=2e-6, steps=4000):
+    time = [end * i / steps for i in range(steps + 1)]
+    value = [start if t < t0 else final + (start - final) * math.exp(-(t - t0) / tau) for t in time]
+    return time, value
+
+
+@pytest.mark.parametrize("start,final", [(0.0, 0.83e-3), (1.2e-3, 0.83e-3), (0.0, -0.83e-3)])
+def test_settle_exponential(start, final):
+    tau, t0 = 50e-9, 10e-9
+    time, value = ramp_record(tau, t0, final, start)
+    band = 0.02 * abs(final)
+    expected = tau * math.log(abs(start - final) / band)
+    settle, measured_final = figures.settle_time(time, value, t0)
+    assert settle == pytest.approx(expected, rel=0.01)
+    assert measured_final == pytest.approx(final, rel=1e-6)
+
+
+def test_settle_counts_late_excursion():
+    # settled early, then a glitch at 1.2 us: the last leaving of the band counts
+    time, value = ramp_record(20e-9, 10e-9, 1.0, 0.0)
+    value = [v + (0.1 if 1.2e-6 <= t <= 1.25e-6 else 0.0) for t, v in zip(time, value)]
+    settle, _ = figures.settle_time(time, value, 10e-9)
+    assert settle == pytest.approx(1.25e-6 - 10e-9, abs=2e-9)
+
+
+def test_settle_unsettled_record_fails():
+    time, value = ramp_record(5e-6, 10e-9, 1.0, 0.0)
+    with pytest.raises(figures.FigureError):
+        figures.settle_time(time, value, 10e-9)
+
+
+def test_settle_edge_outside_record_fails():
+    time, value = ramp_record(20e-9, 10e-9, 1.0, 0.0)
+    with pytest.raises(figures.FigureError):
+        figures.settle_time(time, value, 3e-6)
+
+
+# LOOP GAIN
+
+def two_pole(a0, f1, f2, sign=1.0):
+    freq = [10 ** (3 + 7 * i / 700) for i in range(701)]
+    gain = [sign * a0 / ((1 + 1j * f / f1) * (1 + 1j * f / f2)) for f in freq]
+    return freq, gain
+
+
+def exact_margin(a0, f1, f2):
+    low, high = f1, 1e12
+    for _ in range(200):
+        mid = math.sqrt(low * high)
+        if a0 / math.hypot(1, mid / f1) / math.hypot(1, mid / f2) > 1:
+            low = mid
+        else:
+            high = mid
+    return 180 - math.degrees(math.atan(low / f1) + math.atan(low / f2)), low
+
+
+@pytest.mark.parametrize("f2", [3e6, 30e6, 300e6])
+def test_phase_margin_two_pole(f2):
+    a0, f1 = 1000.0, 1e4
+    freq, gain = two_pole(a0, f1, f2)
+    pm, ugf = figures.phase_margin(freq, gain)
+    expected_pm, expected_ugf = exact_margin(a0, f1, f2)
+    assert pm == pytest.approx(expected_pm, abs=0.5)
+    assert ugf == pytest.approx(expected_ugf, rel=0.02)
+
+
+def test_phase_margin_positive_feedback_fails():
+    freq, gain = two_pole(1000.0, 1e4, 3e6, sign=-1.0)
+    with pytest.raises(figures.FigureError):
+        figures.phase_margin(freq, gain)
+
+
+def test_phase_margin_never_crossing_fails():
+    freq, gain = two_pole(1e9, 1e1, 1e12)
+    with pytest.raises(figures.FigureError):
+        figures.phase_margin(freq, gain)
+
+
+# TONE AND SELF-TEST
+
+F0 = 2.45e9
+WINDOW = 10 / F0
+
+
+def tone_record(amplitude, phase=0.3, offset=0.35, steps=1700):
+    # uneven steps, a DC offset and a third harmonic, none of which may move the fundamental
+    time = [WINDOW * (i / steps) ** 1.05 for i in range(steps + 1)]
+    value = [offset + amplitude * math.sin(2 * math.pi * F0 * t + phase)
+             + 0.3 * amplitude * math.sin(6 * math.pi * F0 * t) for t in time]
+    return time, value
+
+
+def test_tone_amplitude_known():
+    time, value = tone_record(0.063)
+    assert figures.tone_amplitude(time, value, F0, 0.0, WINDOW) == pytest.approx(0.063, rel=2e-3)
+
+
+def test_tone_window_not_whole_periods_fails():
+    time, value = tone_record(0.063)
+    with pytest.raises(figures.FigureError):
+        figures.tone_amplitude(time, value, F0, 0.0, 0.95 * WINDOW)
+
+
+def test_selftest_estimate_known_and_order():
+    assert figures.selftest_estimate(0.1, 0.2, 1.1) == pytest.approx(10.0, abs=1e-9)
+    # input and output swapped: the sign turns, the size stays
+    assert figures.selftest_estimate(0.1, 1.1, 0.2) == pytest.approx(-10.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("vbase,vin,vout", [(0.1, 0.1, 1.0), (0.1, 0.05, 1.0), (0.1, 0.2, 0.1)])
+def test_selftest_bad_steps_fail(vbase, vin, vout):
+    with pytest.raises(figures.FigureError):
+        figures.selftest_estimate(vbase, vin, vout)
+
+
+def write_tone(folder, out_amplitude, emf_amplitude):
+    time, out = tone_record(out_amplitude, offset=0.0)
+    _, emf = tone_record(emf_amplitude, phase=1.0, offset=0.0)
+    with open(os.path.join(folder, "tone.dat"), "w") as handle:
+        handle.write(" time v(rfout) v(emf)\n")
+        for row in zip(time, out, emf):
+            handle.write(" ".join(f"{v:.12e}" for v in row) + "\n")
+
+
+def test_system_bench_figures(tmp_path):
+    shutil.copy(case("system_run.log"), tmp_path / "run.log")
+    write_tone(str(tmp_path), 0.063, 0.020)
+    result = figures.bench_system(str(tmp_path))
+    assert result["gain_db"] == pytest.approx(20 * math.log10(0.063 / 0.010), abs=0.02)
+    assert result["estimate_db"] == pytest.approx(10 * math.log10(82 / 2), abs=1e-9)
+    assert result["selftest_error_db"] == pytest.approx(10 * math.log10(41) - 16.0, abs=1e-9)
+    assert result["tran_vs_ac_db"] == pytest.approx(result["gain_db"] - 15.8, abs=1e-9)
+
+
+def test_system_bench_missing_reading_fails(tmp_path):
+    with open(case("system_run.log")) as handle:
+        text = handle.read().replace("vin_mv = 102.0\n", "")
+    (tmp_path / "run.log").write_text(text)
+    write_tone(str(tmp_path), 0.063, 0.020)
+    with pytest.raises(figures.FigureError):
+        figures.bench_system(str(tmp_path))
+
+
+def test_main_without_run_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert figures.main(["figures.py", "sparam"]) == 1
+    assert figures.main(["figures.py", "nobench"]) == 2
