@@ -122,27 +122,49 @@ def sparam_figures(freq, s11, s21, s12, s22, band=(2.4e9, 2.5e9), span=(1e8, 1e1
 
 # NOISE
 
-def noise_figures(columns, source="onoise_rs"):
+def read_printed(path):
+    """Values from an ngspice `print all` of one point: lines `NAME = NUMBER`, NAME may hold spaces."""
+    if not os.path.isfile(path):
+        raise FigureError(f"{path}: no such file")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            if not line.strip():
+                continue
+            name, sep, text = line.rpartition(" = ")
+            if not sep or not name.strip():
+                raise FigureError(f"{path}:{number}: not a NAME = NUMBER line")
+            try:
+                value = float(text)
+            except ValueError:
+                raise FigureError(f"{path}:{number}: not a number: {text.strip()}")
+            if math.isnan(value) or math.isinf(value):
+                raise FigureError(f"{path}:{number}: nan or inf")
+            values[name.strip()] = value
+    if not values:
+        raise FigureError(f"{path}: empty")
+    return values
+
+
+def noise_figures(values, source="onoise_rs"):
     """NF from one .noise point: total output noise against the source resistor's share.
 
     ngspice gives each contribution as a density in V/sqrt(Hz), so F = (total / source)^2.
+    The shares are those of whole devices; a device's parts carry its name and a suffix.
     """
-    total = columns.get("onoise_spectrum")
-    if total is None:
+    if "onoise_spectrum" not in values:
         raise FigureError("noise: no onoise_spectrum")
-    if source not in columns:
+    if source not in values:
         raise FigureError(f"noise: no {source} (the source resistor must be named rs)")
-    if len(total) != 1:
-        raise FigureError(f"noise: expected one frequency, found {len(total)}")
-    total = abs(total[0])
-    from_source = abs(columns[source][0])
+    total = abs(values["onoise_spectrum"])
+    from_source = abs(values[source])
     if from_source <= 0 or total <= 0:
         raise FigureError("noise: zero noise density")
     if total < from_source * (1 - 1e-9):
         raise FigureError("noise: total output noise below the source's own")
-    names = [n for n in columns if n.startswith("onoise_") and n != "onoise_spectrum"]
+    names = [n for n in values if n.startswith("onoise_") and n != "onoise_spectrum"]
     devices = [n for n in names if not any(n != other and n.startswith(other + "_") for other in names)]
-    shares = sorted(((abs(columns[n][0]) / total) ** 2, n) for n in devices)
+    shares = sorted(((abs(values[n]) / total) ** 2, n) for n in devices)
     shares.reverse()
     return 20 * math.log10(total / from_source), shares
 
@@ -266,7 +288,7 @@ def bench_sparam(folder):
 
 
 def bench_noise(folder):
-    nf, shares = noise_figures(read_wrdata(os.path.join(folder, "noise.dat")))
+    nf, shares = noise_figures(read_printed(os.path.join(folder, "noise_all.txt")))
     for share, name in shares[:6]:
         print(f"contributor {name}: {100 * share:.1f} %")
     return {"nf_db": nf, "top_share_pct": 100 * shares[0][0]}

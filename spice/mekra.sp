@@ -6,7 +6,7 @@
 .subckt mekra rfin rfout tline iref en det_en sel_in sel_out vdd vss
 
 * INPUT AND DEGENERATION INDUCTORS (Q 10 models, off the drawn core)
-.param lg=1n lsn=1n lsp=1n
+.param lg=4.8n lsn=3.4n lsp=3.4n
 xlg rfin g ind_q10 l={lg}
 xlsn sn vss ind_q10 l={lsn}
 xlsp vdd sp ind_q10 l={lsp}

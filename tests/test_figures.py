@@ -61,18 +61,17 @@ def test_sparam_narrow_sweep_fails():
 # NOISE
 
 def test_noise_figure_known():
-    # total 5 nV/rtHz from 3 (source) and 4 (device): F = 25 / 9
-    nf, shares = figures.noise_figures(figures.read_wrdata(case("noise_known.dat")))
+    # total 5 nV/rtHz from 3 (source) and 4 (two devices, 0.8 and 0.2 of the power): F = 25 / 9
+    nf, shares = figures.noise_figures(figures.read_printed(case("noise_known.txt")))
     assert nf == pytest.approx(10 * math.log10(25 / 9), abs=1e-9)
-    assert shares[0][1] == "onoise_m1"
-    assert shares[0][0] == pytest.approx(0.64, abs=1e-9)
-    assert [name for _, name in shares] == ["onoise_m1", "onoise_rs"]
+    assert shares[0][0] == pytest.approx(0.64 * 0.8, abs=1e-9)
+    assert [name for _, name in shares] == ["onoise_n.x1.xm1.nsg13_lv_nmos", "onoise_rs", "onoise_n.x1.xr1.nr1"]
 
 
-@pytest.mark.parametrize("name", ["noise_no_source.dat", "noise_garbled.dat"])
+@pytest.mark.parametrize("name", ["noise_no_source.txt", "noise_garbled.txt", "noise_missing.txt"])
 def test_noise_bad_input_fails(name):
     with pytest.raises(figures.FigureError):
-        figures.noise_figures(figures.read_wrdata(case(name)))
+        figures.noise_figures(figures.read_printed(case(name)))
 
 
 # SETTLING

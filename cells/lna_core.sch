@@ -1,0 +1,86 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -600 -280 0 0 {name=p1 lab=g}
+C {iopin.sym} -600 -240 0 0 {name=p2 lab=sn}
+C {iopin.sym} -600 -200 0 0 {name=p3 lab=sp}
+C {opin.sym} -600 -160 0 0 {name=p4 lab=out}
+C {ipin.sym} -600 -120 0 0 {name=p5 lab=vbn}
+C {ipin.sym} -600 -80 0 0 {name=p6 lab=vbp}
+C {iopin.sym} -600 -40 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -600 0 0 0 {name=p8 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=Mp l=0.13u w=80u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 -200 0 0 {name=l1 lab=gp}
+C {lab_pin.sym} 220 -230 0 0 {name=l2 lab=sp}
+C {lab_pin.sym} 220 -200 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} 220 -170 0 0 {name=l4 lab=out}
+T {80 x 1 um: 2.5 x Wn, gm near Mn at 0.83 mA; 5 fingers in the replica} 240 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=Mn l=0.13u w=32u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 200 0 0 {name=l5 lab=gn}
+C {lab_pin.sym} 220 170 0 0 {name=l6 lab=out}
+C {lab_pin.sym} 220 200 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 220 230 0 0 {name=l8 lab=sn}
+T {32 x 1 um: gm 8.8 mS at 0.83 mA; wider loads out more than it adds gm; 2 fingers in the replica} 240 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=Ccp model=cap_cmim w=27u l=27u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -230 0 0 {name=l9 lab=gp}
+C {lab_pin.sym} 0 -170 0 0 {name=l10 lab=g}
+T {1.1 pF DC block: gate network 1.35 pF, Rbp C 33 ns at wcs} -200 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=Ccn model=cap_cmim w=27u l=27u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 170 0 0 {name=l11 lab=gn}
+C {lab_pin.sym} 0 230 0 0 {name=l12 lab=g}
+T {1.1 pF DC block: gate network 1.35 pF, Rbn C 33 ns at wcs} -200 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 -320 0 0 {name=Cap model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 -350 0 0 {name=l13 lab=gp}
+C {lab_pin.sym} 100 -290 0 0 {name=l14 lab=sp}
+T {0.2 pF: with Cgs sets input Q near 1 and Re(Zin) with Lsp} 120 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 320 0 0 {name=Can model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 290 0 0 {name=l15 lab=gn}
+C {lab_pin.sym} 100 350 0 0 {name=l16 lab=sn}
+T {0.22 pF: with Cgs sets input Q near 1 and Re(Zin) with Lsn} 120 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -100 -320 0 0 {name=Rbp w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 -350 0 0 {name=l17 lab=vbp}
+C {lab_pin.sym} -100 -290 0 0 {name=l18 lab=gp}
+T {20.5 kohm: noise under 0.2 %} -300 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -100 320 0 0 {name=Rbn w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 290 0 0 {name=l19 lab=vbn}
+C {lab_pin.sym} -100 350 0 0 {name=l20 lab=gn}
+T {20.5 kohm: noise under 0.2 %} -300 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=Crl model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 -30 0 0 {name=l21 lab=out}
+C {lab_pin.sym} 400 30 0 0 {name=l22 lab=rl}
+T {0.6 pF: 110 ohm against RL} 330 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=RL w=2u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 -30 0 0 {name=l23 lab=rl}
+C {lab_pin.sym} 500 30 0 0 {name=l24 lab=vss}
+T {2.7 kohm: out is set by its 180 fF; RL damps it} 450 80 0 0 0.2 0.2 {}
+T {wire loads} 800 -380 0 0 0.3 0.3 {}
+C {capa.sym} 800 -300 0 0 {name=Cw_g value=15f m=1 device="wire load"}
+C {lab_pin.sym} 800 -330 0 0 {name=l30 lab=g}
+C {lab_pin.sym} 800 -270 0 0 {name=l31 lab=vss}
+C {capa.sym} 900 -300 0 0 {name=Cw_gn value=10f m=1 device="wire load"}
+C {lab_pin.sym} 900 -330 0 0 {name=l32 lab=gn}
+C {lab_pin.sym} 900 -270 0 0 {name=l33 lab=vss}
+C {capa.sym} 1000 -300 0 0 {name=Cw_gp value=10f m=1 device="wire load"}
+C {lab_pin.sym} 1000 -330 0 0 {name=l34 lab=gp}
+C {lab_pin.sym} 1000 -270 0 0 {name=l35 lab=vss}
+C {capa.sym} 800 -150 0 0 {name=Cw_sn value=15f m=1 device="wire load"}
+C {lab_pin.sym} 800 -180 0 0 {name=l36 lab=sn}
+C {lab_pin.sym} 800 -120 0 0 {name=l37 lab=vss}
+C {capa.sym} 900 -150 0 0 {name=Cw_sp value=15f m=1 device="wire load"}
+C {lab_pin.sym} 900 -180 0 0 {name=l38 lab=sp}
+C {lab_pin.sym} 900 -120 0 0 {name=l39 lab=vss}
+C {capa.sym} 1000 -150 0 0 {name=Cw_out value=15f m=1 device="wire load"}
+C {lab_pin.sym} 1000 -180 0 0 {name=l40 lab=out}
+C {lab_pin.sym} 1000 -120 0 0 {name=l41 lab=vss}
+C {capa.sym} 800 0 0 0 {name=Cw_rl value=10f m=1 device="wire load"}
+C {lab_pin.sym} 800 -30 0 0 {name=l42 lab=rl}
+C {lab_pin.sym} 800 30 0 0 {name=l43 lab=vss}
+C {capa.sym} 900 0 0 0 {name=Cw_vbn value=2f m=1 device="wire load"}
+C {lab_pin.sym} 900 -30 0 0 {name=l44 lab=vbn}
+C {lab_pin.sym} 900 30 0 0 {name=l45 lab=vss}
+C {capa.sym} 1000 0 0 0 {name=Cw_vbp value=2f m=1 device="wire load"}
+C {lab_pin.sym} 1000 -30 0 0 {name=l46 lab=vbp}
+C {lab_pin.sym} 1000 30 0 0 {name=l47 lab=vss}
