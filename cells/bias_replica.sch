@@ -1,0 +1,171 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -900 -600 0 0 {name=p1 lab=iref}
+C {ipin.sym} -900 -560 0 0 {name=p2 lab=en}
+C {ipin.sym} -900 -520 0 0 {name=p3 lab=rep_pg}
+C {opin.sym} -900 -480 0 0 {name=p4 lab=rep_out}
+C {opin.sym} -900 -440 0 0 {name=p5 lab=vbn}
+C {opin.sym} -900 -400 0 0 {name=p6 lab=vbf}
+C {opin.sym} -900 -360 0 0 {name=p7 lab=vbs}
+C {iopin.sym} -900 -320 0 0 {name=p8 lab=idet}
+C {opin.sym} -900 -280 0 0 {name=p9 lab=vmid}
+C {iopin.sym} -900 -240 0 0 {name=p10 lab=vdd}
+C {iopin.sym} -900 -200 0 0 {name=p11 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 -300 0 0 {name=Minvp l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -580 -270 0 0 {name=l1 lab=enb}
+C {lab_pin.sym} -620 -300 0 0 {name=l2 lab=en}
+C {lab_pin.sym} -580 -330 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} -580 -300 0 0 {name=l4 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 -100 0 0 {name=Minvn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -580 -130 0 0 {name=l5 lab=enb}
+C {lab_pin.sym} -620 -100 0 0 {name=l6 lab=en}
+C {lab_pin.sym} -580 -70 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} -580 -100 0 0 {name=l8 lab=vss}
+T {enable inverter} -560 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -400 -200 0 0 {name=Rin w=0.5u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -400 -230 0 0 {name=l9 lab=iref}
+C {lab_pin.sym} -400 -170 0 0 {name=l10 lab=vbn}
+T {2 kohm: separates the pin from vbn, no switch in the reference path} -380 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -200 0 0 {name=Md l=0.13u w=0.40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 -230 0 0 {name=l11 lab=vbn}
+C {lab_pin.sym} -220 -200 0 0 {name=l12 lab=vbn}
+C {lab_pin.sym} -180 -170 0 0 {name=l13 lab=vss}
+C {lab_pin.sym} -180 -200 0 0 {name=l14 lab=vss}
+T {IREF diode: width sets 0.83 mA in the core} -160 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=Mpdn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -230 0 0 {name=l15 lab=vbn}
+C {lab_pin.sym} -20 -200 0 0 {name=l16 lab=enb}
+C {lab_pin.sym} 20 -170 0 0 {name=l17 lab=vss}
+C {lab_pin.sym} 20 -200 0 0 {name=l18 lab=vss}
+T {vbn off; sinks IREF when EN is low} 40 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=Mrn l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -230 0 0 {name=l19 lab=rep_out}
+C {lab_pin.sym} 180 -200 0 0 {name=l20 lab=vbn}
+C {lab_pin.sym} 220 -170 0 0 {name=l21 lab=vss}
+C {lab_pin.sym} 220 -200 0 0 {name=l22 lab=vss}
+T {core Mn / 16: 2 fingers of 1 um} 240 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -450 0 0 {name=Mrp l=0.13u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -420 0 0 {name=l23 lab=rep_out}
+C {lab_pin.sym} 180 -450 0 0 {name=l24 lab=rep_pg}
+C {lab_pin.sym} 220 -480 0 0 {name=l25 lab=vdd}
+C {lab_pin.sym} 220 -450 0 0 {name=l26 lab=vdd}
+T {core Mp / 16: 5 fingers of 1 um} 240 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -450 0 0 {name=Mpgu l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -420 0 0 {name=l27 lab=rep_pg}
+C {lab_pin.sym} 380 -450 0 0 {name=l28 lab=en}
+C {lab_pin.sym} 420 -480 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} 420 -450 0 0 {name=l30 lab=vdd}
+T {vbp off} 440 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=Mid l=1u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -230 0 0 {name=l31 lab=idet}
+C {lab_pin.sym} 380 -200 0 0 {name=l32 lab=vbn}
+C {lab_pin.sym} 420 -170 0 0 {name=l33 lab=vss}
+C {lab_pin.sym} 420 -200 0 0 {name=l34 lab=vss}
+T {detector bias, 5 uA; L 1 um because narrow short devices run strong here} 440 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=Mk l=1.4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -230 0 0 {name=l35 lab=pb}
+C {lab_pin.sym} 580 -200 0 0 {name=l36 lab=vbn}
+C {lab_pin.sym} 620 -170 0 0 {name=l37 lab=vss}
+C {lab_pin.sym} 620 -200 0 0 {name=l38 lab=vss}
+T {PMOS mirror feed, 3 uA; long L for the same reason} 640 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -450 0 0 {name=Mpb l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -420 0 0 {name=l39 lab=pb}
+C {lab_pin.sym} 580 -450 0 0 {name=l40 lab=pb}
+C {lab_pin.sym} 620 -480 0 0 {name=l41 lab=vdd}
+C {lab_pin.sym} 620 -450 0 0 {name=l42 lab=vdd}
+T {PMOS mirror diode} 640 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -450 0 0 {name=Mpbu l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -420 0 0 {name=l43 lab=pb}
+C {lab_pin.sym} 780 -450 0 0 {name=l44 lab=en}
+C {lab_pin.sym} 820 -480 0 0 {name=l45 lab=vdd}
+C {lab_pin.sym} 820 -450 0 0 {name=l46 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -450 0 0 {name=Mpo1 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -420 0 0 {name=l47 lab=vbs}
+C {lab_pin.sym} 980 -450 0 0 {name=l48 lab=pb}
+C {lab_pin.sym} 1020 -480 0 0 {name=l49 lab=vdd}
+C {lab_pin.sym} 1020 -450 0 0 {name=l50 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=Msr l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -230 0 0 {name=l51 lab=vbs}
+C {lab_pin.sym} 980 -200 0 0 {name=l52 lab=vbs}
+C {lab_pin.sym} 1020 -170 0 0 {name=l53 lab=vss}
+C {lab_pin.sym} 1020 -200 0 0 {name=l54 lab=vss}
+T {follower sink reference: same L as Ms, 0.5 mA in Ms} 1040 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=Mpds l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -230 0 0 {name=l55 lab=vbs}
+C {lab_pin.sym} 1180 -200 0 0 {name=l56 lab=enb}
+C {lab_pin.sym} 1220 -170 0 0 {name=l57 lab=vss}
+C {lab_pin.sym} 1220 -200 0 0 {name=l58 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -450 0 0 {name=Mpo2 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -420 0 0 {name=l59 lab=vbf}
+C {lab_pin.sym} 1380 -450 0 0 {name=l60 lab=pb}
+C {lab_pin.sym} 1420 -480 0 0 {name=l61 lab=vdd}
+C {lab_pin.sym} 1420 -450 0 0 {name=l62 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -200 0 0 {name=Mfr l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -230 0 0 {name=l63 lab=vbf}
+C {lab_pin.sym} 1380 -200 0 0 {name=l64 lab=vbf}
+C {lab_pin.sym} 1420 -170 0 0 {name=l65 lab=sf}
+C {lab_pin.sym} 1420 -200 0 0 {name=l66 lab=vss}
+T {follower replica: gate-source drop of Mf, source near 0.35 V} 1440 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=Rf w=0.5u l=190u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 -30 0 0 {name=l67 lab=sf}
+C {lab_pin.sym} 1400 30 0 0 {name=l68 lab=vss}
+T {sets the follower source level} 1420 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -200 0 0 {name=Mpdf l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -230 0 0 {name=l69 lab=vbf}
+C {lab_pin.sym} 1580 -200 0 0 {name=l70 lab=enb}
+C {lab_pin.sym} 1620 -170 0 0 {name=l71 lab=vss}
+C {lab_pin.sym} 1620 -200 0 0 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -450 0 0 {name=Mst1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -420 0 0 {name=l73 lab=st1}
+C {lab_pin.sym} 1780 -450 0 0 {name=l74 lab=enb}
+C {lab_pin.sym} 1820 -480 0 0 {name=l75 lab=vdd}
+C {lab_pin.sym} 1820 -450 0 0 {name=l76 lab=vdd}
+C {sg13g2_pr/rppd.sym} 1800 -300 0 0 {name=Rt w=0.5u l=577u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 -330 0 0 {name=l77 lab=st1}
+C {lab_pin.sym} 1800 -270 0 0 {name=l78 lab=vmid}
+T {300 kohm} 1820 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 -150 0 0 {name=Rb w=0.5u l=385u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 -180 0 0 {name=l79 lab=vmid}
+C {lab_pin.sym} 1800 -120 0 0 {name=l80 lab=st2}
+T {200 kohm: with the 600 kohm EA input divider to vdd it equals Rt, so vmid = VDD/2 loaded} 1820 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 50 0 0 {name=Mst2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 20 0 0 {name=l81 lab=st2}
+C {lab_pin.sym} 1780 50 0 0 {name=l82 lab=en}
+C {lab_pin.sym} 1820 80 0 0 {name=l83 lab=vss}
+C {lab_pin.sym} 1820 50 0 0 {name=l84 lab=vss}
+T {string switches, matched drops} 1840 100 0 0 0.2 0.2 {}
+C {capa.sym} -600 300 0 0 {name=Cw_iref value=2f m=1 device="wire load"}
+C {lab_pin.sym} -600 270 0 0 {name=l85 lab=iref}
+C {lab_pin.sym} -600 330 0 0 {name=l86 lab=vss}
+C {capa.sym} -500 300 0 0 {name=Cw_vbn value=2f m=1 device="wire load"}
+C {lab_pin.sym} -500 270 0 0 {name=l87 lab=vbn}
+C {lab_pin.sym} -500 330 0 0 {name=l88 lab=vss}
+C {capa.sym} -400 300 0 0 {name=Cw_rep_out value=2f m=1 device="wire load"}
+C {lab_pin.sym} -400 270 0 0 {name=l89 lab=rep_out}
+C {lab_pin.sym} -400 330 0 0 {name=l90 lab=vss}
+C {capa.sym} -300 300 0 0 {name=Cw_rep_pg value=2f m=1 device="wire load"}
+C {lab_pin.sym} -300 270 0 0 {name=l91 lab=rep_pg}
+C {lab_pin.sym} -300 330 0 0 {name=l92 lab=vss}
+C {capa.sym} -200 300 0 0 {name=Cw_vmid value=2f m=1 device="wire load"}
+C {lab_pin.sym} -200 270 0 0 {name=l93 lab=vmid}
+C {lab_pin.sym} -200 330 0 0 {name=l94 lab=vss}
+C {capa.sym} -100 300 0 0 {name=Cw_vbs value=2f m=1 device="wire load"}
+C {lab_pin.sym} -100 270 0 0 {name=l95 lab=vbs}
+C {lab_pin.sym} -100 330 0 0 {name=l96 lab=vss}
+C {capa.sym} 0 300 0 0 {name=Cw_vbf value=2f m=1 device="wire load"}
+C {lab_pin.sym} 0 270 0 0 {name=l97 lab=vbf}
+C {lab_pin.sym} 0 330 0 0 {name=l98 lab=vss}
+C {capa.sym} 100 300 0 0 {name=Cw_idet value=2f m=1 device="wire load"}
+C {lab_pin.sym} 100 270 0 0 {name=l99 lab=idet}
+C {lab_pin.sym} 100 330 0 0 {name=l100 lab=vss}
+C {capa.sym} 200 300 0 0 {name=Cw_pb value=2f m=1 device="wire load"}
+C {lab_pin.sym} 200 270 0 0 {name=l101 lab=pb}
+C {lab_pin.sym} 200 330 0 0 {name=l102 lab=vss}
+C {capa.sym} 300 300 0 0 {name=Cw_enb value=2f m=1 device="wire load"}
+C {lab_pin.sym} 300 270 0 0 {name=l103 lab=enb}
+C {lab_pin.sym} 300 330 0 0 {name=l104 lab=vss}
+T {wire loads} -600 360 0 0 0.2 0.2 {}

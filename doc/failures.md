@@ -1,0 +1,33 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Runs are schematic scratch
+runs at tt unless said otherwise.
+
+## RF path
+
+- **Wide core devices lowered the gain.** A 48/120 um and a 96/240 um NMOS/PMOS pair raised gm/Id
+  but loaded the high-impedance core output with drain and Miller capacitance. Shrinking the pair to
+  32/80 um gained about 1.3 dB.
+- **An input Q of 0.8 cost noise and gain.** An oversized Ca (0.39 pF) set the input Q to 0.8 and
+  gave an NF of 4.1 dB. Cutting Ca to about 0.2 pF and Ls from 5.8 to 3.4 nH brought Q to 1.0, the
+  NF to 3.4 dB, and the gain up by 1.6 dB.
+- **A bench servo had the wrong sign.** The follower-current servo of a scratch bias stand-in was
+  positive feedback and settled at 22 uA, which read as a 5 dB gain loss at ss_cold. It was a bench
+  error, not a circuit one, and the sign was flipped.
+- **ngspice found the wrong included file.** A relative `.include` inside spice/mekra.sp picked up a
+  file of the same name from a folder included earlier in a scratch deck, so a stand-in silently
+  replaced the block under test. Scratch files now get names of their own.
+
+## Bias
+
+- **The EA output could not reach vbp.** A PMOS pair with inputs divided toward VSS capped its
+  output about 0.1 V below its source node, under the 0.65 V that vbp needs, and the loop settled
+  with rep_out at 1.07 V. The pair is now NMOS, with its inputs halved toward VDD, so the output sits
+  near the PMOS load's diode level.
+- **The EA gain was near one.** A 1 um / 1 um pair with weak loads put one device in triode and left
+  a 70 mV loop error. A 1 um / 2 um pair with 4 um / 1 um loads, and headroom split again between
+  tail and output, fixed it.
+- **Start-up took 1.85 us at ss_cold.** An NMOS pass switch between the IREF diode and vbn had only
+  about 0.48 V of gate drive at 1.08 V, so vbn crept up. The reference path now has no switch: the
+  diode sits on vbn behind a 2 kohm rppd from the pin, and a pull-down holds vbn at VSS when EN is
+  low. ss_cold now settles in 0.33 us (scratch run of the startup deck).
