@@ -65,6 +65,10 @@ let gain_rf_tapin_db = db(mag(v(rfout)/v(rfin)))
 let tapin_delta_db = gain_rf_tapin_db - $mission_rf
 echo gain_rf_tapin_db = $&gain_rf_tapin_db
 echo tapin_delta_db = $&tapin_delta_db
+if abs(tapin_delta_db) > 10
+  echo ERROR: the input tap run lost the signal path
+  quit 1
+end
 
 * OUTPUT TAP ON
 alter vselin dc = 0
@@ -74,12 +78,8 @@ let gain_rf_tapout_db = db(mag(v(rfout)/v(rfin)))
 let tapout_delta_db = gain_rf_tapout_db - $mission_rf
 echo gain_rf_tapout_db = $&gain_rf_tapout_db
 echo tapout_delta_db = $&tapout_delta_db
-if abs(tapin_delta_db) > 10
-  echo ERROR: tap runs lost the signal path
-  quit 1
-end
 if abs(tapout_delta_db) > 10
-  echo ERROR: tap runs lost the signal path
+  echo ERROR: the output tap run lost the signal path
   quit 1
 end
 .endc
