@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist rtl system test check signoff clean
+.PHONY: all netlist rtl seqtest system test check signoff clean
 
 all: netlist rtl
 
@@ -24,16 +24,25 @@ build/cells/%.spice: cells/%.sch xschemrc
 # SEQUENCER FOR D_COSIM
 rtl: build/rtl/mekra_seq.vvp
 
-build/rtl/mekra_seq.vvp: rtl/mekra_seq.sv
+build/rtl/mekra_seq.vvp: rtl/mekra_seq.sv tb/mekra_seq_cosim.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s mekra_seq_cosim -o $@ rtl/mekra_seq.sv tb/mekra_seq_cosim.sv
+
+# SEQUENCER BENCH (Icarus, self-checking)
+seqtest: build/rtl/mekra_seq_tb.vvp
+	vvp -n $< | tee build/rtl/mekra_seq_tb.log
+	@grep -q '^failures = 0$$' build/rtl/mekra_seq_tb.log || { echo "sequencer bench failed" >&2; exit 1; }
+
+build/rtl/mekra_seq_tb.vvp: rtl/mekra_seq.sv tb/mekra_seq_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s mekra_seq_tb -o $@ rtl/mekra_seq.sv tb/mekra_seq_tb.sv
 
 # MAIN JOB: whole circuit at typical
 system: all
 	signoff sim signoff/mekra.toml system --corner tt --samples 0
 
 # TESTS (what CI runs)
-test: all
+test: all seqtest
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

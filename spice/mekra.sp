@@ -16,10 +16,11 @@ xrf g sn sp rfout vbn vbp vbf vbs vdd vss lna_rf
 xbias iref en vbn vbp vbf vbs idet vdd vss lna_bias
 
 * SELF-TEST TAPS
-* Equal small MIM caps ahead of each T switch keep the load on each pin under 25 fF.
-xctin rfin tap_in cap_cmim w=3e-6 l=3e-6 m=1
+* Equal MIM caps (65 fF) ahead of each T switch: an on tap loads its pin with 23 fF, an off tap
+* with 9 fF, and x takes 0.31 of the pin voltage.
+xctin rfin tap_in cap_cmim w=6.6e-6 l=6.6e-6 m=1
 xtswin tap_in x sel_in vdd vss tsw
-xctout rfout tap_out cap_cmim w=3e-6 l=3e-6 m=1
+xctout rfout tap_out cap_cmim w=6.6e-6 l=6.6e-6 m=1
 xtswout tap_out x sel_out vdd vss tsw
 
 * X SHUNT
