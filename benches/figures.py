@@ -239,6 +239,20 @@ def phase_margin(freq, gain):
 
 # TONE
 
+def interpolate(time, value, at):
+    """Linear interpolation of a record at one time inside it."""
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= at:
+            low = middle
+        else:
+            high = middle
+    if time[high] == time[low]:
+        return value[low]
+    return value[low] + (value[high] - value[low]) * (at - time[low]) / (time[high] - time[low])
+
+
 def tone_amplitude(time, value, f0, t1, t2):
     """Peak amplitude of the f0 component over [t1, t2], by trapezoids on the simulator's steps."""
     if t2 <= t1:
@@ -246,11 +260,13 @@ def tone_amplitude(time, value, f0, t1, t2):
     periods = (t2 - t1) * f0
     if abs(periods - round(periods)) > 1e-3 or round(periods) < 1:
         raise FigureError(f"tone: window holds {periods:.4f} periods, not a whole number")
-    points = [(t, v) for t, v in zip(time, value) if t1 - 1e-18 <= t <= t2 + 1e-18]
+    if not time or time[0] > t1 or time[-1] < t2:
+        raise FigureError("tone: the record does not cover the window")
+    points = [(t1, interpolate(time, value, t1))]
+    points += [(t, v) for t, v in zip(time, value) if t1 < t < t2]
+    points.append((t2, interpolate(time, value, t2)))
     if len(points) < 8 * round(periods):
         raise FigureError("tone: too few points in the window")
-    if points[0][0] > t1 + 1e-15 or points[-1][0] < t2 - 1e-15:
-        raise FigureError("tone: the record does not cover the window")
     omega = 2 * math.pi * f0
     total = 0j
     for (ta, va), (tb, vb) in zip(points, points[1:]):
@@ -314,21 +330,40 @@ def bench_loop(folder):
 
 
 def bench_system(folder):
+    """Tone gain, small-signal reference and self-test error of the whole-circuit transient.
+
+    The reference is the mission-mode gain RFIN to RFOUT at a -50 dBm tone, taken in the same run
+    before the self-test command; the gain row is the -30 dBm gain into the mixer model, referred
+    to the available source voltage (half the EMF).
+    """
     log = read_log(os.path.join(folder, "run.log"))
     columns = read_wrdata(os.path.join(folder, "tone.dat"))
     f0 = need(log, "tone_f0", "run.log")
-    t1, t2 = need(log, "tone_t1", "run.log"), need(log, "tone_t2", "run.log")
-    out = tone_amplitude(columns["scale"], pick(columns, "rfout", "tone.dat"), f0, t1, t2)
-    emf = tone_amplitude(columns["scale"], pick(columns, "emf", "tone.dat"), f0, t1, t2)
-    if emf <= 0 or out <= 0:
-        raise FigureError("system: no tone in the gain window")
-    figures = {"gain_db": 20 * math.log10(out / (emf / 2))}
-    if "ac_gain_db" in log:
-        figures["tran_vs_ac_db"] = figures["gain_db"] - log["ac_gain_db"]
+    windows = {
+        "ref": (need(log, "ref_t1", "run.log"), need(log, "ref_t2", "run.log")),
+        "tone": (need(log, "tone_t1", "run.log"), need(log, "tone_t2", "run.log")),
+    }
+    time = columns["scale"]
+    waves = {name: pick(columns, name, "tone.dat") for name in ("rfout", "rfin", "emf")}
+    amplitude = {}
+    for window, (t1, t2) in windows.items():
+        for name, wave in waves.items():
+            amplitude[window, name] = tone_amplitude(time, wave, f0, t1, t2)
+        # a node 40 dB under the source holds no tone of the amplifier, only residue
+        if amplitude[window, "emf"] < 1e-6:
+            raise FigureError(f"system: no source tone in the {window} window")
+        for name in ("rfout", "rfin"):
+            if amplitude[window, name] < 1e-2 * amplitude[window, "emf"]:
+                raise FigureError(f"system: no tone at {name} in the {window} window")
+    figures = {
+        "gain_db": 20 * math.log10(amplitude["tone", "rfout"] / (amplitude["tone", "emf"] / 2)),
+        "ref_gain_db": 20 * math.log10(amplitude["ref", "rfout"] / (amplitude["ref", "emf"] / 2)),
+        "ref_gain_rf_db": 20 * math.log10(amplitude["ref", "rfout"] / amplitude["ref", "rfin"]),
+    }
+    figures["tran_vs_ac_db"] = figures["gain_db"] - figures["ref_gain_db"]
     mv = [need(log, name, "run.log") for name in ("vbase_mv", "vin_mv", "vout_mv")]
-    estimate = selftest_estimate(*mv)
-    figures["estimate_db"] = estimate
-    figures["selftest_error_db"] = abs(estimate - need(log, "ac_gain_rf_db", "run.log"))
+    figures["estimate_db"] = selftest_estimate(*mv)
+    figures["selftest_error_db"] = abs(figures["estimate_db"] - figures["ref_gain_rf_db"])
     return figures
 
 

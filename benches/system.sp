@@ -45,9 +45,13 @@ xbselin sel_in selin_a vdd 0 sg13g2_buf_1
 xbselout sel_out selout_a vdd 0 sg13g2_buf_1
 
 * RF SOURCE AND LOADS
-* -30 dBm: 20 mV peak EMF behind 50 ohm, on from 100 ns before the baseline step to the end of
-* the run. The warm-up needs no tone, and every picosecond step with the tone on costs run time.
-vsrc emf 0 dc 0 ac 1 sin(0 20m 2.45g 2.25u)
+* A -50 dBm tone (2 mV peak EMF) from 0.75 to 1.0 us, in mission mode before the command, gives the
+* small-signal reference. The -30 dBm test tone (20 mV peak EMF) runs from 100 ns before the baseline
+* step to the end of the run. The warm-up needs no tone, and every step with a tone on costs run time.
+* d_cosim's simulator can't be run a second time in one ngspice process, so the reference can't
+* come from an .ac analysis after the transient.
+venv env 0 pwl(0 0 0.75u 0 0.7501u 2m 1.0u 2m 1.0001u 0 2.25u 0 2.2501u 20m)
+bemf emf 0 v = v(env)*sin(2*pi*2.45e9*time)
 rs emf rfin 50 temp=16.85
 cmix rfout 0 150f
 rmix rfout 0 2k
@@ -93,7 +97,7 @@ if en_end < high or det_warm < high or selin_in < high or selout_out < high
   echo ERROR: the sequencer did not reach its steps
   quit 1
 end
-if selin_base < 0 or selin_base > low or selout_in < 0 or selout_in > low
+if abs(selin_base) > low or abs(selout_in) > low
   echo ERROR: a tap was on outside its step
   quit 1
 end
@@ -102,37 +106,33 @@ if tdo_warm < high or tdo_base < high or tdo_in < high or tdo_out < high
   quit 1
 end
 
-* GAIN WINDOW IN THE BASELINE STEP (taps off, x shunted), 490 PERIODS
+* GAIN AND REFERENCE WINDOWS, 490 PERIODS EACH
+* The test-tone window sits in the baseline step (taps off, x shunted); the reference window is
+* mission mode (EN high, sequencer idle, outputs low).
 let tone_f0 = 2.45e9
 let tone_t1 = 2.5e-6
 let tone_t2 = 2.7e-6
-let lo = 0
-let hi = length(time) - 1
-while hi - lo > 1
-  let mid = floor((lo + hi)/2)
-  if time[mid] < tone_t1
-    let lo = mid
-  else
-    let hi = mid
-  end
-end
-let first = lo
-let hi = length(time) - 1
-while hi - lo > 1
-  let mid = floor((lo + hi)/2)
-  if time[mid] <= tone_t2
-    let lo = mid
-  else
-    let hi = mid
-  end
-end
-let last = hi
-let time_window = time[first,last]
-let rfout_window = v(rfout)[first,last]
-let emf_window = v(emf)[first,last]
+let ref_t1 = 0.8e-6
+let ref_t2 = 1.0e-6
 echo tone_f0 = $&tone_f0
 echo tone_t1 = $&tone_t1
 echo tone_t2 = $&tone_t2
+echo ref_t1 = $&ref_t1
+echo ref_t2 = $&ref_t2
+let ac_core_ma = -1
+let ref_sel = -1
+meas tran ac_core_ma avg l.xdut.xlsn.l1#branch from=0.8u to=1.0u
+meas tran ref_sel max par('v(det_en)+v(sel_in)+v(sel_out)') from=0.8u to=1.0u
+if ref_sel < -0.1 or ref_sel > low
+  echo ERROR: the reference window is not in mission mode
+  quit 1
+end
+let ac_core_ma = 1e3*ac_core_ma
+if ac_core_ma < 0.6 or ac_core_ma > 1.1
+  echo ERROR: core current in the reference window outside 0.6 to 1.1 mA
+  quit 1
+end
+echo ac_core_ma = $&ac_core_ma
 
 * TESTER READINGS, LAST TENTH OF EACH 700 NS STEP
 let vbase = -1
@@ -162,27 +162,34 @@ echo input_step_mv = $&input_step_mv
 echo output_step_mv = $&output_step_mv
 echo base_drift_mv = $&base_drift_mv
 
+* WAVEFORMS FROM THE REFERENCE WINDOW TO THE END OF THE GAIN WINDOW
+* figures.py takes the Fourier amplitudes on the simulator's own steps.
+let lo = 0
+let hi = length(time) - 1
+while hi - lo > 1
+  let mid = floor((lo + hi)/2)
+  if time[mid] < ref_t1
+    let lo = mid
+  else
+    let hi = mid
+  end
+end
+let first = lo
+let hi = length(time) - 1
+while hi - lo > 1
+  let mid = floor((lo + hi)/2)
+  if time[mid] <= tone_t2
+    let lo = mid
+  else
+    let hi = mid
+  end
+end
+let last = hi
+let time_window = time[first,last]
+let rfout_window = v(rfout)[first,last]
+let rfin_window = v(rfin)[first,last]
+let emf_window = v(emf)[first,last]
 setscale time_window
-wrdata tone.dat rfout_window emf_window
-
-* AC REFERENCE: MISSION MODE, EN HIGH, SEQUENCER OUTPUTS LOW
-op
-let ac_core_ma = 1e3*l.xdut.xlsn.l1#branch
-let op_en = v(en)
-let op_taps = v(det_en) + v(sel_in) + v(sel_out)
-if op_en < high or op_taps > low
-  echo ERROR: the AC reference is not in mission mode
-  quit 1
-end
-if ac_core_ma < 0.6 or ac_core_ma > 1.1
-  echo ERROR: core current at the AC reference outside 0.6 to 1.1 mA
-  quit 1
-end
-echo ac_core_ma = $&ac_core_ma
-ac lin 1 2.45e9 2.45e9
-let ac_gain_rf_db = db(mag(v(rfout)/v(rfin)))
-let ac_gain_db = db(mag(v(rfout))/(mag(v(emf))/2))
-echo ac_gain_rf_db = $&ac_gain_rf_db
-echo ac_gain_db = $&ac_gain_db
+wrdata tone.dat rfout_window rfin_window emf_window
 .endc
 .end

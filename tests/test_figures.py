@@ -191,30 +191,65 @@ def test_selftest_bad_steps_fail(vbase, vin, vout):
         figures.selftest_estimate(vbase, vin, vout)
 
 
-def write_tone(folder, out_amplitude, emf_amplitude):
-    time, out = tone_record(out_amplitude, offset=0.0)
-    _, emf = tone_record(emf_amplitude, phase=1.0, offset=0.0)
+REF = (0.0, 10 / F0)
+TONE = (20 / F0, 30 / F0)
+
+
+def write_tone(folder, ref_gain, tone_gain, rfin_share=0.55):
+    # reference window at 2 mV EMF, a silent gap, then the test window at 20 mV EMF
+    rows = []
+    steps = 1200
+    for i in range(3 * steps + 1):
+        t = TONE[1] * (i / (3 * steps)) ** 1.02
+        in_ref, in_tone = t <= REF[1] + 1e-15, t >= TONE[0] - 1e-15
+        emf_peak = 2e-3 if in_ref else 20e-3 if in_tone else 0.0
+        gain = ref_gain if in_ref else tone_gain
+        phase = 2 * math.pi * F0 * t
+        emf = emf_peak * math.sin(phase)
+        rfin = rfin_share * emf_peak * math.sin(phase - 0.2)
+        rfout = 0.35 + gain * emf_peak / 2 * math.sin(phase + 1.1)
+        rows.append((t, rfout, rfin, emf))
     with open(os.path.join(folder, "tone.dat"), "w") as handle:
-        handle.write(" time v(rfout) v(emf)\n")
-        for row in zip(time, out, emf):
+        handle.write(" time rfout_window rfin_window emf_window\n")
+        for row in rows:
             handle.write(" ".join(f"{v:.12e}" for v in row) + "\n")
 
 
-def test_system_bench_figures(tmp_path):
-    shutil.copy(case("system_run.log"), tmp_path / "run.log")
-    write_tone(str(tmp_path), 0.063, 0.020)
-    result = figures.bench_system(str(tmp_path))
-    assert result["gain_db"] == pytest.approx(20 * math.log10(0.063 / 0.010), abs=0.02)
-    assert result["estimate_db"] == pytest.approx(10 * math.log10(82 / 2), abs=1e-9)
-    assert result["selftest_error_db"] == pytest.approx(10 * math.log10(41) - 16.0, abs=1e-9)
-    assert result["tran_vs_ac_db"] == pytest.approx(result["gain_db"] - 15.8, abs=1e-9)
-
-
-def test_system_bench_missing_reading_fails(tmp_path):
+def system_log(folder, drop=None):
     with open(case("system_run.log")) as handle:
-        text = handle.read().replace("vin_mv = 102.0\n", "")
-    (tmp_path / "run.log").write_text(text)
-    write_tone(str(tmp_path), 0.063, 0.020)
+        text = handle.read()
+    text = text.replace("REF_T2", f"{REF[1]:.12e}").replace("TONE_T1", f"{TONE[0]:.12e}")
+    text = text.replace("TONE_T2", f"{TONE[1]:.12e}")
+    if drop:
+        text = "".join(line for line in text.splitlines(True) if not line.startswith(drop))
+    (folder / "run.log").write_text(text)
+
+
+def test_system_bench_figures(tmp_path):
+    # 6.3 (16.0 dB) small-signal, 5.9 (15.4 dB) at the test tone; RFIN at 0.55 of the EMF
+    system_log(tmp_path)
+    write_tone(str(tmp_path), 6.3, 5.9)
+    result = figures.bench_system(str(tmp_path))
+    assert result["ref_gain_db"] == pytest.approx(20 * math.log10(6.3), abs=0.02)
+    assert result["gain_db"] == pytest.approx(20 * math.log10(5.9), abs=0.02)
+    assert result["tran_vs_ac_db"] == pytest.approx(20 * math.log10(5.9 / 6.3), abs=0.02)
+    assert result["ref_gain_rf_db"] == pytest.approx(20 * math.log10(6.3 / 2 / 0.55), abs=0.02)
+    assert result["estimate_db"] == pytest.approx(10 * math.log10(82 / 2), abs=1e-9)
+    expected_error = abs(10 * math.log10(41) - 20 * math.log10(6.3 / 2 / 0.55))
+    assert result["selftest_error_db"] == pytest.approx(expected_error, abs=0.02)
+
+
+@pytest.mark.parametrize("drop", ["vin_mv", "ref_t1", "tone_t2"])
+def test_system_bench_missing_value_fails(tmp_path, drop):
+    system_log(tmp_path, drop)
+    write_tone(str(tmp_path), 6.3, 5.9)
+    with pytest.raises(figures.FigureError):
+        figures.bench_system(str(tmp_path))
+
+
+def test_system_bench_silent_reference_fails(tmp_path):
+    system_log(tmp_path)
+    write_tone(str(tmp_path), 0.0, 5.9)
     with pytest.raises(figures.FigureError):
         figures.bench_system(str(tmp_path))
 

@@ -31,3 +31,21 @@ runs at tt unless said otherwise.
   about 0.48 V of gate drive at 1.08 V, so vbn crept up. The reference path now has no switch: the
   diode sits on vbn behind a 2 kohm rppd from the pin, and a pull-down holds vbn at VSS when EN is
   low. ss_cold now settles in 0.33 us (scratch run of the startup deck).
+
+## Self-test
+
+- **The simulator shifted the detector read.** At ngspice's default reltol of 1e-3, the TLINE
+  averages moved by up to 0.4 mV whenever a tone was present, which looked like a detector offset of
+  the size of the input step. The Newton tolerance on a node near 0.75 V was the cause. The system
+  bench runs at reltol 1e-4, where the steps follow the square law within 1% (scratch runs).
+- **A mirror width was read in metres.** A scratch netlist wrote `w={mo}u`, which ngspice took as
+  metres, so a huge mirror device drew the detector current through its gate and no step reached
+  TLINE. The schematic now carries literal widths.
+- **The detector was first sized in moderate inversion.** A W/L of 20 at 6.7 uA gave only 0.57 mV of
+  input step for a 10 mV tone at the pin. W/L 40 at about 2 uA with a 160x read mirror gives about
+  0.9 mV (scratch, tt), still short of the 1 mV floor of the plan. A reference branch that cancels
+  the detector's DC current would let the mirror gain rise without running TLINE out of headroom;
+  it is not built yet.
+- **The first system bench ran past ten minutes.** The tone was on from the command onwards, and a
+  -30 dBm tone at 2.45 GHz holds the step near 10 ps at reltol 1e-4. The tone now starts 100 ns
+  before the baseline step, and the gain window sits in that step.
