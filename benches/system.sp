@@ -119,15 +119,19 @@ echo tone_t1 = $&tone_t1
 echo tone_t2 = $&tone_t2
 echo ref_t1 = $&ref_t1
 echo ref_t2 = $&ref_t2
-let ac_core_ma = -1
-let ref_sel = -1
-meas tran ac_core_ma avg l.xdut.xlsn.l1#branch from=0.8u to=1.0u
-meas tran ref_sel max par('v(det_en)+v(sel_in)+v(sel_out)') from=0.8u to=1.0u
-if ref_sel < -0.1 or ref_sel > low
+let ref_core = -1
+let ref_det = -1
+let ref_selin = -1
+let ref_selout = -1
+meas tran ref_core avg l.xdut.xlsn.l1#branch from=0.8u to=1.0u
+meas tran ref_det max v(det_en) from=0.8u to=1.0u
+meas tran ref_selin max v(sel_in) from=0.8u to=1.0u
+meas tran ref_selout max v(sel_out) from=0.8u to=1.0u
+if abs(ref_det) > low or abs(ref_selin) > low or abs(ref_selout) > low
   echo ERROR: the reference window is not in mission mode
   quit 1
 end
-let ac_core_ma = 1e3*ac_core_ma
+let ac_core_ma = 1e3*ref_core
 if ac_core_ma < 0.6 or ac_core_ma > 1.1
   echo ERROR: core current in the reference window outside 0.6 to 1.1 mA
   quit 1
