@@ -361,8 +361,14 @@ def bench_system(folder):
         "ref_gain_rf_db": 20 * math.log10(amplitude["ref", "rfout"] / amplitude["ref", "rfin"]),
     }
     figures["tran_vs_ac_db"] = figures["gain_db"] - figures["ref_gain_db"]
+    # The gain stands on its own: a reading that gives no estimate leaves only the self-test
+    # figures out, so their rows fail as not measured.
     mv = [need(log, name, "run.log") for name in ("vbase_mv", "vin_mv", "vout_mv")]
-    figures["estimate_db"] = selftest_estimate(*mv)
+    try:
+        figures["estimate_db"] = selftest_estimate(*mv)
+    except FigureError as error:
+        print(f"figures.py system: {error}; no self-test estimate", file=sys.stderr)
+        return figures
     figures["selftest_error_db"] = abs(figures["estimate_db"] - figures["ref_gain_rf_db"])
     return figures
 

@@ -79,10 +79,10 @@ C {sg13g2_pr/rppd.sym} 1300 -100 0 0 {name=R3 w=2u l=5u model=rppd body=vss spic
 C {lab_pin.sym} 1300 -130 0 0 {name=l43 lab=tli}
 C {lab_pin.sym} 1300 -70 0 0 {name=l44 lab=tline}
 T {filter 0.7 kohm: tau 28 ns into the meter's 10 pF} 1330 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 400 250 0 0 {name=R4 w=0.5u l=60u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 400 250 0 0 {name=R4 w=0.5u l=7.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 220 0 0 {name=l45 lab=in}
 C {lab_pin.sym} 400 280 0 0 {name=l46 lab=vss}
-T {about 180 kohm: holds x at 0 V when a tap is on} 430 230 0 0 0.2 0.2 {}
+T {about 20 kohm: holds x at 0 V when a tap is on and drains the charge that the switches inject within 20 ns; against the 300 fF at x it does not load the tone} 430 230 0 0 0.2 0.2 {}
 T {WIRE LOADS (estimates, removed when drawn)} -600 450 0 0 0.2 0.2 {}
 C {capa.sym} -500 550 0 0 {name=Cw_in m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} -500 520 0 0 {name=l47 lab=in}

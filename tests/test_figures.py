@@ -247,6 +247,17 @@ def test_system_bench_missing_value_fails(tmp_path, drop):
         figures.bench_system(str(tmp_path))
 
 
+def test_system_bench_no_input_step_keeps_gain(tmp_path):
+    # the input read below baseline: the gain is still printed, the self-test figures are not
+    system_log(tmp_path)
+    text = (tmp_path / "run.log").read_text().replace("vin_mv = 102.0", "vin_mv = 99.0")
+    (tmp_path / "run.log").write_text(text)
+    write_tone(str(tmp_path), 6.3, 5.9)
+    result = figures.bench_system(str(tmp_path))
+    assert result["gain_db"] == pytest.approx(20 * math.log10(5.9), abs=0.02)
+    assert "selftest_error_db" not in result and "estimate_db" not in result
+
+
 def test_system_bench_silent_reference_fails(tmp_path):
     system_log(tmp_path)
     write_tone(str(tmp_path), 0.0, 5.9)

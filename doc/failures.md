@@ -49,3 +49,10 @@ runs at tt unless said otherwise.
 - **The first system bench ran past ten minutes.** The tone was on from the command onwards, and a
   -30 dBm tone at 2.45 GHz holds the step near 10 ps at reltol 1e-4. The tone now starts 100 ns
   before the baseline step, and the gain window sits in that step.
+- **The input read fell below the baseline at ss_cold.** In the first whole-circuit run at every
+  corner (signoff run, schematic), the input step at ss_cold was -8.2 mV. Turning a tap on injects
+  charge that lifted x by 42 mV, and the 180 kohm rhigh that holds x at 0 V drained it with a time
+  constant of about 150 ns at the cold, slow corner, so x was still 0.8 mV high at the read. The
+  detector turns that into millivolts at TLINE. The hold resistor is now about 20 kohm, which drains
+  the charge within 20 ns and, against the 300 fF at x, does not load the tone. With the tone off,
+  the step at ss_cold fell from -9.2 mV to -0.07 mV (scratch rerun of the ss_cold system deck).
