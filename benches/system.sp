@@ -158,13 +158,13 @@ let vin_mv = 1e3*vin
 let vout_mv = 1e3*vout
 let input_step_mv = vin_mv - vbase_mv
 let output_step_mv = vout_mv - vbase_mv
-let base_drift_mv = 1e3*(base_end - base_start)
+let base_drift_uv = 1e6*(base_end - base_start)
 echo vbase_mv = $&vbase_mv
 echo vin_mv = $&vin_mv
 echo vout_mv = $&vout_mv
 echo input_step_mv = $&input_step_mv
 echo output_step_mv = $&output_step_mv
-echo base_drift_mv = $&base_drift_mv
+echo base_drift_uv = $&base_drift_uv
 
 * WAVEFORMS FROM THE REFERENCE WINDOW TO THE END OF THE GAIN WINDOW
 * figures.py takes the Fourier amplitudes on the simulator's own steps.

@@ -28,7 +28,34 @@ the ratio of the two baseline-subtracted readings.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/mekra.toml` on 2026-12-23 (the run that CI
+repeats), on the schematic: leaf cells netlisted from xschem with estimated wire loads, no layout
+extracted yet. The typical column is the tt corner; the worst column is the worst of tt, ss_hot,
+ss_cold and ff_cold, or of the 10 fixed-seed mismatch samples at tt where the row has samples.
+
+| row (bench figure) | typical | worst (where) | bound | state |
+|---|---|---|---|---|
+| gain into the mixer model, 2.4 to 2.5 GHz (ac.gain_db) | 15.56 dB | 15.03 dB (ss_hot) | at least 12 dB | met |
+| gain, mismatch (ac.gain_db) | | 15.15 dB (sample 5) | at least 12 dB | met |
+| noise figure at 2.45 GHz (noise.nf_db) | 3.01 dB | 3.54 dB (ss_hot) | at most 5.0 dB | met |
+| noise figure at typical, stretch (noise.nf_db) | 3.01 dB | | at most 4.0 dB | met |
+| S11, 2.4 to 2.5 GHz (sparam.s11_db) | -16.0 dB | -13.7 dB (ff_cold) | at most -7 dB | met |
+| Rollett K, 0.1 to 10 GHz (sparam.k_min) | 17.4 | 15.6 (ss_cold) | above 1 | met |
+| core current settling to 2% (startup.settle_us) | 0.27 us | 0.33 us (ss_hot) | at most 1.0 us | met |
+| mission-mode power (startup.power_mw) | 1.70 mW | | at most 2.6 mW at tt | met |
+| self-test error (system.selftest_error_db) | 0.41 dB | 0.56 dB (ff_cold) | at most 1.5 dB | met |
+| self-test error, mismatch (system.selftest_error_db) | | 0.64 dB (sample 10) | at most 1.5 dB | met |
+| whole-circuit transient gain at -30 dBm (system.gain_db) | 15.70 dB | 15.15 dB (ss_hot) | at least 12 dB | met (function_typical, function_corners) |
+| bias loop phase margin (biasloop.pm_deg) | 92.4 deg | 82.2 deg (ff_cold) | at least 45 deg | met |
+| model gain agreement (model.gain_error_db) | | | at most 0.5 dB | pending: the model is not built |
+| IIP3 from the model, stretch (model.iip3_dbm) | | | at least -12 dBm | not measured: the model is not built |
+| sequencer bench and reset test (seqbench) | | | 0 failures, 0 unknown outputs | pending: not built |
+| sequencer slack and routing (seqflow) | | | no negative slack, 0 violations | pending: not built |
+
+The self-test reads at tt are 1.15 mV of input step and 31.3 mV of output step above a 794 mV
+baseline. The estimate is compared with the mission-mode small-signal gain RFIN to RFOUT of the same
+run (14.76 dB at tt), which agrees with the ac bench's .ac gain at the same corner within 0.02 dB.
+signoff/pending lists what is still open, the plan targets missed among it.
 
 ## Ports
 
