@@ -39,6 +39,7 @@ cmeter tline 0 10p
 .options method=gear reltol=1e-4
 .save l.xdut.xlsn.l1#branch vdd#branch vrefsup#branch v(iref) v(en) v(xdut.xrf.out)
 + v(xdut.vbn) v(xdut.vbp) v(xdut.xbias.rep_out) @n.xdut.xbias.xrep.xmid.nsg13_lv_nmos[ids]
++ @n.xdut.xdet.xm3.nsg13_lv_pmos[ids]
 
 .control
 set num_threads=1
@@ -61,6 +62,7 @@ let icore_end = 0
 let out_end = 0
 let en_end = 0
 let itest = -1
+let irail = -1
 meas tran idd_avg avg vdd#branch from=1.9u to=2u
 meas tran iref_avg avg vrefsup#branch from=1.9u to=2u
 meas tran vref_avg avg v(iref) from=1.9u to=2u
@@ -68,7 +70,8 @@ meas tran icore_end avg icore from=1.9u to=2u
 meas tran out_end avg v(xdut.xrf.out) from=1.9u to=2u
 meas tran en_end find v(en) at=2u
 meas tran itest avg @n.xdut.xbias.xrep.xmid.nsg13_lv_nmos[ids] from=1.9u to=2u
-if idd_avg = 0 or iref_avg = 0 or vref_avg = 0 or icore_end = 0 or itest = -1
+meas tran irail avg @n.xdut.xdet.xm3.nsg13_lv_pmos[ids] from=1.9u to=2u
+if idd_avg = 0 or iref_avg = 0 or vref_avg = 0 or icore_end = 0 or itest = -1 or irail = -1
   echo ERROR: a settled-state measurement failed
   quit 1
 end
@@ -86,8 +89,10 @@ let power_mw = 1e3*(-idd_avg*vdd_cs - iref_avg*vref_avg)
 echo power_mw = $&power_mw
 
 * TEST-CIRCUIT CURRENT
-* What the detector's bias line sinks in mission mode; lna_det's PMOS mirror must hold it at zero.
-let testckt_na = 1e9*abs(itest)
+* The detector's bias line, which lna_det's PMOS mirror must hold at zero, and the detector's rail
+* switch, which carries every other current of lna_det. The switches and their inverters are static
+* CMOS and are not counted.
+let testckt_na = 1e9*(abs(itest) + abs(irail))
 echo testckt_na = $&testckt_na
 let core_ma = 1e3*icore_end
 echo core_ma = $&core_ma

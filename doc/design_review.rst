@@ -38,4 +38,6 @@ now stand.
      - idet is an NMOS mirror drain in bias_replica that sinks current; lna_det sources it from a
        PMOS mirror of its own behind det_en. With det_en low the PMOS mirror is cut off, so the
        idet drain sits in triode at VSS and no test-circuit current flows.
-     - startup bench, figure testckt_na (mission-mode current of the test circuits)
+     - startup bench, figure testckt_na: the mission-mode current in the idet line and in the
+       detector's rail switch, which carries every other current of lna_det (1.5 nA at tt,
+       signoff sim of the startup bench, schematic). The static CMOS of the switches is not counted.

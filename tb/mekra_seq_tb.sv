@@ -47,6 +47,13 @@ module mekra_seq_tb;
     end
   endtask
 
+  // One step: its flag within most_cycles, then a long hold with the pins unchanged.
+  task automatic hold_step(input string label, input int most_cycles, input logic [2:0] pins);
+    wait_flag(label, most_cycles);
+    #(HOLD_NS);
+    expect_pins({label, " held"}, {1'b1, pins});
+  endtask
+
   initial begin
     #(3 * TCK_NS);
     expect_pins("in reset", 4'b0000);
@@ -58,29 +65,21 @@ module mekra_seq_tb;
     expect_pins("warm-up entered", 4'b0100);
     send(3'b110);
     expect_pins("early advance ignored", 4'b0100);
-    wait_flag("warm-up", 10);
-    #(HOLD_NS);
-    expect_pins("warm-up held", 4'b1100);
+    hold_step("warm-up", 10, 3'b100);
 
     send(3'b110);
     expect_pins("baseline entered", 4'b0100);
-    wait_flag("baseline", 8);
-    #(HOLD_NS);
-    expect_pins("baseline held", 4'b1100);
+    hold_step("baseline", 8, 3'b100);
 
     send(3'b110);
     expect_pins("input entered", 4'b0110);
-    wait_flag("input", 8);
-    #(HOLD_NS);
-    expect_pins("input held", 4'b1110);
+    hold_step("input", 8, 3'b110);
 
     send(3'b111);
     expect_pins("unknown command ignored", 4'b1110);
     send(3'b110);
     expect_pins("output entered", 4'b0101);
-    wait_flag("output", 8);
-    #(HOLD_NS);
-    expect_pins("output held", 4'b1101);
+    hold_step("output", 8, 3'b101);
 
     send(3'b110);
     expect_pins("back to idle", 4'b0000);

@@ -15,7 +15,7 @@ schematic, unless said otherwise.
 | R6 gain target against self-test and follower | 12 dB at every corner, at most 18 dB at ff_cold | ac bench at the four corners (signoff run) | met: 15.56 dB at tt, 15.03 dB at ss_hot, 16.08 dB at most (ff_cold) |
 | R7 start-up limited by charge from 10 uA | 2% settling within 1 us at ss_cold | startup bench at the four corners (signoff run) | met: 0.27 us at tt, 0.33 us at ss_cold and ss_hot |
 | R8 bias-loop bench without the loop's load | phase margin at least 45 deg with every load | biasloop bench; tests/test_biasloop_copy.py checks the bench copy of the loop | met: 92 deg at tt, 82 deg at ff_cold; the copy test passes |
-| R9 first step read an unsettled baseline | baseline drift over the step's last tenth small against the input step | system bench, base_drift_uv | met: under 1 uV at every corner (figure now printed in microvolts as base_drift_uv) |
+| R9 first step read an unsettled baseline | baseline drift over the step's last tenth small against the input step | system bench, base_drift_uv | met within the simulator's resolution: the drift prints 0 at every corner, but the transient resolves TLINE only to its tolerance (reltol 1e-4 of the 0.6 to 1.0 V baseline, 60 to 100 uV), so the run shows no more than that; the figure is now printed in microvolts (base_drift_uv) |
 | R10 self-test row not judged off typical; CI time | selftest and selftest_mismatch as two rows; CI under 30 min | locked rows; CI time of the landing run | met: two rows each; signoff run 15.3 min on 8 cores; a system run takes about 8.5 min, over the plan's 4 min (pending: system_run_time) |
 | R11 EA input range at VDD/2 on slow cold silicon | loop holds the replica at VDD/2 at ss_cold | biasloop and startup at ss_cold (signoff run) | met: the loop holds the replica at VDD/2 at ss_cold (98.6 deg, start-up 0.33 us) |
 | R12 a run with the tone missing or too strong gives a number | the tester procedure rejects it | tester procedure's own tests | coming with the tester procedure (pending: tester_procedure) |
