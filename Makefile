@@ -12,7 +12,7 @@ all: netlist rtl
 # LEAF NETLISTS
 # xschem wants a writable ~/.xschem, so it gets a home of its own under build/; parallel runs
 # keep their undo buffer in memory.
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/cells/lna_rf.spice
 
 build/cells/%.spice: cells/%.sch xschemrc
 	@mkdir -p build/cells build/xhome/.xschem
@@ -20,6 +20,10 @@ build/cells/%.spice: cells/%.sch xschemrc
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/cells $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 	@grep -q '^\.subckt $*' $@ || { echo "$@ has no .subckt $*" >&2; exit 1; }
+
+# The drawn block's schematic: the hand-written lna_rf level over its two leaves.
+build/cells/lna_rf.spice: spice/lna_rf.sp build/cells/lna_core.spice build/cells/lna_follower.spice
+	{ echo '* lna_rf schematic, written by make netlist from spice/lna_rf.sp and its leaves'; cat $^; } > $@
 
 # SEQUENCER FOR D_COSIM
 rtl: build/rtl/mekra_seq.vvp

@@ -56,31 +56,3 @@ C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=RL w=2u l=20u model=rppd body=vss spicepr
 C {lab_pin.sym} 500 -30 0 0 {name=l23 lab=rl}
 C {lab_pin.sym} 500 30 0 0 {name=l24 lab=vss}
 T {2.7 kohm: out is set by its 180 fF; RL damps it} 450 80 0 0 0.2 0.2 {}
-T {wire loads} 800 -380 0 0 0.3 0.3 {}
-C {capa.sym} 800 -300 0 0 {name=Cw_g value=15f m=1 device="wire load"}
-C {lab_pin.sym} 800 -330 0 0 {name=l30 lab=g}
-C {lab_pin.sym} 800 -270 0 0 {name=l31 lab=vss}
-C {capa.sym} 900 -300 0 0 {name=Cw_gn value=10f m=1 device="wire load"}
-C {lab_pin.sym} 900 -330 0 0 {name=l32 lab=gn}
-C {lab_pin.sym} 900 -270 0 0 {name=l33 lab=vss}
-C {capa.sym} 1000 -300 0 0 {name=Cw_gp value=10f m=1 device="wire load"}
-C {lab_pin.sym} 1000 -330 0 0 {name=l34 lab=gp}
-C {lab_pin.sym} 1000 -270 0 0 {name=l35 lab=vss}
-C {capa.sym} 800 -150 0 0 {name=Cw_sn value=15f m=1 device="wire load"}
-C {lab_pin.sym} 800 -180 0 0 {name=l36 lab=sn}
-C {lab_pin.sym} 800 -120 0 0 {name=l37 lab=vss}
-C {capa.sym} 900 -150 0 0 {name=Cw_sp value=15f m=1 device="wire load"}
-C {lab_pin.sym} 900 -180 0 0 {name=l38 lab=sp}
-C {lab_pin.sym} 900 -120 0 0 {name=l39 lab=vss}
-C {capa.sym} 1000 -150 0 0 {name=Cw_out value=15f m=1 device="wire load"}
-C {lab_pin.sym} 1000 -180 0 0 {name=l40 lab=out}
-C {lab_pin.sym} 1000 -120 0 0 {name=l41 lab=vss}
-C {capa.sym} 800 0 0 0 {name=Cw_rl value=10f m=1 device="wire load"}
-C {lab_pin.sym} 800 -30 0 0 {name=l42 lab=rl}
-C {lab_pin.sym} 800 30 0 0 {name=l43 lab=vss}
-C {capa.sym} 900 0 0 0 {name=Cw_vbn value=2f m=1 device="wire load"}
-C {lab_pin.sym} 900 -30 0 0 {name=l44 lab=vbn}
-C {lab_pin.sym} 900 30 0 0 {name=l45 lab=vss}
-C {capa.sym} 1000 0 0 0 {name=Cw_vbp value=2f m=1 device="wire load"}
-C {lab_pin.sym} 1000 -30 0 0 {name=l46 lab=vbp}
-C {lab_pin.sym} 1000 30 0 0 {name=l47 lab=vss}

@@ -34,19 +34,3 @@ C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=Cout model=cap_cmim w=36u l=36u m=1 s
 C {lab_pin.sym} 400 -30 0 0 {name=l13 lab=fs}
 C {lab_pin.sym} 400 30 0 0 {name=l14 lab=rfout}
 T {1.95 pF: 33 ohm against the mixer's 150 fF} 330 50 0 0 0.2 0.2 {}
-T {wire loads} 700 -280 0 0 0.3 0.3 {}
-C {capa.sym} 700 -200 0 0 {name=Cw_fg value=10f m=1 device="wire load"}
-C {lab_pin.sym} 700 -230 0 0 {name=l20 lab=fg}
-C {lab_pin.sym} 700 -170 0 0 {name=l21 lab=vss}
-C {capa.sym} 800 -200 0 0 {name=Cw_fs value=15f m=1 device="wire load"}
-C {lab_pin.sym} 800 -230 0 0 {name=l22 lab=fs}
-C {lab_pin.sym} 800 -170 0 0 {name=l23 lab=vss}
-C {capa.sym} 900 -200 0 0 {name=Cw_rfout value=15f m=1 device="wire load"}
-C {lab_pin.sym} 900 -230 0 0 {name=l24 lab=rfout}
-C {lab_pin.sym} 900 -170 0 0 {name=l25 lab=vss}
-C {capa.sym} 700 -50 0 0 {name=Cw_vbf value=2f m=1 device="wire load"}
-C {lab_pin.sym} 700 -80 0 0 {name=l26 lab=vbf}
-C {lab_pin.sym} 700 -20 0 0 {name=l27 lab=vss}
-C {capa.sym} 800 -50 0 0 {name=Cw_vbs value=2f m=1 device="wire load"}
-C {lab_pin.sym} 800 -80 0 0 {name=l28 lab=vbs}
-C {lab_pin.sym} 800 -20 0 0 {name=l29 lab=vss}

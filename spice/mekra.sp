@@ -1,12 +1,12 @@
 * mekra: the whole analog circuit of the macro
 .include ind_q10.sp
+.include inductors.sp
 .include lna_rf.sp
 .include lna_bias.sp
 
 .subckt mekra rfin rfout tline iref en det_en sel_in sel_out vdd vss
 
-* INPUT AND DEGENERATION INDUCTORS (Q 10 models, off the drawn core)
-.param lg=4.8n lsn=3.4n lsp=3.4n
+* INPUT AND DEGENERATION INDUCTORS
 xlg rfin g ind_q10 l={lg}
 xlsn sn vss ind_q10 l={lsn}
 xlsp vdd sp ind_q10 l={lsp}
