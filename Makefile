@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist rtl seqtest system test check signoff clean
+.PHONY: all netlist rtl seqtest system test check signoff clean layout extract layout_plot
 
 all: netlist rtl
 
@@ -24,6 +24,31 @@ build/cells/%.spice: cells/%.sch xschemrc
 # The drawn block's schematic: the hand-written lna_rf level over its two leaves.
 build/cells/lna_rf.spice: spice/lna_rf.sp build/cells/lna_core.spice build/cells/lna_follower.spice
 	{ echo '* lna_rf schematic, written by make netlist from spice/lna_rf.sp and its leaves'; cat $^; } > $@
+
+# LAYOUT OF lna_rf (batch Magic, then EXTBlock over the rppd that Magic leaves out)
+# Every run redraws the cell; a Magic error, a message on its error stream, or an empty GDS fails.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/lna_rf.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_rf.tcl </dev/null \
+	  >build/layout/magic.log 2>build/layout/magic.err \
+	  || { cat build/layout/magic.err >&2; rm -f build/layout/lna_rf.gds; exit 1; }
+	@if [ -s build/layout/magic.err ]; then cat build/layout/magic.err >&2; \
+	  rm -f build/layout/lna_rf.gds; echo "Magic reported errors" >&2; exit 1; fi
+	@test -s build/layout/lna_rf.gds || { echo "Magic wrote no build/layout/lna_rf.gds" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py build/layout/lna_rf.gds lna_rf
+
+# EXTRACTION: signoff's match and Magic netlist, then the fingers folded back
+extract: build/cells/lna_rf.spice
+	signoff extract signoff/lna_rf.toml lna_rf
+	$(PYTHON) layout/fold_fingers.py build/extracted/lna_rf.spice build/extracted/lna_rf_folded.spice
+
+# LAYOUT PLOT (committed)
+layout_plot:
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/lna_rf.gds doc/lna_rf_layout.png
 
 # SEQUENCER FOR D_COSIM
 rtl: build/rtl/mekra_seq.vvp
