@@ -41,10 +41,12 @@ layout:
 	@test -s build/layout/lna_rf.gds || { echo "Magic wrote no build/layout/lna_rf.gds" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py build/layout/lna_rf.gds lna_rf
 
-# EXTRACTION: signoff's match and Magic netlist, then the fingers folded back
+# EXTRACTION: Magic's netlist (one device per finger, -D folded= leaves the project's out), its
+# fingers folded back, then signoff's match of the folded netlist against the schematic
 extract: build/cells/lna_rf.spice
+	signoff extract signoff/lna_rf.toml lna_rf -D folded= --to build/extracted/magic
+	$(PYTHON) layout/fold_fingers.py build/extracted/magic/lna_rf.spice build/extracted/lna_rf_folded.spice
 	signoff extract signoff/lna_rf.toml lna_rf
-	$(PYTHON) layout/fold_fingers.py build/extracted/lna_rf.spice build/extracted/lna_rf_folded.spice
 
 # LAYOUT PLOT (committed)
 layout_plot:
