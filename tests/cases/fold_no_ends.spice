@@ -1,0 +1,3 @@
+* Fold case: the netlist stops before .ends
+.subckt blk out sn vss
+X0 out g1 sn vss sg13_lv_nmos ad=0.19p pd=1.38u as=0.21p ps=1.5u w=1u l=0.13u
