@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist rtl seqtest system test check signoff clean layout extract layout_plot
+.PHONY: all netlist rtl seqtest system test check signoff clean
 
 all: netlist rtl
 
@@ -29,6 +29,8 @@ build/cells/lna_rf.spice: spice/lna_rf.sp build/cells/lna_core.spice build/cells
 # Every run redraws the cell; a Magic error, a message on its error stream, or an empty GDS fails.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+.PHONY: layout extract layout_plot
 
 layout:
 	@mkdir -p build/layout
