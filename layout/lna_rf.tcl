@@ -233,15 +233,16 @@ foreach k [strips 2 80] {
 rect m3 -20.1 1.6 24.8 2.6
 pin out m3 -4.0 1.6 4.0 2.6
 
-# sp and sn: sources to Metal3 and Metal4 plates over their via rows
+# sp and sn: sources to a Metal3 plate over their via rows, and a Metal4 plate over the whole
+# device, which lies two levels above the drains' Metal2
 set bp [plate 0 0 1 82 $p1 [strips 1 81] +30 -30]
 set bn [plate 0 $ny 1 34 $p1 [strips 1 33] -30 +30]
-foreach {hx band} [list 21.06 $bp 8.82 $bn] {
+foreach {hx yc band} [list 21.06 0 $bp 8.82 $ny $bn] {
     lassign $band y1 y2
     for {set bx [expr {-$hx + 0.3}]} {$bx < $hx - 1.0} {set bx [expr {$bx + 1.5}]} {
         via 3 $bx [expr {$y1 + 0.03}] [expr {$bx + 0.9}] [expr {$y2 - 0.03}]
     }
-    rect m4 [expr {-$hx}] $y1 $hx $y2
+    rect m4 [expr {-$hx}] [expr {$yc - 0.5}] $hx [expr {$yc + 0.5}]
 }
 
 # Gate feeds at the strap centres, Metal1 to TopMetal1
