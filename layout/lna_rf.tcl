@@ -114,8 +114,8 @@ proc cutbox {y w cov} {
     return [list [expr {$hi - $ch}] $hi]
 }
 
-# Metal2 landing 0.3 um wide over a short via row, lengthened away from the strip's other end
-# to meet the Metal2 area rule (M2.d)
+# Metal2 landing 0.3 um wide over the short via row of a 1 um finger, lengthened away from the
+# strip's other end to meet the Metal2 area rule (M2.d)
 proc landing {sx lo hi cov} {
     set a [expr {$lo - 0.045}]
     set b [expr {$hi + 0.045}]
@@ -167,14 +167,12 @@ proc plate {x y w nf p ks cov ecov} {
     set y1 [expr {$lo - 0.045}]
     set y2 [expr {$hi + 0.045}]
     rect m3 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-    if {$ecov ne ""} {
-        lassign [cutbox $y $w $ecov] elo ehi
-        foreach k [list 0 $nf] {
-            set sx [strip_x $x $nf $p $k]
-            via 2 [expr {$sx - 0.1}] [expr {$elo + 0.005}] [expr {$sx + 0.1}] [expr {$ehi - 0.005}]
-            if {$w < 1.5} {landing $sx $elo $ehi $ecov}
-            rect m3 [expr {$sx - 0.15}] [expr {min($elo, $y1) - 0.045}] [expr {$sx + 0.15}] [expr {max($ehi, $y2) + 0.045}]
-        }
+    lassign [cutbox $y $w $ecov] elo ehi
+    foreach k [list 0 $nf] {
+        set sx [strip_x $x $nf $p $k]
+        via 2 [expr {$sx - 0.1}] [expr {$elo + 0.005}] [expr {$sx + 0.1}] [expr {$ehi - 0.005}]
+        if {$w < 1.5} {landing $sx $elo $ehi $ecov}
+        rect m3 [expr {$sx - 0.15}] [expr {min($elo, $y1) - 0.045}] [expr {$sx + 0.15}] [expr {max($ehi, $y2) + 0.045}]
     }
     return [list $y1 $y2]
 }
