@@ -78,13 +78,15 @@ system: all
 test: all seqtest
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout extract
+	signoff run signoff/lna_rf.toml
 	signoff run signoff/mekra.toml
 
-# CI: own tests, the open items, then the sign-off verdict as the last line
-check: test
+# CI: own tests, the open items, then the drawn block's verdict and the whole circuit's, last
+check: test layout extract
 	@echo "== signoff/pending"
 	@cat signoff/pending
+	signoff run signoff/lna_rf.toml
 	signoff run signoff/mekra.toml
 
 clean:
