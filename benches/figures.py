@@ -169,6 +169,21 @@ def noise_figures(values, source="onoise_rs"):
     return 20 * math.log10(total / from_source), shares
 
 
+def poly_resistor_noise(values):
+    """Output noise densities of the kit's poly resistors, found by name.
+
+    The kit's rppd and rhigh are subcircuits around one r3_cmc element named NR1, so each one's
+    whole share is listed as onoise_n.PATH.nr1 wherever it sits, extracted or not.
+    """
+    pattern = re.compile(r"onoise_n\.\S+\.nr1")
+    names = [name for name in values if pattern.fullmatch(name)]
+    if not names:
+        raise FigureError("noise: no poly resistor among the contributors")
+    if all(values[name] == 0 for name in names):
+        raise FigureError("noise: the poly resistors make no noise")
+    return {name: abs(values[name]) for name in names}
+
+
 # SETTLING
 
 def settle_time(time, value, t0, tol=0.02, final_span=0.02):
@@ -304,10 +319,18 @@ def bench_sparam(folder):
 
 
 def bench_noise(folder):
-    nf, shares = noise_figures(read_printed(os.path.join(folder, "noise_all.txt")))
+    values = read_printed(os.path.join(folder, "noise_all.txt"))
+    nf, shares = noise_figures(values)
     for share, name in shares[:6]:
         print(f"contributor {name}: {100 * share:.1f} %")
-    return {"nf_db": nf, "top_share_pct": 100 * shares[0][0]}
+    poly = poly_resistor_noise(values)
+    total = abs(values["onoise_spectrum"])
+    return {
+        "nf_db": nf,
+        "top_share_pct": 100 * shares[0][0],
+        "poly_count": len(poly),
+        "poly_share_pct": 100 * sum((density / total) ** 2 for density in poly.values()),
+    }
 
 
 def bench_startup(folder):

@@ -39,8 +39,11 @@ end
 * NOISE
 noise v(rfout) vsrc lin 1 2.45e9 2.45e9 1
 setplot noise1
-if onoise_n.xdut.xrf.xcore.xrl.nr1 <= 0
-  echo ERROR: rppd load makes no thermal noise
+* The rppd that sets the follower's bias, in lna_bias, stays on the schematic when lna_rf is
+* extracted; its noise reaches RFOUT through vbf (about 13 pV/rtHz at tt). figures.py also finds
+* every poly resistor's share by name and fails if there is none.
+if onoise_n.xdut.xbias.xrep.xrf.nr1 <= 0
+  echo ERROR: the follower bias rppd makes no thermal noise
   quit 1
 end
 if onoise_rs <= 0

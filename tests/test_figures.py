@@ -74,6 +74,32 @@ def test_noise_bad_input_fails(name):
         figures.noise_figures(figures.read_printed(case(name)))
 
 
+def test_poly_resistor_noise_found_by_name():
+    # one poly resistor at 1.79 nV/rtHz of 5: a 12.8 % share; its thermal part is not a second device
+    values = figures.read_printed(case("noise_known.txt"))
+    poly = figures.poly_resistor_noise(values)
+    assert poly == {"onoise_n.x1.xr1.nr1": pytest.approx(1.788854382e-09, rel=1e-9)}
+    assert (poly["onoise_n.x1.xr1.nr1"] / 5e-9) ** 2 == pytest.approx(0.128, abs=1e-6)
+
+
+def test_bench_noise_prints_poly_share(tmp_path):
+    shutil.copy(case("noise_known.txt"), tmp_path / "noise_all.txt")
+    result = figures.bench_noise(str(tmp_path))
+    assert result["nf_db"] == pytest.approx(10 * math.log10(25 / 9), abs=1e-9)
+    assert result["poly_count"] == 1
+    assert result["poly_share_pct"] == pytest.approx(12.8, abs=1e-4)
+
+
+@pytest.mark.parametrize("name", ["noise_no_poly.txt", "noise_zero_poly.txt"])
+def test_poly_resistor_noise_missing_or_zero_fails(name, tmp_path):
+    values = figures.read_printed(case(name))
+    with pytest.raises(figures.FigureError):
+        figures.poly_resistor_noise(values)
+    shutil.copy(case(name), tmp_path / "noise_all.txt")
+    with pytest.raises(figures.FigureError):
+        figures.bench_noise(str(tmp_path))
+
+
 # SETTLING
 
 def ramp_record(tau, t0, final, start, end=2e-6, steps=4000):
