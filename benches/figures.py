@@ -300,6 +300,18 @@ def selftest_estimate(vbase, vin, vout):
     return 10 * math.log10((vout - vbase) / (vin - vbase))
 
 
+def reads_settled(input_step, drifts, share=0.02):
+    """Each read's drift over its window stays within share of the input step.
+
+    A read that still moves by 2% of the input step is off by several percent, and the estimate
+    by a tenth of a dB or more: the hold was too short for TLINE's settling.
+    """
+    limit = share * abs(input_step)
+    for name, drift in drifts.items():
+        if abs(drift) > limit:
+            raise FigureError(f"selftest: {name} {drift:g} is over {100 * share:g}% of the input step, TLINE still settling")
+
+
 # BENCHES
 
 def run_dir():
@@ -387,7 +399,9 @@ def bench_system(folder):
     # The gain stands on its own: a reading that gives no estimate leaves only the self-test
     # figures out, so their rows fail as not measured.
     mv = [need(log, name, "run.log") for name in ("vbase_mv", "vin_mv", "vout_mv")]
+    drifts = {name: need(log, name, "run.log") * 1e-3 for name in ("base_drift_uv", "in_drift_uv", "out_drift_uv")}
     try:
+        reads_settled(mv[1] - mv[0], drifts)
         figures["estimate_db"] = selftest_estimate(*mv)
     except FigureError as error:
         print(f"figures.py system: {error}; no self-test estimate", file=sys.stderr)

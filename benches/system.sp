@@ -2,6 +2,46 @@ Mekra whole circuit with its sequencer: enable, self-test command sequence, tone
 .include ../spice/mekra.sp
 .csparam vdd_cs = {vdd}
 
+* TIMELINE
+* TCK runs at 13.9 MHz (72 ns), under the test port's 14 MHz; rising edges come at (k + 0.5) tck and
+* the tester changes its inputs on the falling edges k tck. A command taken on rising edge m + 0.5
+* is shifted from edge m - 3. The warm-up lasts the sequencer's 8-cycle dwell plus one, the
+* baseline its 6-cycle dwell plus one: TLINE does not move from warm-up to baseline, so the
+* baseline is read after 16 cycles (1.15 us) of warm-up settling.
+* The input and output steps are held for 12 TLINE time constants at the slowest corner, longer
+* than the sequencer's dwell. After a tap turns on, TLINE settles with a time constant of 56 ns at
+* tt, 73 ns at ss_hot and 74 to 78 ns at ss_cold (scratch runs of this bench, tail fitted over the
+* step's second half); 12 x 77 ns is 924 ns, 13 cycles. At ss_cold the reads then sit 2.6 uV from
+* their final values, 0.25% of the input step and 0.01 dB of the estimate. Set hold_cycles again
+* from a new fit whenever the detector changes.
+.param tck = 72n
+.param hold_cycles = 13
+.param cmd_start = 18
+.param cmd_base = {cmd_start + 9}
+.param cmd_input = {cmd_base + 7}
+.param cmd_output = {cmd_input + hold_cycles}
+.param run_end = {(cmd_output + hold_cycles + 0.5)*tck}
+* Reads and tone windows: 60 ns (147 periods of 2.45 GHz) ending 2 ns before each step's end.
+* The reference tone comes on 40 ns before its window (the tone gain settles to 0.005 dB within
+* 25 ns). The test tone comes on with the baseline step: it moves TLINE by about 5 uV through the
+* bias lines, which settles in about 450 ns at tt.
+.param read_end_base = {(cmd_input + 0.5)*tck - 2n}
+.param read_end_input = {(cmd_output + 0.5)*tck - 2n}
+.param read_end_output = {run_end - 2n}
+.param window = 60n
+.param lead = 40n
+.param ref_end = {(cmd_start - 3)*tck}
+.csparam tck_cs = {tck}
+.csparam run_end_cs = {run_end}
+.csparam ref_end_cs = {ref_end}
+.csparam read_end_base_cs = {read_end_base}
+.csparam read_end_input_cs = {read_end_input}
+.csparam read_end_output_cs = {read_end_output}
+.csparam window_cs = {window}
+.csparam frame_base_cs = {cmd_base*tck}
+.csparam frame_input_cs = {cmd_input*tck}
+.csparam frame_output_cs = {cmd_output*tck}
+
 * DEVICE UNDER TEST
 xdut rfin rfout tline iref en det_en sel_in sel_out vdd 0 mekra
 
@@ -16,20 +56,24 @@ ven en_s 0 dc {vdd} pwl(0 0 10n 0 11n {vdd})
 ren en_s en_a 50
 xben en en_a vdd 0 sg13g2_buf_1
 
-* TEST PORT FROM THE TESTER (10 MHz, inputs change on the falling TCK edge)
-* Commands: START 101 at 1.1 us, then NEXT 110 once TDO is high, entering baseline at 2.35 us,
-* input at 3.05 us and output at 3.75 us.
-vtck tck_s 0 dc 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+* TEST PORT FROM THE TESTER
+* START 101 is shifted from 1.08 us (1.07 us after EN) and taken at 1.33 us; NEXT 110 follows as
+* soon as the dwell allows (warm-up, baseline) or after the hold (input and output).
+vtck tck_s 0 dc 0 pulse(0 {vdd} {tck/2} 1n 1n {tck/2 - 1n} {tck})
 rtck tck_s tck 50
-vtsel tsel_s 0 dc 0 pwl(0 0 1.1u 0 1.101u {vdd} 1.4u {vdd} 1.401u 0
-+ 2.0u 0 2.001u {vdd} 2.3u {vdd} 2.301u 0
-+ 2.7u 0 2.701u {vdd} 3.0u {vdd} 3.001u 0
-+ 3.4u 0 3.401u {vdd} 3.7u {vdd} 3.701u 0)
+vtsel tsel_s 0 dc 0 pwl(0 0
++ {(cmd_start - 3)*tck} 0 {(cmd_start - 3)*tck + 1n} {vdd} {cmd_start*tck} {vdd} {cmd_start*tck + 1n} 0
++ {(cmd_base - 3)*tck} 0 {(cmd_base - 3)*tck + 1n} {vdd} {cmd_base*tck} {vdd} {cmd_base*tck + 1n} 0
++ {(cmd_input - 3)*tck} 0 {(cmd_input - 3)*tck + 1n} {vdd} {cmd_input*tck} {vdd} {cmd_input*tck + 1n} 0
++ {(cmd_output - 3)*tck} 0 {(cmd_output - 3)*tck + 1n} {vdd} {cmd_output*tck} {vdd} {cmd_output*tck + 1n} 0)
 rtsel tsel_s tsel 50
-vtdi tdi_s 0 dc 0 pwl(0 0 1.1u 0 1.101u {vdd} 1.2u {vdd} 1.201u 0 1.3u 0 1.301u {vdd} 1.4u {vdd} 1.401u 0
-+ 2.0u 0 2.001u {vdd} 2.2u {vdd} 2.201u 0
-+ 2.7u 0 2.701u {vdd} 2.9u {vdd} 2.901u 0
-+ 3.4u 0 3.401u {vdd} 3.6u {vdd} 3.601u 0)
+vtdi tdi_s 0 dc 0 pwl(0 0
++ {(cmd_start - 3)*tck} 0 {(cmd_start - 3)*tck + 1n} {vdd} {(cmd_start - 2)*tck} {vdd}
++ {(cmd_start - 2)*tck + 1n} 0 {(cmd_start - 1)*tck} 0 {(cmd_start - 1)*tck + 1n} {vdd}
++ {cmd_start*tck} {vdd} {cmd_start*tck + 1n} 0
++ {(cmd_base - 3)*tck} 0 {(cmd_base - 3)*tck + 1n} {vdd} {(cmd_base - 1)*tck} {vdd} {(cmd_base - 1)*tck + 1n} 0
++ {(cmd_input - 3)*tck} 0 {(cmd_input - 3)*tck + 1n} {vdd} {(cmd_input - 1)*tck} {vdd} {(cmd_input - 1)*tck + 1n} 0
++ {(cmd_output - 3)*tck} 0 {(cmd_output - 3)*tck + 1n} {vdd} {(cmd_output - 1)*tck} {vdd} {(cmd_output - 1)*tck + 1n} 0)
 rtdi tdi_s tdi 50
 
 * SEQUENCER (Icarus through d_cosim)
@@ -45,12 +89,15 @@ xbselin sel_in selin_a vdd 0 sg13g2_buf_1
 xbselout sel_out selout_a vdd 0 sg13g2_buf_1
 
 * RF SOURCE AND LOADS
-* A -50 dBm tone (2 mV peak EMF) from 0.75 to 1.0 us, in mission mode before the command, gives the
-* small-signal reference. The -30 dBm test tone (20 mV peak EMF) runs from 100 ns before the baseline
-* step to the end of the run. The warm-up needs no tone, and every step with a tone on costs run time.
+* A -50 dBm tone (2 mV peak EMF) in mission mode, before the command, gives the small-signal
+* reference. The -30 dBm test tone (20 mV peak EMF) comes on with the baseline step and stays on
+* through the baseline, input and output reads, as the tester applies it; the gain window is the
+* baseline read's. The warm-up needs no tone, and every step with a tone on costs run time: the
+* tone holds the step near 10 ps, where the steps without it are 100 ps or more.
 * d_cosim's simulator can't be run a second time in one ngspice process, so the reference can't
 * come from an .ac analysis after the transient.
-venv env 0 pwl(0 0 0.75u 0 0.7501u 2m 1.0u 2m 1.0001u 0 2.25u 0 2.2501u 20m)
+venv env 0 pwl(0 0 {ref_end - window - lead} 0 {ref_end - window - lead + 0.1n} 2m {ref_end} 2m
++ {ref_end + 0.1n} 0 {(cmd_base + 0.5)*tck} 0 {(cmd_base + 0.5)*tck + 0.1n} 20m)
 bemf emf 0 v = v(env)*sin(2*pi*2.45e9*time)
 rs emf rfin 50 temp=16.85
 cmix rfout 0 150f
@@ -67,10 +114,33 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-tran 0.1n 4.45u
+let sim_length_us = 1e6*run_end_cs
+echo sim_length_us = $&sim_length_us
+* Steps without the tone may grow to 0.5 ns; TLINE moves on tens of nanoseconds.
+tran 0.1n $&run_end_cs 0 0.5n
+
+* WINDOWS
+let tone_f0 = 2.45e9
+let tone_t2 = read_end_base_cs
+let tone_t1 = tone_t2 - window_cs
+let ref_t2 = ref_end_cs
+let ref_t1 = ref_t2 - window_cs
+let in_t2 = read_end_input_cs
+let in_t1 = in_t2 - window_cs
+let out_t2 = read_end_output_cs
+let out_t1 = out_t2 - window_cs
+echo tone_f0 = $&tone_f0
+echo tone_t1 = $&tone_t1
+echo tone_t2 = $&tone_t2
+echo ref_t1 = $&ref_t1
+echo ref_t2 = $&ref_t2
 
 * SEQUENCE CHECKS
 * Each value starts out of range, because a failed meas keeps an old one.
+let warm_at = frame_base_cs - tck_cs
+let base_at = tone_t1
+let in_at = in_t1
+let out_at = out_t1
 let en_end = -1
 let det_warm = -1
 let selin_base = -1
@@ -81,16 +151,17 @@ let tdo_warm = -1
 let tdo_base = -1
 let tdo_in = -1
 let tdo_out = -1
-meas tran en_end find v(en) at=1u
-meas tran det_warm find v(det_en) at=2u
-meas tran selin_base find v(sel_in) at=2.7u
-meas tran selin_in find v(sel_in) at=3.4u
-meas tran selout_in find v(sel_out) at=3.4u
-meas tran selout_out find v(sel_out) at=4.1u
-meas tran tdo_warm find v(tdo) at=2.3u
-meas tran tdo_base find v(tdo) at=3.0u
-meas tran tdo_in find v(tdo) at=3.7u
-meas tran tdo_out find v(tdo) at=4.4u
+meas tran en_end find v(en) at=$&ref_t1
+meas tran det_warm find v(det_en) at=$&warm_at
+meas tran selin_base find v(sel_in) at=$&base_at
+meas tran selin_in find v(sel_in) at=$&in_at
+meas tran selout_in find v(sel_out) at=$&in_at
+meas tran selout_out find v(sel_out) at=$&out_at
+* TDO at each command's TSEL fall, and before the output read
+meas tran tdo_warm find v(tdo) at=$&frame_base_cs
+meas tran tdo_base find v(tdo) at=$&frame_input_cs
+meas tran tdo_in find v(tdo) at=$&frame_output_cs
+meas tran tdo_out find v(tdo) at=$&out_at
 let high = 0.9*vdd_cs
 let low = 0.1*vdd_cs
 if en_end < high or det_warm < high or selin_in < high or selout_out < high
@@ -106,27 +177,17 @@ if tdo_warm < high or tdo_base < high or tdo_in < high or tdo_out < high
   quit 1
 end
 
-* GAIN AND REFERENCE WINDOWS, 490 PERIODS EACH
-* The test-tone window sits in the baseline step (taps off, x shunted); the reference window is
-* mission mode (EN high, sequencer idle, outputs low).
-let tone_f0 = 2.45e9
-let tone_t1 = 2.5e-6
-let tone_t2 = 2.7e-6
-let ref_t1 = 0.8e-6
-let ref_t2 = 1.0e-6
-echo tone_f0 = $&tone_f0
-echo tone_t1 = $&tone_t1
-echo tone_t2 = $&tone_t2
-echo ref_t1 = $&ref_t1
-echo ref_t2 = $&ref_t2
+* REFERENCE WINDOW
+* The test-tone window sits at the end of the baseline step (taps off, x shunted); the reference
+* window is mission mode (EN high, sequencer idle, outputs low).
 let ref_core = -1
 let ref_det = -1
 let ref_selin = -1
 let ref_selout = -1
-meas tran ref_core avg l.xdut.xlsn.l1#branch from=0.8u to=1.0u
-meas tran ref_det max v(det_en) from=0.8u to=1.0u
-meas tran ref_selin max v(sel_in) from=0.8u to=1.0u
-meas tran ref_selout max v(sel_out) from=0.8u to=1.0u
+meas tran ref_core avg l.xdut.xlsn.l1#branch from=$&ref_t1 to=$&ref_t2
+meas tran ref_det max v(det_en) from=$&ref_t1 to=$&ref_t2
+meas tran ref_selin max v(sel_in) from=$&ref_t1 to=$&ref_t2
+meas tran ref_selout max v(sel_out) from=$&ref_t1 to=$&ref_t2
 if abs(ref_det) > low or abs(ref_selin) > low or abs(ref_selout) > low
   echo ERROR: the reference window is not in mission mode
   quit 1
@@ -138,18 +199,38 @@ if ac_core_ma < 0.6 or ac_core_ma > 1.1
 end
 echo ac_core_ma = $&ac_core_ma
 
-* TESTER READINGS, LAST TENTH OF EACH 700 NS STEP
+* TESTER READINGS, LAST 60 NS OF EACH STEP
+* Each read's drift is its last 10 ns against its first 10 ns; figures.py leaves the self-test
+* estimate out when a read still drifts by more than 2% of the input step.
 let vbase = -1
 let vin = -1
 let vout = -1
+meas tran vbase avg v(tline) from=$&tone_t1 to=$&tone_t2
+meas tran vin avg v(tline) from=$&in_t1 to=$&in_t2
+meas tran vout avg v(tline) from=$&out_t1 to=$&out_t2
+let e0 = tone_t1 + 10n
+let e1 = tone_t2 - 10n
+let e2 = in_t1 + 10n
+let e3 = in_t2 - 10n
+let e4 = out_t1 + 10n
+let e5 = out_t2 - 10n
 let base_start = -1
 let base_end = -1
-meas tran vbase avg v(tline) from=2.98u to=3.05u
-meas tran vin avg v(tline) from=3.68u to=3.75u
-meas tran vout avg v(tline) from=4.38u to=4.45u
-meas tran base_start avg v(tline) from=2.98u to=2.99u
-meas tran base_end avg v(tline) from=3.04u to=3.05u
+let in_start = -1
+let in_end = -1
+let out_start = -1
+let out_end = -1
+meas tran base_start avg v(tline) from=$&tone_t1 to=$&e0
+meas tran base_end avg v(tline) from=$&e1 to=$&tone_t2
+meas tran in_start avg v(tline) from=$&in_t1 to=$&e2
+meas tran in_end avg v(tline) from=$&e3 to=$&in_t2
+meas tran out_start avg v(tline) from=$&out_t1 to=$&e4
+meas tran out_end avg v(tline) from=$&e5 to=$&out_t2
 if vbase <= 0 or vin <= 0 or vout <= 0 or base_start <= 0 or base_end <= 0
+  echo ERROR: a TLINE reading failed or is not above VSS
+  quit 1
+end
+if in_start <= 0 or in_end <= 0 or out_start <= 0 or out_end <= 0
   echo ERROR: a TLINE reading failed or is not above VSS
   quit 1
 end
@@ -159,12 +240,16 @@ let vout_mv = 1e3*vout
 let input_step_mv = vin_mv - vbase_mv
 let output_step_mv = vout_mv - vbase_mv
 let base_drift_uv = 1e6*(base_end - base_start)
+let in_drift_uv = 1e6*(in_end - in_start)
+let out_drift_uv = 1e6*(out_end - out_start)
 echo vbase_mv = $&vbase_mv
 echo vin_mv = $&vin_mv
 echo vout_mv = $&vout_mv
 echo input_step_mv = $&input_step_mv
 echo output_step_mv = $&output_step_mv
 echo base_drift_uv = $&base_drift_uv
+echo in_drift_uv = $&in_drift_uv
+echo out_drift_uv = $&out_drift_uv
 
 * WAVEFORMS FROM THE REFERENCE WINDOW TO THE END OF THE GAIN WINDOW
 * figures.py takes the Fourier amplitudes on the simulator's own steps.

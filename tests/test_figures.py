@@ -265,7 +265,7 @@ def test_system_bench_figures(tmp_path):
     assert result["selftest_error_db"] == pytest.approx(expected_error, abs=0.02)
 
 
-@pytest.mark.parametrize("drop", ["vin_mv", "ref_t1", "tone_t2"])
+@pytest.mark.parametrize("drop", ["vin_mv", "ref_t1", "tone_t2", "in_drift_uv"])
 def test_system_bench_missing_value_fails(tmp_path, drop):
     system_log(tmp_path, drop)
     write_tone(str(tmp_path), 6.3, 5.9)
@@ -282,6 +282,27 @@ def test_system_bench_no_input_step_keeps_gain(tmp_path):
     result = figures.bench_system(str(tmp_path))
     assert result["gain_db"] == pytest.approx(20 * math.log10(5.9), abs=0.02)
     assert "selftest_error_db" not in result and "estimate_db" not in result
+
+
+@pytest.mark.parametrize("name,drift", [("in_drift_uv", 50.0), ("out_drift_uv", -50.0), ("base_drift_uv", 41.0)])
+def test_system_bench_unsettled_read_keeps_gain(tmp_path, name, drift):
+    # a 2 mV input step allows 40 uV of drift in each read; past it the estimate is left out
+    system_log(tmp_path)
+    text = (tmp_path / "run.log").read_text()
+    text = "".join(f"{name} = {drift}\n" if line.startswith(name) else line for line in text.splitlines(True))
+    (tmp_path / "run.log").write_text(text)
+    write_tone(str(tmp_path), 6.3, 5.9)
+    result = figures.bench_system(str(tmp_path))
+    assert result["gain_db"] == pytest.approx(20 * math.log10(5.9), abs=0.02)
+    assert "selftest_error_db" not in result and "estimate_db" not in result
+
+
+def test_reads_settled_limit():
+    figures.reads_settled(2e-3, {"in_drift_uv": 39e-6, "out_drift_uv": -39e-6})
+    with pytest.raises(figures.FigureError):
+        figures.reads_settled(2e-3, {"in_drift_uv": 1e-6, "out_drift_uv": -41e-6})
+    with pytest.raises(figures.FigureError):
+        figures.reads_settled(-2e-3, {"in_drift_uv": 41e-6})
 
 
 def test_system_bench_silent_reference_fails(tmp_path):
