@@ -74,6 +74,32 @@ def test_noise_bad_input_fails(name):
         figures.noise_figures(figures.read_printed(case(name)))
 
 
+def test_poly_resistor_noise_found_by_name():
+    # one poly resistor at 1.79 nV/rtHz of 5: a 12.8 % share; its thermal part is not a second device
+    values = figures.read_printed(case("noise_known.txt"))
+    poly = figures.poly_resistor_noise(values)
+    assert poly == {"onoise_n.x1.xr1.nr1": pytest.approx(1.788854382e-09, rel=1e-9)}
+    assert (poly["onoise_n.x1.xr1.nr1"] / 5e-9) ** 2 == pytest.approx(0.128, abs=1e-6)
+
+
+def test_bench_noise_prints_poly_share(tmp_path):
+    shutil.copy(case("noise_known.txt"), tmp_path / "noise_all.txt")
+    result = figures.bench_noise(str(tmp_path))
+    assert result["nf_db"] == pytest.approx(10 * math.log10(25 / 9), abs=1e-9)
+    assert result["poly_count"] == 1
+    assert result["poly_share_pct"] == pytest.approx(12.8, abs=1e-4)
+
+
+@pytest.mark.parametrize("name", ["noise_no_poly.txt", "noise_zero_poly.txt"])
+def test_poly_resistor_noise_missing_or_zero_fails(name, tmp_path):
+    values = figures.read_printed(case(name))
+    with pytest.raises(figures.FigureError):
+        figures.poly_resistor_noise(values)
+    shutil.copy(case(name), tmp_path / "noise_all.txt")
+    with pytest.raises(figures.FigureError):
+        figures.bench_noise(str(tmp_path))
+
+
 # SETTLING
 
 def ramp_record(tau, t0, final, start, end=2e-6, steps=4000):
@@ -239,7 +265,7 @@ def test_system_bench_figures(tmp_path):
     assert result["selftest_error_db"] == pytest.approx(expected_error, abs=0.02)
 
 
-@pytest.mark.parametrize("drop", ["vin_mv", "ref_t1", "tone_t2"])
+@pytest.mark.parametrize("drop", ["vin_mv", "ref_t1", "tone_t2", "in_drift_uv"])
 def test_system_bench_missing_value_fails(tmp_path, drop):
     system_log(tmp_path, drop)
     write_tone(str(tmp_path), 6.3, 5.9)
@@ -256,6 +282,27 @@ def test_system_bench_no_input_step_keeps_gain(tmp_path):
     result = figures.bench_system(str(tmp_path))
     assert result["gain_db"] == pytest.approx(20 * math.log10(5.9), abs=0.02)
     assert "selftest_error_db" not in result and "estimate_db" not in result
+
+
+@pytest.mark.parametrize("name,drift", [("in_drift_uv", 50.0), ("out_drift_uv", -50.0), ("base_drift_uv", 41.0)])
+def test_system_bench_unsettled_read_keeps_gain(tmp_path, name, drift):
+    # a 2 mV input step allows 40 uV of drift in each read; past it the estimate is left out
+    system_log(tmp_path)
+    text = (tmp_path / "run.log").read_text()
+    text = "".join(f"{name} = {drift}\n" if line.startswith(name) else line for line in text.splitlines(True))
+    (tmp_path / "run.log").write_text(text)
+    write_tone(str(tmp_path), 6.3, 5.9)
+    result = figures.bench_system(str(tmp_path))
+    assert result["gain_db"] == pytest.approx(20 * math.log10(5.9), abs=0.02)
+    assert "selftest_error_db" not in result and "estimate_db" not in result
+
+
+def test_reads_settled_limit():
+    figures.reads_settled(2e-3, {"in_drift_uv": 39e-6, "out_drift_uv": -39e-6})
+    with pytest.raises(figures.FigureError):
+        figures.reads_settled(2e-3, {"in_drift_uv": 1e-6, "out_drift_uv": -41e-6})
+    with pytest.raises(figures.FigureError):
+        figures.reads_settled(-2e-3, {"in_drift_uv": 41e-6})
 
 
 def test_system_bench_silent_reference_fails(tmp_path):
