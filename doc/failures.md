@@ -56,3 +56,43 @@ runs at tt unless said otherwise.
   detector turns that into millivolts at TLINE. The hold resistor is now about 20 kohm, which drains
   the charge within 20 ns and, against the 300 fF at x, does not load the tone. With the tone off,
   the step at ss_cold fell from -9.2 mV to -0.07 mV (scratch rerun of the ss_cold system deck).
+
+## Layout of lna_rf
+
+- **The first drawing lost 4.3 dB of gain.** Extracted at tt, the first lna_rf gave 13.1 dB against
+  17.4 dB on the schematic (12.5 dB at ss_hot). Wiring capacitance on out, on both gates and on fg
+  did it: source and drain Metal2 ran side by side on every finger, the gate straps ran under the
+  drain stubs, the out bus was wide Metal2 and Metal3, and supply bars ran under Cin. Source and
+  drain vias now sit at opposite ends of the strips, the poly contacts only on the feed side, out
+  is a 1 um Metal3 bus, and no supply runs under Cin (16.6 dB folded at tt, `signoff sim
+  signoff/lna_rf.toml rf --corner tt`).
+- **Dummies that LVS counted as devices.** Dummy gates tied to vss or vdd while their diffusion sat
+  on sn or sp made live transistors from the source net to the rail. Each dummy's gate now goes to
+  its own outer strip, so every terminal is on one net and LVS drops it.
+- **Mf's dummies sat between vdd and fs.** The outer strips were on vdd but the first active strip
+  on fs. The strips now alternate with vdd on the odd ones and fs on the inner even ones.
+- **The MOS generator moves the device off the origin.** With poly contacts on one side only, the
+  kit's generator shifts the device 0.095 um, which left Metal1 notches. Each MOS is now placed by
+  its diffusion centre.
+- **The via generators refused every via.** They read the box in internal units, so under `units
+  microns` every call failed. The script switches units around each call.
+- **The layout fault broke the build instead of LVS.** With `make layout extract` as its build,
+  the planted via fault stopped inside the extraction's own match, which counts as no catch. The
+  fault's build now only redraws the GDS, and lvs judges it.
+
+## Whole-circuit bench and faults
+
+- **A looser step control moved the readings.** `xtrtol=7` cut a system run from 645 to 370 s but
+  moved the output step by 3% and the self-test error by 0.07 dB, because the detector's DC output
+  follows the waveform's accuracy. trtol stays at 1.
+- **A tone started late shifted the baseline.** A test tone switched on 40 ns before the baseline
+  read moved the baseline 5 to 6 uV through the bias lines (0.03 dB of estimate), and took about
+  450 ns to settle. The tone now comes on with the baseline step.
+- **The old reads at ss_cold were not settled.** The 700 ns step read the ss_cold input step 6.6%
+  low, so the self-test error printed 0.15 dB where it was about 0.43 dB. The bench now prints and
+  checks each read's drift, and the estimate is dropped when a read drifts more than 2% of the
+  input step.
+- **Moving Cc to the replica output did not hurt the loop.** The error amplifier stays single-pole
+  with Cc on rep_out, so the margin stayed above 83 deg at every corner, and the slip was no use as
+  a fault. The planted slip is Cp1's bottom plate on vdd instead of gp, which takes the margin to
+  39 deg at ff_cold.
