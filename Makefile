@@ -60,3 +60,25 @@ check: test
 
 clean:
 	rm -rf build
+
+# CROSSINGS OF THE SPECIFICATION'S RANGES (outside CI)
+# The short benches at the locked corners and every crossing, the system bench at the crossings
+# where the detector reads least and most, then doc/crossings.md from their logs. A failed run is
+# written down and fails the target once the document is written.
+.PHONY: crossings
+CROSSINGS_SHORT := tt,ss_hot,ss_cold,ff_cold,ss_cold_high,ss_hot_high,ff_hot_low,ff_hot_high,ff_cold_low,sf_cold_low,sf_hot_low,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_high,ss_hot_bcs,ss_cold_bcs,ff_cold_wcs,ff_hot_wcs
+CROSSINGS_SYSTEM := ss_hot_bcs,ff_cold_wcs
+CROSSINGS_SHORT_RUN := signoff sim crossings/mekra.toml ac noise sparam startup biasloop --corner $(CROSSINGS_SHORT) --samples 0 -j 3 --out build/crossings/short
+CROSSINGS_SYSTEM_RUN := signoff sim crossings/mekra.toml system --corner $(CROSSINGS_SYSTEM) --samples 0 -j 2 --out build/crossings/system
+CROSSINGS_DATE := $(shell date -u '+%Y-%m-%d')
+
+crossings: all
+	signoff validate crossings/mekra.toml
+	-$(CROSSINGS_SHORT_RUN)
+	@mkdir -p build/crossings/short
+	@printf '%s\n%s\n' '$(CROSSINGS_SHORT_RUN)' '$(CROSSINGS_DATE)' > build/crossings/short/command.txt
+	-$(CROSSINGS_SYSTEM_RUN)
+	@mkdir -p build/crossings/system
+	@printf '%s\n%s\n' '$(CROSSINGS_SYSTEM_RUN)' '$(CROSSINGS_DATE)' > build/crossings/system/command.txt
+	$(PYTHON) crossings/report.py crossings/mekra.toml build/crossings/short build/crossings/system \
+	  $(CROSSINGS_SHORT) $(CROSSINGS_SYSTEM) doc/crossings.md

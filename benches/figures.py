@@ -310,6 +310,24 @@ def bench_noise(folder):
     return {"nf_db": nf, "top_share_pct": 100 * shares[0][0]}
 
 
+TEST_CIRCUIT_PARTS = ("det_na", "tsw_na", "shunt_na", "drive_na", "idet_line_na")
+
+
+def test_circuit_current(values):
+    """Mission-mode current of the test circuits, nA: the sum of the parts that the deck prints.
+
+    Each part is a current drawn from a supply, or the idet line's current. The line is fed partly
+    through the detector's rail switch, so the sum can count that share twice and errs high. A part
+    below -1 pA returns current into its supply, which only a wrong sign or a wrong terminal gives,
+    and stops the run.
+    """
+    parts = [need(values, name, "run.log") for name in TEST_CIRCUIT_PARTS]
+    for name, part in zip(TEST_CIRCUIT_PARTS, parts):
+        if part < -1e-3:
+            raise FigureError(f"run.log: {name} = {part} nA flows back into its supply")
+    return sum(parts)
+
+
 def bench_startup(folder):
     log = read_log(os.path.join(folder, "run.log"))
     columns = read_wrdata(os.path.join(folder, "startup.dat"))
@@ -317,7 +335,8 @@ def bench_startup(folder):
     if len(signals) != 1:
         raise FigureError(f"startup.dat: expected one signal, found {signals}")
     settle, final = settle_time(columns["scale"], columns[signals[0]], need(log, "en_time", "run.log"))
-    return {"settle_us": settle * 1e6, "final_ma": abs(final) * 1e3}
+    return {"settle_us": settle * 1e6, "final_ma": abs(final) * 1e3,
+            "testckt_na": test_circuit_current(log)}
 
 
 def bench_loop(folder):

@@ -13,11 +13,14 @@ iref refsup iref 10u
 rref refsup iref 10Meg
 
 * CONTROL PINS
-* The drivers are the sequencer's kit buffers on their own supply, outside the macro's power.
-vdrv drv 0 {vdd}
-ven en_s 0 pwl(0 0 10n 0 11n {vdd})
+* EN's driver has a supply of its own. The sequencer's kit buffers for det_en, sel_in and sel_out
+* sit on drv, so their current is counted with the test circuits. EN's dc value (high) serves the
+* mission-mode operating point after the transient, which starts from zero.
+vdrven drven 0 {vdd}
+ven en_s 0 dc {vdd} pwl(0 0 10n 0 11n {vdd})
 ren en_s en_a 50
-xben en en_a drv 0 sg13g2_buf_1
+xben en en_a drven 0 sg13g2_buf_1
+vdrv drv 0 {vdd}
 vdet det_s 0 0
 rdet det_s det_a 50
 xbdet det_en det_a drv 0 sg13g2_buf_1
@@ -37,9 +40,8 @@ rmeter tline 0 1Meg
 cmeter tline 0 10p
 
 .options method=gear reltol=1e-4
-.save l.xdut.xlsn.l1#branch vdd#branch vrefsup#branch v(iref) v(en) v(xdut.xrf.out)
-+ v(xdut.vbn) v(xdut.vbp) v(xdut.xbias.rep_out) @n.xdut.xbias.xrep.xmid.nsg13_lv_nmos[ids]
-+ @n.xdut.xdet.xm3.nsg13_lv_pmos[ids]
+.save l.xdut.xlsn.l1#branch vdd#branch vrefsup#branch vdrv#branch v(iref) v(en) v(xdut.xrf.out)
++ v(xdut.vbn) v(xdut.vbp) v(xdut.xbias.rep_out)
 
 .control
 set num_threads=1
@@ -61,17 +63,13 @@ let vref_avg = 0
 let icore_end = 0
 let out_end = 0
 let en_end = 0
-let itest = -1
-let irail = -1
 meas tran idd_avg avg vdd#branch from=1.9u to=2u
 meas tran iref_avg avg vrefsup#branch from=1.9u to=2u
 meas tran vref_avg avg v(iref) from=1.9u to=2u
 meas tran icore_end avg icore from=1.9u to=2u
 meas tran out_end avg v(xdut.xrf.out) from=1.9u to=2u
 meas tran en_end find v(en) at=2u
-meas tran itest avg @n.xdut.xbias.xrep.xmid.nsg13_lv_nmos[ids] from=1.9u to=2u
-meas tran irail avg @n.xdut.xdet.xm3.nsg13_lv_pmos[ids] from=1.9u to=2u
-if idd_avg = 0 or iref_avg = 0 or vref_avg = 0 or icore_end = 0 or itest = -1 or irail = -1
+if idd_avg = 0 or iref_avg = 0 or vref_avg = 0 or icore_end = 0
   echo ERROR: a settled-state measurement failed
   quit 1
 end
@@ -88,14 +86,38 @@ end
 let power_mw = 1e3*(-idd_avg*vdd_cs - iref_avg*vref_avg)
 echo power_mw = $&power_mw
 
-* TEST-CIRCUIT CURRENT
-* The detector's bias line, which lna_det's PMOS mirror must hold at zero, and the detector's rail
-* switch, which carries every other current of lna_det. The switches and their inverters are static
-* CMOS and are not counted.
-let testckt_na = 1e9*(abs(itest) + abs(irail))
-echo testckt_na = $&testckt_na
+* TEST-CIRCUIT CURRENT IN MISSION MODE
+* From the operating point with EN high: leakage charges the floating nodes of the test circuits
+* for far longer than the transient, so its last steps still hold their displacement currents.
+* Each part is drawn from VDD at the VDD terminals (PMOS sources and wells) of lna_det, both tsw
+* and the x shunt's NOR gate, from drv by the three buffers, or is the channel current of the idet
+* line's NMOS in the bias. PSP gives terminal currents into an NMOS and out of a PMOS.
 let core_ma = 1e3*icore_end
 echo core_ma = $&core_ma
 echo out_end_v = $&out_end
+set core_tran = "$&core_ma"
+op
+let det_na = -1e9*(@n.xdut.xdet.xm1.nsg13_lv_pmos[ise] + @n.xdut.xdet.xm1.nsg13_lv_pmos[ibe]
++ + @n.xdut.xdet.xm3.nsg13_hv_pmos[ise] + @n.xdut.xdet.xm3.nsg13_hv_pmos[ibe])
+let tsw_na = -1e9*(@n.xdut.xtswin.xm1.nsg13_lv_pmos[ise] + @n.xdut.xtswin.xm1.nsg13_lv_pmos[ibe]
++ + @n.xdut.xtswin.xm3.nsg13_hv_pmos[ise] + @n.xdut.xtswin.xm3.nsg13_hv_pmos[ibe]
++ + @n.xdut.xtswin.xm6.nsg13_lv_pmos[ibe] + @n.xdut.xtswin.xm9.nsg13_lv_pmos[ibe]
++ + @n.xdut.xtswout.xm1.nsg13_lv_pmos[ise] + @n.xdut.xtswout.xm1.nsg13_lv_pmos[ibe]
++ + @n.xdut.xtswout.xm3.nsg13_hv_pmos[ise] + @n.xdut.xtswout.xm3.nsg13_hv_pmos[ibe]
++ + @n.xdut.xtswout.xm6.nsg13_lv_pmos[ibe] + @n.xdut.xtswout.xm9.nsg13_lv_pmos[ibe])
+let shunt_na = -1e9*(@n.xdut.xidle.xp0.nsg13_lv_pmos[ise] + @n.xdut.xidle.xp0.nsg13_lv_pmos[ibe]
++ + @n.xdut.xidle.xp1.nsg13_lv_pmos[ibe])
+let drive_na = -1e9*vdrv#branch
+let idet_line_na = 1e9*@n.xdut.xbias.xrep.xmid.nsg13_lv_nmos[ids]
+let op_core_ma = 1e3*l.xdut.xlsn.l1#branch
+if abs(op_core_ma - $core_tran) > 0.02*$core_tran
+  echo ERROR: the operating point is not the settled mission mode of the transient
+  quit 1
+end
+echo det_na = $&det_na
+echo tsw_na = $&tsw_na
+echo shunt_na = $&shunt_na
+echo drive_na = $&drive_na
+echo idet_line_na = $&idet_line_na
 .endc
 .end

@@ -60,12 +60,12 @@ C {lab_pin.sym} 380 -450 0 0 {name=l28 lab=en}
 C {lab_pin.sym} 420 -480 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 420 -450 0 0 {name=l30 lab=vdd}
 T {vbp off} 440 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=Mid l=1u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=Mid l=0.13u w=0.40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 0 {name=l31 lab=idet}
 C {lab_pin.sym} 380 -200 0 0 {name=l32 lab=vbn}
 C {lab_pin.sym} 420 -170 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 420 -200 0 0 {name=l34 lab=vss}
-T {detector bias, 5 uA; L 1 um because narrow short devices run strong here} 440 -260 0 0 0.2 0.2 {}
+T {detector bias: a copy of Md, so idet follows IREF (10 uA, within 15% over the corners)} 440 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=Mk l=1.4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 0 {name=l35 lab=pb}
 C {lab_pin.sym} 580 -200 0 0 {name=l36 lab=vbn}

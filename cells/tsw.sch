@@ -15,17 +15,18 @@ C {lab_pin.sym} 20 -330 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} -20 -300 0 0 {name=l3 lab=sel}
 C {lab_pin.sym} 20 -300 0 0 {name=l4 lab=vdd}
 T {select inverter, minimum} 60 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M2 l=0.45u w=0.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {thick oxide: off in mission mode, 10 pA/um at ff 85 C against 2 nA/um thin} 60 -220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -230 0 0 {name=l5 lab=selb}
 C {lab_pin.sym} 20 -170 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} -20 -200 0 0 {name=l7 lab=sel}
 C {lab_pin.sym} 20 -200 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=M3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=M3 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -270 0 0 {name=l9 lab=selp}
 C {lab_pin.sym} 420 -330 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 380 -300 0 0 {name=l11 lab=selb}
 C {lab_pin.sym} 420 -300 0 0 {name=l12 lab=vdd}
-T {second inverter: true select local} 460 -320 0 0 0.2 0.2 {}
+T {second inverter: true select local; thick-oxide PMOS, off in mission mode} 460 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=M4 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 0 {name=l13 lab=selp}
 C {lab_pin.sym} 420 -170 0 0 {name=l14 lab=vss}

@@ -74,6 +74,29 @@ def test_noise_bad_input_fails(name):
         figures.noise_figures(figures.read_printed(case(name)))
 
 
+# TEST-CIRCUIT CURRENT
+
+PARTS = {"det_na": 0.5, "tsw_na": 0.25, "shunt_na": 2.0, "drive_na": 4.0, "idet_line_na": 0.4}
+
+
+def test_test_circuit_current_adds_every_part():
+    assert figures.test_circuit_current(PARTS) == pytest.approx(7.15, abs=1e-12)
+
+
+def test_test_circuit_current_missing_part_fails():
+    values = dict(PARTS)
+    del values["idet_line_na"]
+    with pytest.raises(figures.FigureError):
+        figures.test_circuit_current(values)
+
+
+def test_test_circuit_current_returned_current_fails():
+    # a PMOS source current read with the NMOS sign comes out negative
+    values = dict(PARTS, drive_na=-4.0)
+    with pytest.raises(figures.FigureError):
+        figures.test_circuit_current(values)
+
+
 # SETTLING
 
 def ramp_record(tau, t0, final, start, end=2e-6, steps=4000):
