@@ -162,14 +162,24 @@ def table(columns, corners, folder, limits, failures):
     return rows
 
 
-def corner_table(corners, defined):
-    rows = ["| corner | process | VDD (V) | temperature (C) | res, cap, hbt |", "|---|---|---|---|---|"]
+def reasons(config):
+    """The comment line just above each [[corner]] of the configuration itself, as its reason."""
+    with open(config) as handle:
+        text = handle.read()
+    pattern = re.compile(r'^#\s*(.+)\n\[\[corner\]\]\nname\s*=\s*"([^"]+)"', re.M)
+    return {name: reason.strip() for reason, name in pattern.findall(text)}
+
+
+def corner_table(corners, defined, why):
+    rows = ["| corner | process | VDD (V) | temperature (C) | res, cap, hbt | reason |",
+            "|---|---|---|---|---|---|"]
     for name in corners:
         if name not in defined:
             raise ReportError(f"corner {name} is not defined in the configuration")
         entry = defined[name]
         passives = ", ".join(entry.get(key, "typ") for key in ("res", "cap", "hbt"))
-        rows.append(f"| {name} | {entry['process']} | {entry['vdd']:g} | {entry['temp']:g} | {passives} |")
+        reason = why.get(name, "locked corner of the specification")
+        rows.append(f"| {name} | {entry['process']} | {entry['vdd']:g} | {entry['temp']:g} | {passives} | {reason} |")
     return rows
 
 
@@ -205,7 +215,7 @@ def report(config, short_dir, system_dir, short_corners, system_corners):
         "## Corners",
         "",
     ]
-    lines += corner_table(unique(short_corners + system_corners), defined)
+    lines += corner_table(unique(short_corners + system_corners), defined, reasons(config))
     lines += [
         "",
         "## Short benches",

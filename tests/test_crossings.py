@@ -66,3 +66,9 @@ def test_missing_command_record_fails(tmp_path):
     with pytest.raises(report.ReportError):
         report.report(os.path.join(CASE, "mekra.toml"), str(tmp_path), os.path.join(CASE, "system"),
                       ["c_cold"], ["c_hot"])
+
+
+def test_crossing_reason_comes_from_its_comment():
+    text, _ = run(short_corners="c_cold,c_fast", system_corners="c_hot")
+    assert row(text, "Corners", "c_fast").endswith("| hot and fast, the test's own crossing |")
+    assert row(text, "Corners", "c_cold").endswith("| locked corner of the specification |")

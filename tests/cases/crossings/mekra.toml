@@ -1,1 +1,8 @@
 include = "tests/cases/crossings/limits.toml"
+
+# hot and fast, the test's own crossing
+[[corner]]
+name = "c_fast"
+process = "ff"
+vdd = 1.32
+temp = 85
