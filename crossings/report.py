@@ -22,12 +22,12 @@ SHORT = [
     ("loop PM (deg)", "biasloop", "pm_deg", "{:.1f}"),
 ]
 CURRENT = [
-    ("test circuits (nA)", "startup", "testckt_na", "{:.2f}"),
-    ("lna_det", "startup", "det_na", "{:.2f}"),
-    ("tsw, both", "startup", "tsw_na", "{:.2f}"),
-    ("x shunt NOR", "startup", "shunt_na", "{:.2f}"),
-    ("buffers", "startup", "drive_na", "{:.2f}"),
-    ("idet line", "startup", "idet_line_na", "{:.2f}"),
+    ("test circuits (nA)", "startup", "testckt_na", "{:.3g}"),
+    ("lna_det", "startup", "det_na", "{:.3g}"),
+    ("tsw, both", "startup", "tsw_na", "{:.3g}"),
+    ("x shunt NOR", "startup", "shunt_na", "{:.3g}"),
+    ("buffers", "startup", "drive_na", "{:.3g}"),
+    ("idet line", "startup", "idet_line_na", "{:.3g}"),
 ]
 SYSTEM = [
     ("self-test error (dB)", "system", "selftest_error_db", "{:.2f}"),
@@ -228,11 +228,13 @@ def report(config, short_dir, system_dir, short_corners, system_corners):
         "",
         "## Test-circuit current in mission mode",
         "",
-        f"From the startup bench of the same run (`{short_command}`, {short_date}, schematic): EN high,",
-        "det_en, sel_in and sel_out low, averaged over the last 100 ns of 2 us. Each part is drawn from",
-        "a supply at the VDD terminals of its devices (PMOS sources and wells), the buffers' part from",
-        "their own supply, and the idet line's part is the channel current of its NMOS in the bias. The",
-        "sequencer's logic has no transistor netlist yet and is not counted.",
+        "From the startup bench of the same run, at the mission-mode operating point after its transient",
+        "(EN high, det_en, sel_in and sel_out low). Each part is drawn from a supply at the VDD terminals",
+        "of its devices (PMOS sources and wells). The buffers that drive det_en, sel_in and sel_out have a",
+        "supply of their own in the bench. The idet line's part is the channel current of its NMOS in the",
+        "bias, which is fed partly through the detector's rail switch, so the sum errs high. The",
+        "sequencer's logic has no transistor netlist yet and is not counted, nor are the well-to-substrate",
+        "diodes, which the kit's schematic models do not hold.",
         "",
     ]
     lines += table(CURRENT, short_corners, short_dir, limits, failures)

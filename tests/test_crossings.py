@@ -37,8 +37,8 @@ def test_missed_limit_is_marked_and_met_is_plain():
 def test_limit_of_one_corner_is_held_there_only():
     text, _ = run()
     assert "| 3.00 |" in row(text, "Short benches", "c_hot")
-    assert "**22.90** (limit 10)" in row(text, "Test-circuit current", "c_hot")
-    assert "| 1.20 |" in row(text, "Test-circuit current", "c_cold")
+    assert "**22.9** (limit 10)" in row(text, "Test-circuit current", "c_hot")
+    assert "| 1.2 |" in row(text, "Test-circuit current", "c_cold")
 
 
 def test_failed_runs_are_written_with_their_reason():
