@@ -65,7 +65,7 @@ T {about 90 kohm: gate bias, far above the dg reactance} 460 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=C1 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 70 0 0 {name=l35 lab=in}
 C {lab_pin.sym} 600 130 0 0 {name=l36 lab=dg}
-T {Cdet 300 fF: common attenuation of 0.9 into M7} 660 80 0 0 0.2 0.2 {}
+T {Cdet 300 fF: common attenuation of 0.85 into M7} 660 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=M7 l=0.35u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 370 0 0 {name=l37 lab=s7}
 C {lab_pin.sym} 720 430 0 0 {name=l38 lab=vss}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 720 -220 0 0 {name=l45 lab=nd}
 C {lab_pin.sym} 720 -280 0 0 {name=l46 lab=vdet}
 C {lab_pin.sym} 680 -250 0 0 {name=l47 lab=nd}
 C {lab_pin.sym} 720 -250 0 0 {name=l48 lab=vdet}
-T {read diode, small: a fast pole at 1.2 uA} 760 -270 0 0 0.2 0.2 {}
+T {read diode, small: 18 uS against 0.1 pF at nd, a 6 ns pole} 760 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -250 0 0 {name=M9 l=0.2u w=100u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -220 0 0 {name=l49 lab=tli}
 C {lab_pin.sym} 1120 -280 0 0 {name=l50 lab=vdet}
