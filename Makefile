@@ -103,7 +103,7 @@ CROSSINGS_SHORT_RUN := signoff sim crossings/mekra.toml ac noise sparam startup 
 CROSSINGS_SYSTEM_RUN := signoff sim crossings/mekra.toml system --corner $(CROSSINGS_SYSTEM) --samples 0 -j 2 --out build/crossings/system
 CROSSINGS_DATE := $(shell date -u '+%Y-%m-%d')
 
-crossings: all
+crossings: all layout extract
 	signoff validate crossings/mekra.toml
 	-$(CROSSINGS_SHORT_RUN)
 	@mkdir -p build/crossings/short

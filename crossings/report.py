@@ -63,14 +63,28 @@ def load_config(path, seen=None):
         raise ReportError(f"{path}: no such file")
     with open(path, "rb") as handle:
         data = tomllib.load(handle)
-    corners, specs = [], []
+    corners, specs, cells = [], [], []
     if "include" in data:
-        more_corners, more_specs = load_config(data["include"], seen)
+        more_corners, more_specs, more_cells = load_config(data["include"], seen)
         corners += more_corners
         specs += more_specs
+        cells += more_cells
     corners += data.get("corner", [])
     specs += data.get("spec", [])
-    return corners, specs
+    cells += data.get("cell", [])
+    return corners, specs, cells
+
+
+def drawn_cells(cells):
+    """Cells that the runs simulate from a layout: those with a layout or an extraction."""
+    return sorted(cell["name"] for cell in cells if cell.get("layout") or cell.get("extracted"))
+
+
+def netlist_words(cells):
+    drawn = drawn_cells(cells)
+    if not drawn:
+        return "schematic"
+    return f"{', '.join(drawn)} extracted, the rest schematic"
 
 
 def bounds(specs):
@@ -117,15 +131,6 @@ def run_info(folder):
     if len(lines) < 2:
         raise ReportError(f"{path}: expected the command and its date")
     return lines[0], lines[1]
-
-
-def netlists(folder):
-    """The netlist kinds that signoff names in the run's values.csv."""
-    path = os.path.join(folder, "spec", "values.csv")
-    if not os.path.isfile(path):
-        return set()
-    with open(path, newline="") as handle:
-        return {row["netlist"] for row in csv.DictReader(handle)}
 
 
 def cell(value, figure, fmt, limits, corner):
@@ -192,22 +197,20 @@ def unique(rows):
 
 
 def report(config, short_dir, system_dir, short_corners, system_corners):
-    corners, specs = load_config(config)
+    corners, specs, cells = load_config(config)
+    words = netlist_words(cells)
     defined = {entry["name"]: entry for entry in corners}
     limits = bounds(specs)
     failures = []
     short_command, short_date = run_info(short_dir)
     system_command, system_date = run_info(system_dir)
-    kinds = netlists(short_dir) | netlists(system_dir)
-    if kinds != {"schematic"}:
-        raise ReportError(f"the runs name netlists {sorted(kinds)}, not the schematic alone")
 
     lines = [
         "# Crossings",
         "",
         "Written by crossings/report.py from the runs of `make crossings`; do not edit by hand.",
         "",
-        "Every figure below is from the schematic (leaf cells netlisted from xschem). A bold figure",
+        f"Every figure below comes from the netlists that the configuration names ({words}). A bold figure",
         "misses the specification's limit, or for the test-circuit current and the two steps the plan's",
         "target (at most 10 nA, at least 1 mV, at most 500 mV); the limit stands beside it. The power",
         "limit holds at tt only.",
@@ -220,7 +223,7 @@ def report(config, short_dir, system_dir, short_corners, system_corners):
         "",
         "## Short benches",
         "",
-        f"Run `{short_command}` on {short_date}, schematic.",
+        f"Run `{short_command}` on {short_date}, {words}.",
         "",
     ]
     lines += table(SHORT, short_corners, short_dir, limits, failures)
@@ -242,7 +245,7 @@ def report(config, short_dir, system_dir, short_corners, system_corners):
         "",
         "## Whole-circuit system bench",
         "",
-        f"Run `{system_command}` on {system_date}, schematic.",
+        f"Run `{system_command}` on {system_date}, {words}.",
         "",
     ]
     lines += table(SYSTEM, system_corners, system_dir, limits, failures)

@@ -72,3 +72,10 @@ def test_crossing_reason_comes_from_its_comment():
     text, _ = run(short_corners="c_cold,c_fast", system_corners="c_hot")
     assert row(text, "Corners", "c_fast").endswith("| hot and fast, the test's own crossing |")
     assert row(text, "Corners", "c_cold").endswith("| locked corner of the specification |")
+
+
+def test_netlists_are_named_from_the_configuration():
+    text, _ = run()
+    assert "(c_drawn extracted, the rest schematic)" in text
+    assert text.count("c_drawn extracted, the rest schematic.") == 2
+    assert report.netlist_words([{"name": "a"}]) == "schematic"

@@ -6,3 +6,10 @@ name = "c_fast"
 process = "ff"
 vdd = 1.32
 temp = 85
+
+[[cell]]
+name = "c_leaf"
+
+[[cell]]
+name = "c_drawn"
+layout = "build/layout/c_drawn.gds"
