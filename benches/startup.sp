@@ -105,8 +105,8 @@ let tsw_na = -1e9*(@n.xdut.xtswin.xm1.nsg13_lv_pmos[ise] + @n.xdut.xtswin.xm1.ns
 + + @n.xdut.xtswout.xm1.nsg13_lv_pmos[ise] + @n.xdut.xtswout.xm1.nsg13_lv_pmos[ibe]
 + + @n.xdut.xtswout.xm3.nsg13_hv_pmos[ise] + @n.xdut.xtswout.xm3.nsg13_hv_pmos[ibe]
 + + @n.xdut.xtswout.xm6.nsg13_lv_pmos[ibe] + @n.xdut.xtswout.xm9.nsg13_lv_pmos[ibe])
-let shunt_na = -1e9*(@n.xdut.xidle.xp0.nsg13_lv_pmos[ise] + @n.xdut.xidle.xp0.nsg13_lv_pmos[ibe]
-+ + @n.xdut.xidle.xp1.nsg13_lv_pmos[ibe])
+let shunt_na = -1e9*(@n.xdut.xpidle1.nsg13_lv_pmos[ise] + @n.xdut.xpidle1.nsg13_lv_pmos[ibe]
++ + @n.xdut.xpidle2.nsg13_lv_pmos[ibe])
 let drive_na = -1e9*vdrv#branch
 let idet_line_na = 1e9*@n.xdut.xbias.xrep.xmid.nsg13_lv_nmos[ids]
 let op_core_ma = 1e3*l.xdut.xlsn.l1#branch

@@ -8,14 +8,13 @@ Mekra whole circuit with its sequencer: enable, self-test command sequence, tone
 * is shifted from edge m - 3. The warm-up lasts the sequencer's 8-cycle dwell plus one, the
 * baseline its 6-cycle dwell plus one: TLINE does not move from warm-up to baseline, so the
 * baseline is read after 16 cycles (1.15 us) of warm-up settling.
-* The input and output steps are held for 12 TLINE time constants at the slowest corner, longer
-* than the sequencer's dwell. After a tap turns on, TLINE settles with a time constant of 56 ns at
-* tt, 73 ns at ss_hot and 74 to 78 ns at ss_cold (scratch runs of this bench, tail fitted over the
-* step's second half); 12 x 77 ns is 924 ns, 13 cycles. At ss_cold the reads then sit 2.6 uV from
-* their final values, 0.25% of the input step and 0.01 dB of the estimate. Set hold_cycles again
-* from a new fit whenever the detector changes.
+* The input and output steps are held for the baseline's 7 cycles (504 ns). After a tap turns on,
+* TLINE's error falls to 1.2 uV within 440 ns at ss_cold, 0.5 uV at ss_hot and 0.2 uV at tt, with a
+* tail time constant of about 42 ns at ss_cold (scratch runs without a tone, extracted lna_rf,
+* 2026-12-24); the reads end 502 ns into each step. Set hold_cycles again from a new run whenever
+* the detector changes.
 .param tck = 72n
-.param hold_cycles = 13
+.param hold_cycles = 7
 .param cmd_start = 18
 .param cmd_base = {cmd_start + 9}
 .param cmd_input = {cmd_base + 7}

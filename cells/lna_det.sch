@@ -58,10 +58,10 @@ C {lab_pin.sym} 120 280 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 80 250 0 0 {name=l31 lab=nb}
 C {lab_pin.sym} 120 250 0 0 {name=l32 lab=vss}
 T {bias diode, equal to M7} 160 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 400 250 0 0 {name=R1 w=0.5u l=30u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 400 250 0 0 {name=R1 w=0.5u l=4u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 220 0 0 {name=l33 lab=nb}
 C {lab_pin.sym} 400 280 0 0 {name=l34 lab=dg}
-T {about 90 kohm: gate bias, far above the dg reactance} 460 230 0 0 0.2 0.2 {}
+T {about 12 kohm: gate bias, 50 times the dg reactance; dg recovers in 5 ns when a tap turns on} 460 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=C1 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 70 0 0 {name=l35 lab=in}
 C {lab_pin.sym} 600 130 0 0 {name=l36 lab=dg}

@@ -26,7 +26,12 @@ xtswout tap_out x sel_out vdd vss tsw
 * X SHUNT
 * Node x is held at VSS whenever neither tap is on, so no path through two off switches
 * couples RFOUT back to RFIN.
-xidle idle sel_in sel_out vdd vss sg13g2_nor2_1
+* idle is NOR(sel_in, sel_out). Its pull-downs are thick oxide, because they are the devices that
+* stay off in mission mode; the kit's NOR leaked 3.5 nA there at ff, 1.32 V, 85 C.
+xpidle1 pidle sel_in vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xpidle2 idle sel_out pidle vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xnidle1 idle sel_in vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xnidle2 idle sel_out vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 xmsh x idle vss vss sg13_lv_nmos w=2u l=0.13u ng=2 m=1
 
 * DETECTOR
