@@ -168,11 +168,19 @@ def table(columns, corners, folder, limits, failures):
 
 
 def reasons(config):
-    """The comment line just above each [[corner]] of the configuration itself, as its reason."""
+    """The comment line just above each [[corner]], as its reason, through the includes.
+
+    The locked limits files are not read: their corners are the specification's own.
+    """
+    found = {}
     with open(config) as handle:
         text = handle.read()
+    include = tomllib.loads(text).get("include")
+    if include and not include.endswith(".limits.toml"):
+        found.update(reasons(include))
     pattern = re.compile(r'^#\s*(.+)\n\[\[corner\]\]\nname\s*=\s*"([^"]+)"', re.M)
-    return {name: reason.strip() for reason, name in pattern.findall(text)}
+    found.update({name: reason.strip() for reason, name in pattern.findall(text)})
+    return found
 
 
 def corner_table(corners, defined, why):

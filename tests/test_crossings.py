@@ -79,3 +79,8 @@ def test_netlists_are_named_from_the_configuration():
     assert "(c_drawn extracted, the rest schematic)" in text
     assert text.count("c_drawn extracted, the rest schematic.") == 2
     assert report.netlist_words([{"name": "a"}]) == "schematic"
+
+
+def test_project_corner_reason_comes_through_the_include():
+    text, _ = run(short_corners="c_extra", system_corners="c_hot")
+    assert row(text, "Corners", "c_extra").endswith("| a corner of the project beside the locked ones |")

@@ -1,4 +1,4 @@
-include = "tests/cases/crossings/limits.toml"
+include = "tests/cases/crossings/project.toml"
 
 # hot and fast, the test's own crossing
 [[corner]]
@@ -6,10 +6,3 @@ name = "c_fast"
 process = "ff"
 vdd = 1.32
 temp = 85
-
-[[cell]]
-name = "c_leaf"
-
-[[cell]]
-name = "c_drawn"
-layout = "build/layout/c_drawn.gds"
