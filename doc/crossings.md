@@ -2,7 +2,7 @@
 
 Written by crossings/report.py from the runs of `make crossings`; do not edit by hand.
 
-Every figure below is from the schematic (leaf cells netlisted from xschem). A bold figure
+Every figure below comes from the netlists that the configuration names (lna_rf extracted, the rest schematic). A bold figure
 misses the specification's limit, or for the test-circuit current and the two steps the plan's
 target (at most 10 nA, at least 1 mV, at most 500 mV); the limit stands beside it. The power
 limit holds at tt only.
@@ -15,9 +15,9 @@ limit holds at tt only.
 | ss_hot | ss | 1.08 | 85 | wcs, wcs, wcs | locked corner of the specification |
 | ss_cold | ss | 1.08 | -20 | wcs, wcs, wcs | locked corner of the specification |
 | ff_cold | ff | 1.32 | -20 | bcs, bcs, bcs | locked corner of the specification |
+| ff_hot_low | ff | 1.08 | 85 | bcs, bcs, bcs | fast and hot at low supply: the lowest gain and highest noise figure of the crossings |
 | ss_cold_high | ss | 1.32 | -20 | wcs, wcs, wcs | slow and cold at high supply: ss_cold at the other end of the supply range |
 | ss_hot_high | ss | 1.32 | 85 | wcs, wcs, wcs | slow and hot at high supply: ss_hot at the other end of the supply range |
-| ff_hot_low | ff | 1.08 | 85 | bcs, bcs, bcs | fast and hot at low supply: fast silicon where the core has the least headroom |
 | ff_hot_high | ff | 1.32 | 85 | bcs, bcs, bcs | fast, hot and high supply: where every off device leaks most |
 | ff_cold_low | ff | 1.08 | -20 | bcs, bcs, bcs | fast and cold at low supply: ff_cold at the other end of the supply range |
 | sf_cold_low | sf | 1.08 | -20 | typ, typ, typ | slow NMOS against fast PMOS, cold and low supply: the skewed inverter with the least headroom |
@@ -33,29 +33,29 @@ limit holds at tt only.
 
 ## Short benches
 
-Run `signoff sim crossings/mekra.toml ac noise sparam startup biasloop --corner tt,ss_hot,ss_cold,ff_cold,ss_cold_high,ss_hot_high,ff_hot_low,ff_hot_high,ff_cold_low,sf_cold_low,sf_hot_low,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_high,ss_hot_bcs,ss_cold_bcs,ff_cold_wcs,ff_hot_wcs --samples 0 -j 3 --out build/crossings/short` on 2026-12-24, schematic.
+Run `signoff sim crossings/mekra.toml ac noise sparam startup biasloop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low,ss_cold_high,ss_hot_high,ff_hot_high,ff_cold_low,sf_cold_low,sf_hot_low,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_high,ss_hot_bcs,ss_cold_bcs,ff_cold_wcs,ff_hot_wcs --samples 0 -j 3 --out build/crossings/short` on 2026-12-24, lna_rf extracted, the rest schematic.
 
 | corner | gain (dB) | NF (dB) | S11 (dB) | K | start-up (us) | power (mW) | loop PM (deg) |
 |---|---|---|---|---|---|---|---|
-| tt | 17.31 | 2.86 | -18.8 | 12.4 | 0.27 | 1.70 | 92.4 |
-| ss_hot | 16.83 | 3.35 | -22.7 | 13.7 | 0.33 | 1.46 | 103.9 |
-| ss_cold | 17.74 | 2.34 | -18.3 | 11.7 | 0.33 | 1.68 | 98.6 |
-| ff_cold | 17.57 | 2.52 | -15.9 | 11.3 | 0.22 | 1.91 | 82.2 |
-| ss_cold_high | 18.28 | 2.27 | -17.0 | 11.3 | 0.31 | 2.22 | 86.5 |
-| ss_hot_high | 17.48 | 3.23 | -20.5 | 13.3 | 0.32 | 1.91 | 95.0 |
-| ff_hot_low | 16.17 | 3.61 | -15.0 | 13.3 | 0.23 | 1.31 | 97.4 |
-| ff_hot_high | 16.93 | 3.46 | -15.3 | 12.9 | 0.22 | 1.71 | 91.7 |
-| ff_cold_low | 16.98 | 2.60 | -15.9 | 11.6 | 0.22 | 1.45 | 89.8 |
-| sf_cold_low | 17.54 | 2.41 | -18.5 | 11.4 | 0.27 | 1.63 | 92.5 |
-| sf_hot_low | 16.70 | 3.41 | -18.7 | 13.3 | 0.28 | 1.43 | 98.8 |
-| sf_hot_high | 17.37 | 3.29 | -18.7 | 13.0 | 0.27 | 1.86 | 93.2 |
-| fs_cold_low | 17.17 | 2.51 | -18.7 | 12.0 | 0.26 | 1.49 | 96.4 |
-| fs_cold_high | 17.74 | 2.43 | -17.7 | 11.6 | 0.26 | 1.98 | 84.6 |
-| fs_hot_high | 17.08 | 3.36 | -18.4 | 13.4 | 0.26 | 1.75 | 94.5 |
-| ss_hot_bcs | 16.64 | 3.54 | -14.6 | 13.9 | 0.25 | 1.44 | 101.8 |
-| ss_cold_bcs | 17.61 | 2.48 | -15.9 | 11.7 | 0.25 | 1.66 | 98.9 |
-| ff_cold_wcs | 17.66 | 2.38 | -17.2 | 11.3 | 0.29 | 1.93 | 82.7 |
-| ff_hot_wcs | 17.05 | 3.28 | -20.3 | 12.9 | 0.29 | 1.72 | 91.8 |
+| tt | 16.52 | 2.91 | -14.4 | 15.5 | 0.27 | 1.70 | 92.3 |
+| ss_hot | 15.91 | 3.42 | -16.7 | 16.5 | 0.33 | 1.46 | 103.7 |
+| ss_cold | 17.07 | 2.37 | -18.4 | 14.6 | 0.33 | 1.68 | 98.5 |
+| ff_cold | 16.88 | 2.55 | -12.3 | 14.5 | 0.22 | 1.91 | 82.2 |
+| ff_hot_low | 15.24 | 3.67 | -11.2 | 16.5 | 0.23 | 1.31 | 97.0 |
+| ss_cold_high | 17.58 | 2.30 | -18.2 | 14.3 | 0.31 | 2.22 | 86.4 |
+| ss_hot_high | 16.52 | 3.30 | -17.0 | 16.3 | 0.32 | 1.91 | 94.9 |
+| ff_hot_high | 15.96 | 3.51 | -11.5 | 16.2 | 0.22 | 1.71 | 91.6 |
+| ff_cold_low | 16.34 | 2.63 | -12.2 | 14.8 | 0.22 | 1.45 | 89.6 |
+| sf_cold_low | 16.90 | 2.44 | -15.0 | 14.5 | 0.27 | 1.63 | 92.3 |
+| sf_hot_low | 15.80 | 3.47 | -13.7 | 16.4 | 0.28 | 1.43 | 98.4 |
+| sf_hot_high | 16.43 | 3.35 | -13.9 | 16.2 | 0.27 | 1.86 | 93.1 |
+| fs_cold_low | 16.50 | 2.55 | -14.5 | 15.0 | 0.26 | 1.49 | 96.3 |
+| fs_cold_high | 17.04 | 2.47 | -14.7 | 14.7 | 0.26 | 1.98 | 84.6 |
+| fs_hot_high | 16.10 | 3.43 | -13.7 | 16.5 | 0.26 | 1.75 | 94.3 |
+| ss_hot_bcs | 15.67 | 3.59 | -11.0 | 17.0 | 0.25 | 1.44 | 101.4 |
+| ss_cold_bcs | 16.89 | 2.51 | -12.1 | 14.9 | 0.25 | 1.66 | 98.7 |
+| ff_cold_wcs | 17.03 | 2.42 | -18.3 | 14.3 | 0.29 | 1.93 | 82.7 |
+| ff_hot_wcs | 16.13 | 3.35 | -17.4 | 15.9 | 0.30 | 1.72 | 91.8 |
 
 ## Test-circuit current in mission mode
 
@@ -69,34 +69,34 @@ diodes, which the kit's schematic models do not hold.
 
 | corner | test circuits (nA) | lna_det | tsw, both | x shunt NOR | buffers | idet line |
 |---|---|---|---|---|---|---|
-| tt | 0.495 | 0.0122 | 0.0618 | 0.132 | 0.289 | 0.000138 |
-| ss_hot | 0.449 | 0.114 | 0.0281 | 0.0577 | 0.247 | 0.00214 |
-| ss_cold | 0.0327 | 0.00115 | 0.00696 | 0.0115 | 0.013 | 2.89e-05 |
-| ff_cold | 1.46 | 0.0236 | 0.279 | 0.469 | 0.685 | 0.000165 |
-| ss_cold_high | 0.0956 | 0.00239 | 0.022 | 0.0338 | 0.0374 | 2.89e-05 |
-| ss_hot_high | 0.63 | 0.121 | 0.0614 | 0.104 | 0.342 | 0.00223 |
-| ff_hot_low | **18.3** (limit 10) | 1.09 | 0.223 | 2.59 | 14.4 | 0.0126 |
-| ff_hot_high | **22.9** (limit 10) | 1.14 | 0.598 | 3.48 | 17.7 | 0.0129 |
-| ff_cold_low | 0.61 | 0.0118 | 0.0907 | 0.173 | 0.334 | 0.000164 |
-| sf_cold_low | 0.169 | 0.00661 | 0.0259 | 0.0454 | 0.0913 | 4.62e-05 |
-| sf_hot_low | 5.72 | 0.601 | 0.0757 | 0.216 | 4.82 | 0.00735 |
-| sf_hot_high | 7.07 | 0.629 | 0.161 | 0.356 | 5.92 | 0.00755 |
-| fs_cold_low | 0.17 | 0.00206 | 0.0355 | 0.0638 | 0.0684 | 0.000107 |
-| fs_cold_high | 0.533 | 0.00426 | 0.124 | 0.197 | 0.207 | 0.000107 |
-| fs_hot_high | 4.32 | 0.207 | 0.265 | 1.53 | 2.32 | 0.00322 |
-| ss_hot_bcs | 0.449 | 0.114 | 0.0281 | 0.0577 | 0.247 | 0.00214 |
-| ss_cold_bcs | 0.0327 | 0.00115 | 0.00696 | 0.0115 | 0.013 | 2.89e-05 |
-| ff_cold_wcs | 1.46 | 0.0236 | 0.279 | 0.469 | 0.685 | 0.000165 |
-| ff_hot_wcs | **22.9** (limit 10) | 1.14 | 0.598 | 3.48 | 17.7 | 0.0129 |
+| tt | 0.441 | 0.0122 | 0.0618 | 0.0776 | 0.289 | 0.000138 |
+| ss_hot | 0.406 | 0.114 | 0.0281 | 0.0148 | 0.247 | 0.00214 |
+| ss_cold | 0.0295 | 0.00115 | 0.00696 | 0.00836 | 0.013 | 2.89e-05 |
+| ff_cold | 1.37 | 0.0236 | 0.279 | 0.379 | 0.685 | 0.000165 |
+| ff_hot_low | **16** (limit 10) | 1.09 | 0.223 | 0.232 | 14.4 | 0.0126 |
+| ss_cold_high | 0.0891 | 0.00239 | 0.022 | 0.0273 | 0.0374 | 2.89e-05 |
+| ss_hot_high | 0.575 | 0.121 | 0.0614 | 0.0492 | 0.342 | 0.00223 |
+| ff_hot_high | **20.2** (limit 10) | 1.14 | 0.598 | 0.727 | 17.7 | 0.0129 |
+| ff_cold_low | 0.556 | 0.0118 | 0.0907 | 0.119 | 0.334 | 0.000164 |
+| sf_cold_low | 0.151 | 0.00661 | 0.0259 | 0.0275 | 0.0913 | 4.62e-05 |
+| sf_hot_low | 5.55 | 0.601 | 0.0757 | 0.05 | 4.82 | 0.00735 |
+| sf_hot_high | 6.85 | 0.629 | 0.161 | 0.138 | 5.92 | 0.00755 |
+| fs_cold_low | 0.157 | 0.00206 | 0.0355 | 0.0505 | 0.0684 | 0.000107 |
+| fs_cold_high | 0.511 | 0.00426 | 0.124 | 0.175 | 0.207 | 0.000107 |
+| fs_hot_high | 3.12 | 0.207 | 0.265 | 0.332 | 2.32 | 0.00322 |
+| ss_hot_bcs | 0.406 | 0.114 | 0.0281 | 0.0148 | 0.247 | 0.00214 |
+| ss_cold_bcs | 0.0295 | 0.00115 | 0.00696 | 0.00836 | 0.013 | 2.89e-05 |
+| ff_cold_wcs | 1.37 | 0.0236 | 0.279 | 0.379 | 0.685 | 0.000165 |
+| ff_hot_wcs | **20.2** (limit 10) | 1.14 | 0.598 | 0.727 | 17.7 | 0.0129 |
 
 ## Whole-circuit system bench
 
-Run `signoff sim crossings/mekra.toml system --corner ss_hot_bcs,ss_cold_high --samples 0 -j 2 --out build/crossings/system` on 2026-12-24, schematic.
+Run `signoff sim crossings/mekra.toml system --corner ss_hot_bcs,ss_cold_high --samples 0 -j 2 --out build/crossings/system` on 2026-12-24, lna_rf extracted, the rest schematic.
 
 | corner | self-test error (dB) | estimate (dB) | AC gain RFIN to RFOUT (dB) | baseline (mV) | input step (mV) | output step (mV) | tone gain (dB) |
 |---|---|---|---|---|---|---|---|
-| ss_hot_bcs | 0.49 | 15.46 | 15.94 | 428.9 | 1.21 | 42.6 | 16.69 |
-| ss_cold_high | 0.87 | 16.97 | 17.84 | 613.4 | 5.71 | 284.3 | 18.45 |
+| ss_hot_bcs | 0.43 | 14.13 | 14.56 | 428.9 | 1.24 | 32.0 | 15.69 |
+| ss_cold_high | 0.81 | 16.28 | 17.09 | 613.4 | 5.78 | 245.4 | 17.72 |
 
 ## Failed runs
 
