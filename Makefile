@@ -71,7 +71,7 @@ build/rtl/mekra_seq_tb.vvp: rtl/mekra_seq.sv tb/mekra_seq_tb.sv
 	iverilog -g2012 -s mekra_seq_tb -o $@ rtl/mekra_seq.sv tb/mekra_seq_tb.sv
 
 # MAIN JOB: whole circuit at typical
-system: all
+system: all layout extract
 	signoff sim signoff/mekra.toml system --corner tt --samples 0
 
 # TESTS (what CI runs)

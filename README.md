@@ -6,7 +6,9 @@ one 0.83 mA bias current, each with its own degeneration inductor and added gate
 power-constrained simultaneous noise and input matching. A source follower drives the mixer input. A
 self-test mode lets a production tester check the gain from DC readings alone: a square-law detector reads
 the RF pin and the RF output in turn through two T switches, and the gain estimate is the square root of
-the ratio of the two baseline-subtracted readings.
+the ratio of the two baseline-subtracted readings. A matched branch that sees no RF cancels most of the
+detector's DC current, so its read mirror can have a gain of 200 and the smallest input step stays above
+1 mV. The core and its follower (lna_rf) are drawn by a Magic script and simulated from their extraction.
 
 ## Block diagram
 
@@ -19,7 +21,7 @@ the ratio of the two baseline-subtracted readings.
    Ct                                                                             Ct
    └── tsw_in ──► x ◄── tsw_out ───────────────────────────────────────────────────┘
                   │  (shunted to VSS unless a tap is on)
-             lna_det: Cdet ─► square-law MOS ─► current mirror ─► rppd load ─► rppd filter ─► TLINE
+             lna_det: Cdet ─► square-law MOS ─► DC cancel ─► 200x mirror ─► rppd load ─► rppd filter ─► TLINE
 
  lna_bias: IREF ─► NMOS diode ─► replica inverter (1/16 of the core) ◄── bias_ea holds its output at VDD/2
            vbn, vbp ─► core gates through Rbn, Rbp; vbf, vbs ─► follower; idet ─► lna_det (test mode only)
@@ -28,34 +30,42 @@ the ratio of the two baseline-subtracted readings.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/mekra.toml` on 2026-12-23 (the run that CI
-repeats), on the schematic: leaf cells netlisted from xschem with estimated wire loads, no layout
-extracted yet. The typical column is the tt corner; the worst column is the worst of tt, ss_hot,
-ss_cold and ff_cold, or of the 10 fixed-seed mismatch samples at tt where the row has samples.
+Every figure below comes from the CI run of 2026-12-24 on a clean clone (`signoff run
+signoff/lna_rf.toml` and `signoff run signoff/mekra.toml`). lna_rf, the core with its follower, is
+simulated from its extracted layout with each device's fingers folded back into one instance; the
+bias, the detector and the taps are schematic (xschem leaves with estimated wire loads), and the kit
+buffers come from the kit's netlists. The typical column is the tt corner; the worst column is the
+worst of tt, ss_hot, ss_cold, ff_cold and ff_hot_low (the four locked corners for rf.gain_db), or of
+the 10 fixed-seed mismatch samples at tt where the row has samples.
 
-| row (bench figure) | typical | worst (where) | bound | state |
-|---|---|---|---|---|
-| gain into the mixer model, 2.4 to 2.5 GHz (ac.gain_db) | 15.56 dB | 15.03 dB (ss_hot) | at least 12 dB | met |
-| gain, mismatch (ac.gain_db) | | 15.15 dB (sample 5) | at least 12 dB | met |
-| noise figure at 2.45 GHz (noise.nf_db) | 3.01 dB | 3.54 dB (ss_hot) | at most 5.0 dB | met |
-| noise figure at typical, stretch (noise.nf_db) | 3.01 dB | | at most 4.0 dB | met |
-| S11, 2.4 to 2.5 GHz (sparam.s11_db) | -16.0 dB | -13.7 dB (ff_cold) | at most -7 dB | met |
-| Rollett K, 0.1 to 10 GHz (sparam.k_min) | 17.4 | 15.6 (ss_cold) | above 1 | met |
-| core current settling to 2% (startup.settle_us) | 0.27 us | 0.33 us (ss_hot) | at most 1.0 us | met |
-| mission-mode power (startup.power_mw) | 1.70 mW | | at most 2.6 mW at tt | met |
-| self-test error (system.selftest_error_db) | 0.41 dB | 0.56 dB (ff_cold) | at most 1.5 dB | met |
-| self-test error, mismatch (system.selftest_error_db) | | 0.64 dB (sample 10) | at most 1.5 dB | met |
-| whole-circuit transient gain at -30 dBm (system.gain_db) | 15.70 dB | 15.15 dB (ss_hot) | at least 12 dB | met (function_typical, function_corners) |
-| bias loop phase margin (biasloop.pm_deg) | 92.4 deg | 82.2 deg (ff_cold) | at least 45 deg | met |
-| model gain agreement (model.gain_error_db) | | | at most 0.5 dB | pending: the model is not built |
-| IIP3 from the model, stretch (model.iip3_dbm) | | | at least -12 dBm | not measured: the model is not built |
-| sequencer bench and reset test (seqbench) | | | 0 failures, 0 unknown outputs | pending: not built |
-| sequencer slack and routing (seqflow) | | | no negative slack, 0 violations | pending: not built |
+| row (bench figure) | typical | worst (where) | bound | lna_rf | state |
+|---|---|---|---|---|---|
+| gain into the mixer model, 2.4 to 2.5 GHz (ac.gain_db) | 16.52 dB | 15.24 dB (ff_hot_low) | at least 12 dB | extracted | met |
+| gain, mismatch (ac.gain_db) | | 15.43 dB (sample 4) | at least 12 dB | extracted | met |
+| noise figure at 2.45 GHz (noise.nf_db) | 2.91 dB | 3.67 dB (ff_hot_low) | at most 5.0 dB | extracted | met |
+| noise figure at typical, stretch (noise.nf_db) | 2.91 dB | | at most 4.0 dB | extracted | met |
+| S11, 2.4 to 2.5 GHz (sparam.s11_db) | -14.4 dB | -11.2 dB (ff_hot_low) | at most -7 dB | extracted | met |
+| Rollett K, 0.1 to 10 GHz (sparam.k_min) | 15.5 | 14.5 (ff_cold) | above 1 | extracted | met |
+| core current settling to 2% (startup.settle_us) | 0.27 us | 0.33 us (ss_hot) | at most 1.0 us | extracted | met |
+| mission-mode power (startup.power_mw) | 1.70 mW | | at most 2.6 mW at tt | extracted | met |
+| self-test error (system.selftest_error_db) | 0.56 dB | 0.62 dB (ss_cold) | at most 1.5 dB | extracted | met |
+| self-test error, mismatch (system.selftest_error_db) | | 0.84 dB (sample 2) | at most 1.5 dB | extracted | met |
+| whole-circuit transient gain at -30 dBm (system.gain_db) | 16.61 dB | 15.18 dB (ff_hot_low) | at least 12 dB | extracted | met (function_typical, function_corners) |
+| bias loop phase margin (biasloop.pm_deg) | 92.3 deg | 82.2 deg (ff_cold) | at least 45 deg | extracted | met |
+| lna_rf gain, lna_rf alone with its inductors and the schematic bias (rf.gain_db) | 16.61 dB | 16.00 dB (ss_hot) | at least 12 dB | extracted | met (DRC 0, LVS match) |
+| model gain agreement (model.gain_error_db) | | | at most 0.5 dB | model | pending: the model is not built |
+| IIP3 from the model, stretch (model.iip3_dbm) | | | at least -12 dBm | model | not measured: the model is not built |
+| sequencer bench and reset test (seqbench) | | | 0 failures, 0 unknown outputs | | pending: not built |
+| sequencer slack and routing (seqflow) | | | no negative slack, 0 violations | | pending: not built |
 
-The self-test reads at tt are 1.15 mV of input step and 31.3 mV of output step above a 794 mV
-baseline. The estimate is compared with the mission-mode small-signal gain RFIN to RFOUT of the same
-run (14.76 dB at tt), which agrees with the ac bench's .ac gain at the same corner within 0.02 dB.
-signoff/pending lists what is still open, the plan targets missed among it.
+lna_rf is 8190 um2 with 219 fF of extracted wiring capacitance (signoff run of signoff/lna_rf.toml);
+its plot is doc/lna_rf_layout.png. The self-test reads at tt are 2.99 mV of input step and 100.5 mV
+of output step above a 580 mV baseline; the smallest input step of the five corners is 1.37 mV
+(ff_hot_low). The estimate is compared with the mission-mode small-signal gain RFIN to RFOUT of the
+same run (15.83 dB at tt). The short benches' rows also hold at the 19 corners and crossings of
+doc/crossings.md, and the self-test rows at the two crossings where the detector reads least and most.
+signoff/pending lists what is still open, the plan targets missed among it: the kit buffers that
+drive the test circuits leak up to 17.7 nA at ff and 85 C, and a system run takes about 9.5 minutes.
 
 ## Ports
 
@@ -67,7 +77,7 @@ signoff/pending lists what is still open, the plan targets missed among it.
 | EN | CMOS in | high: LNA on; low: all bias lines off and the sequencer in reset. EN must stay low until VDD is valid, for at least 20 ns, and must not be tied high, because the sequencer has no power-on reset |
 | IREF | analog in | 10 uA sourced into the pin by the bench (a source with 10 Mohm in parallel), sunk by an NMOS diode |
 | TLINE | analog out | detector output to the tester's DC meter (1 Mohm in parallel with 10 pF); at VSS in mission mode |
-| TCK, TSEL, TDI, TDO | CMOS | serial test port; 10 MHz in the benches, 14 MHz at most |
+| TCK, TSEL, TDI, TDO | CMOS | serial test port; 13.9 MHz in the system bench, 14 MHz at most |
 
 ## Self-test
 
@@ -81,17 +91,19 @@ falls after exactly three bits.
 | NEXT | 110 | to the next step (baseline, input, output, then idle), taken only once TDO is high |
 | STOP | 011 | back to idle |
 
-TDO rises once a step has dwelt its count (8 TCK for the warm-up, 6 TCK for each read, at least
-12 TLINE time constants at the slow corners). Each step is then held until the next command, so the
+TDO rises once a step has dwelt its count (8 TCK for the warm-up, 6 TCK for each read). At 14 MHz the
+6 TCK are 430 ns, after which TLINE is within 2 uV of its final value at ss_cold, the slowest corner
+(scratch runs of the tap steps without a tone, extracted lna_rf). Each step is then held until the next command, so the
 tester's DC meter can integrate for as long as it needs. The gain estimate is
 20 log10 sqrt((Vout - Vbase) / (Vin - Vbase)), with no constant.
 
 ## Tools
 
-The project needs ngspice (45), xschem, Icarus Verilog, Python 3 with pytest, GNU make, the IHP SG13G2
-kit under PDK_ROOT, and `signoff`, the sign-off command installed on the machine. `signoff run` judges
-every locked row of the specification at every corner; its last line is the verdict, and only
-SIGNOFF PASS is signed off. Rows not yet met, and parts not yet built, are listed in signoff/pending.
+The project needs ngspice (45), xschem, Magic, Icarus Verilog, Python 3 with pytest and KLayout's Python
+module (klayout), GNU make, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command
+installed on the machine. `signoff run` judges every locked row of the specification at every corner;
+its last line is the verdict, and only SIGNOFF PASS is signed off. Rows not yet met, and parts not yet
+built, are listed in signoff/pending.
 
 ## Commands
 
@@ -100,7 +112,18 @@ self-test estimate against the AC gain), printing its figures:
 
     make system
 
-The tests, as CI runs them (netlists, sequencer bench, own measurement tests, the pending list, then
-`signoff run` on signoff/mekra.toml):
+The layout of lna_rf (build/layout/lna_rf.gds), its extraction with the fingers folded back into one
+device each (build/extracted/lna_rf_folded.spice), and the plot in doc/lna_rf_layout.png:
+
+    make layout extract layout_plot
+
+The short benches at the 19 corners and crossings of the specification's ranges, and the system bench
+at the two crossings where the detector reads least and most, written to doc/crossings.md (about
+16 minutes, outside CI):
+
+    make crossings
+
+The tests, as CI runs them (netlists, sequencer bench, own measurement tests, layout and extraction,
+the pending list, then `signoff run` on signoff/lna_rf.toml and on signoff/mekra.toml):
 
     make check
