@@ -96,3 +96,33 @@ runs at tt unless said otherwise.
   with Cc on rep_out, so the margin stayed above 83 deg at every corner, and the slip was no use as
   a fault. The planted slip is Cp1's bottom plate on vdd instead of gp, which takes the margin to
   39 deg at ff_cold.
+
+## Detector and test circuits, second pass
+
+- **The detector's bias followed M7's drain voltage.** M7's drain sat 0.3 to 0.6 V above its bias
+  diode's, and in weak inversion at L 0.5 um that gave 1.4 to 2.5 times the diode's current,
+  depending on the corner. A stacked cascode (M11 over M6, M12 on M7) now holds both drains at the
+  same voltage.
+- **A wide-swing cascode did not fit.** A separately biased cascode had no room above a
+  weak-inversion diode whose gate sits at 0.15 to 0.37 V, and went into triode at the hot corners.
+  The stacked diode cascode replaced it.
+- **A source-follower bias for the cancel branch did not track.** The follower's VGS did not follow
+  the read diode's VSG, so the share left after cancellation ranged from 0.07 to 0.47 over the
+  corners. The cancel current now comes from the idet mirror (M10), which leaves 0.13 to 0.21.
+- **idet did not follow IREF.** Mid had L 1 um against Md's 0.13 um, so idet ran 3.9 to 6.9 uA over
+  the corners. Mid is now a copy of Md.
+- **The test-circuit current read the transient's tail.** Read at the end of the 2 us start-up
+  transient, lna_det's current still held displacement current of floating nodes (0.58 nA against
+  0.012 nA settled at tt). It is now read at the operating point after the transient.
+- **A scratch detector run read double.** A detector-alone deck read its baseline before the
+  warm-up tail had ended and doubled the apparent input step. Scratch reads now come after 0.9 us,
+  as in the system bench.
+- **TLINE settled slowly after a tap turned on.** Charge from the tap's node lifted x and the
+  detector's gate, which recovered through the 90 kohm gate-bias resistor R1, so TLINE needed
+  about 900 ns at ss_cold and the system run held each read 13 TCK. R1 is now about 12 kohm, still
+  50 times the gate's reactance at 2.45 GHz, and TLINE is within 1.2 uV 440 ns after the tap
+  turns on at ss_cold (scratch runs without a tone). The reads are held 7 TCK.
+- **The kit's NOR leaked at fast and hot corners.** The x shunt's sg13g2_nor2_1 drew 3.5 nA at ff,
+  1.32 V, 85 C through its two off pull-downs. They are now thick-oxide devices, and the NOR draws
+  0.73 nA there. The kit's buffers that carry the sequencer's outputs still leak 17.7 nA; the kit's
+  standard cells are all thin-oxide devices (signoff/pending, testckt_drivers).
