@@ -118,8 +118,8 @@ runs at tt unless said otherwise.
   warm-up tail had ended and doubled the apparent input step. Scratch reads now come after 0.9 us,
   as in the system bench.
 - **TLINE settled slowly after a tap turned on.** Charge from the tap's node lifted x and the
-  detector's gate, which recovered through the 90 kohm gate-bias resistor R1, so TLINE needed
-  about 900 ns at ss_cold and the system run held each read 13 TCK. R1 is now about 12 kohm, still
+  detector's gate, which recovered through the 90 kohm gate-bias resistor R1, and TLINE settled
+  with a time constant of 74 to 78 ns at ss_cold, so the system run held each read 13 TCK (936 ns). R1 is now about 12 kohm, still
   50 times the gate's reactance at 2.45 GHz, and TLINE is within 1.2 uV 440 ns after the tap
   turns on at ss_cold (scratch runs without a tone). The reads are held 7 TCK.
 - **The kit's NOR leaked at fast and hot corners.** The x shunt's sg13g2_nor2_1 drew 3.5 nA at ff,
