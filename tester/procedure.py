@@ -1,0 +1,136 @@
+"""The production tester's gain estimate from the three self-test readings on TLINE, and its checks.
+
+    python3 tester/procedure.py READINGS
+
+READINGS holds one reading a line, `base = V`, `input = V` and `output = V` (volts, as the meter gives
+them; blank lines and `#` comments are allowed). Exit 0 prints `estimate_db = X`; exit 1 prints
+`fail: REASON` for a reading set that gives no gain number; exit 2 prints `error: REASON` for a
+reading that is missing, repeated or garbled, or a file that cannot be read.
+"""
+
+import math
+import re
+import sys
+from typing import NamedTuple, Optional
+
+# LIMITS (the plan's test-mode readings)
+INPUT_FLOOR_V = 1e-3
+OUTPUT_CEILING_V = 0.5
+TLINE_TOP_V = 1.32
+
+# The readings are decimal, their differences are not exact in binary; 1 pV is far below any
+# meter's resolution and keeps a step of exactly 1 mV on the right side of its floor.
+ROUNDING_V = 1e-12
+
+READING_NAMES = ("base", "input", "output")
+
+
+class Verdict(NamedTuple):
+    passed: bool
+    estimate_db: Optional[float]
+    reason: str
+
+
+class ReadingError(Exception):
+    pass
+
+
+def fail(reason):
+    return Verdict(False, None, reason)
+
+
+def judge(base_v, input_v, output_v):
+    """Gain estimate 20 log10 sqrt((output - base) / (input - base)), or a failure with its reason."""
+    readings = {"base": base_v, "input": input_v, "output": output_v}
+    for name, value in readings.items():
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            return fail(f"{name} reading is not a finite number: {value!r}")
+        if value < 0 or value > TLINE_TOP_V:
+            return fail(f"{name} reading {value:.6g} V lies outside TLINE's range of 0 to {TLINE_TOP_V} V "
+                        "(meter or contact fault)")
+
+    input_step = input_v - base_v
+    output_step = output_v - base_v
+
+    # BROKEN STEPS
+    if input_step < -ROUNDING_V:
+        return fail(f"input reading below the baseline by {-input_step * 1e3:.4g} mV "
+                    "(detector, input tap or meter fault)")
+    if output_step < -ROUNDING_V:
+        return fail(f"output reading below the baseline by {-output_step * 1e3:.4g} mV "
+                    "(detector, output tap or meter fault)")
+
+    # TONE LEVEL
+    if input_step < INPUT_FLOOR_V - ROUNDING_V:
+        return fail(f"tone missing: input step {input_step * 1e3:.4g} mV is under the "
+                    f"{INPUT_FLOOR_V * 1e3:g} mV floor")
+    if output_step > OUTPUT_CEILING_V + ROUNDING_V:
+        return fail(f"tone too strong: output step {output_step:.4g} V is over the "
+                    f"{OUTPUT_CEILING_V:g} V ceiling of the square law")
+
+    # An LNA under 0 dB is a broken tap or core, not a gain.
+    if output_step < input_step - ROUNDING_V:
+        return fail(f"input step {input_step * 1e3:.4g} mV over the output step {output_step * 1e3:.4g} mV: "
+                    "a gain under 0 dB means a broken tap or core")
+
+    estimate = 10 * math.log10(output_step / input_step)
+    return Verdict(True, estimate, "pass")
+
+
+# READINGS FILE
+
+LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def read_readings(path):
+    """The three readings of a file, or ReadingError for a missing, repeated or garbled one."""
+    try:
+        with open(path) as handle:
+            lines = handle.readlines()
+    except OSError as error:
+        raise ReadingError(f"{path}: cannot read: {error.strerror}")
+    readings = {}
+    for number, line in enumerate(lines, start=1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        match = LINE.match(text)
+        if not match:
+            raise ReadingError(f"{path}:{number}: not a `name = V` line: {text}")
+        name, field = match.groups()
+        if name not in READING_NAMES:
+            raise ReadingError(f"{path}:{number}: unknown reading {name}")
+        if name in readings:
+            raise ReadingError(f"{path}:{number}: {name} read twice")
+        try:
+            value = float(field)
+        except ValueError:
+            raise ReadingError(f"{path}:{number}: {name} is not a number: {field}")
+        if not math.isfinite(value):
+            raise ReadingError(f"{path}:{number}: {name} is not a finite number: {field}")
+        readings[name] = value
+    missing = [name for name in READING_NAMES if name not in readings]
+    if missing:
+        raise ReadingError(f"{path}: no {' and no '.join(missing)} reading")
+    return readings
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("error: usage: procedure.py READINGS")
+        return 2
+    try:
+        readings = read_readings(argv[1])
+    except ReadingError as error:
+        print(f"error: {error}")
+        return 2
+    verdict = judge(readings["base"], readings["input"], readings["output"])
+    if not verdict.passed:
+        print(f"fail: {verdict.reason}")
+        return 1
+    print(f"estimate_db = {verdict.estimate_db:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
