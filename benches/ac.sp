@@ -82,5 +82,14 @@ if abs(tapout_delta_db) > 10
   echo ERROR: the output tap run lost the signal path
   quit 1
 end
+
+* WIDE SWEEP, MISSION MODE
+alter vselout dc = 0
+ac lin 201 1.5e9 3.5e9
+let gain_wide_db = db(mag(v(rfout))/(mag(v(emf))/2))
+let gain_rf_wide_db = db(mag(v(rfout)/v(rfin)))
+set wr_singlescale
+set wr_vecnames
+wrdata ac_wide.dat gain_wide_db gain_rf_wide_db
 .endc
 .end

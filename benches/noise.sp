@@ -53,5 +53,18 @@ end
 
 * rppd noise vectors carry spaces in their names, which a column file can't hold.
 print all > noise_all.txt
+
+* NOISE FIGURE, 1.5 TO 3.5 GHZ
+* The run leaves its integrated-noise plot current; the spectrum is the plot before it.
+noise v(rfout) vsrc lin 41 1.5e9 3.5e9 1
+setplot previous
+if length(onoise_spectrum) <> 41
+  echo ERROR: the wide noise sweep's spectrum is not the current plot
+  quit 1
+end
+let nf_wide_db = 20*log10(onoise_spectrum/onoise_rs)
+set wr_singlescale
+set wr_vecnames
+wrdata noise_wide.dat nf_wide_db
 .endc
 .end

@@ -119,5 +119,33 @@ echo tsw_na = $&tsw_na
 echo shunt_na = $&shunt_na
 echo drive_na = $&drive_na
 echo idet_line_na = $&idet_line_na
+
+* POWER SPLIT IN MISSION MODE
+* The bias draws from VDD only through the channels of its NMOS sinks (replica, mirror references,
+* divider, EA tail and its bias), so their sum is its share. The follower is the only DC load of
+* lna_rf on VDD, and extraction renames its devices, so it takes what the core, the bias and the
+* test circuits leave of the supply current. The reference current is the bias's too.
+let core_ua = 1e6*l.xdut.xlsn.l1#branch
+let bias_ua = 1e6*(@n.xdut.xbias.xrep.xmrn.nsg13_lv_nmos[ids] + @n.xdut.xbias.xrep.xmk.nsg13_lv_nmos[ids]
++ + @n.xdut.xbias.xrep.xmsr.nsg13_lv_nmos[ids] + @n.xdut.xbias.xrep.xmfr.nsg13_lv_nmos[ids]
++ + @n.xdut.xbias.xrep.xmst2.nsg13_lv_nmos[ids] + @n.xdut.xbias.xea.xmt1.nsg13_lv_nmos[ids]
++ + @n.xdut.xbias.xea.xmt2.nsg13_lv_nmos[ids] + @n.xdut.xbias.xea.xmt3.nsg13_lv_nmos[ids]
++ + @n.xdut.xbias.xea.xmt4.nsg13_lv_nmos[ids] + @n.xdut.xbias.xea.xmtb.nsg13_lv_nmos[ids])
+let follower_ua = -1e6*vdd#branch - core_ua - bias_ua - 1e-3*(det_na + tsw_na + shunt_na)
+let iref_ua = -1e6*vrefsup#branch
+echo core_ua = $&core_ua
+echo follower_ua = $&follower_ua
+echo bias_ua = $&bias_ua
+echo iref_ua = $&iref_ua
+if core_ua <= 0 or follower_ua <= 0 or bias_ua <= 0 or iref_ua <= 0
+  echo ERROR: a share of the supply current is not positive
+  quit 1
+end
+let core_mw = 1e-3*core_ua*vdd_cs
+let follower_mw = 1e-3*follower_ua*vdd_cs
+let bias_mw = 1e-3*(bias_ua*vdd_cs + iref_ua*v(iref))
+echo core_mw = $&core_mw
+echo follower_mw = $&follower_mw
+echo bias_mw = $&bias_mw
 .endc
 .end

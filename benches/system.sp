@@ -279,5 +279,30 @@ let rfin_window = v(rfin)[first,last]
 let emf_window = v(emf)[first,last]
 setscale time_window
 wrdata tone.dat rfout_window rfin_window emf_window
+
+* TLINE AND THE TEST PORT, EVERY 2 NS
+* linearize puts the record on the tran step's 0.1 ns grid, and every twentieth point is kept.
+setscale time
+linearize v(tline) v(det_en) v(sel_in) v(sel_out) v(tdo)
+let trace_step = 20
+let trace_count = floor((length(time) - 1)/trace_step) + 1
+let time_trace = vector(trace_count)
+let tline_trace = vector(trace_count)
+let det_en_trace = vector(trace_count)
+let sel_in_trace = vector(trace_count)
+let sel_out_trace = vector(trace_count)
+let tdo_trace = vector(trace_count)
+let point = 0
+while point < trace_count
+  let time_trace[point] = time[point*trace_step]
+  let tline_trace[point] = v(tline)[point*trace_step]
+  let det_en_trace[point] = v(det_en)[point*trace_step]
+  let sel_in_trace[point] = v(sel_in)[point*trace_step]
+  let sel_out_trace[point] = v(sel_out)[point*trace_step]
+  let tdo_trace[point] = v(tdo)[point*trace_step]
+  let point = point + 1
+end
+setscale time_trace
+wrdata tline.dat tline_trace det_en_trace sel_in_trace sel_out_trace tdo_trace
 .endc
 .end
