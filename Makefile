@@ -113,3 +113,17 @@ crossings: all layout extract
 	@printf '%s\n%s\n' '$(CROSSINGS_SYSTEM_RUN)' '$(CROSSINGS_DATE)' > build/crossings/system/command.txt
 	$(PYTHON) crossings/report.py crossings/mekra.toml build/crossings/short build/crossings/system \
 	  $(CROSSINGS_SHORT) $(CROSSINGS_SYSTEM) doc/crossings.md
+
+# DATASHEET
+# The results table in doc/datasheet.md and the plots in doc/plots/ from a signoff run's folder.
+# RUN_NAME is how the datasheet names that run. CURVES is a run folder with the benches' curve
+# files, when RUN has none (a run of an older commit).
+.PHONY: datasheet
+RUN ?= build/signoff/mekra
+RUN_NAME ?= the signoff run in $(RUN)
+CURVES ?= $(RUN)
+CURVES_NAME ?= $(RUN_NAME)
+
+datasheet:
+	$(PYTHON) doc/plots/datasheet.py --run '$(RUN)' --run-name '$(RUN_NAME)' \
+	  --curves '$(CURVES)' --curves-name '$(CURVES_NAME)'

@@ -1,0 +1,5 @@
+* The cells of bench ac
+* lna_rf, extracted by the project
+* lna_rf
+.subckt lna_rf g sn sp rfout vbn vbp vbf vbs vdd vss
+.ends

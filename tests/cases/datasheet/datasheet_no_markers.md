@@ -1,0 +1,3 @@
+# Mekra datasheet
+
+No markers here.
