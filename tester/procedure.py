@@ -1,22 +1,19 @@
-"""The production tester's gain estimate from the three self-test readings on TLINE, and its checks.
-
-    python3 tester/procedure.py READINGS
-
-READINGS holds one reading a line, `base = V`, `input = V` and `output = V` (volts, as the meter gives
-them; blank lines and `#` comments are allowed). Exit 0 prints `estimate_db = X`; exit 1 prints
-`fail: REASON` for a reading set that gives no gain number; exit 2 prints `error: REASON` for a
-reading that is missing, repeated or garbled, or a file that cannot be read.
-"""
+"""The production tester's gain estimate from the three self-test readings on TLINE."""
 
 import math
 import re
 import sys
 from typing import NamedTuple, Optional
 
-# LIMITS (the plan's test-mode readings)
+# LIMITS
 INPUT_FLOOR_V = 1e-3
-OUTPUT_CEILING_V = 0.5
-TLINE_TOP_V = 1.32
+OUTPUT_CEILING_V = 0.5  # top of the detector's square law
+TLINE_TOP_V = 1.32  # highest VDD
+
+# At 12 dB or more the output step is at least 10^1.2 times the input step, so an input step above
+# this means an output step over the ceiling. A high baseline can clip the output reading under the
+# ceiling at the supply, and then only the input step shows the tone too strong.
+INPUT_CEILING_V = OUTPUT_CEILING_V / 10 ** 1.2
 
 # The readings are decimal, their differences are not exact in binary; 1 pV is far below any
 # meter's resolution and keeps a step of exactly 1 mV on the right side of its floor.
@@ -72,6 +69,9 @@ def judge(base_v, input_v, output_v):
     if output_step < input_step - ROUNDING_V:
         return fail(f"input step {input_step * 1e3:.4g} mV over the output step {output_step * 1e3:.4g} mV: "
                     "a gain under 0 dB means a broken tap or core")
+    if input_step > INPUT_CEILING_V + ROUNDING_V:
+        return fail(f"tone too strong: input step {input_step * 1e3:.4g} mV is over the "
+                    f"{INPUT_CEILING_V * 1e3:.3g} mV that a 12 dB part turns into the output ceiling")
 
     estimate = 10 * math.log10(output_step / input_step)
     return Verdict(True, estimate, "pass")
@@ -117,7 +117,7 @@ def read_readings(path):
 
 def main(argv):
     if len(argv) != 2:
-        print("error: usage: procedure.py READINGS")
+        print("error: usage: procedure.py READINGS (lines base = V, input = V, output = V)")
         return 2
     try:
         readings = read_readings(argv[1])

@@ -45,12 +45,14 @@ def test_estimate_has_no_constant():
 def test_floor_and_ceiling_edges_pass():
     assert procedure.judge(0.580, 0.581, 0.680).passed
     assert procedure.judge(0.580, 0.590, 1.080).passed
+    assert procedure.judge(0.100, 0.100 + 0.5 / 10 ** 1.2, 0.600).passed
 
 
 @pytest.mark.parametrize("readings, words", [
     ((0.580, 0.58099, 0.680), "tone missing"),
     ((0.580, 0.580, 0.580), "tone missing"),
     ((0.580, 0.590, 1.0801), "tone too strong"),
+    ((0.780, 0.820, 1.180), "tone too strong: input step"),
     ((0.580, 0.5795, 0.680), "input reading below the baseline"),
     ((0.580, 0.583, 0.570), "output reading below the baseline"),
     ((0.580, 0.6805, 0.583), "under 0 dB"),
@@ -68,6 +70,7 @@ def test_failing_readings_give_no_gain(readings, words):
 @pytest.mark.parametrize("name, words", [
     ("tone_missing.txt", "tone missing"),
     ("tone_strong.txt", "tone too strong"),
+    ("tone_strong_clipped.txt", "tone too strong: input step"),
     ("input_below_base.txt", "input reading below the baseline"),
     ("output_below_base.txt", "output reading below the baseline"),
     ("taps_swapped.txt", "under 0 dB"),

@@ -1,12 +1,4 @@
-"""The datasheet's results table and plots, from one signoff run's folder.
-
-    python3 doc/plots/datasheet.py --run RUN --run-name TEXT [--curves FOLDER --curves-name TEXT]
-
-RUN holds spec/values.csv and a folder for each bench and corner under spec/; the table in
-doc/datasheet.md is rewritten between its markers from it. The plots read the benches' curve files
-under the curves folder (RUN unless given). Anything missing, garbled or unknown stops the run with
-a non-zero exit, and no file is written.
-"""
+"""The datasheet's results table and plots from a signoff run's folder; any bad input stops it."""
 
 import argparse
 import csv

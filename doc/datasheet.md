@@ -128,8 +128,8 @@ open in signoff/pending.
 The tester applies -30 dBm at 2.45 GHz, shifts START and then NEXT through the baseline, input and
 output steps, and reads TLINE at the end of each. The estimate is
 20 log10 sqrt((Vout - Vbase) / (Vin - Vbase)), with no constant. tester/procedure.py computes it and
-fails a part whose input step is under 1 mV (tone missing), whose output step is over 0.5 V (tone too
-strong), or whose readings fall below the baseline or give under 0 dB. doc/tester.md gives the full procedure and its timing.
+fails a part whose input step is under 1 mV (tone missing), whose output step is over 0.5 V or input
+step over 31.5 mV (tone too strong), or whose readings fall below the baseline or give under 0 dB. doc/tester.md gives the full procedure and its timing.
 
 At tt the readings are 580.2 mV, 583.2 mV and 680.8 mV, and the estimate is 15.27 dB against 15.83 dB
 of AC gain from RFIN to RFOUT. The error stays within 0.46 to 0.84 dB over the corners and samples,

@@ -99,11 +99,16 @@ no gain number.
 | tone missing | input step under 1 mV | 1 |
 | tone too strong | output step over 0.5 V, where the detector leaves its square law | 1 |
 | gain under 0 dB | input step over the output step (a broken tap or core) | 1 |
+| tone too strong | input step over 31.5 mV, the 0.5 V ceiling divided by the power ratio of 12 dB | 1 |
 
-The floor and the ceiling hold a margin over what a good part reads at -30 dBm. In the CI run the
+The checks run in the order of the table. The input step's ceiling catches a strong tone on a part
+whose baseline is high: its output reading clips at the supply under the 0.5 V ceiling, while a part
+of 12 dB or more would have put the output step over it.
+
+The floor and the ceilings hold a margin over what a good part reads at -30 dBm. In the CI run the
 input step is 1.37 mV at least (ff_hot_low) and 2.60 mV at least across the samples, and the output
 step 143 mV at most (ff_cold). At the crossings where the detector reads least and most, the steps
-are 1.24 mV and 245 mV (doc/crossings.md).
+are 1.24 mV, and 5.78 mV and 245 mV (doc/crossings.md).
 
 ## Limits
 
