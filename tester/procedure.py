@@ -11,8 +11,8 @@ OUTPUT_CEILING_V = 0.5  # top of the detector's square law
 TLINE_TOP_V = 1.32  # highest VDD
 
 # At 12 dB or more the output step is at least 10^1.2 times the input step, so an input step above
-# this means an output step over the ceiling. A high baseline can clip the output reading under the
-# ceiling at the supply, and then only the input step shows the tone too strong.
+# this means an output step over the ceiling. TLINE stays under VDD, so a baseline within 0.5 V of
+# VDD hides a strong tone from the output ceiling, and only the input step shows it.
 INPUT_CEILING_V = OUTPUT_CEILING_V / 10 ** 1.2
 
 # The readings are decimal, their differences are not exact in binary; 1 pV is far below any

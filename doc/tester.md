@@ -101,9 +101,10 @@ no gain number.
 | gain under 0 dB | input step over the output step (a broken tap or core) | 1 |
 | tone too strong | input step over 31.5 mV, the 0.5 V ceiling divided by the power ratio of 12 dB | 1 |
 
-The checks run in the order of the table. The input step's ceiling catches a strong tone on a part
-whose baseline is high: its output reading clips at the supply under the 0.5 V ceiling, while a part
-of 12 dB or more would have put the output step over it.
+The checks run in the order of the table. TLINE cannot rise above VDD, so a part whose baseline sits
+within 0.5 V of VDD (782 mV at 1.2 V in the CI run's sample 3) can never show an output step over
+0.5 V. The input step's ceiling catches a strong tone there: with 12 dB or more, an input step over
+31.5 mV means an output step over 0.5 V.
 
 The floor and the ceilings hold a margin over what a good part reads at -30 dBm. In the CI run the
 input step is 1.37 mV at least (ff_hot_low) and 2.60 mV at least across the samples, and the output
