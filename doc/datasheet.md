@@ -110,17 +110,18 @@ bias includes the 10 uA reference at its pin voltage.
 | total | 2.6 mW at tt | 1.70 mW | 1.46 mW | 1.91 mW |
 
 The follower takes three times its share. At -30 dBm the output swings about 67 mV peak (10 mV
-available at RFIN and 16.5 dB of gain), and the mixer's 150 fF and 2 kohm draw about 160 uA peak from
-it (hand figures), more with Cout and the output tap. A class-A sink must carry that peak linearly, or the follower
-cuts off on falling half-cycles and the self-test's output reading compresses. At 0.49 mA the
+available at RFIN and 16.5 dB of gain), and the mixer's 150 fF and 2 kohm draw about 160 uA peak
+from it (hand figures), more with Cout and the output tap. A class-A sink must carry that peak
+linearly, or the follower cuts off on falling half-cycles and the self-test's output reading
+compresses. At 0.49 mA the
 transient gain at -30 dBm stays within 0.10 dB of the small-signal gain at tt and 0.09 dB at ff_cold
 (system bench, CI run). The total still meets the 2.6 mW row with 0.9 mW to spare. A class-AB
 follower that meets the 0.2 mW share is the first work past this macro.
 
 The test circuits draw no bias in mission mode, only leakage: 0.44 nA at tt with the kit buffers
 (CI run), and at most 2.5 nA in the detector, taps and x shunt at every corner and crossing
-(doc/crossings.md). The three kit buffers
-that carry det_en, sel_in and sel_out leak up to 17.7 nA at fast silicon and 85 C, which is listed as
+(doc/crossings.md). The three kit buffers that carry det_en, sel_in and sel_out leak up to 17.7 nA
+at fast silicon and 85 C, against the specification's no current in mission mode. This is listed as
 open in signoff/pending.
 
 ## Self-test
@@ -129,26 +130,34 @@ The tester applies -30 dBm at 2.45 GHz, shifts START and then NEXT through the b
 output steps, and reads TLINE at the end of each. The estimate is
 20 log10 sqrt((Vout - Vbase) / (Vin - Vbase)), with no constant. tester/procedure.py computes it and
 fails a part whose input step is under 1 mV (tone missing), whose output step is over 0.5 V or input
-step over 31.5 mV (tone too strong), or whose readings fall below the baseline or give under 0 dB. doc/tester.md gives the full procedure and its timing.
+step over 31.5 mV (tone too strong), or whose readings fall below the baseline or give under 0 dB.
+doc/tester.md gives the full procedure and its timing.
 
 At tt the readings are 580.2 mV, 583.2 mV and 680.8 mV, and the estimate is 15.27 dB against 15.83 dB
-of AC gain from RFIN to RFOUT. The error stays within 0.46 to 0.84 dB over the corners and samples,
-against the specification's 1.5 dB.
+of AC gain from RFIN to RFOUT. The error is 0.46 to 0.84 dB over the corners and samples, against
+the specification's 1.5 dB. The plot shows the whole sequence at three corners, and the lower panel
+the input step. The input tap's turn-on kicks TLINE up by 8 to 15 mV for a few tens of nanoseconds
+before it settles to the step.
 
 ![TLINE and the sequencer's outputs through the self-test](plots/selftest.png)
 
 ## Curves
 
 Gain into the mixer model, referred to the available source voltage, and noise figure, 1.5 to
-3.5 GHz. The band is shaded and the specification's bounds are dashed.
+3.5 GHz. The band is shaded and the specification's bounds are dashed. The gain falls with frequency,
+so the band's lowest gain is at 2.5 GHz (16.52 dB at tt, 0.41 dB under the 2.4 GHz figure). The gain
+stays at 12 dB or more up to 3.37 GHz at tt and 3.20 GHz at ss_hot, and the noise figure is lowest
+near 2.7 GHz (2.82 dB at tt).
 
 ![gain and noise figure against frequency](plots/gain_nf.png)
 
-Input match and stability with 50 ohm ports and no mixer model.
+Input match and stability with 50 ohm ports and no mixer model. S11 is under -7 dB from 2.0 to
+3.4 GHz at all three corners, and K stays above 14 from 0.1 to 10 GHz.
 
 ![S11 and Rollett K against frequency](plots/s11_k.png)
 
-Core current after EN rises at 10 ns, from zero state.
+Core current after EN rises at 10 ns, from zero state. The bench applies VDD at time 0, and the
+current rings for under 1 ns there, off the plot's scale.
 
 ![core current after EN](plots/startup.png)
 

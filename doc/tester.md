@@ -38,7 +38,8 @@ Figures below come from two runs, both with lna_rf extracted and the bias, detec
    TCK edge.
 3. Turn on the tone: -30 dBm available at 2.45 GHz from 50 ohm (20 mV peak open-circuit, 10 mV
    peak into a matched RFIN). It must be on at least 0.5 us before the baseline is read. The tone
-   moves TLINE by about 5 uV through the bias lines, which settle in about 450 ns at tt (system bench).
+   moves TLINE by about 5 uV through the bias lines, which settle in about 450 ns at tt (the system
+   bench's notes).
 4. Shift START, wait for TDO, then shift NEXT for each step and read TLINE once TDO is high and TLINE
    has settled (table below).
 5. After the output reading, shift NEXT (to idle) or STOP. det_en falls, both taps open, and the part
@@ -53,7 +54,7 @@ commit 48b8be8), so the tester must send exactly three. It changes TSEL and TDI 
 | command | code | action |
 |---|---|---|
 | START | 101 | warm-up from any step: det_en high, x shunted |
-| NEXT | 110 | to the next step (warm-up, baseline, input, output, idle); ignored until TDO is high |
+| NEXT | 110 | from the warm-up to the baseline, then to input, output and idle; ignored until TDO is high |
 | STOP | 011 | to idle from any step |
 
 TDO goes low when a step begins and high once the step has dwelt its count: 8 TCK for the warm-up
