@@ -126,3 +126,17 @@ runs at tt unless said otherwise.
   1.32 V, 85 C through its two off pull-downs. They are now thick-oxide devices, and the NOR draws
   0.73 nA there. The kit's buffers that carry the sequencer's outputs still leak 17.7 nA; the kit's
   standard cells are all thin-oxide devices (signoff/pending, testckt_drivers).
+
+## Tester procedure and datasheet curves
+
+- **A too-strong tone could pass the output ceiling.** TLINE can't rise above VDD, so a part whose
+  baseline sits within 0.5 V of VDD (782 mV at 1.2 V in one mismatch sample) never trips the 0.5 V
+  output ceiling, however strong the tone. The procedure now also fails an input step over 31.5 mV
+  (the output ceiling less the 12 dB least gain), five times the largest good input step (5.78 mV,
+  ss_cold_high).
+- **The wide noise sweep read the wrong plot.** After a second `noise` analysis, `setplot noise3`
+  picked the integrated-noise plot, because the first one-point run makes none and the plot numbers
+  shift. The deck now takes `setplot previous` and checks that the spectrum has 41 points.
+- **The supply split read a current that was not kept.** The operating point after the start-up
+  transient holds only the `.save` list, so Lsp's branch current did not exist. The core current
+  comes from the saved Lsn branch.
