@@ -28,7 +28,7 @@ module mekra_seq #(
     OUTPUT = 3'd4
   } step_t;
 
-  localparam int COUNT_BITS = $clog2(WARM_DWELL > STEP_DWELL ? WARM_DWELL + 1 : STEP_DWELL + 1);
+  localparam int COUNT_BITS = $clog2((WARM_DWELL > STEP_DWELL ? WARM_DWELL : STEP_DWELL) + 1);
 
   // RESET: asserted at once, released after two TCK edges
   logic [1:0] release_sync;
@@ -41,60 +41,64 @@ module mekra_seq #(
 
   assign rst_int_n = release_sync[1];
 
-  // SERIAL COMMAND
+  // SERIAL FRAME
+  // bits counts the frame's bits up to 4, which marks it too long; 0 means no frame that began
+  // after reset. tsel_low comes out of reset low, as if TSEL were high, so a frame already under
+  // way when the reset is released is never taken.
   logic [2:0] shift;
-  logic [1:0] bits;
-  logic       tsel_q;
+  logic [2:0] bits;
+  logic       tsel_low;
   logic       frame_end;
 
-  assign frame_end = tsel_q && !tsel && bits == 2'd3;
+  assign frame_end = !tsel_low && !tsel && bits == 3'd3;
 
   always_ff @(posedge tck or negedge rst_int_n) begin
     if (!rst_int_n) begin
-      shift  <= 3'b000;
-      bits   <= 2'd0;
-      tsel_q <= 1'b0;
+      shift    <= 3'b000;
+      bits     <= 3'd0;
+      tsel_low <= 1'b0;
     end else begin
-      tsel_q <= tsel;
+      tsel_low <= !tsel;
       if (tsel) begin
         shift <= {shift[1:0], tdi};
-        if (!tsel_q)          bits <= 2'd1;
-        else if (bits != 2'd3) bits <= bits + 2'd1;
+        if (tsel_low)                           bits <= 3'd1;
+        else if (bits != 3'd0 && bits != 3'd4) bits <= bits + 3'd1;
       end else begin
-        bits <= 2'd0;
+        bits <= 3'd0;
       end
     end
   end
 
+  // COMMAND DECODE
+  // NEXT is taken only once TDO flags the dwell; TDO is low in idle, so NEXT does nothing there.
+  logic start, stop, next;
+
+  assign start = frame_end && shift == CMD_START;
+  assign stop  = frame_end && shift == CMD_STOP;
+  assign next  = frame_end && shift == CMD_NEXT && tdo;
+
   // STEP AND DWELL
   step_t                 step, step_next;
-  logic [COUNT_BITS-1:0] count;
-  logic                  dwell_done;
-
-  assign dwell_done = count >= COUNT_BITS'(step == WARM ? WARM_DWELL : STEP_DWELL);
+  logic [COUNT_BITS-1:0] count, dwell;
 
   always_comb begin
     step_next = step;
-    if (frame_end) begin
-      case (shift)
-        CMD_START: step_next = WARM;
-        CMD_STOP:  step_next = IDLE;
-        CMD_NEXT:
-          if (dwell_done) begin
-            case (step)
-              WARM:    step_next = BASE;
-              BASE:    step_next = INPUT;
-              INPUT:   step_next = OUTPUT;
-              default: step_next = IDLE;
-            endcase
-          end
-        default: step_next = step;
+    if (start)     step_next = WARM;
+    else if (stop) step_next = IDLE;
+    else if (next) begin
+      case (step)
+        WARM:    step_next = BASE;
+        BASE:    step_next = INPUT;
+        INPUT:   step_next = OUTPUT;
+        default: step_next = IDLE;
       endcase
     end
-    if (step_next > OUTPUT) step_next = IDLE;
   end
 
+  assign dwell = COUNT_BITS'(step == WARM ? WARM_DWELL : STEP_DWELL);
+
   // Outputs are registered from the next step, so the taps never see a decoding glitch.
+  // A command taken restarts the dwell, START in warm-up too.
   always_ff @(posedge tck or negedge rst_int_n) begin
     if (!rst_int_n) begin
       step    <= IDLE;
@@ -108,12 +112,12 @@ module mekra_seq #(
       det_en  <= step_next != IDLE;
       sel_in  <= step_next == INPUT;
       sel_out <= step_next == OUTPUT;
-      if (step_next != step || step_next == IDLE) begin
+      if (start || stop || next || step == IDLE) begin
         count <= '0;
         tdo   <= 1'b0;
-      end else begin
-        if (!dwell_done) count <= count + 1'b1;
-        tdo <= count + 1'b1 >= COUNT_BITS'(step == WARM ? WARM_DWELL : STEP_DWELL);
+      end else if (count != dwell) begin
+        count <= count + 1'b1;
+        tdo   <= count + 1'b1 == dwell;
       end
     end
   end
