@@ -54,22 +54,6 @@ extract: build/cells/lna_rf.spice
 layout_plot:
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/lna_rf.gds doc/lna_rf_layout.png
 
-# SEQUENCER FOR D_COSIM
-rtl: build/rtl/mekra_seq.vvp
-
-build/rtl/mekra_seq.vvp: rtl/mekra_seq.sv tb/mekra_seq_cosim.sv
-	@mkdir -p build/rtl
-	iverilog -g2012 -s mekra_seq_cosim -o $@ rtl/mekra_seq.sv tb/mekra_seq_cosim.sv
-
-# SEQUENCER BENCH (Icarus, self-checking)
-seqtest: build/rtl/mekra_seq_tb.vvp
-	vvp -n $< | tee build/rtl/mekra_seq_tb.log
-	@grep -q '^failures = 0$$' build/rtl/mekra_seq_tb.log || { echo "sequencer bench failed" >&2; exit 1; }
-
-build/rtl/mekra_seq_tb.vvp: rtl/mekra_seq.sv tb/mekra_seq_tb.sv
-	@mkdir -p build/rtl
-	iverilog -g2012 -s mekra_seq_tb -o $@ rtl/mekra_seq.sv tb/mekra_seq_tb.sv
-
 # MAIN JOB: whole circuit at typical
 system: all layout extract
 	signoff sim signoff/mekra.toml system --corner tt --samples 0
@@ -113,3 +97,24 @@ crossings: all layout extract
 	@printf '%s\n%s\n' '$(CROSSINGS_SYSTEM_RUN)' '$(CROSSINGS_DATE)' > build/crossings/system/command.txt
 	$(PYTHON) crossings/report.py crossings/mekra.toml build/crossings/short build/crossings/system \
 	  $(CROSSINGS_SHORT) $(CROSSINGS_SYSTEM) doc/crossings.md
+
+# LOGIC: the self-test sequencer, its benches and its OpenROAD flow
+.PHONY: seqbench flow
+
+# SEQUENCER FOR D_COSIM (benches/system.sp)
+rtl: build/rtl/mekra_seq.vvp
+
+build/rtl/mekra_seq.vvp: rtl/mekra_seq.sv tb/mekra_seq_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s mekra_seq_cosim -o $@ rtl/mekra_seq.sv tb/mekra_seq_cosim.sv
+
+# SEQUENCER BENCH AROUND THE MODEL, AND THE RESET TEST (seqbench, in build/seqbench)
+seqbench:
+	$(PYTHON) benches/seqbench.py
+
+seqtest: seqbench
+
+# FLOW: the kit's stock OpenROAD flow in build/flow, then its slack and violations (seqflow)
+flow:
+	sh flow/run.sh
+	$(PYTHON) benches/seqflow.py build/flow

@@ -69,6 +69,12 @@ module mekra_seq #(
     end
   end
 
+  // STEP AND DWELL
+  step_t                 step, step_next;
+  logic [COUNT_BITS-1:0] count, dwell;
+
+  assign dwell = COUNT_BITS'(step == WARM ? WARM_DWELL : STEP_DWELL);
+
   // COMMAND DECODE
   // NEXT is taken only once TDO flags the dwell; TDO is low in idle, so NEXT does nothing there.
   logic start, stop, next;
@@ -77,10 +83,7 @@ module mekra_seq #(
   assign stop  = frame_end && shift == CMD_STOP;
   assign next  = frame_end && shift == CMD_NEXT && tdo;
 
-  // STEP AND DWELL
-  step_t                 step, step_next;
-  logic [COUNT_BITS-1:0] count, dwell;
-
+  // STEP SEQUENCE
   always_comb begin
     step_next = step;
     if (start)     step_next = WARM;
@@ -94,8 +97,6 @@ module mekra_seq #(
       endcase
     end
   end
-
-  assign dwell = COUNT_BITS'(step == WARM ? WARM_DWELL : STEP_DWELL);
 
   // Outputs are registered from the next step, so the taps never see a decoding glitch.
   // A command taken restarts the dwell, START in warm-up too.

@@ -1,0 +1,234 @@
+"""Sequencer bench: the self-checking tester bench around the real-number model, and the reset test.
+
+Builds and runs both Icarus benches in $SIGNOFF_DIR (build/seqbench outside signoff), puts the
+three tester runs' readings through tester/procedure.py, and prints "name = value" lines. A build
+or simulation that fails, a log that does not parse, or a tester answer outside its interface
+stops the bench with exit status 1 and no figure.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = ["rtl/mekra_seq.sv", "model/mekra_lna.sv", "tb/mekra_seq_tb.sv"]
+RESET_SOURCES = ["rtl/mekra_seq.sv", "tb/mekra_seq_reset_tb.sv"]
+PARAMETERS = "model/params_tt.txt"
+SEED = 1
+SECONDS = 120
+
+STEPS = ("base", "input", "output")
+# Each tester run and the reason its readings must fail with, or None for a pass
+RUNS = {"nominal": None, "no_tone": "tone missing", "strong": "tone too strong"}
+# The specification's bound on the self-test error, applied to the estimate against the model's gain
+ESTIMATE_ERROR_DB = 1.5
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE = re.compile(rf"^(\w+) = ({NUMBER})$")
+READING = re.compile(rf"^reading (\w+) (\w+) = ({NUMBER})$")
+FINISH = re.compile(r"^\S+: \$finish called at \d+ \(\w+\)$")
+ESTIMATE = re.compile(rf"^estimate_db = ({NUMBER})$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def number(text, where):
+    value = float(text)
+    if not math.isfinite(value):
+        raise BenchError(f"{where}: {text} is not finite")
+    return value
+
+
+def parse_log(text, needed, where):
+    """Figures, readings and FAIL lines of a bench log; every line must be one of them."""
+    values, readings, fails = {}, {}, []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or FINISH.match(line):
+            continue
+        if line.startswith("FAIL") or line.startswith("UNKNOWN"):
+            fails.append(line)
+            continue
+        match = READING.match(line)
+        if match:
+            run, step, value = match.groups()
+            if run not in RUNS or step not in STEPS:
+                raise BenchError(f"{where}: reading of unknown run or step: {line}")
+            if step in readings.setdefault(run, {}):
+                raise BenchError(f"{where}: {run} {step} read twice")
+            readings[run][step] = number(value, where)
+            continue
+        match = VALUE.match(line)
+        if match:
+            name, value = match.groups()
+            if name in values:
+                raise BenchError(f"{where}: {name} printed twice")
+            values[name] = number(value, where)
+            continue
+        raise BenchError(f"{where}: unparsed line: {line}")
+    missing = [name for name in needed if name not in values]
+    if missing:
+        raise BenchError(f"{where}: no {', '.join(missing)}")
+    return values, readings, fails
+
+
+def count(values, name, where):
+    value = values[name]
+    if value != int(value) or value < 0:
+        raise BenchError(f"{where}: {name} = {value} is not a count")
+    return int(value)
+
+
+def parse_main(text):
+    """The tester bench's log: it must end with done = 1 and hold every run's three readings."""
+    values, readings, fails = parse_log(
+        text, ["model_gain_db", "model_tone_gain_db", "checks", "failures", "done"], "tester bench")
+    if values["done"] != 1:
+        raise BenchError("tester bench: did not finish")
+    for run in RUNS:
+        for step in STEPS:
+            if step not in readings.get(run, {}):
+                raise BenchError(f"tester bench: no {run} {step} reading")
+    failures = count(values, "failures", "tester bench")
+    if count(values, "checks", "tester bench") == 0:
+        raise BenchError("tester bench: no check made")
+    if (failures == 0) != (not fails):
+        raise BenchError(f"tester bench: {failures} failures against {len(fails)} FAIL lines")
+    return values, readings
+
+
+def parse_reset(text):
+    values, _, fails = parse_log(text, ["reset_checks", "reset_failures", "unknown_outputs"], "reset test")
+    if count(values, "reset_checks", "reset test") == 0:
+        raise BenchError("reset test: no check made")
+    problems = count(values, "reset_failures", "reset test") + count(values, "unknown_outputs", "reset test")
+    if (problems == 0) != (not fails):
+        raise BenchError(f"reset test: {problems} failures and unknown outputs against {len(fails)} lines")
+    return values
+
+
+def readings_text(steps):
+    return "".join(f"{step} = {steps[step]:.9e}\n" for step in STEPS)
+
+
+def judge_outcome(run, status, output):
+    """Failures of one tester run (0 or 1) and its estimate, from procedure.py's exit and output.
+
+    An answer outside the procedure's interface (exit 2, or an exit without its line) is a
+    bench error, not a test result.
+    """
+    lines = [line.strip() for line in output.splitlines() if line.strip()]
+    if status == 0:
+        match = ESTIMATE.match(lines[-1]) if len(lines) == 1 else None
+        if not match:
+            raise BenchError(f"tester procedure, {run}: exit 0 without one estimate line: {output!r}")
+        estimate = number(match.group(1), "tester procedure")
+        if RUNS[run] is None:
+            return 0, estimate, f"passed with {estimate:.3f} dB"
+        return 1, estimate, f"passed with {estimate:.3f} dB, should fail for {RUNS[run]}"
+    if status == 1:
+        if len(lines) != 1 or not lines[0].startswith("fail: "):
+            raise BenchError(f"tester procedure, {run}: exit 1 without one fail line: {output!r}")
+        reason = lines[0][len("fail: "):]
+        if RUNS[run] is not None and reason.startswith(RUNS[run]):
+            return 0, None, f"failed for {RUNS[run]}"
+        want = "pass" if RUNS[run] is None else f"fail for {RUNS[run]}"
+        return 1, None, f"failed ({reason}), should {want}"
+    raise BenchError(f"tester procedure, {run}: exit {status}: {output.strip()}")
+
+
+def estimate_failures(estimate, gain_db):
+    """1 when the nominal estimate misses the model's own gain by more than the bound."""
+    if estimate is None:
+        return 0, None
+    error = abs(estimate - gain_db)
+    return (1 if error > ESTIMATE_ERROR_DB else 0), error
+
+
+def judge_runs(folder, readings, gain_db):
+    """Each tester run's readings through tester/procedure.py: wrong outcomes, estimate, its error."""
+    failures, estimate = 0, None
+    for name in RUNS:
+        path = Path(folder) / f"readings_{name}.txt"
+        path.write_text(readings_text(readings[name]))
+        answer = run([sys.executable, "tester/procedure.py", str(path)], f"tester procedure, {name}")
+        wrong, value, note = judge_outcome(name, answer.returncode, answer.stdout)
+        print(f"seqbench: tester run {name}: {note}", file=sys.stderr)
+        failures += wrong
+        if name == "nominal":
+            estimate = value
+    missed, error = estimate_failures(estimate, gain_db)
+    return failures + missed, estimate, error
+
+
+def run(command, where, log=None):
+    try:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=SECONDS)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{where}: time-out after {SECONDS} s")
+    except OSError as error:
+        raise BenchError(f"{where}: {error}")
+    if log is not None:
+        Path(log).write_text(done.stdout + done.stderr)
+    return done
+
+
+def simulate(folder, top, sources, plusargs, where):
+    vvp = folder / f"{top}.vvp"
+    built = run(["iverilog", "-g2012", "-s", top, "-o", str(vvp)] + sources, f"{where} build",
+                folder / f"{top}.build.log")
+    if built.returncode != 0:
+        raise BenchError(f"{where}: iverilog failed: {built.stderr.strip()[-400:]}")
+    ran = run(["vvp", "-n", str(vvp)] + plusargs, where, folder / f"{top}.log")
+    if ran.returncode != 0:
+        raise BenchError(f"{where}: vvp exit {ran.returncode}: {(ran.stdout + ran.stderr).strip()[-400:]}")
+    return ran.stdout
+
+
+def bench(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    main_log = simulate(folder, "mekra_seq_tb", SOURCES,
+                        [f"+mekra_params={PARAMETERS}", f"+mekra_seed={SEED}"], "tester bench")
+    values, readings = parse_main(main_log)
+    reset = parse_reset(simulate(folder, "mekra_seq_reset_tb", RESET_SOURCES, [], "reset test"))
+
+    failures = int(values["failures"]) + int(reset["reset_failures"])
+    wrong, estimate, error = judge_runs(folder, readings, values["model_gain_db"])
+    failures += wrong
+
+    nominal = readings["nominal"]
+    figures = {}
+    figures["model_gain_db"] = values["model_gain_db"]
+    figures["model_tone_gain_db"] = values["model_tone_gain_db"]
+    if estimate is not None:
+        figures["estimate_db"] = estimate
+        figures["estimate_error_db"] = error
+    figures["base_mv"] = 1e3 * nominal["base"]
+    figures["input_step_mv"] = 1e3 * (nominal["input"] - nominal["base"])
+    figures["output_step_mv"] = 1e3 * (nominal["output"] - nominal["base"])
+    figures["strong_output_step_mv"] = 1e3 * (readings["strong"]["output"] - readings["strong"]["base"])
+    figures["checks"] = int(values["checks"]) + int(reset["reset_checks"])
+    figures["failures"] = failures
+    figures["unknown_outputs"] = int(reset["unknown_outputs"])
+    return figures
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "seqbench")
+    try:
+        figures = bench(folder)
+    except BenchError as error:
+        print(f"seqbench: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,104 @@
+import math
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import seqbench  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases", "seq")
+
+
+def log(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+# LOGS
+
+def test_main_log_known():
+    values, readings = seqbench.parse_main(log("main_known.log"))
+    assert values["model_gain_db"] == pytest.approx(16.51234)
+    assert values["failures"] == 0
+    assert readings["nominal"] == {"base": 0.58, "input": 0.583, "output": 0.6805}
+    assert readings["strong"]["output"] == pytest.approx(1.15)
+
+
+def test_main_log_with_failures():
+    values, _ = seqbench.parse_main(log("main_failed.log"))
+    assert values["failures"] == 2
+
+
+@pytest.mark.parametrize("name", ["main_unfinished.log", "main_no_reading.log", "main_reading_twice.log",
+                                  "main_count_without_lines.log", "main_lines_without_count.log",
+                                  "main_nan.log", "main_unparsed.log", "main_unknown_run.log"])
+def test_bad_main_log_fails(name):
+    with pytest.raises(seqbench.BenchError):
+        seqbench.parse_main(log(name))
+
+
+def test_empty_log_fails():
+    with pytest.raises(seqbench.BenchError):
+        seqbench.parse_main("")
+    with pytest.raises(seqbench.BenchError):
+        seqbench.parse_reset("")
+
+
+def test_reset_log():
+    assert seqbench.parse_reset(log("reset_known.log"))["unknown_outputs"] == 0
+    assert seqbench.parse_reset(log("reset_unknown.log"))["unknown_outputs"] == 1
+
+
+@pytest.mark.parametrize("name", ["reset_no_count.log", "reset_fraction.log"])
+def test_bad_reset_log_fails(name):
+    with pytest.raises(seqbench.BenchError):
+        seqbench.parse_reset(log(name))
+
+
+# TESTER OUTCOMES
+
+@pytest.mark.parametrize("run, status, output, wrong", [
+    ("nominal", 0, "estimate_db = 15.250400\n", 0),
+    ("nominal", 1, "fail: tone missing: input step 0.01 mV is under the 1 mV floor\n", 1),
+    ("no_tone", 1, "fail: tone missing: input step 0.01 mV is under the 1 mV floor\n", 0),
+    ("no_tone", 0, "estimate_db = 3.000000\n", 1),
+    ("no_tone", 1, "fail: tone too strong: output step 0.57 V is over the 0.5 V ceiling\n", 1),
+    ("strong", 1, "fail: tone too strong: output step 0.57 V is over the 0.5 V ceiling\n", 0),
+    ("strong", 1, "fail: tone missing: input step 0.01 mV is under the 1 mV floor\n", 1),
+    ("strong", 0, "estimate_db = 1.500000\n", 1),
+])
+def test_outcome(run, status, output, wrong):
+    assert seqbench.judge_outcome(run, status, output)[0] == wrong
+
+
+@pytest.mark.parametrize("status, output", [(2, "error: no input reading\n"), (0, "estimate = 3\n"),
+                                            (0, ""), (1, "tone missing\n"), (3, "")])
+def test_outcome_outside_interface_fails(status, output):
+    with pytest.raises(seqbench.BenchError):
+        seqbench.judge_outcome("nominal", status, output)
+
+
+@pytest.mark.parametrize("estimate, gain, wrong", [(15.2, 16.6, 0), (15.0, 16.6, 1), (18.0, 16.6, 0),
+                                                   (18.2, 16.6, 1), (None, 16.6, 0)])
+def test_estimate_against_gain_in_both_directions(estimate, gain, wrong):
+    assert seqbench.estimate_failures(estimate, gain)[0] == wrong
+
+
+# READINGS THROUGH THE TESTER PROCEDURE
+
+def test_known_readings_through_the_procedure(tmp_path):
+    _, readings = seqbench.parse_main(log("main_known.log"))
+    failures, estimate, error = seqbench.judge_runs(tmp_path, readings, 16.51234)
+    assert failures == 0
+    assert estimate == pytest.approx(10 * math.log10(100.5 / 3.0), abs=1e-5)
+    assert error == pytest.approx(16.51234 - 10 * math.log10(100.5 / 3.0), abs=1e-5)
+
+
+def test_wrong_outcomes_counted(tmp_path):
+    _, readings = seqbench.parse_main(log("main_known.log"))
+    swapped = {"nominal": readings["nominal"], "no_tone": readings["strong"], "strong": readings["no_tone"]}
+    assert seqbench.judge_runs(tmp_path, swapped, 16.51234)[0] == 2
+    # the nominal estimate 2.2 dB under the model's gain
+    assert seqbench.judge_runs(tmp_path, readings, 17.45)[0] == 1
