@@ -15,6 +15,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["rtl/mekra_seq.sv", "model/mekra_lna.sv", "tb/mekra_seq_tb.sv"]
+# The command part reads no analog output, so the model's noise is held 1 ns there (see the bench).
+COMMANDS_NOISE_STEP_NS = 1.0
 RESET_SOURCES = ["rtl/mekra_seq.sv", "tb/mekra_seq_reset_tb.sv"]
 PARAMETERS = "model/params_tt.txt"
 SEED = 1
@@ -84,22 +86,35 @@ def count(values, name, where):
     return int(value)
 
 
-def parse_main(text):
-    """The tester bench's log: it must end with done = 1 and hold every run's three readings."""
-    values, readings, fails = parse_log(
-        text, ["model_gain_db", "model_tone_gain_db", "checks", "failures", "done"], "tester bench")
+def parse_part(text, where, needed):
+    """A part's log: it must end with done = 1 and count its checks and its FAIL lines."""
+    values, readings, fails = parse_log(text, needed + ["checks", "failures", "done"], where)
     if values["done"] != 1:
-        raise BenchError("tester bench: did not finish")
+        raise BenchError(f"{where}: did not finish")
+    failures = count(values, "failures", where)
+    if count(values, "checks", where) == 0:
+        raise BenchError(f"{where}: no check made")
+    if (failures == 0) != (not fails):
+        raise BenchError(f"{where}: {failures} failures against {len(fails)} FAIL lines")
+    return values, readings
+
+
+def parse_tester(text):
+    """The tester part: the model's gains and every run's three readings."""
+    values, readings = parse_part(text, "tester part", ["model_gain_db", "model_tone_gain_db"])
     for run in RUNS:
         for step in STEPS:
             if step not in readings.get(run, {}):
-                raise BenchError(f"tester bench: no {run} {step} reading")
-    failures = count(values, "failures", "tester bench")
-    if count(values, "checks", "tester bench") == 0:
-        raise BenchError("tester bench: no check made")
-    if (failures == 0) != (not fails):
-        raise BenchError(f"tester bench: {failures} failures against {len(fails)} FAIL lines")
+                raise BenchError(f"tester part: no {run} {step} reading")
     return values, readings
+
+
+def parse_commands(text):
+    """The command part: checks and failures alone."""
+    values, readings = parse_part(text, "command part", [])
+    if readings:
+        raise BenchError("command part: readings in a part without the tone")
+    return values
 
 
 def parse_reset(text):
@@ -110,6 +125,25 @@ def parse_reset(text):
     if (problems == 0) != (not fails):
         raise BenchError(f"reset test: {problems} failures and unknown outputs against {len(fails)} lines")
     return values
+
+
+def model_match(text, where="parameter file"):
+    """The model's match parameter: RFIN pin voltage over the available source voltage."""
+    found = []
+    for line in text.splitlines():
+        fields = line.split("#", 1)[0].split()
+        if fields and fields[0] == "match":
+            if len(fields) != 2:
+                raise BenchError(f"{where}: unparsed match line: {line.strip()}")
+            try:
+                found.append(number(fields[1], where))
+            except ValueError:
+                raise BenchError(f"{where}: match is not a number: {fields[1]}")
+    if len(found) != 1:
+        raise BenchError(f"{where}: {len(found)} match lines, expected one")
+    if found[0] <= 0:
+        raise BenchError(f"{where}: match {found[0]} is not positive")
+    return found[0]
 
 
 def readings_text(steps):
@@ -178,13 +212,13 @@ def run(command, where, log=None):
     return done
 
 
-def simulate(folder, top, sources, plusargs, where):
-    vvp = folder / f"{top}.vvp"
-    built = run(["iverilog", "-g2012", "-s", top, "-o", str(vvp)] + sources, f"{where} build",
-                folder / f"{top}.build.log")
+def simulate(folder, name, top, sources, plusargs, where, defines=()):
+    vvp = folder / f"{name}.vvp"
+    built = run(["iverilog", "-g2012", "-s", top, "-o", str(vvp)] + list(defines) + sources,
+                f"{where} build", folder / f"{name}.build.log")
     if built.returncode != 0:
         raise BenchError(f"{where}: iverilog failed: {built.stderr.strip()[-400:]}")
-    ran = run(["vvp", "-n", str(vvp)] + plusargs, where, folder / f"{top}.log")
+    ran = run(["vvp", "-n", str(vvp)] + plusargs, where, folder / f"{name}.log")
     if ran.returncode != 0:
         raise BenchError(f"{where}: vvp exit {ran.returncode}: {(ran.stdout + ran.stderr).strip()[-400:]}")
     return ran.stdout
@@ -192,19 +226,31 @@ def simulate(folder, top, sources, plusargs, where):
 
 def bench(folder):
     folder.mkdir(parents=True, exist_ok=True)
-    main_log = simulate(folder, "mekra_seq_tb", SOURCES,
-                        [f"+mekra_params={PARAMETERS}", f"+mekra_seed={SEED}"], "tester bench")
-    values, readings = parse_main(main_log)
-    reset = parse_reset(simulate(folder, "mekra_seq_reset_tb", RESET_SOURCES, [], "reset test"))
+    model = [f"+mekra_params={PARAMETERS}", f"+mekra_seed={SEED}"]
+    values, readings = parse_tester(simulate(folder, "tester", "mekra_seq_tb", SOURCES,
+                                             model + ["+part=tester"], "tester part"))
+    commands = parse_commands(simulate(
+        folder, "commands", "mekra_seq_tb", SOURCES, model + ["+part=commands"], "command part",
+        [f"-Pmekra_seq_tb.NOISE_STEP_NS={COMMANDS_NOISE_STEP_NS}"]))
+    reset = parse_reset(simulate(folder, "reset", "mekra_seq_reset_tb", RESET_SOURCES, [], "reset test"))
 
-    failures = int(values["failures"]) + int(reset["reset_failures"])
-    wrong, estimate, error = judge_runs(folder, readings, values["model_gain_db"])
+    # The estimate reads the RFIN pin, so it is held to the gain from the pin, as in the system
+    # bench; the model's input is the available voltage, and its match gives the pin's share.
+    try:
+        parameters = (ROOT / PARAMETERS).read_text()
+    except OSError as error:
+        raise BenchError(f"{PARAMETERS}: {error}")
+    pin_gain_db = values["model_gain_db"] - 20 * math.log10(model_match(parameters, PARAMETERS))
+
+    failures = int(values["failures"]) + int(commands["failures"]) + int(reset["reset_failures"])
+    wrong, estimate, error = judge_runs(folder, readings, pin_gain_db)
     failures += wrong
 
     nominal = readings["nominal"]
     figures = {}
     figures["model_gain_db"] = values["model_gain_db"]
     figures["model_tone_gain_db"] = values["model_tone_gain_db"]
+    figures["model_pin_gain_db"] = pin_gain_db
     if estimate is not None:
         figures["estimate_db"] = estimate
         figures["estimate_error_db"] = error
@@ -212,7 +258,7 @@ def bench(folder):
     figures["input_step_mv"] = 1e3 * (nominal["input"] - nominal["base"])
     figures["output_step_mv"] = 1e3 * (nominal["output"] - nominal["base"])
     figures["strong_output_step_mv"] = 1e3 * (readings["strong"]["output"] - readings["strong"]["base"])
-    figures["checks"] = int(values["checks"]) + int(reset["reset_checks"])
+    figures["checks"] = int(values["checks"]) + int(commands["checks"]) + int(reset["reset_checks"])
     figures["failures"] = failures
     figures["unknown_outputs"] = int(reset["unknown_outputs"])
     return figures

@@ -1,7 +1,15 @@
 // Self-checking bench of the sequencer around the real-number model, played as the production tester.
 `timescale 1ns / 1fs
 
-module mekra_seq_tb;
+module mekra_seq_tb #(
+    // The model redraws its noise every 10 ps unless told. Every 100 ps it keeps the same density
+    // at 2.45 GHz (it corrects for the hold) and runs three times faster; the command part,
+    // which reads no analog output, holds it 1 ns.
+    parameter real NOISE_STEP_NS = 0.1
+);
+
+  // +part=tester: the tone, the reference gain and the three tester runs
+  // +part=commands: the tone off, every command in every step, bad frames and resets
 
   // TESTER
   localparam real TCK_NS = 100.0;       // 10 MHz
@@ -10,8 +18,8 @@ module mekra_seq_tb;
   localparam real PI = 3.14159265358979;
   localparam real TEST_V = 10e-3;       // -30 dBm available from 50 ohm, peak available voltage
   localparam real REFERENCE_V = 1e-3;   // -50 dBm, small-signal reference in mission mode
-  localparam int  REFERENCE_PERIODS = 1024;
-  localparam real ENABLE_WAIT_NS = 2000.0;  // the tester's wait after EN, over the 1 us and 3 TCK asked
+  localparam int  REFERENCE_PERIODS = 512;
+  localparam real ENABLE_WAIT_NS = 1200.0;  // the tester's wait after EN, over the 1 us and 3 TCK asked
   localparam int  WARM_DWELL = 8;       // TCK cycles, from the sequencer's port description
   localparam int  STEP_DWELL = 6;
 
@@ -35,7 +43,9 @@ module mekra_seq_tb;
       .sel_out
   );
 
-  mekra_lna lna (
+  mekra_lna #(
+      .NOISE_STEP_NS(NOISE_STEP_NS)
+  ) lna (
       .rfin,
       .en,
       .det_en,
@@ -247,7 +257,7 @@ module mekra_seq_tb;
 
   task automatic self_test(input string run, input real level);
     amplitude = level;
-    repeat (10) @(negedge tck);
+    repeat (2) @(negedge tck);
     command(START);
     expect_pins({run, " warm-up"}, 4'b0100);
     wait_flag({run, " warm-up"}, WARM_DWELL);
@@ -305,16 +315,10 @@ module mekra_seq_tb;
     return 20.0 * $log10(2.0 * $sqrt(in_phase ** 2 + quadrature ** 2) / measured / level);
   endfunction
 
-  initial begin
-    // ENABLE: EN low from the start, high after 300 ns
-    #1 en = 1'b0;
-    tone_on = 1'b1;
-    #299 en = 1'b1;
-
+  task automatic tester();
     // REFERENCE: mission-mode gain RFIN to RFOUT at -50 dBm, sequencer idle
     amplitude = REFERENCE_V;
-    #(ENABLE_WAIT_NS);
-    expect_pins("mission mode", 4'b0000);
+    #100;
     @(posedge tck);
     wait (phase == 0);
     measuring = 1'b1;
@@ -338,19 +342,15 @@ module mekra_seq_tb;
     self_test("nominal", TEST_V);
     self_test("no_tone", 0.0);
     self_test("strong", 10.0 * TEST_V);
+  endtask
 
-    // LOGIC ALONE: the tone off
-    tone_on = 1'b0;
-    amplitude = 0.0;
-    rfin = 0.0;
-
+  task automatic commands();
     // NEXT, STOP and bad frames in idle
-    repeat (2) @(negedge tck);
     refused("idle: NEXT", {5'b0, NEXT}, 3);
     refused("idle: STOP", {5'b0, STOP}, 3);
     bad_frames("idle");
 
-    // Each step: NEXT early, NEXT on the flag's edge, bad frames once flagged, then STOP
+    // Each step: NEXT early, NEXT on the flag's edge, the bad frames once flagged, then STOP
     for (int target = 1; target <= 4; target++) begin
       string name;
       int    dwell;
@@ -425,12 +425,29 @@ module mekra_seq_tb;
     expect_pins("START after the release", 4'b0100);
     command(STOP);
 
+  endtask
+
+  string part;
+
+  initial begin
+    if (!$value$plusargs("part=%s", part) || (part != "tester" && part != "commands"))
+      $fatal(1, "mekra_seq_tb: +part=tester or +part=commands");
+
+    // ENABLE: EN low from the start, high after 300 ns
+    #1 en = 1'b0;
+    tone_on = part == "tester";
+    #299 en = 1'b1;
+    #(ENABLE_WAIT_NS);
+    expect_pins("mission mode", 4'b0000);
+    if (part == "tester") tester();
+    else commands();
     repeat (2) @(negedge tck);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $display("done = 1");
     $finish;
   end
+
 
   // A bench that hangs is a failure: the whole run needs under 100 us.
   initial begin

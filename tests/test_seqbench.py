@@ -18,30 +18,43 @@ def log(name):
 
 # LOGS
 
-def test_main_log_known():
-    values, readings = seqbench.parse_main(log("main_known.log"))
+def test_tester_log_known():
+    values, readings = seqbench.parse_tester(log("tester_known.log"))
     assert values["model_gain_db"] == pytest.approx(16.51234)
     assert values["failures"] == 0
     assert readings["nominal"] == {"base": 0.58, "input": 0.583, "output": 0.6805}
     assert readings["strong"]["output"] == pytest.approx(1.15)
 
 
-def test_main_log_with_failures():
-    values, _ = seqbench.parse_main(log("main_failed.log"))
+def test_tester_log_with_failures():
+    values, _ = seqbench.parse_tester(log("tester_failed.log"))
     assert values["failures"] == 2
 
 
-@pytest.mark.parametrize("name", ["main_unfinished.log", "main_no_reading.log", "main_reading_twice.log",
-                                  "main_count_without_lines.log", "main_lines_without_count.log",
-                                  "main_nan.log", "main_unparsed.log", "main_unknown_run.log"])
-def test_bad_main_log_fails(name):
+@pytest.mark.parametrize("name", ["tester_unfinished.log", "tester_no_reading.log", "tester_reading_twice.log",
+                                  "tester_count_without_lines.log", "tester_lines_without_count.log",
+                                  "tester_nan.log", "tester_unparsed.log", "tester_unknown_run.log"])
+def test_bad_tester_log_fails(name):
     with pytest.raises(seqbench.BenchError):
-        seqbench.parse_main(log(name))
+        seqbench.parse_tester(log(name))
+
+
+def test_command_log():
+    assert seqbench.parse_commands(log("commands_known.log"))["failures"] == 0
+    assert seqbench.parse_commands(log("commands_failed.log"))["failures"] == 271
+
+
+@pytest.mark.parametrize("name", ["commands_with_reading.log", "commands_no_check.log", "tester_unfinished.log"])
+def test_bad_command_log_fails(name):
+    with pytest.raises(seqbench.BenchError):
+        seqbench.parse_commands(log(name))
 
 
 def test_empty_log_fails():
     with pytest.raises(seqbench.BenchError):
-        seqbench.parse_main("")
+        seqbench.parse_tester("")
+    with pytest.raises(seqbench.BenchError):
+        seqbench.parse_commands("")
     with pytest.raises(seqbench.BenchError):
         seqbench.parse_reset("")
 
@@ -89,7 +102,7 @@ def test_estimate_against_gain_in_both_directions(estimate, gain, wrong):
 # READINGS THROUGH THE TESTER PROCEDURE
 
 def test_known_readings_through_the_procedure(tmp_path):
-    _, readings = seqbench.parse_main(log("main_known.log"))
+    _, readings = seqbench.parse_tester(log("tester_known.log"))
     failures, estimate, error = seqbench.judge_runs(tmp_path, readings, 16.51234)
     assert failures == 0
     assert estimate == pytest.approx(10 * math.log10(100.5 / 3.0), abs=1e-5)
@@ -97,8 +110,22 @@ def test_known_readings_through_the_procedure(tmp_path):
 
 
 def test_wrong_outcomes_counted(tmp_path):
-    _, readings = seqbench.parse_main(log("main_known.log"))
+    _, readings = seqbench.parse_tester(log("tester_known.log"))
     swapped = {"nominal": readings["nominal"], "no_tone": readings["strong"], "strong": readings["no_tone"]}
     assert seqbench.judge_runs(tmp_path, swapped, 16.51234)[0] == 2
     # the nominal estimate 2.2 dB under the model's gain
     assert seqbench.judge_runs(tmp_path, readings, 17.45)[0] == 1
+
+
+# MODEL PARAMETERS
+
+def test_match_read():
+    text = "# generated\na1 6.5\nmatch 1.0831  # pin over available\nnf_db 2.9\n"
+    assert seqbench.model_match(text) == pytest.approx(1.0831)
+
+
+@pytest.mark.parametrize("text", ["a1 6.5\n", "match 1.08\nmatch 1.09\n", "match one\n", "match 1.0 2.0\n",
+                                  "match -1.0\n", "# match 1.0\n"])
+def test_bad_match_fails(text):
+    with pytest.raises(seqbench.BenchError):
+        seqbench.model_match(text)
