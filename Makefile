@@ -113,6 +113,20 @@ model_params: all layout extract
 	  cat $(MODEL_OUT)/tt/spec/model/tt/params.txt; } > model/params_tt.txt
 	$(PYTHON) -c 'import sys; sys.path.insert(0, "model"); import fit; fit.read_params("model/params_tt.txt")'
 
+# DATASHEET
+# The results table in doc/datasheet.md and the plots in doc/plots/ from a signoff run's folder.
+# RUN_NAME is how the datasheet names that run. CURVES is a run folder with the benches' curve
+# files, when RUN has none (a run of an older commit).
+.PHONY: datasheet
+RUN ?= build/signoff/mekra
+RUN_NAME ?= the signoff run in $(RUN)
+CURVES ?= $(RUN)
+CURVES_NAME ?= $(RUN_NAME)
+
+datasheet:
+	$(PYTHON) doc/plots/datasheet.py --run '$(RUN)' --run-name '$(RUN_NAME)' \
+	  --curves '$(CURVES)' --curves-name '$(CURVES_NAME)'
+
 # LOGIC: the self-test sequencer, its benches and its OpenROAD flow
 .PHONY: seqbench flow
 
