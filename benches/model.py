@@ -115,6 +115,9 @@ def compile_model(folder):
 
 
 def run_model(binary, folder, params_path, name, **settings):
+    """One Icarus run of model_tb; the record runs two steps past stop, so that a window
+    ending at stop is whole whatever the rounding of the step count."""
+    settings["stop"] += 2 * settings["step"]
     dump = os.path.join(folder, name + ".dat")
     arguments = ["vvp", "-n", binary, f"+mekra_params={params_path}", f"+dump={dump}"]
     arguments += [f"+{key}={value!r}" if isinstance(value, float) else f"+{key}={value}"
@@ -202,11 +205,11 @@ def main():
                     f1=f1, f2=f2, step=step, start=start, stop=start + 200e-9)
     model = measure.two_tone(two["time"], two["rfin"], two["rfout"], f1, f2, start, 200e-9)
 
-    noise_step = 1e-11
+    noise_step = 2e-11
     noise_start = math.ceil(start / noise_step) * noise_step
     noise = run_model(binary, folder, params_path, "model_noise", tone_v=0.0, step=noise_step,
                       start=noise_start, stop=noise_start + 2e-6)
-    density = measure.noise_density(noise["time"], noise["rfout"], F0, noise_start, 2e-9, 1000)
+    density = measure.noise_density(noise["time"], noise["rfout"], F0, noise_start, 1e-9, 2000)
     model_nf_db = measure.noise_figure_db(density, params["a1"])
 
     # REPORT

@@ -49,7 +49,7 @@ module model_tb;
         // SAMPLES
         // The tone is computed from the sample's index, so the record's step is exact.
         count = $rtoi(stop_s / step_s);
-        first = $rtoi($ceil(start_s / step_s));
+        first = $rtoi($floor(start_s / step_s + 1e-6));
         for (k = 0; k <= count; k++) begin
             if (k > 0)
                 #(step_s * 1e9);

@@ -22,8 +22,8 @@ RANGES = {
     "idd_test_a": (0.0, 1.0e-2),
     "tap_in_gain": (0.5, 1.5),
     "tap_out_gain": (0.5, 1.5),
-    "att_in": (1.0e-4, 1.0),
-    "att_out": (1.0e-4, 1.0),
+    "att_in": (1.0e-9, 1.0),
+    "att_out": (1.0e-9, 1.0),
     "det_base_v": (0.0, 1.5),
     "det_tau_s": (1.0e-10, 1.0e-6),
     "tline_tau_s": (1.0e-9, 1.0e-6),
@@ -94,6 +94,9 @@ def linearity(columns, values):
 
 # DETECTOR (model_det)
 
+SETTLED_V = 20e-6   # a last window change this small counts as settled
+DROOP = 0.01        # largest fall of the DC transfer held flat, share of its top
+
 def detector(columns, values):
     """Baseline, DC transfer table, settling and current of lna_det.
 
@@ -116,16 +119,22 @@ def detector(columns, values):
     for k in range(1, TABLE + 1):
         end = k * level
         v1, v2, v3 = (measure.mean(time, tline, end - (3 - i) * width, width) for i in range(3))
-        final = measure.settled_value(v1, v2, v3, tolerance=1e-6)
+        final = measure.settled_value(v1, v2, v3, tolerance=SETTLED_V)
         params[f"det_amp_{k}"] = abs(measure.phasor(time, gate, f0, end - width, width))
         params[f"det_step_{k}"] = final - base
-        if tau is None and abs(v3 - v2) > 1e-6:
+        if tau is None and abs(v3 - v2) > SETTLED_V:
             tau = -width / math.log((v3 - v2) / (v2 - v1))
     if tau is None:
         raise FitError("model_det: no level shows the detector's settling")
+
+    # Past saturation the transfer droops by up to 0.8 mV (ss_cold); the model holds it flat.
+    top = max(params[f"det_step_{k}"] for k in range(1, TABLE + 1))
     for k in range(2, TABLE + 1):
-        if params[f"det_step_{k}"] < params[f"det_step_{k - 1}"]:
-            raise FitError(f"model_det: the DC transfer falls at level {k}")
+        fall = params[f"det_step_{k - 1}"] - params[f"det_step_{k}"]
+        if fall > DROOP * top:
+            raise FitError(f"model_det: the DC transfer falls {fall * 1e3:.2f} mV at level {k}")
+        if fall > 0:
+            params[f"det_step_{k}"] = params[f"det_step_{k - 1}"]
     params["det_tau_s"] = tau
     params["tline_tau_s"] = need(values, "tline_tau_s", "model_det")
     params["idd_test_a"] = need(values, "det_idd_a", "model_det")

@@ -142,8 +142,8 @@ def two_tone(time, vin, vout, f1, f2, start, duration, available=1.0):
     c3_high = y_high / (0.75 * amplitude ** 3 * unit2 ** 2 / unit1)
     fundamental = 0.5 * (abs(y1) + abs(y2))
     product = math.sqrt(0.5 * (abs(y_low) ** 2 + abs(y_high) ** 2))
-    if product == 0:
-        raise MeasureError("two-tone: no third-order product")
+    if product < 1e-6 * fundamental:
+        raise MeasureError("two-tone: no third-order product above -120 dBc")
     in_phase = (c3_low / gain1 + c3_high / gain2).real
     a3 = math.copysign(0.5 * (abs(c3_low) + abs(c3_high)), in_phase)
     a1 = 0.5 * (abs(gain1) + abs(gain2)) - 2.25 * a3 * amplitude ** 2

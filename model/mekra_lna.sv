@@ -21,9 +21,11 @@ module mekra_lna (
 
     // The noise source is redrawn every NOISE_STEP_NS and held; its variance is raised by the
     // hold's sinc loss at F0, so the density at 2.45 GHz is the fitted one.
-    parameter real NOISE_STEP_NS = 0.01;
+    parameter real NOISE_STEP_NS = 0.02;
     // Mean square at the detector gate, low-passed so the 4.9 GHz ripple stays under 2%.
     parameter real ENVELOPE_TAU_NS = 2.0;
+    // Detector, TLINE and supply current move on this step, far below their time constants.
+    parameter real SLOW_STEP_NS = 0.5;
 
     // PARAMETERS (SI units, from +mekra_params)
     real a1, a2, a3;                 // y = a1 x + a2 x^2 + a3 x^3 on the available voltage
@@ -43,12 +45,16 @@ module mekra_lna (
 
     // STATE
     real noise_v, noise_sigma;
-    real x_sat;
-    real t_last, t_enable;
+    real x_sat, low_tau;
+    real t_signal, t_enable;
+    real on;                         // enable settling, 0 to 1
     real y_low;                      // output's low-passed part, removed by the coupling
+    real y_now, y_last;
     real envelope;                   // mean square at the detector gate
     real det_state;                  // detector output before the meter
-    real y_now;
+    real envelope_decay, det_decay, tline_decay;
+    logic t_enable_seen;
+    bit tap_in_on, tap_out_on, reading;
     integer seed;
     bit loaded;
 
@@ -147,8 +153,8 @@ module mekra_lna (
         need("idd_test_a", 0.0, 1.0e-2, path, idd_test_a);
         need("tap_in_gain", 0.5, 1.5, path, tap_in_gain);
         need("tap_out_gain", 0.5, 1.5, path, tap_out_gain);
-        need("att_in", 1.0e-4, 1.0, path, att_in);
-        need("att_out", 1.0e-4, 1.0, path, att_out);
+        need("att_in", 1.0e-9, 1.0, path, att_in);
+        need("att_out", 1.0e-9, 1.0, path, att_out);
         need("det_base_v", 0.0, 1.5, path, det_base_v);
         need("det_tau_s", 1.0e-10, 1.0e-6, path, det_tau_s);
         need("tline_tau_s", 1.0e-9, 1.0e-6, path, tline_tau_s);
@@ -199,47 +205,55 @@ module mekra_lna (
         return target + (state - target) * $exp(-dt / tau);
     endfunction
 
-    task automatic update;
-        real now, dt, on, x, y, pin, gate, target;
+    // SIGNAL PATH, at every input sample and noise draw
+    task signal;
+        real now, dt, x, y, gate;
         now = $realtime * 1e-9;
-        dt = now - t_last;
-        t_last = now;
+        dt = now - t_signal;
+        t_signal = now;
 
-        // ENABLE
-        on = 0.0;
-        if (en === 1'b1 && now >= t_enable + en_delay_s)
-            on = 1.0 - $exp(-(now - t_enable - en_delay_s) / en_tau_s);
+        // enable: dead time, then one time constant
+        if (en !== 1'b1 || now < t_enable + en_delay_s)
+            on = 0.0;
+        else if (on < 1.0)
+            on = (now - t_enable - en_delay_s > 40.0 * en_tau_s) ? 1.0
+                : 1.0 - $exp(-(now - t_enable - en_delay_s) / en_tau_s);
 
-        // SIGNAL PATH
         x = rfin + noise_v;
-        if (sel_in === 1'b1)
+        if (tap_in_on)
             x = x * tap_in_gain;
         y = on * amplifier(x);
-        if (sel_out === 1'b1)
+        if (tap_out_on)
             y = y * tap_out_gain;
-        y_low = relax(y_low, y, dt, 1.0 / (2.0 * PI * low_edge_hz));
+        // Relaxing toward the mean of the last two samples keeps the coupling's phase right at
+        // 2.45 GHz; toward the new sample alone it would cost 0.03 dB with a 100 MHz edge.
+        y_low = relax(y_low, 0.5 * (y + y_last), dt, low_tau);
+        y_last = y;
         y_now = y - y_low;
 
-        // TAPS AND DETECTOR
-        // Node x is shunted when no tap is on. The delay between the pins is left out here.
-        pin = match * x;
-        gate = 0.0;
-        if (sel_in === 1'b1)
-            gate = gate + att_in * pin;
-        if (sel_out === 1'b1)
-            gate = gate + att_out * y_now;
-        envelope = relax(envelope, gate * gate, dt, ENVELOPE_TAU_NS * 1e-9);
+        // Detector gate while a tap is on; x is shunted otherwise. The delay between the pins
+        // is left out here.
+        if (reading) begin
+            gate = (tap_in_on ? att_in * match * x : 0.0) + (tap_out_on ? att_out * y_now : 0.0);
+            envelope = relax(envelope, gate * gate, dt, ENVELOPE_TAU_NS * 1e-9);
+        end
+        rfout <= #(delay_s * 1e9) y_now;
+    endtask
+
+    // SLOW STATE, every SLOW_STEP_NS: detector, TLINE and supply current
+    task slow;
+        real target;
+        if (!reading)
+            envelope = envelope * envelope_decay;
         if (en === 1'b1 && det_en === 1'b1) begin
             target = det_base_v + detector_step($sqrt(2.0 * envelope));
-            det_state = relax(det_state, target, dt, det_tau_s);
-            tline = relax(tline, det_state, dt, tline_tau_s);
+            det_state = target + (det_state - target) * det_decay;
+            tline = det_state + (tline - det_state) * tline_decay;
         end
         else begin
             det_state = 0.0;
-            tline = relax(tline, 0.0, dt, tline_tau_s);
+            tline = tline * tline_decay;
         end
-
-        // SUPPLY
         idd = on * idd_mission_a + ((en === 1'b1 && det_en === 1'b1) ? idd_test_a : 0.0);
     endtask
 
@@ -252,13 +266,19 @@ module mekra_lna (
         noise_sigma = $sqrt(BOLTZMANN * T0 * SOURCE_OHM * 10.0 ** (nf_db / 10.0)
                             / (2.0 * NOISE_STEP_NS * 1e-9))
             / ($sin(PI * F0 * NOISE_STEP_NS * 1e-9) / (PI * F0 * NOISE_STEP_NS * 1e-9));
+        low_tau = 1.0 / (2.0 * PI * low_edge_hz);
+        envelope_decay = $exp(-SLOW_STEP_NS / ENVELOPE_TAU_NS);
+        det_decay = $exp(-SLOW_STEP_NS * 1e-9 / det_tau_s);
+        tline_decay = $exp(-SLOW_STEP_NS * 1e-9 / tline_tau_s);
         noise_v = 0.0;
-        t_last = 0.0;
+        on = 0.0;
+        t_signal = 0.0;
         t_enable = 0.0;
         y_low = 0.0;
         envelope = 0.0;
         det_state = 0.0;
         y_now = 0.0;
+        y_last = 0.0;
         rfout = 0.0;
         tline = 0.0;
         idd = 0.0;
@@ -266,18 +286,26 @@ module mekra_lna (
     end
 
     // EVENTS
-    always @(posedge en)
-        t_enable = $realtime * 1e-9;
+    always @(en or det_en or sel_in or sel_out) begin
+        if (en === 1'b1 && t_enable_seen != 1'b1)
+            t_enable = $realtime * 1e-9;
+        t_enable_seen = en;
+        tap_in_on = (sel_in === 1'b1);
+        tap_out_on = (sel_out === 1'b1);
+        reading = (en === 1'b1 && det_en === 1'b1 && (tap_in_on || tap_out_on));
+        if (loaded)
+            signal();
+    end
 
     always #(NOISE_STEP_NS) if (loaded) begin
         noise_v = noise_sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
-        update();
-        rfout <= #(delay_s * 1e9) y_now;
+        signal();
     end
 
-    always @(rfin or en or det_en or sel_in or sel_out) if (loaded) begin
-        update();
-        rfout <= #(delay_s * 1e9) y_now;
-    end
+    always @(rfin) if (loaded)
+        signal();
+
+    always #(SLOW_STEP_NS) if (loaded)
+        slow();
 
 endmodule
