@@ -117,7 +117,7 @@ crossings: all layout extract
 # MODEL
 # model/params_tt.txt is written from the model bench's own fit at tt (signoff sim, extracted
 # lna_rf) and committed for the sequencer bench; its header names this target and the run.
-.PHONY: model_params
+.PHONY: model_params linearity ceiling
 MODEL_OUT := build/model
 MODEL_RUN := signoff sim signoff/mekra.toml model --corner tt --samples 0 -j 1 --out $(MODEL_OUT)/tt
 
@@ -128,3 +128,19 @@ model_params: all layout extract
 	  echo '# Run: $(MODEL_RUN), $(shell date -u +%Y-%m-%d)'; \
 	  cat $(MODEL_OUT)/tt/spec/model/tt/params.txt; } > model/params_tt.txt
 	$(PYTHON) -c 'import sys; sys.path.insert(0, "model"); import fit; fit.read_params("model/params_tt.txt")'
+
+# LINEARITY RECORD (outside CI)
+# The model's gain and IM3 over input power against lna_rf's single-tone sweep, at LINEARITY_CORNER;
+# the tables land in build/linearity/spec/linearity/CORNER/ (linearity.csv, im3.csv).
+LINEARITY_CORNER ?= tt
+
+linearity: all layout extract
+	signoff sim model/records.toml linearity --corner $(LINEARITY_CORNER) --samples 0 -j 1 --out build/linearity
+
+# CEILING RECORD (outside CI)
+# The self-test's steps at -30 dBm and at -10 dBm, whole circuit against the model, at the
+# corners of CEILING_CORNERS; figures in build/ceiling/spec/values.csv.
+CEILING_CORNERS ?= tt,ff_hot_low
+
+ceiling: all layout extract
+	signoff sim model/records.toml ceiling --corner $(CEILING_CORNERS) --samples 0 -j 2 --out build/ceiling

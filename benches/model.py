@@ -132,81 +132,115 @@ def run_model(binary, folder, params_path, name, **settings):
     return measure.read_columns(dump)
 
 
-# FIGURES
+# CORNER
 
 F0 = 2.45e9
+BLOCKS = ("lna_rf", "lna_det", "tsw", "bias_replica", "bias_ea", "sg13g2_buf_1")
 
 
-def main():
-    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "PDK_ROOT"):
-        if not os.environ.get(key):
-            raise BenchError(f"{key} is not set")
-    folder = os.environ["SIGNOFF_DIR"]
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    corner = os.environ["SIGNOFF_CORNER"]
-    for tool in ("ngspice", "iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise BenchError(f"no {tool} on the path")
+class Corner:
+    """The run folder, the corner's header and the configured netlist, as signoff hands them to
+    a command bench."""
 
-    # The kit's Verilog-A devices; one thread a run
-    osdi = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
-        for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
-            path = os.path.join(osdi, name + ".osdi")
-            if not os.path.isfile(path):
-                raise BenchError(f"{path}: no such file")
-            handle.write(f"osdi {path}\n")
-    provided = subckt_names(netlist)
-    for block in ("lna_rf", "lna_det", "tsw", "bias_replica", "bias_ea", "sg13g2_buf_1"):
-        if block not in provided:
-            raise BenchError(f"{netlist}: no subcircuit {block}")
+    def __init__(self):
+        for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "PDK_ROOT"):
+            if not os.environ.get(key):
+                raise BenchError(f"{key} is not set")
+        self.folder = os.environ["SIGNOFF_DIR"]
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.name = os.environ["SIGNOFF_CORNER"]
+        for tool in ("ngspice", "iverilog", "vvp"):
+            if shutil.which(tool) is None:
+                raise BenchError(f"no {tool} on the path")
 
-    # BLOCK RUNS AND FIT
-    rf = run_deck("model_rf", folder, header, netlist, provided)
-    taps = run_deck("model_taps", folder, header, netlist, provided)
-    twotone = run_deck("model_twotone", folder, header, netlist, provided)
-    det = run_deck("model_det", folder, header, netlist, provided)
-    enable = run_deck("model_enable", folder, header, netlist, provided)
+        # The kit's Verilog-A devices; one thread a run
+        osdi = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+        with open(os.path.join(self.folder, ".spiceinit"), "w") as handle:
+            handle.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
+            for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
+                path = os.path.join(osdi, name + ".osdi")
+                if not os.path.isfile(path):
+                    raise BenchError(f"{path}: no such file")
+                handle.write(f"osdi {path}\n")
+        self.provided = subckt_names(self.netlist)
+        for block in BLOCKS:
+            if block not in self.provided:
+                raise BenchError(f"{self.netlist}: no subcircuit {block}")
+
+    def deck(self, name):
+        return run_deck(name, self.folder, self.header, self.netlist, self.provided)
+
+    def record(self, name):
+        return measure.read_columns(os.path.join(self.folder, name))
+
+
+def fit_corner(corner):
+    """Block runs at the corner and the fit; writes params.txt in the run folder."""
+    rf = corner.deck("model_rf")
+    taps = corner.deck("model_taps")
+    twotone = corner.deck("model_twotone")
+    det = corner.deck("model_det")
+    enable = corner.deck("model_enable")
 
     params = fit.small_signal(rf)
     params.update(fit.taps(rf, taps))
-    circuit = fit.linearity(measure.read_columns(os.path.join(folder, "twotone.dat")), twotone)
+    circuit = fit.linearity(corner.record("twotone.dat"), twotone)
     params["a2"] = circuit["a2"]
     params["a3"] = circuit["a3"]
-    params.update(fit.detector(measure.read_columns(os.path.join(folder, "det.dat")), det))
-    timing, settle = fit.enable(measure.read_columns(os.path.join(folder, "enable.dat")), enable)
+    params.update(fit.detector(corner.record("det.dat"), det))
+    timing, settle = fit.enable(corner.record("enable.dat"), enable)
     params.update(timing)
-    params_path = os.path.join(folder, "params.txt")
-    fit.write_params(params_path, params, [
-        f"Mekra real-number model parameters at {corner}, SI units, fitted by benches/model.py",
+    path = os.path.join(corner.folder, "params.txt")
+    fit.write_params(path, params, [
+        f"Mekra real-number model parameters at {corner.name}, SI units, fitted by benches/model.py",
         "from block runs of lna_rf (configured netlist), lna_bias, lna_det and tsw",
     ])
-    fit.read_params(params_path)
+    fit.read_params(path)
+    return path, params, {"circuit": circuit, "settle": settle}
+
+
+def settled_start(params, step):
+    """First sample on the step after the enable settling and the output coupling have settled."""
+    start = params["en_delay_s"] + 20 * params["en_tau_s"] + 10 / (2 * math.pi * params["low_edge_hz"])
+    return math.ceil(start / step) * step
+
+
+def model_gain_db(binary, folder, params_path, params, amplitude, name="model_tone"):
+    step = 1 / (32 * F0)
+    start = settled_start(params, step)
+    record = 400 / F0
+    tone = run_model(binary, folder, params_path, name, tone_v=amplitude, f1=F0, step=step,
+                     start=start, stop=start + record)
+    return measure.gain_db(tone["time"], tone["rfin"], tone["rfout"], F0, start, record)
+
+
+def model_two_tone(binary, folder, params_path, params, amplitude, name="model_twotone"):
+    step = 1 / (32 * F0)
+    start = settled_start(params, step)
+    f1, f2 = F0 - 10e6, F0 + 10e6
+    two = run_model(binary, folder, params_path, name, tone_v=amplitude, f1=f1, f2=f2, step=step,
+                    start=start, stop=start + 200e-9)
+    return measure.two_tone(two["time"], two["rfin"], two["rfout"], f1, f2, start, 200e-9)
+
+
+def main():
+    corner = Corner()
+    folder = corner.folder
+    params_path, params, extra = fit_corner(corner)
+    circuit = extra["circuit"]
 
     # WHOLE-CIRCUIT REFERENCE, NOT USED BY THE FIT
-    reference = run_deck("model_mekra", folder, header, netlist, provided)
+    reference = corner.deck("model_mekra")
     circuit_gain_db = fit.need(reference, "mekra_gain_2g45_db", "model_mekra")
 
     # MODEL RUNS
-    # Records start once the enable settling and the output coupling have settled.
+    # Gain at -40 dBm, IIP3 from two tones at -30 dBm each, NF from the output noise alone
     binary = compile_model(folder)
-    start = params["en_delay_s"] + 20 * params["en_tau_s"] + 10 / (2 * math.pi * params["low_edge_hz"])
-    step = 1 / (32 * F0)
-    start = math.ceil(start / step) * step
-    record = 400 / F0
-    tone = run_model(binary, folder, params_path, "model_tone", tone_v=math.sqrt(2 * 50 * 1e-7),
-                     f1=F0, step=step, start=start, stop=start + record)
-    model_gain_db = measure.gain_db(tone["time"], tone["rfin"], tone["rfout"], F0, start, record)
-
-    f1, f2 = F0 - 10e6, F0 + 10e6
-    two = run_model(binary, folder, params_path, "model_twotone", tone_v=math.sqrt(2 * 50 * 1e-6),
-                    f1=f1, f2=f2, step=step, start=start, stop=start + 200e-9)
-    model = measure.two_tone(two["time"], two["rfin"], two["rfout"], f1, f2, start, 200e-9)
-
+    gain_db = model_gain_db(binary, folder, params_path, params, math.sqrt(2 * 50 * 1e-7))
+    model = model_two_tone(binary, folder, params_path, params, math.sqrt(2 * 50 * 1e-6))
     noise_step = 2e-11
-    noise_start = math.ceil(start / noise_step) * noise_step
+    noise_start = settled_start(params, noise_step)
     noise = run_model(binary, folder, params_path, "model_noise", tone_v=0.0, step=noise_step,
                       start=noise_start, stop=noise_start + 2e-6)
     density = measure.noise_density(noise["time"], noise["rfout"], F0, noise_start, 1e-9, 2000)
@@ -214,9 +248,9 @@ def main():
 
     # REPORT
     figures = {
-        "gain_error_db": abs(model_gain_db - circuit_gain_db),
+        "gain_error_db": abs(gain_db - circuit_gain_db),
         "iip3_dbm": model["iip3_dbm"],
-        "model_gain_db": model_gain_db,
+        "model_gain_db": gain_db,
         "circuit_gain_db": circuit_gain_db,
         "fit_gain_db": 20 * math.log10(params["a1"]),
         "model_nf_db": model_nf_db,
@@ -230,15 +264,20 @@ def main():
         "delay_ps": params["delay_s"] * 1e12,
         "det_gain_v_per_v2": fit.conversion_gain(params),
         "det_base_v": params["det_base_v"],
+        "det_top_v": params[f"det_step_{fit.TABLE}"],
         "tline_tau_ns": params["tline_tau_s"] * 1e9,
         "det_tau_ns": params["det_tau_s"] * 1e9,
-        "settle_us": settle * 1e6,
+        "settle_us": extra["settle"] * 1e6,
         "idd_mission_ma": params["idd_mission_a"] * 1e3,
         "idd_test_ma": params["idd_test_a"] * 1e3,
     }
     end = fit.law_end(params)
     if end is not None:
         figures["law_end_mv"] = end * 1e3
+    report(figures)
+
+
+def report(figures):
     for name, value in figures.items():
         if math.isnan(value) or math.isinf(value):
             raise BenchError(f"{name} is not a number")
