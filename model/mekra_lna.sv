@@ -53,7 +53,7 @@ module mekra_lna (
     real envelope;                   // mean square at the detector gate
     real det_state;                  // detector output before the meter
     real envelope_decay, det_decay, tline_decay;
-    logic t_enable_seen;
+    logic en_was;                    // EN at the last control event
     bit tap_in_on, tap_out_on, reading;
     integer seed;
     bit loaded;
@@ -287,9 +287,9 @@ module mekra_lna (
 
     // EVENTS
     always @(en or det_en or sel_in or sel_out) begin
-        if (en === 1'b1 && t_enable_seen != 1'b1)
+        if (en === 1'b1 && en_was !== 1'b1)
             t_enable = $realtime * 1e-9;
-        t_enable_seen = en;
+        en_was = en;
         tap_in_on = (sel_in === 1'b1);
         tap_out_on = (sel_out === 1'b1);
         reading = (en === 1'b1 && det_en === 1'b1 && (tap_in_on || tap_out_on));

@@ -153,3 +153,16 @@ def test_tline_at_vss_in_mission_mode(binary, tmp_path):
     tline, idd = settled(binary, tmp_path, tone_v=0.01, sel_out=1)
     assert tline == 0.0
     assert idd == pytest.approx(params["idd_mission_a"], rel=1e-6)
+
+
+# ENABLE AND SUPPLY
+
+def test_enable_dead_time_and_time_constant(binary, tmp_path):
+    good = os.path.join(CASES, "params_good.txt")
+    params = fit.read_params(good)
+    dead, tau = params["en_delay_s"], params["en_tau_s"]
+    for moment, share in ((0.5 * dead, 0.0), (dead + tau, 1 - math.exp(-1)), (dead + 3 * tau, 1 - math.exp(-3))):
+        result, dump = run(binary, tmp_path, good, step=STEP, start=moment, stop=moment + 2 * STEP)
+        assert result.returncode == 0, result.stdout
+        idd = measure.read_columns(dump)["idd"][0]
+        assert idd == pytest.approx(share * params["idd_mission_a"], abs=0.02 * params["idd_mission_a"])
