@@ -2,9 +2,9 @@
 `timescale 1ns / 1fs
 
 module mekra_seq_tb #(
-    // The model redraws its noise every 10 ps unless told. Every 100 ps it keeps the same density
-    // at 2.45 GHz (it corrects for the hold) and runs three times faster; the command part,
-    // which reads no analog output, holds it 1 ns.
+    // The model's noise held 100 ps keeps its density at 2.45 GHz (the model corrects for the
+    // hold) and runs about twice as fast as at the model's own step; the command part, which
+    // reads no analog output, holds it 1 ns.
     parameter real NOISE_STEP_NS = 0.1
 );
 
