@@ -140,3 +140,21 @@ runs at tt unless said otherwise.
 - **The supply split read a current that was not kept.** The operating point after the start-up
   transient holds only the `.save` list, so Lsp's branch current did not exist. The core current
   comes from the saved Lsn branch.
+
+## Sequencer, its bench and flow
+
+- **A tone 20 dB too strong gave a gain number.** The detector's output step saturates under the
+  0.5 V ceiling: 481 mV on the model and 465 mV on the circuit (a scratch ngspice run at tt with a
+  -10 dBm tone), and the estimates were 2.7 and 3.3 dB. The input-step ceiling of 31.5 mV now fails
+  both (261 mV on the model, 217 mV on the circuit).
+- **The sequencer took a long frame by its last three bits.** Its bit counter stopped at 3, so a
+  4-bit frame ending in 101 started the warm-up; and a frame open at reset release could be taken,
+  because the TSEL register came out of reset low. A fourth bit now marks the frame too long, and
+  TSEL is taken as high in reset.
+- **The first seqbench ran past two minutes.** The model costs 3.5 s of CPU for each simulated
+  microsecond at its 10 ps noise step. The bench now runs its tester part and its command part
+  apart, with the model's noise held 100 ps and 1 ns.
+- **The first slack script died.** This OpenSTA's `report_worst_slack` has no `-corner`, and
+  `report_design_area` ignores `>`. The script uses `worst_slack -corner` and `tee -file`.
+- **The reset bench sent NEXT before the previous frame was taken.** `send` now returns only once
+  the frame has been taken or refused.
