@@ -20,6 +20,9 @@ NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 PATH_SLACK = re.compile(rf"^\s*{NUMBER}\s+slack \((MET|VIOLATED)\)\s*$")
 WORST_SLACK = re.compile(rf"^worst slack (\w+) (\w+) {NUMBER}\s*$")
 DENSITY_RULE = re.compile(r"density|coverage ratio", re.IGNORECASE)
+# The deck's density rules that a block of this size meets only with fill; each must have run.
+DENSITY_RULES = ("AFil.g/g1", "AFil.g2/g3", "GFil.g", "M1.j/k", "M2.j/k", "M3.j/k", "M4.j/k", "M5.j/k",
+                 "M1Fil.h/k", "M2Fil.h/k", "M3Fil.h/k", "M4Fil.h/k", "M5Fil.h/k", "TM1.c/d", "TM2.c/d")
 
 
 class FlowError(Exception):
@@ -98,7 +101,10 @@ def antenna_violations(log):
 
 
 def drc_markers(path):
-    """KLayout markers of a report database, split into global density rules and the others."""
+    """KLayout markers of a report database, split into density rules and the others.
+
+    Every rule of DENSITY_RULES must be among the rules that ran.
+    """
     try:
         root = ElementTree.parse(path).getroot()
     except (OSError, ElementTree.ParseError) as error:
@@ -110,6 +116,9 @@ def drc_markers(path):
         described[category.findtext("name", "").strip()] = category.findtext("description", "")
     if not described:
         raise FlowError(f"{path}: no rule ran")
+    skipped = [rule for rule in DENSITY_RULES if rule not in described]
+    if skipped:
+        raise FlowError(f"{path}: density rules did not run: {' '.join(skipped)}")
     density = other = 0
     for item in root.find("items").iter("item"):
         rule = item.findtext("category", "").strip().strip("'")
@@ -168,16 +177,14 @@ def figures(folder):
     route = route_violations(read_text(folder / REPORTS / "5_route_drc.rpt"),
                              read_text(folder / LOGS / "5_2_route.log"))
     antenna = antenna_violations(read_text(folder / LOGS / "5_2_route.log"))
-    full_density, full_other = drc_markers(folder / "drc" / "6_final.lyrdb")
-    if full_density:
-        raise FlowError("drc/6_final.lyrdb: density rules ran, but that run leaves them out")
-    stock_density, stock_other = drc_markers(folder / REPORTS / "6_drc.lyrdb")
+    # The kit's full deck on the filled layout: every marker counts, density rules too
+    density, other = drc_markers(folder / "drc" / "6_filled.lyrdb")
     values["route_violations"] = route
     values["antenna_violations"] = antenna
     values["electrical_violations"] = electrical
-    values["drc_markers"] = full_other + stock_other
-    values["density_markers"] = stock_density
-    values["violations"] = route + antenna + electrical + full_other + stock_other
+    values["drc_markers"] = density + other
+    values["density_markers"] = density
+    values["violations"] = route + antenna + electrical + density + other
 
     values["area_um2"], values["utilisation_pct"] = area(read_text(folder / "sta" / "area.rpt"))
     values["cells"] = cell_count(read_text(folder / "sta" / "cells.rpt"))

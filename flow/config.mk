@@ -34,7 +34,8 @@ export FASTROUTE_TCL = $(MEKRA_ROOT)/flow/fastroute.tcl
 export CTS_CLUSTER_SIZE  = 8
 export CTS_BUF_DISTANCE  = 100
 
-# FILL
-# No decap cells; the fillers go in before detailed routing, which routes around them.
+# FILLER CELLS
+# No decap cells; the fillers go in before detailed routing, which routes around them. The
+# density fill comes after the flow, from flow/density_fill.py.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export PRE_DETAIL_ROUTE_TCL = $(MEKRA_ROOT)/flow/fill.tcl

@@ -12,7 +12,7 @@ CASES = os.path.join(ROOT, "tests", "cases", "flow")
 KNOWN = os.path.join(CASES, "known")
 ROUTE = os.path.join("reports", "ihp-sg13g2", "mekra_seq", "base", "5_route_drc.rpt")
 ROUTE_LOG = os.path.join("logs", "ihp-sg13g2", "mekra_seq", "base", "5_2_route.log")
-STOCK_DRC = os.path.join("reports", "ihp-sg13g2", "mekra_seq", "base", "6_drc.lyrdb")
+DRC = os.path.join("drc", "6_filled.lyrdb")
 
 
 def case(name):
@@ -42,7 +42,8 @@ def test_known_run():
     assert values["hold_fast_ns"] == pytest.approx(0.1006)
     assert values["worst_slack_ns"] == pytest.approx(0.1006)
     assert values["violations"] == 0
-    assert values["density_markers"] == 4
+    assert values["drc_markers"] == 0
+    assert values["density_markers"] == 0
     assert values["area_um2"] == pytest.approx(1954.0)
     assert values["cells"] == 113
 
@@ -86,8 +87,7 @@ def test_bad_slack_report_fails(run, name):
 
 
 @pytest.mark.parametrize("path", [os.path.join("sta", "setup_fast.rpt"), os.path.join("sta", "area.rpt"),
-                                  os.path.join("sta", "check_setup.rpt"), ROUTE, ROUTE_LOG, STOCK_DRC,
-                                  os.path.join("drc", "6_final.lyrdb")])
+                                  os.path.join("sta", "check_setup.rpt"), ROUTE, ROUTE_LOG, DRC])
 def test_missing_report_fails(run, path):
     os.remove(run / path)
     with pytest.raises(seqflow.FlowError):
@@ -113,23 +113,34 @@ def test_violations_add_up(run):
     shutil.copy(case("route_two.rpt"), run / ROUTE)
     shutil.copy(case("route_two.log"), run / ROUTE_LOG)
     shutil.copy(case("electrical_two.rpt"), run / "sta" / "electrical.rpt")
-    shutil.copy(case("markers.lyrdb"), run / "drc" / "6_final.lyrdb")
-    with pytest.raises(seqflow.FlowError):
-        # the full deck's run leaves the density rules out, so a density marker there is wrong
-        seqflow.figures(run)
-    shutil.copy(case("markers.lyrdb"), run / STOCK_DRC)
-    shutil.copy(os.path.join(KNOWN, "drc", "6_final.lyrdb"), run / "drc" / "6_final.lyrdb")
+    shutil.copy(case("markers.lyrdb"), run / DRC)
     values = seqflow.figures(run)
     assert values["route_violations"] == 2
     assert values["antenna_violations"] == 4
     assert values["electrical_violations"] == 2
-    assert values["drc_markers"] == 3
+    assert values["drc_markers"] == 5
     assert values["density_markers"] == 2
-    assert values["violations"] == 2 + 4 + 2 + 3
+    assert values["violations"] == 2 + 4 + 2 + 5
 
 
 def test_markers_split():
     assert seqflow.drc_markers(case("markers.lyrdb")) == (2, 3)
+
+
+def test_unfilled_layout_counts_its_density_markers(run):
+    # the full deck on the routed layout before fill: 15 density rules fail, nothing else
+    shutil.copy(case("unfilled.lyrdb"), run / DRC)
+    values = seqflow.figures(run)
+    assert values["density_markers"] == 15
+    assert values["drc_markers"] == 15
+    assert values["violations"] == 15
+
+
+def test_deck_without_density_rules_fails(run):
+    # the deck run with densityRules=false: no marker, but the density rules never ran
+    shutil.copy(case("density_off.lyrdb"), run / DRC)
+    with pytest.raises(seqflow.FlowError, match="density rules did not run"):
+        seqflow.figures(run)
 
 
 @pytest.mark.parametrize("name", ["garbled.lyrdb", "unknown_rule.lyrdb", "no_such.lyrdb"])
