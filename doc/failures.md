@@ -158,3 +158,11 @@ runs at tt unless said otherwise.
   `report_design_area` ignores `>`. The script uses `worst_slack -corner` and `tee -file`.
 - **The reset bench sent NEXT before the previous frame was taken.** `send` now returns only once
   the frame has been taken or refused.
+- **The kit's metal filler left the sequencer under density.** Run in batch, it keeps fill gaps of
+  1.5 um on Metal1 and Metal2 and 2.0 um above, which left Metal1 to Metal5 at 20 to 30% against the
+  35% minimum. flow/metal_fill.drc uses the kit's patterns and keep-outs with 0.5 and 0.8 um gaps.
+- **The kit's fillers fill only inside an EdgeSeal ring,** which a macro has no reason to carry.
+  flow/density_fill.py draws a stand-in ring whose hole is the die and deletes it after the fill.
+- **The first metal fill reached outside the die.** It took the layout's extent while the stand-in
+  ring was still there. density_fill.py's die check caught it; the metal fill now runs after the
+  ring is gone.
