@@ -202,7 +202,7 @@ def fit_corner(corner):
 
 def settled_start(params, step):
     """First sample on the step after the enable settling and the output coupling have settled."""
-    start = params["en_delay_s"] + 20 * params["en_tau_s"] + 10 / (2 * math.pi * params["low_edge_hz"])
+    start = params["en_delay_s"] + 12 * params["en_tau_s"] + 10 / (2 * math.pi * params["low_edge_hz"])
     return math.ceil(start / step) * step
 
 

@@ -19,14 +19,21 @@ def circuit_steps(corner):
     if int(fit.need(values, "strong_reads", "model_strong")) != len(READS):
         raise BenchError("model_strong: wrong number of reads")
     width = 20 / model.F0
-    steps = []
+    steps, drifts = [], []
     for index in range(len(READS)):
         columns = corner.record(f"strong_{index}.dat")
         time = measure.column(columns, "time", "strong")
         tline = measure.column(columns, "v(tline)", "strong")
         means = [measure.mean(time, tline, stop - (3 - k) * width, width) for k in range(3)]
-        steps.append(measure.settled_value(*means, tolerance=fit.SETTLED_V) - base)
-    return steps
+        # A strong tone adds a slow drift through the bias lines, which is no exponential of
+        # the detector's: such a read is taken as it stands at the end, with its drift.
+        try:
+            level = measure.settled_value(*means, tolerance=fit.SETTLED_V)
+        except measure.MeasureError:
+            level = means[2]
+        steps.append(level - base)
+        drifts.append((means[2] - means[1]) / width * 10e-9)
+    return steps, drifts
 
 
 def model_steps(binary, folder, params_path, params):
@@ -46,12 +53,13 @@ def main():
     corner = model.Corner()
     params_path, params, _ = model.fit_corner(corner)
     binary = model.compile_model(corner.folder)
-    circuit = circuit_steps(corner)
+    circuit, drifts = circuit_steps(corner)
     modelled = model_steps(binary, corner.folder, params_path, params)
     figures = {}
-    for (tap, dbm), measured, predicted in zip(READS, circuit, modelled):
+    for (tap, dbm), measured, drift, predicted in zip(READS, circuit, drifts, modelled):
         level = "m30" if dbm == -30 else "m10"
         figures[f"circuit_{tap}_step_{level}_mv"] = measured * 1e3
+        figures[f"circuit_{tap}_drift_{level}_mv_per_10ns"] = drift * 1e3
         figures[f"model_{tap}_step_{level}_mv"] = predicted * 1e3
     figures["det_top_mv"] = params[f"det_step_{fit.TABLE}"] * 1e3
     model.report(figures)

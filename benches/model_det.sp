@@ -3,10 +3,10 @@ Mekra model fit: lna_det DC transfer, baseline, current and TLINE time constant
 
 * AMPLITUDE STAIRCASE
 * The tone into the detector's input steps through 10 levels from the operating point, each held
-* 45 ns. The fit reads three windows of 20 periods at the end of each level and extrapolates
+* 40 ns. The fit reads three windows of 20 periods at the end of each level and extrapolates
 * the detector's slow settling from them.
 .param f0 = 2.45e9
-.param level = 45n
+.param level = 40n
 .csparam f0_cs = {f0}
 .csparam vdd_cs = {vdd}
 .csparam level_cs = {level}
@@ -48,8 +48,10 @@ rmeter tline 0 1Meg
 cmeter tline 0 10p
 itest 0 tline dc 0 ac 0
 
+* 32 points a period: at 20 the gate amplitude read from the record is 1.2% low (tt, against
+* 64 points and 80 ns levels).
 .options method=gear reltol=1e-4
-.tran {1/(20*f0)} {10*level} 0 {1/(20*f0)}
+.tran {1/(32*f0)} {10*level} 0 {1/(32*f0)}
 .save v(in) v(tline) v(xdet.dg) vdddet#branch
 
 .control

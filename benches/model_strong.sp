@@ -2,11 +2,12 @@ Mekra model record: whole-circuit self-test reads at the test tone and 20 dB abo
 .include ../spice/mekra.sp
 
 * TONE AND READS
-* Each read starts from the test-mode operating point with one tap on and runs 150 ns; the
-* record's last 60 periods give three windows for the settled TLINE level. The meter's 10 pF is
-* left out, so TLINE settles with the detector's own time constants; its DC level is the same.
+* Each read starts from the test-mode operating point with one tap on and runs 120 ns; the
+* record's last 60 periods give three windows for the TLINE level. The meter's 10 pF is left
+* out, so TLINE settles with the detector's own time constants; its DC level is the same.
+* 64 points a period: at 20 the record gives RFOUT's amplitude 4% low (tt, against 64).
 .param f0 = 2.45e9
-.param stop = 150n
+.param stop = 120n
 .csparam f0_cs = {f0}
 .csparam vdd_cs = {vdd}
 .csparam stop_cs = {stop}
@@ -39,7 +40,7 @@ rmix rfout 0 2k
 rmeter tline 0 1Meg
 
 .options method=gear reltol=1e-4
-.tran {1/(20*f0)} {stop} 0 {1/(20*f0)}
+.tran {1/(64*f0)} {stop} 0 {1/(64*f0)}
 .save v(tline)
 
 .control
@@ -53,23 +54,36 @@ let base = v(tline)
 echo strong_base_v = $&base
 
 * READS: -30 DBM AND -10 DBM, INPUT TAP THEN OUTPUT TAP
-let read = 0
-foreach dbm -30 -10
-  let emf_v = 2*sqrt(2*50*1e-3*10^($dbm/10))
-  alter @vtone[sin] = [ 0 $&emf_v $&f0_cs ]
-  alter vselin dc = $&vdd_cs
-  alter vselout dc = 0
-  run
-  linearize v(tline)
-  wrdata strong_{$&read}.dat v(tline)
-  let read = read + 1
-  alter vselin dc = 0
-  alter vselout dc = $&vdd_cs
-  run
-  linearize v(tline)
-  wrdata strong_{$&read}.dat v(tline)
-  let read = read + 1
-end
+let emf_low = 2*sqrt(2*50*1e-3*10^(-30/10))
+let emf_high = 2*sqrt(2*50*1e-3*10^(-10/10))
+set emf_low = "$&emf_low"
+set emf_high = "$&emf_high"
+
+alter @vtone[sin] = [ 0 $emf_low $&f0_cs ]
+alter vselin dc = $&vdd_cs
+run
+linearize v(tline)
+wrdata strong_0.dat v(tline)
+
+alter vselin dc = 0
+alter vselout dc = $&vdd_cs
+run
+linearize v(tline)
+wrdata strong_1.dat v(tline)
+
+alter @vtone[sin] = [ 0 $emf_high $&f0_cs ]
+alter vselout dc = 0
+alter vselin dc = $&vdd_cs
+run
+linearize v(tline)
+wrdata strong_2.dat v(tline)
+
+alter vselin dc = 0
+alter vselout dc = $&vdd_cs
+run
+linearize v(tline)
+wrdata strong_3.dat v(tline)
+
 echo strong_reads = 4
 echo strong_stop_s = $&stop_cs
 .endc
