@@ -184,10 +184,12 @@ def fit_corner(corner):
     enable = corner.deck("model_enable")
 
     params = fit.small_signal(rf)
-    params.update(fit.taps(rf, taps))
+    tap_params, (off_in, off_out) = fit.taps(rf, taps)
+    params.update(tap_params)
     circuit = fit.linearity(corner.record("twotone.dat"), twotone)
     params["a2"] = circuit["a2"]
     params["a3"] = circuit["a3"]
+    params = fit.load_pins(params, off_in, off_out)
     params.update(fit.detector(corner.record("det.dat"), det))
     timing, settle = fit.enable(corner.record("enable.dat"), enable)
     params.update(timing)

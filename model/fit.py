@@ -64,19 +64,35 @@ def small_signal(values):
 
 # TAPS (model_rf pin impedances, model_taps)
 
+def pin_factor(rf_values, tap_values, pin, state):
+    """Change of a pin's voltage when the tap's admittance Y hangs on it: 1 / (1 + Z Y), with Z
+    the pin's source impedance from the lna_rf run."""
+    z = complex_value(rf_values, f"z_{pin}", "model_rf")
+    y = complex_value(tap_values, f"tap_{pin}_{state}_y", "model_taps")
+    return abs(1 / (1 + z * y))
+
+
 def taps(rf_values, tap_values):
-    """Each tap's attenuation from its pin to the detector gate, and the change of its pin's
-    voltage when it turns on: 1 / (1 + Z Y) with Z the pin's source impedance and Y the on tap."""
-    z_in = complex_value(rf_values, "z_in", "model_rf")
-    z_out = complex_value(rf_values, "z_out", "model_rf")
-    y_in = complex_value(tap_values, "tap_in_y", "model_taps")
-    y_out = complex_value(tap_values, "tap_out_y", "model_taps")
+    """Each tap's attenuation from its pin to the detector gate, the off taps' load on both pins
+    in mission mode, and the change of a pin's voltage when its tap turns on."""
+    off_in = pin_factor(rf_values, tap_values, "in", "off")
+    off_out = pin_factor(rf_values, tap_values, "out", "off")
     return {
         "att_in": abs(complex_value(tap_values, "att_in", "model_taps")),
         "att_out": abs(complex_value(tap_values, "att_out", "model_taps")),
-        "tap_in_gain": abs(1 / (1 + z_in * y_in)),
-        "tap_out_gain": abs(1 / (1 + z_out * y_out)),
-    }
+        "tap_in_gain": pin_factor(rf_values, tap_values, "in", "on") / off_in,
+        "tap_out_gain": pin_factor(rf_values, tap_values, "out", "on") / off_out,
+    }, (off_in, off_out)
+
+
+def load_pins(params, off_in, off_out):
+    """The polynomial of lna_rf alone with the off taps on its pins: the input load scales x,
+    the output load scales y."""
+    params = dict(params)
+    params["a1"] *= off_out * off_in
+    params["a2"] *= off_out * off_in ** 2
+    params["a3"] *= off_out * off_in ** 3
+    return params
 
 
 # LINEARITY (model_twotone)

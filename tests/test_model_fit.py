@@ -61,15 +61,28 @@ def test_model_checks_the_same_ranges():
 def test_taps_attenuation_and_loading():
     rf = {"z_in_re": 25.0, "z_in_im": 0.0, "z_out_re": 100.0, "z_out_im": -50.0}
     taps = {"att_in_re": 0.2, "att_in_im": -0.1, "att_out_re": 0.3, "att_out_im": 0.0,
-            "tap_in_y_re": 0.0, "tap_in_y_im": 1e-3, "tap_out_y_re": 2e-4, "tap_out_y_im": 3e-4}
-    result = fit.taps(rf, taps)
+            "tap_in_on_y_re": 0.0, "tap_in_on_y_im": 1e-3, "tap_out_on_y_re": 2e-4, "tap_out_on_y_im": 3e-4,
+            "tap_in_off_y_re": 0.0, "tap_in_off_y_im": 1.5e-4, "tap_out_off_y_re": 0.0, "tap_out_off_y_im": 1.5e-4}
+    result, (off_in, off_out) = fit.taps(rf, taps)
     assert result["att_in"] == pytest.approx(math.hypot(0.2, 0.1))
     assert result["att_out"] == pytest.approx(0.3)
-    assert result["tap_in_gain"] == pytest.approx(1 / abs(1 + 25.0 * 1e-3j))
-    assert result["tap_out_gain"] == pytest.approx(1 / abs(1 + (100 - 50j) * (2e-4 + 3e-4j)))
+    assert off_in == pytest.approx(1 / abs(1 + 25.0 * 1.5e-4j))
+    assert off_out == pytest.approx(1 / abs(1 + (100 - 50j) * 1.5e-4j))
+    assert result["tap_in_gain"] == pytest.approx(1 / abs(1 + 25.0 * 1e-3j) / off_in)
+    assert result["tap_out_gain"] == pytest.approx(1 / abs(1 + (100 - 50j) * (2e-4 + 3e-4j)) / off_out)
     del taps["att_out_im"]
     with pytest.raises(fit.FitError):
         fit.taps(rf, taps)
+
+
+def test_off_taps_scale_the_polynomial():
+    params = {"a1": 7.0, "a2": 40.0, "a3": -900.0, "nf_db": 2.9}
+    loaded = fit.load_pins(params, 0.9, 0.8)
+    assert loaded["a1"] == pytest.approx(7.0 * 0.8 * 0.9)
+    assert loaded["a2"] == pytest.approx(40.0 * 0.8 * 0.81)
+    assert loaded["a3"] == pytest.approx(-900.0 * 0.8 * 0.729)
+    assert loaded["nf_db"] == 2.9
+    assert params["a1"] == 7.0
 
 
 # DETECTOR
