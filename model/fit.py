@@ -86,9 +86,10 @@ def taps(rf_values, tap_values):
 
 
 def load_pins(params, off_in, off_out):
-    """The polynomial of lna_rf alone with the off taps on its pins: the input load scales x,
-    the output load scales y."""
+    """The polynomial and match of lna_rf alone with the off taps on its pins: the input load
+    scales x and the RFIN pin voltage, the output load scales y."""
     params = dict(params)
+    params["match"] *= off_in
     params["a1"] *= off_out * off_in
     params["a2"] *= off_out * off_in ** 2
     params["a3"] *= off_out * off_in ** 3

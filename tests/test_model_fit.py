@@ -76,8 +76,9 @@ def test_taps_attenuation_and_loading():
 
 
 def test_off_taps_scale_the_polynomial():
-    params = {"a1": 7.0, "a2": 40.0, "a3": -900.0, "nf_db": 2.9}
+    params = {"a1": 7.0, "a2": 40.0, "a3": -900.0, "match": 1.1, "nf_db": 2.9}
     loaded = fit.load_pins(params, 0.9, 0.8)
+    assert loaded["match"] == pytest.approx(1.1 * 0.9)
     assert loaded["a1"] == pytest.approx(7.0 * 0.8 * 0.9)
     assert loaded["a2"] == pytest.approx(40.0 * 0.8 * 0.81)
     assert loaded["a3"] == pytest.approx(-900.0 * 0.8 * 0.729)

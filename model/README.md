@@ -38,7 +38,7 @@ The supply current is on(t) idd_mission_a, plus idd_test_a while the detector is
 
 | name | unit | meaning | block run |
 |---|---|---|---|
-| a1 | V/V | gain into the mixer model at 2.45 GHz | AC of lna_rf with its inductors and lna_bias |
+| a1 | V/V | gain into the mixer model at 2.45 GHz, the off taps' load composed in (a2 and a3 likewise) | AC of lna_rf with its inductors and lna_bias |
 | a2 | 1/V | square term, from the f1 + f2 product | two-tone transient of the same, -40 dBm a tone |
 | a3 | 1/V^2 | cube term, from the third-order products, signed by their part in phase with the tones | the same |
 | delay_s | s | group delay at 2.45 GHz | AC, 2.44 to 2.46 GHz |
@@ -48,7 +48,7 @@ The supply current is on(t) idd_mission_a, plus idd_test_a while the detector is
 | en_delay_s, en_tau_s | s | enable dead time and time constant, fitted at 63% and 98% of the core current | transient from zero state |
 | idd_mission_a | A | supply current, mission mode | operating point |
 | idd_test_a | A | detector's supply current, det_en high | operating point of lna_det with lna_bias |
-| tap_in_gain, tap_out_gain | V/V | pin voltage with its tap on over tap off, 1 / (1 + Z Y) | pin impedances from the lna_rf AC; tap admittance from the taps' AC |
+| tap_in_gain, tap_out_gain | V/V | pin voltage with its tap on over tap off, each 1 / (1 + Z Y) | pin impedances from the lna_rf AC; tap admittances, on and off, from the taps' AC |
 | att_in, att_out | V/V | pin to detector gate | AC of both taps (Ct and tsw) with x and lna_det |
 | det_base_v | V | TLINE with the detector on and no tone | operating point of lna_det |
 | det_amp_k, det_step_k | V | DC transfer: gate amplitude, TLINE above the baseline | 10-level staircase of a 2.45 GHz tone into lna_det |
@@ -75,19 +75,22 @@ IIP3, and 2 us of output noise alone for the NF. model.gain_error_db compares th
 with a whole-circuit AC run of mekra in mission mode (benches/model_mekra.sp), which the fit does
 not use. A run takes about 80 s.
 
-Figures of the model bench runs of 2026-12-24 (lna_rf extracted and folded, the rest schematic):
+Figures of the model bench runs of 2026-12-24 at the five corners (lna_rf extracted and folded,
+the rest schematic):
 
-| corner | gain error | model gain | whole circuit | IIP3, model | IIP3, lna_rf two-tone | NF, model | NF, .noise | a1 | a2 | a3 |
+| corner | gain error | model gain | whole circuit | IIP3, model | IIP3, lna_rf at -40 dBm | NF, model | NF, .noise | a1 | a2 | a3 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.08 dB | 16.81 dB | 16.73 dB | -10.1 dBm | -10.0 dBm | 2.70 dB | 2.90 dB | 6.93 | 36.8 | -924 |
-| ss_hot | 0.07 dB | 16.20 dB | 16.13 dB | -11.2 dBm | -11.1 dBm | 3.45 dB | 3.41 dB | 6.47 | 36.6 | -1099 |
-| ss_cold | 0.05 dB | 17.35 dB | 17.29 dB | -9.8 dBm | -9.7 dBm | 2.27 dB | 2.37 dB | 7.37 | 32.3 | -902 |
-| ff_cold | 0.08 dB | 17.15 dB | 17.07 dB | -9.8 dBm | -9.6 dBm | 2.46 dB | 2.54 dB | 7.20 | 38.1 | -874 |
-| ff_hot_low | 0.10 dB | 15.54 dB | 15.43 dB | -14.3 dBm | -14.0 dBm | 3.56 dB | 3.66 dB | 5.99 | 46.9 | -1973 |
+| tt | 0.001 dB | 16.73 dB | 16.73 dB | -10.1 dBm | -10.0 dBm | 2.70 dB | 2.90 dB | 6.86 | 36.4 | -914 |
+| ss_hot | 0.017 dB | 16.11 dB | 16.13 dB | -11.2 dBm | -11.1 dBm | 3.45 dB | 3.41 dB | 6.41 | 36.2 | -1087 |
+| ss_cold | 0.008 dB | 17.28 dB | 17.29 dB | -9.8 dBm | -9.7 dBm | 2.27 dB | 2.37 dB | 7.32 | 32.1 | -896 |
+| ff_cold | 0.003 dB | 17.07 dB | 17.07 dB | -9.8 dBm | -9.6 dBm | 2.46 dB | 2.54 dB | 7.14 | 37.7 | -866 |
+| ff_hot_low | 0.012 dB | 15.42 dB | 15.43 dB | -14.3 dBm | -14.0 dBm | 3.56 dB | 3.66 dB | 5.91 | 46.3 | -1945 |
 
-The model's NF scatters by about 0.1 dB (one sigma) about the fitted one, from the 2000 blocks
-of noise that it is read from. The model stays 0.05 to 0.10 dB above the whole circuit, mostly
-because the off taps' 9 fF on each pin are left out.
+The model's IIP3 comes from its own two tones at -30 dBm each; lna_rf's from the fit's two-tone
+run at -40 dBm each. The model's NF scatters by about 0.1 dB (one sigma) about the fitted one, from the 2000 blocks
+of noise that it is read from. The off taps' load on both pins is 0.08 dB of gain at tt; before
+the fit composed it from the taps' admittance, the model stood 0.05 to 0.10 dB above the whole
+circuit.
 
 | corner | detector gain | baseline | top of the DC transfer | law 10% short at | TLINE tau | detector tau | enable, 2% | supply, mission / detector |
 |---|---|---|---|---|---|---|---|---|
@@ -124,7 +127,6 @@ and are taken as they stand.
   one group delay; the carrier's phase through the LNA is not modelled.
 - Distortion above the cubic: the fifth-order growth that makes lna_rf compress 1.9 dB earlier,
   AM-PM, and memory from the bias lines.
-- The off taps' load on both pins in mission mode (about 0.08 dB of gain at tt).
 - The delay between the taps' pins and the phase of the attenuations, which matter only with
   both taps on.
 - The detector's dependence on anything but the gate's mean square (harmonics count as power),
