@@ -105,8 +105,8 @@ circuit.
 `make linearity` (outside CI, about 5 minutes) sweeps the model and lna_rf with one tone from
 -40 to -4 dBm and the model with two tones, into build/linearity/. At tt the model's P1dB is
 -19.7 dBm against lna_rf's -21.5 dBm: the cubic is fitted where IM3 still rises 3 dB per dB, and
-above -26 dBm lna_rf compresses faster than a cubic. At -10 dBm the model gives 0.7 dB more gain
-than lna_rf.
+above -26 dBm lna_rf compresses faster than a cubic. At -10 dBm the model gives 0.6 dB more gain
+than lna_rf (9.06 against 8.44 dB).
 
 `make ceiling` (outside CI, about 5 minutes for two corners) reads the self-test's steps on the
 whole circuit and on the model at -30 dBm and 20 dB above it:
