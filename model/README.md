@@ -108,12 +108,12 @@ circuit.
 above -26 dBm lna_rf compresses faster than a cubic. At -10 dBm the model gives 0.6 dB more gain
 than lna_rf (9.06 against 8.44 dB).
 
-`make ceiling` (outside CI, about 5 minutes for two corners) reads the self-test's steps on the
+`make ceiling` (outside CI, about 5 minutes for tt and ff_hot_low) reads the self-test's steps on the
 whole circuit and on the model at -30 dBm and 20 dB above it:
 
 | corner | tone | input step, circuit / model | output step, circuit / model |
 |---|---|---|---|
-| tt | -30 dBm | 2.97 / 3.03 mV | 100.8 / 102.6 mV |
+| tt | -30 dBm | 2.97 / 3.03 mV | 100.8 / 102.5 mV |
 | tt | -10 dBm | 215 / 256 mV | 467 / 480 mV |
 | ff_hot_low | -30 dBm | 1.36 / 1.39 mV | 31.4 / 32.2 mV |
 | ff_hot_low | -10 dBm | 115 / 126 mV | 260 / 222 mV |
