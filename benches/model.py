@@ -184,10 +184,12 @@ def fit_corner(corner):
     enable = corner.deck("model_enable")
 
     params = fit.small_signal(rf)
-    params.update(fit.taps(rf, taps))
+    tap_params, (off_in, off_out) = fit.taps(rf, taps)
+    params.update(tap_params)
     circuit = fit.linearity(corner.record("twotone.dat"), twotone)
     params["a2"] = circuit["a2"]
     params["a3"] = circuit["a3"]
+    params = fit.load_pins(params, off_in, off_out)
     params.update(fit.detector(corner.record("det.dat"), det))
     timing, settle = fit.enable(corner.record("enable.dat"), enable)
     params.update(timing)
@@ -202,7 +204,7 @@ def fit_corner(corner):
 
 def settled_start(params, step):
     """First sample on the step after the enable settling and the output coupling have settled."""
-    start = params["en_delay_s"] + 20 * params["en_tau_s"] + 10 / (2 * math.pi * params["low_edge_hz"])
+    start = params["en_delay_s"] + 12 * params["en_tau_s"] + 10 / (2 * math.pi * params["low_edge_hz"])
     return math.ceil(start / step) * step
 
 
