@@ -166,3 +166,24 @@ runs at tt unless said otherwise.
 - **The first metal fill reached outside the die.** It took the layout's extent while the stand-in
   ring was still there. density_fill.py's die check caught it; the metal fill now runs after the
   ring is gone.
+
+## Real-number model and its bench
+
+- **The T switch's drive polarity was too weak a model fault.** The off taps' 65 fF reach the pins
+  only through the switch and the x shunt's on-resistance, so exchanging the polarity moved the gain
+  at 2.45 GHz by -0.30 dB and the pin-to-pin gain by -0.28 dB at tt (ac bench), under the 0.5 dB row.
+  Lg given Lsn's value (-0.19 dB), Lsp given Lg's (-0.32 dB) and the follower sink's gate on vbn
+  (+0.47 dB) were no stronger. The planted slip puts the x shunt's drain on RFOUT (-2.1 dB).
+- **The detector staircase read low at 20 points a period.** Gate amplitudes came out 1.2% under a
+  64-point run. The deck takes 32 points a period.
+- **The whole-circuit reads were 4% low at 20 points a period.** RFOUT read 62.9 against 65.5 mV,
+  and the output read 91.5 instead of 100.8 mV. Those decks take 64 points a period.
+- **The detector settles slowly at low level (20 to 25 ns).** Each staircase level is now read as
+  the extrapolated end of its settling; the first runs failed on flat tails at ss_hot and on a
+  0.8 mV droop past saturation at ss_cold, and now take a 20 uV settled tolerance and hold droops
+  under 1% of the top flat.
+- **Icarus 13 crashed on a task output bound to an array element.** A temporary variable takes it.
+- **The first model was slow.** A full update on every 10 ps noise draw cost 18 us of CPU. The
+  detector, TLINE and supply current now run on a 0.5 ns step and the noise on 20 ps.
+- **The output coupling cost 0.03 dB at 2.45 GHz.** Relaxing toward the newest sample did it with a
+  100 MHz edge; it relaxes toward the mean of the last two samples.
