@@ -53,10 +53,12 @@ the 10 fixed-seed mismatch samples at tt where the row has samples.
 | whole-circuit transient gain at -30 dBm (system.gain_db) | 16.61 dB | 15.18 dB (ff_hot_low) | at least 12 dB | extracted | met (function_typical, function_corners) |
 | bias loop phase margin (biasloop.pm_deg) | 92.3 deg | 82.2 deg (ff_cold) | at least 45 deg | extracted | met |
 | lna_rf gain, lna_rf alone with its inductors and the schematic bias (rf.gain_db) | 16.61 dB | 16.00 dB (ss_hot) | at least 12 dB | extracted | met (DRC 0, LVS match) |
-| model gain agreement (model.gain_error_db) | | | at most 0.5 dB | model | pending: the model is not built |
-| IIP3 from the model, stretch (model.iip3_dbm) | | | at least -12 dBm | model | not measured: the model is not built |
-| sequencer bench and reset test (seqbench) | | | 0 failures, 0 unknown outputs | | pending: not built |
-| sequencer slack and routing (seqflow) | | | no negative slack, 0 violations | | pending: not built |
+| model gain agreement at 2.45 GHz (model.gain_error_db) | 0.001 dB | 0.017 dB (ss_hot) | at most 0.5 dB | extracted (fit and reference) | met |
+| IIP3 from the model, stretch (model.iip3_dbm) | -10.1 dBm | -14.3 dBm (ff_hot_low) | at least -12 dBm | extracted (fit) | met at the four locked corners, unmet at ff_hot_low (stretch) |
+| sequencer bench failures (seqbench.failures) | 0 | | 0 | model, typical parameters | met |
+| sequencer outputs unknown after reset (seqbench.unknown_outputs) | 0 | | 0 | | met |
+| sequencer worst slack, slow and fast, 5% derate (seqflow.worst_slack_ns) | | 0.096 ns (fast, hold) | at least 0 | | met |
+| sequencer routing and DRC violations (seqflow.violations) | 0 | | 0 | | met |
 
 lna_rf is 8190 um2 with 219 fF of extracted wiring capacitance (signoff run of signoff/lna_rf.toml);
 its plot is doc/lna_rf_layout.png. The self-test reads at tt are 2.99 mV of input step and 100.5 mV
@@ -64,8 +66,23 @@ of output step above a 580 mV baseline; the smallest input step of the five corn
 (ff_hot_low). The estimate is compared with the mission-mode small-signal gain RFIN to RFOUT of the
 same run (15.83 dB at tt). The short benches' rows also hold at the 19 corners and crossings of
 doc/crossings.md, and the self-test rows at the two crossings where the detector reads least and most.
-signoff/pending lists what is still open, the plan targets missed among it: the kit buffers that
-drive the test circuits leak up to 17.7 nA at ff and 85 C, and a system run takes about 9.5 minutes.
+The sequencer (mekra_seq) is 113 cells, 22 of them flip-flops, on a 95 by 96 um die routed by the
+kit's stock OpenROAD flow, filled to the kit's density rules and clean in the kit's full DRC deck.
+doc/datasheet.md collects the figures, curves and power split; doc/tester.md gives the production
+tester's procedure. signoff/pending lists what is still open: the test circuits' leakage at fast,
+hot corners (the kit buffers and the sequencer's cells), the length of a system run against the
+plan's 4 minutes, and the IIP3 stretch row at ff_hot_low.
+
+## Model
+
+model/mekra_lna.sv is a timed real-number SystemVerilog model of the LNA (a1, a2, a3 polynomial,
+group delay, input-referred noise from a fixed-seed source, enable settling, supply current), its
+two taps and the detector (attenuation, DC transfer over its whole range, TLINE's time constant).
+The model bench fits it at each corner from block runs of the transistors (lna_rf with its
+inductors and bias, the taps, the detector) and compares its gain with a whole-circuit AC run that
+the fit does not use. model/README.md gives its equations and parameters. Long records run on the
+model outside CI: `make linearity` (compression and IM3 to P1dB) and `make ceiling` (the detector's
+reads with the tone 20 dB too strong, against the circuit).
 
 ## Ports
 
@@ -83,24 +100,30 @@ drive the test circuits leak up to 17.7 nA at ff and 85 C, and a system run take
 
 The tester applies -30 dBm at 2.45 GHz, waits at least 1 us and 3 TCK after EN rises, and shifts
 3-bit commands into mekra_seq, MSB first on TCK rising while TSEL is high; a command is taken when TSEL
-falls after exactly three bits.
+falls after exactly three bits. A frame of another length or an unknown code is ignored and leaves the
+step as it was; NEXT before TDO is high is refused. EN low clears every output at once; the first
+two TCK edges after EN rises release the reset, so the first bit counts on the fourth edge.
 
 | command | code | action |
 |---|---|---|
-| START | 101 | warm-up: det_en high, x shunted |
+| START | 101 | warm-up: det_en high, x shunted; from any step, the warm-up starts again |
 | NEXT | 110 | to the next step (baseline, input, output, then idle), taken only once TDO is high |
-| STOP | 011 | back to idle |
+| STOP | 011 | back to idle, from any step |
 
 TDO rises once a step has dwelt its count (8 TCK for the warm-up, 6 TCK for each read). At 14 MHz the
 6 TCK are 430 ns, after which TLINE is within 2 uV of its final value at ss_cold, the slowest corner
 (scratch runs of the tap steps without a tone, extracted lna_rf). Each step is then held until the next command, so the
 tester's DC meter can integrate for as long as it needs. The gain estimate is
-20 log10 sqrt((Vout - Vbase) / (Vin - Vbase)), with no constant.
+20 log10 sqrt((Vout - Vbase) / (Vin - Vbase)), with no constant. tester/procedure.py computes it and
+fails, with its reason and no gain number, a run whose input step is under 1 mV (tone missing),
+whose output step is over 0.5 V or input step over 31.5 mV (tone too strong), or whose readings fall
+below the baseline or give under 0 dB; doc/tester.md gives the whole procedure.
 
 ## Tools
 
-The project needs ngspice (45), xschem, Magic, Icarus Verilog, Python 3 with pytest and KLayout's Python
-module (klayout), GNU make, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command
+The project needs ngspice (45), xschem, Magic, Icarus Verilog, OpenROAD-flow-scripts (in FLOW_HOME,
+with OpenROAD, OpenSTA and Yosys) and KLayout for the sequencer's flow and DRC, Python 3 with pytest,
+matplotlib and KLayout's Python module (klayout), GNU make, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command
 installed on the machine. `signoff run` judges every locked row of the specification at every corner;
 its last line is the verdict, and only SIGNOFF PASS is signed off. Rows not yet met, and parts not yet
 built, are listed in signoff/pending.
@@ -122,6 +145,20 @@ at the two crossings where the detector reads least and most, written to doc/cro
 16 minutes, outside CI):
 
     make crossings
+
+The model's parameters at tt (model/params_tt.txt, committed) and its long records on the model:
+
+    make model_params
+    make linearity ceiling
+
+The sequencer's bench around the model with its reset test, and its OpenROAD flow (build/flow):
+
+    make seqbench
+    make flow
+
+The datasheet's results table and plots (doc/datasheet.md, doc/plots/) from a signoff run's folder:
+
+    make datasheet RUN=build/signoff/mekra RUN_NAME="the run's date and commit"
 
 The tests, as CI runs them (netlists, sequencer bench, own measurement tests, layout and extraction,
 the pending list, then `signoff run` on signoff/lna_rf.toml and on signoff/mekra.toml):

@@ -27,5 +27,5 @@ otherwise. doc/crossings.md holds the 19-corner runs of the same day.
 | R17 noise bench names a device inside lna_rf | noise rows run on the extracted lna_rf | noise bench: the rppd check reads the follower-bias rppd in lna_bias, and figures.py finds every poly resistor by name (fails on none or on zero noise); probes only lna_rf's ports and its labelled net out | met: the noise rows ran at every corner on the extracted lna_rf; 17 poly resistors found, 2.0% of the output noise at tt |
 | R18 extracted core per finger too slow for the system bench | the project's own extraction, fingers folded, matching the schematic with Magic's capacitance kept; one extracted system run timed | layout/fold_fingers.py with tests/test_fold_fingers.py; `extracted` in signoff/lna_rf.toml and signoff/mekra.toml; system bench at tt | met: 168 fingers fold into 12 instances, the four devices and eight dummies (23 instances in all against Magic's 179), the 78 wiring capacitors kept, signoff's match passes; a system run at tt on it took 9 min 25 s. The folded netlist gives 2.3 dB more rf gain than the per-finger one, because the kit's model card sets the outer fringe as 2e-16/ng per device, so a netlist of single fingers counts it once per finger; the per-finger netlist still gives 13.7 dB at ss_hot (signoff sim of the rf bench) |
 | R19 error-amplifier inputs swapped is a crash, not a catch | a planted slip that keeps the operating point and moves a figure | [[fault]] tests/faults/ea_divider_cap.patch, fails spec:bias_loop | met: Cp1's bottom plate on vdd instead of gp leaves the operating point as it is and drops the margin to 39 deg at ff_cold (51 deg at tt); signoff's faults check catches it. Cc moved to rep_out was tried first and kept 83 deg or more |
-| R20 a model fault inside the fitted blocks cannot move the model's agreement | a model fault that joins blocks, shown first by the ac bench | ac bench and the model bench | coming with the model (pending: fault_circuit_model) |
+| R20 a model fault inside the fitted blocks cannot move the model's agreement | a model fault that joins blocks, shown first by the ac bench | ac bench on a patched copy; [[fault]] tests/faults/x_shunt_on_rfout.patch, fails spec:model_gain | met: the x shunt's drain on RFOUT instead of x (in spice/mekra.sp, which the fit does not simulate) moves gain_2g45 from 16.73 to 14.61 dB and the pin-to-pin gain from 15.84 to 13.69 dB at tt (ac bench), and the model's error to 1.46 to 2.44 dB over the five corners (model bench on a patched copy); the plan's tap-polarity example moved the gain only 0.28 to 0.30 dB and was not planted |
 | R21 fastest, hottest, highest-supply crossing missing | ff, 1.32 V, 85 C run, every test-circuit current counted, low-leakage gating | startup bench at ff_hot_high (doc/crossings.md) | run: 20.2 nA in all, of which the kit buffers 17.7 nA and lna_det 1.14 nA (the old detector's rail switch and idet line drew 133 nA there); the detector's rail switch is a thick-oxide PMOS; the buffers stay open under R14 |
