@@ -30,8 +30,8 @@ detector's DC current, so its read mirror can have a gain of 200 and the smalles
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-24 on a clean clone (`signoff run
-signoff/lna_rf.toml` and `signoff run signoff/mekra.toml`). lna_rf, the core with its follower, is
+Every figure below comes from the CI run of 2026-12-24 at commit bbc7dcc on a clean clone (`signoff run
+signoff/lna_rf.toml` and `signoff run signoff/mekra.toml`, both SIGNOFF PASS, 23.8 minutes on 8 cores). lna_rf, the core with its follower, is
 simulated from its extracted layout with each device's fingers folded back into one instance; the
 bias, the detector and the taps are schematic (xschem leaves with estimated wire loads), and the kit
 buffers come from the kit's netlists. The typical column is the tt corner; the worst column is the
