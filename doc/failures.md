@@ -126,10 +126,10 @@ runs at tt unless said otherwise.
   current grew by decades from cold to 85 C; with the idet line, the old detector drew 133 nA at ff,
   1.32 V, 85 C (R21). The rail switch is now a thick-oxide PMOS (sg13_hv_pmos 120/0.45 um), and
   lna_det draws 1.14 nA there.
-- **The T switches' inverters held low-threshold off devices.** Each tsw's inverter that idles off
-  in mission mode now has thick-oxide devices (M2 sg13_hv_nmos, M3 sg13_hv_pmos, L 0.45 um), so the
-  switches' drive leaks little at the hot corners; both tsw are counted in the startup bench's
-  tsw_na.
+- **The T switches' inverters held low-threshold off devices.** In each tsw, the device of its two
+  select inverters that is off in mission mode is now a thick-oxide one (M2 sg13_hv_nmos, M3
+  sg13_hv_pmos, L 0.45 um), so the switches' drive leaks little at the hot corners; both tsw are
+  counted in the startup bench's tsw_na.
 - **The kit's NOR leaked at fast and hot corners.** The x shunt's sg13g2_nor2_1 drew 3.5 nA at ff,
   1.32 V, 85 C through its two off pull-downs. They are now thick-oxide devices, and the NOR draws
   0.73 nA there. The kit's buffers that carry the sequencer's outputs still leak 17.7 nA; the kit's
