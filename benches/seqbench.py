@@ -214,7 +214,7 @@ def run(command, where, log=None):
 
 def simulate(folder, name, top, sources, plusargs, where, defines=()):
     vvp = folder / f"{name}.vvp"
-    built = run(["iverilog", "-g2012", "-s", top, "-o", str(vvp)] + list(defines) + sources,
+    built = run(["iverilog", "-g2012", "-I", "tb", "-s", top, "-o", str(vvp)] + list(defines) + sources,
                 f"{where} build", folder / f"{name}.build.log")
     if built.returncode != 0:
         raise BenchError(f"{where}: iverilog failed: {built.stderr.strip()[-400:]}")

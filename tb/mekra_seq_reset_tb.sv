@@ -48,19 +48,7 @@ module mekra_seq_reset_tb;
     end
   endtask
 
-  // Shifts a frame on TCK falling edges, TSEL high, MSB first, then drops TSEL; returns once
-  // the frame has been taken or refused.
-  task automatic send(input logic [7:0] bits, input int length);
-    for (int i = length - 1; i >= 0; i--) begin
-      @(negedge tck);
-      tsel = 1'b1;
-      tdi  = bits[i];
-    end
-    @(negedge tck);
-    tsel = 1'b0;
-    tdi  = 1'b0;
-    @(negedge tck);
-  endtask
+  `include "mekra_port.svh"
 
   task automatic wait_tdo(input int most_cycles);
     int cycles = 0;

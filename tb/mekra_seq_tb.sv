@@ -187,19 +187,7 @@ module mekra_seq_tb #(
     end
 
   // PORT
-  // Inputs change on TCK falling. A frame of any length, MSB first; the task returns on the
-  // falling edge after the one where TSEL falls, once the frame has been taken or refused.
-  task automatic send(input logic [7:0] bits, input int length);
-    for (int i = length - 1; i >= 0; i--) begin
-      @(negedge tck);
-      tsel = 1'b1;
-      tdi  = bits[i];
-    end
-    @(negedge tck);
-    tsel = 1'b0;
-    tdi  = 1'b0;
-    @(negedge tck);
-  endtask
+  `include "mekra_port.svh"
 
   task automatic command(input logic [2:0] code);
     send({5'b0, code}, 3);
