@@ -44,10 +44,12 @@ layout:
 	$(KLAYOUT_PYTHON) layout/extblock.py build/layout/lna_rf.gds lna_rf
 
 # EXTRACTION: Magic's netlist (one device per finger, -D folded= leaves the project's out), its
-# fingers folded back, then signoff's match of the folded netlist against the schematic
+# fingers folded back with each device's gate resistance from the drawn poly of the GDS, then
+# signoff's match of the folded netlist against the schematic
 extract: build/cells/lna_rf.spice
 	signoff extract signoff/lna_rf.toml lna_rf -D folded= --to build/extracted/magic
-	$(PYTHON) layout/fold_fingers.py build/extracted/magic/lna_rf.spice build/extracted/lna_rf_folded.spice
+	$(PYTHON) layout/fold_fingers.py build/extracted/magic/lna_rf.spice build/extracted/lna_rf_folded.spice \
+	  --gds build/layout/lna_rf.gds --cell lna_rf
 	signoff extract signoff/lna_rf.toml lna_rf
 
 # LAYOUT PLOT (committed)
