@@ -100,6 +100,32 @@ crossings: all layout extract
 	$(PYTHON) crossings/report.py crossings/mekra.toml build/crossings/short build/crossings/system \
 	  $(CROSSINGS_SHORT) $(CROSSINGS_SYSTEM) doc/crossings.md
 
+# RF MODEL BOUND (outside CI)
+# The ac, noise and sparam benches at the five CI corners on the signed-off extraction, then on
+# the same folded instances with rfmode=1 on every MOS (the kit's RF model, which carries its own
+# gate resistance, so no drawn gate resistor), then doc/rf_bound.md from their logs. A run that
+# gives no figure is written down and fails the target once the document is written.
+.PHONY: rfbound
+RFBOUND_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot_low
+RFBOUND_NETLIST := build/rfbound/lna_rf_rfmode.spice
+RFBOUND_SIGNED_RUN := signoff sim rfbound/mekra.toml ac noise sparam --corner $(RFBOUND_CORNERS) --samples 0 -j 2 --out build/rfbound/signed
+RFBOUND_BOUND_RUN := signoff sim rfbound/mekra.toml ac noise sparam --corner $(RFBOUND_CORNERS) --samples 0 -j 2 -D lna_rf_extracted=$(RFBOUND_NETLIST) --out build/rfbound/bound
+RFBOUND_DATE := $(shell date -u '+%Y-%m-%d')
+RFBOUND_COMMIT := $(shell git describe --always --dirty)
+
+rfbound: all layout extract
+	signoff validate rfbound/mekra.toml
+	$(PYTHON) layout/fold_fingers.py build/extracted/magic/lna_rf.spice $(RFBOUND_NETLIST) --rfmode
+	rm -rf build/rfbound/signed build/rfbound/bound
+	-$(RFBOUND_SIGNED_RUN)
+	@mkdir -p build/rfbound/signed
+	@printf '%s\n%s\n%s\n' '$(RFBOUND_SIGNED_RUN)' '$(RFBOUND_DATE)' '$(RFBOUND_COMMIT)' > build/rfbound/signed/command.txt
+	-$(RFBOUND_BOUND_RUN)
+	@mkdir -p build/rfbound/bound
+	@printf '%s\n%s\n%s\n' '$(RFBOUND_BOUND_RUN)' '$(RFBOUND_DATE)' '$(RFBOUND_COMMIT)' > build/rfbound/bound/command.txt
+	$(PYTHON) rfbound/report.py build/rfbound/signed build/rfbound/bound $(RFBOUND_CORNERS) \
+	  build/extracted/lna_rf_folded.spice doc/rf_bound.md
+
 # MODEL
 # model/params_tt.txt is written from the model bench's own fit at tt (signoff sim, extracted
 # lna_rf) and committed for the sequencer bench; its header names this target and the run.
