@@ -92,9 +92,9 @@ def goal(bound):
         return "missed: no figure"
     misses = []
     if gain < GAIN_MIN_DB:
-        misses.append(f"gain {gain:.2f} dB under {GAIN_MIN_DB:g}")
+        misses.append(f"gain {gain:.2f} dB under {GAIN_MIN_DB:.1f}")
     if nf > NF_MAX_DB:
-        misses.append(f"NF {nf:.2f} dB over {NF_MAX_DB:g}")
+        misses.append(f"NF {nf:.2f} dB over {NF_MAX_DB:.1f}")
     return "missed: " + ", ".join(misses) if misses else "met"
 
 
@@ -146,18 +146,21 @@ def report(signed_dir, bound_dir, corners, netlist):
         "",
         "# The kit's RF transistor model as a bound",
         "",
-        "lna_rf is simulated from its extracted layout, with each device's fingers folded back into one",
-        "instance (the bias, the detector and the taps are schematic). The signed-off columns use that",
-        "extraction as signoff judges it: the plain sg13_lv model (rfmode=0, which has no gate",
-        "resistance) with each device's drawn gate resistance, computed from its poly and contacts in",
-        "the GDS at 7.0 ohm/sq and 15 ohm a contact (typical values at every corner), in series with",
-        "its gate. The bound columns use the same folded instances with rfmode=1, the kit's RF model",
-        "(non-quasi-static charge, a substrate network and a gate resistance of its own, per instance),",
-        "written on every MOS of lna_rf as drawn, the shorted dummies too; the drawn gate resistors are",
-        "left out there, since the RF model carries its own. The RF model is made for the kit's RF cell",
-        "with a gate ring, which lna_rf does not use, so the bound is a reported sensitivity, not a",
-        "gate. Goal under the bound, at every CI corner: gain (ac.gain_db) at least "
-        f"{GAIN_MIN_DB:g} dB and NF (noise.nf_db) at most {NF_MAX_DB:g} dB.",
+        "We simulate lna_rf from its extracted layout twice, with each device's fingers folded back",
+        "into one instance; the bias, the detector and the taps are schematic in both. The signed-off",
+        "columns use the extraction that signoff judges: the plain sg13_lv model (rfmode=0, no gate",
+        "resistance of its own) with each device's drawn gate resistance in series with its gate,",
+        "computed from its poly and contacts in the GDS at 7.0 ohm/sq and 15 ohm a contact, the",
+        "typical values, at every corner. The bound columns use the same folded instances with",
+        "rfmode=1, the kit's RF model (non-quasi-static charge, a substrate network and a gate",
+        "resistance of its own per instance, 40 ohm NMOS and 22 ohm PMOS), written on every MOS of",
+        "lna_rf as drawn, the shorted dummies too. The bound's netlist leaves the drawn gate resistors",
+        "out, since the RF model carries its own. The RF model is made for the kit's RF cell with a",
+        "gate ring, which lna_rf does not use, so the bound is a reported sensitivity, not a gate.",
+        "The Metal1 strap that joins each device's poly contacts is in neither netlist.",
+        "",
+        f"Goal under the bound, at every CI corner: gain (ac.gain_db) at least {GAIN_MIN_DB:.1f} dB "
+        f"and NF (noise.nf_db) at most {NF_MAX_DB:.1f} dB.",
         "",
         "## Runs",
         "",

@@ -40,7 +40,7 @@ def test_goal_met_and_missed_in_either_order():
     for corners in (("c_a", "c_b"), ("c_b", "c_a")):
         text, _ = run(corners=corners)
         assert row(text, "c_a").endswith("| met |")
-        assert "missed: gain 11.50 dB under 12, NF 5.13 dB over 5" in row(text, "c_b")
+        assert "missed: gain 11.50 dB under 12.0, NF 5.13 dB over 5.0" in row(text, "c_b")
         assert "The goal is met at 1 of 2 corners." in text
 
 

@@ -195,3 +195,20 @@ runs at tt unless said otherwise.
   detector, TLINE and supply current now run on a 0.5 ns step and the noise on 20 ps.
 - **The output coupling cost 0.03 dB at 2.45 GHz.** Relaxing toward the newest sample did it with a
   100 MHz edge; it relaxes toward the mean of the last two samples.
+
+## Gate resistance and the RF model bound
+
+- **The drawn gate resistance could not follow the resistor corner.** Written as an expression of
+  the kit's rsh_rsil (which every run loads from cornerRES.lib), the series resistor stopped
+  `signoff extract` with "cannot read the value in 'Rg4 X4_g xcore_gn r={0.47+0.1*rsh_rsil}'"
+  (the same with a bare `{...}` value). layout/fold_fingers.py writes the typical value (7.0 ohm/sq,
+  15 ohm a contact) at every corner, which signoff matches against the schematic.
+- **The design misses the NF goal under the kit's RF model at ff_hot_low.** `make rfbound` gives
+  NF 5.13 dB there (over 5.0) and a gain 2.4 to 2.5 dB lower at every CI corner (12.75 dB at
+  worst). Cause: rfmode=1 puts its own per-instance gate resistance (about 40 ohm NMOS, 22 ohm PMOS)
+  and non-quasi-static charge on the core devices, against 0.5 to 1.2 ohm drawn. The drawn resistance
+  alone moves the signed-off figures by under 0.01 dB. Fix: sizing that holds the goal under the
+  bound, redrawn and rerun with `make rfbound`; open.
+- **Two test modules shared the name report.** tests/test_rfbound.py first put rfbound/ on the path
+  and imported report, so the crossings tests, run in the same session, read the RF bound's
+  report.py and failed. The RF bound's test now loads its script under a name of its own.
