@@ -207,8 +207,9 @@ runs at tt unless said otherwise.
   NF 5.13 dB there (over 5.0) and a gain 2.4 to 2.5 dB lower at every CI corner (12.75 dB at
   worst). Cause: rfmode=1 puts its own per-instance gate resistance (about 40 ohm NMOS, 22 ohm PMOS)
   and non-quasi-static charge on the core devices, against 0.5 to 1.2 ohm drawn. The drawn resistance
-  alone moves the signed-off figures by under 0.01 dB. Fix: sizing that holds the goal under the
-  bound, redrawn and rerun with `make rfbound`; open.
+  alone raises the extracted NF by 0.010 dB at tt and 0.011 dB at ff_hot_low and lowers the gain by
+  0.005 dB. Fix: sizing that holds the goal under the bound, redrawn and rerun with `make rfbound`;
+  open.
 - **Two test modules shared the name report.** tests/test_rfbound.py first put rfbound/ on the path
   and imported report, so the crossings tests, run in the same session, read the RF bound's
   report.py and failed. The RF bound's test now loads its script under a name of its own.
