@@ -19,6 +19,8 @@ SHORT = [
     ("K", "sparam", "k_min", "{:.1f}"),
     ("start-up (us)", "startup", "settle_us", "{:.2f}"),
     ("power (mW)", "startup", "power_mw", "{:.2f}"),
+    ("follower (uA)", "startup", "follower_ua", "{:.0f}"),
+    ("follower (mW)", "startup", "follower_mw", "{:.3f}"),
     ("loop PM (deg)", "biasloop", "pm_deg", "{:.1f}"),
 ]
 CURRENT = [
@@ -221,7 +223,8 @@ def report(config, short_dir, system_dir, short_corners, system_corners):
         f"Every figure below comes from the netlists that the configuration names ({words}). A bold figure",
         "misses the specification's limit, or for the test-circuit current and the two steps the plan's",
         "target (at most 10 nA, at least 1 mV, at most 500 mV); the limit stands beside it. The power",
-        "limit holds at tt only.",
+        "limit holds at tt only. The follower's current is its quiescent current at the mission-mode",
+        "operating point of the startup bench.",
         "",
         "## Corners",
         "",

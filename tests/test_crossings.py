@@ -84,3 +84,16 @@ def test_netlists_are_named_from_the_configuration():
 def test_project_corner_reason_comes_through_the_include():
     text, _ = run(short_corners="c_extra", system_corners="c_hot")
     assert row(text, "Corners", "c_extra").endswith("| a corner of the project beside the locked ones |")
+
+
+def test_follower_current_is_a_column():
+    text, _ = run()
+    head = next(line for line in text.split("## Short benches")[1].splitlines() if line.startswith("| corner |"))
+    assert "| follower (uA) | follower (mW) |" in head
+    assert "| 614 | 0.663 |" in row(text, "Short benches", "c_cold")
+
+
+def test_garbled_follower_current_fails():
+    text, failures = run()
+    assert "| failed | 0.693 |" in row(text, "Short benches", "c_hot")
+    assert any("startup at c_hot: no follower_ua printed" in f for f in failures)
