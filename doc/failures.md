@@ -195,3 +195,25 @@ runs at tt unless said otherwise.
   detector, TLINE and supply current now run on a 0.5 ns step and the noise on 20 ps.
 - **The output coupling cost 0.03 dB at 2.45 GHz.** Relaxing toward the newest sample did it with a
   100 MHz edge; it relaxes toward the mean of the last two samples.
+
+## Follower power
+
+Each attempt aimed at the 0.35 mW target (292 uA at tt) while the -30 dBm tone stays within 0.1 dB of
+the AC gain at ff_cold (R1). doc/sizing.md, Follower, has the runs and the arithmetic.
+
+- **A class-A follower cut to the tone's peak current compressed the tone.** Mf 16 and Ms 9 fingers
+  of 2 um took 274 uA (0.329 mW) at tt, above the 181 uA peak into the mixer model at ff_cold, but the
+  tone came out 0.253 dB under the AC gain there (system bench, schematic), the self-test error rose
+  from 0.67 to 0.97 dB, and the output tap moved the gain by -0.41 dB at tt. Cause: Mf's VGS rises
+  faster than linearly with current, and the follower's compression grows as about 0.5 dB m^2 with m
+  the peak over the quiescent current; R1 needs m at most 0.37. Not fixed: the follower stays at
+  490 uA.
+- **Mf's width did not buy the linearity back.** At Ms 9 fingers, Mf of 12, 16, 24 and 32 fingers gave
+  -0.29 to -0.23 dB at ff_cold (scratch tone runs); an ideal current sink in place of Ms gave -0.265 dB
+  at tt, so the sink's headroom is not the cause.
+- **A flipped voltage follower holds its own current but not the gain plan.** With M1's current fixed
+  by a PMOS source it is more linear per microampere, but it removes about 4 dB of the class-A
+  follower's loss: 21.6 dB at tt and -0.20 dB at 306 uA, of which -0.09 dB is the core output
+  compressing at the higher swing; a 96 fF Cin still left 20.3 dB and -0.26 dB at 259 uA (scratch, ideal
+  bias lines). It also sources only its bias current, so it is not class AB. It needs a lower core gain
+  first.

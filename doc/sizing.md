@@ -64,6 +64,82 @@ The scratch runs confirm the direction of eq. 3.44 within that limit: reducing C
   output conductances and the load's 2.3 mS at 2.45 GHz, plus 0.5 dB in the Cin divider. Cout (1.95 pF)
   adds 33 ohm in series.
 
+## Follower: power against the test tone
+
+The follower takes 490 uA, 0.59 mW at tt (startup bench, schematic), against the specification's
+0.2 mW share and a 0.35 mW target. We checked the headroom for a class-AB follower first, then how far
+class A can be cut before the -30 dBm test tone compresses (R1: transient gain within 0.1 dB of the AC
+gain at ff_cold). The circuit is unchanged: neither cut holds R1.
+
+### Headroom at the cold, low-supply corners
+
+Operating point of the startup bench's mission mode, schematic lna_rf, commit 5dfc177, 2026-12-24
+(`signoff sim crossings/mekra.toml startup --corner X --schematic --samples 0`, the deck's operating
+point read per device). The PMOS drop is the core's Mp at its 10 uA/um, the density a PMOS follower
+would run at.
+
+| corner | VDD (V) | fs (V) | Mf VGS, VDsat (V) | Ms VGS, VDsat (V) | Mf current | PMOS VSG, VDsat (V) |
+|---|---|---|---|---|---|---|
+| ss_cold | 1.08 | 0.294 | 0.638, 0.136 | 0.611, 0.185 | 651 uA | 0.672, 0.179 |
+| sf_cold_low | 1.08 | 0.309 | 0.609, 0.137 | 0.577, 0.182 | 614 uA | 0.567, 0.185 |
+| fs_cold_low | 1.08 | 0.359 | 0.547, 0.137 | 0.502, 0.171 | 518 uA | 0.632, 0.179 |
+
+- Complementary follower (NMOS up, PMOS down, gates AC-coupled): VGSn + VSGp is 1.31, 1.18 and 1.18 V
+  (hand), over 1.08 V before the two bias sources' saturation voltages and the 80 mV signal peak.
+- One drop and one saturation voltage: the NMOS follower already uses it. At ss_cold its gate sits at
+  0.294 + 0.638 = 0.93 V, which leaves 0.15 V for Mpo2 and the 80 mV peak. A pull-down within the same
+  headroom must be a common-source sink driven in antiphase; lna_rf has no antiphase node with the
+  output's swing (the core input carries about a sixth of it, and belongs to the match).
+- The flipped voltage follower fits (the shunt device's VGS plus its PMOS source's VDsat, about 0.6 + 0.18 V at
+  ss_cold, hand), but it sources at most its bias current, as class A sinks at most its own: it is class A
+  on one half-cycle, not a class-AB follower.
+
+We keep class A.
+
+### Class A against the tone
+
+The peak current into the mixer model is the output swing times |Y| of 150 fF || 2 kohm, 2.36 mS at
+2.45 GHz: 77 mV peak at ff_cold gives 181 uA (hand). Scratch runs (schematic lna_rf in the ac bench's
+netlist at the corner, a 2.45 GHz tone of 20 mV peak EMF for 300 ns, the fundamental over the last
+40 ns against the .ac gain) split the compression between the core output and the follower:
+
+| Mf, Ms (fingers of 2 um) | corner | follower current | tone minus AC | of it, core output |
+|---|---|---|---|---|
+| 32, 16 (today) | ff_cold | 525 uA | -0.082 dB | -0.026 dB |
+| 28, 15 | ff_cold | 491 uA | -0.097 dB | -0.027 dB |
+| 28, 14 | ff_cold | 460 uA | -0.104 dB | -0.027 dB |
+| 24, 13 | ff_cold | 426 uA | -0.126 dB | -0.028 dB |
+| 16, 9 | ff_cold | 294 uA | -0.251 dB | -0.032 dB |
+| 12 to 32, 9 | ff_cold | 291 to 301 uA | -0.226 to -0.287 dB | -0.032 to -0.038 dB |
+| 16, 9 | tt | 274 uA | -0.273 dB | -0.035 dB |
+
+With m the peak load current over the quiescent current, the follower's part is close to 0.5 dB m^2
+(0.47 to 0.59 over the rows). Its source is Mf's VGS, which rises faster than linearly with current:
+the same run with an ideal sink in place of Ms gave -0.265 dB at tt. A narrower Mf (velocity-saturated)
+or a wider one (weak inversion) moved it by less than 0.06 dB.
+
+The whole-circuit system bench confirms the scratch figures (`signoff sim signoff/mekra.toml system
+--corner ff_cold --schematic --samples 0`, 2026-12-24, commit c1a4296 with and without the cut):
+today's follower gives tran_vs_ac_db -0.094 dB and a self-test error of 0.67 dB; Mf 16 and Ms 9
+fingers (274 uA, 0.329 mW at tt, startup bench) give -0.253 dB and 0.97 dB, and at tt the output tap
+then moves the gain by -0.41 dB (ac bench, tapout_delta_db, against -0.28 dB today), over the 0.3 dB
+that R3 allows, because the weaker follower drives the tap's 65 fF from a higher impedance.
+
+- R1 needs the follower's part at most 0.07 dB beside the core's 0.03 dB: m at most 0.37, so at least
+  181 / 0.37 = 490 uA at ff_cold, about 460 uA at tt (0.55 mW), within 6% of today.
+- The 0.35 mW target is 292 uA at tt, about 310 uA at ff_cold: m 0.58, about -0.17 dB from the
+  follower and -0.20 dB in all.
+- The specification's 0.2 mW share is 167 uA at tt, about 178 uA at ff_cold, under the 181 uA peak:
+  the sink runs out of current at the bottom of each cycle (m near 1, -0.5 dB by the fit before it
+  clips).
+
+A follower that sources and sinks the tone's peak without a class-A quiescent current needs an
+antiphase drive or a second drop; we list it as open. The flipped voltage follower (scratch, tt,
+ideal bias lines) holds M1's current constant and is more linear for a given current, but it removes
+about 4 dB of the class-A follower's loss (21.6 dB in place of 17.5 dB at 306 uA), and the core output
+then swings more and compresses more (-0.20 dB in all, -0.09 dB of it at the core output); with Cin cut
+to 96 fF it still gives 20.3 dB and -0.26 dB at 259 uA. It only helps together with a lower core gain.
+
 ## Expected figures
 
 | figure | hand | scratch, tt |
