@@ -42,18 +42,18 @@ C {lab_pin.sym} -20 -200 0 0 {name=l16 lab=enb}
 C {lab_pin.sym} 20 -170 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 20 -200 0 0 {name=l18 lab=vss}
 T {vbn off; sinks IREF when EN is low} 40 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=Mrn l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=Mrn l=0.13u w=1.78u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 0 {name=l19 lab=rep_out}
 C {lab_pin.sym} 180 -200 0 0 {name=l20 lab=vbn}
 C {lab_pin.sym} 220 -170 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 220 -200 0 0 {name=l22 lab=vss}
-T {core Mn / 16: 2 fingers of 1 um} 240 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -450 0 0 {name=Mrp l=0.13u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {core Mn / 16: 1 finger of 1.78 um, as the core's} 240 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -450 0 0 {name=Mrp l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -420 0 0 {name=l23 lab=rep_out}
 C {lab_pin.sym} 180 -450 0 0 {name=l24 lab=rep_pg}
 C {lab_pin.sym} 220 -480 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 220 -450 0 0 {name=l26 lab=vdd}
-T {core Mp / 16: 5 fingers of 1 um} 240 -510 0 0 0.2 0.2 {}
+T {core Mp / 16: 2 fingers of 2.5 um, as the core's} 240 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -450 0 0 {name=Mpgu l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -420 0 0 {name=l27 lab=rep_pg}
 C {lab_pin.sym} 380 -450 0 0 {name=l28 lab=en}

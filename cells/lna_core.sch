@@ -12,34 +12,34 @@ C {ipin.sym} -600 -120 0 0 {name=p5 lab=vbn}
 C {ipin.sym} -600 -80 0 0 {name=p6 lab=vbp}
 C {iopin.sym} -600 -40 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -600 0 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=Mp l=0.13u w=80u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=Mp l=0.13u w=80u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -200 0 0 {name=l1 lab=gp}
 C {lab_pin.sym} 220 -230 0 0 {name=l2 lab=sp}
 C {lab_pin.sym} 220 -200 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 220 -170 0 0 {name=l4 lab=out}
-T {80 x 1 um: 2.5 x Wn, gm near Mn at 0.83 mA; 5 fingers in the replica} 240 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=Mn l=0.13u w=32u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {32 x 2.5 um: 2.8 x Wn, gm near Mn at 0.83 mA; 2.5 um fingers cut the drain perimeter and the RF model's width penalty; 2 fingers in the replica} 240 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=Mn l=0.13u w=28.48u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 200 0 0 {name=l5 lab=gn}
 C {lab_pin.sym} 220 170 0 0 {name=l6 lab=out}
 C {lab_pin.sym} 220 200 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 220 230 0 0 {name=l8 lab=sn}
-T {32 x 1 um: gm 8.8 mS at 0.83 mA; wider loads out more than it adds gm; 2 fingers in the replica} 240 240 0 0 0.2 0.2 {}
+T {16 x 1.78 um: 1/16 is one replica finger, which with Md (0.40 um, shared with Mid) sets 0.83 mA; wider fingers cut the RF model's width penalty} 240 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=Ccp model=cap_cmim w=27u l=27u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -230 0 0 {name=l9 lab=gp}
 C {lab_pin.sym} 0 -170 0 0 {name=l10 lab=g}
-T {1.1 pF DC block: gate network 1.35 pF, Rbp C 33 ns at wcs} -200 -160 0 0 0.2 0.2 {}
+T {1.1 pF DC block: gate network 1.33 pF, Rbp C 33 ns at wcs} -200 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=Ccn model=cap_cmim w=27u l=27u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l11 lab=gn}
 C {lab_pin.sym} 0 230 0 0 {name=l12 lab=g}
-T {1.1 pF DC block: gate network 1.35 pF, Rbn C 33 ns at wcs} -200 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 -320 0 0 {name=Cap model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+T {1.1 pF DC block: gate network 1.34 pF, Rbn C 33 ns at wcs} -200 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 -320 0 0 {name=Cap model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 -350 0 0 {name=l13 lab=gp}
 C {lab_pin.sym} 100 -290 0 0 {name=l14 lab=sp}
-T {0.2 pF: with Cgs sets input Q near 1 and Re(Zin) with Lsp} 120 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 320 0 0 {name=Can model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+T {0.22 pF: with Cgs and Lsp sets the match at 2.45 GHz} 120 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 320 0 0 {name=Can model=cap_cmim w=12.7u l=12.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 290 0 0 {name=l15 lab=gn}
 C {lab_pin.sym} 100 350 0 0 {name=l16 lab=sn}
-T {0.22 pF: with Cgs sets input Q near 1 and Re(Zin) with Lsn} 120 360 0 0 0.2 0.2 {}
+T {0.24 pF: with Cgs and Lsn sets the match at 2.45 GHz} 120 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -100 -320 0 0 {name=Rbp w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 -350 0 0 {name=l17 lab=vbp}
 C {lab_pin.sym} -100 -290 0 0 {name=l18 lab=gp}

@@ -195,3 +195,17 @@ runs at tt unless said otherwise.
   detector, TLINE and supply current now run on a 0.5 ns step and the noise on 20 ps.
 - **The output coupling cost 0.03 dB at 2.45 GHz.** Relaxing toward the newest sample did it with a
   100 MHz edge; it relaxes toward the mean of the last two samples.
+
+## Input match and core finger width
+
+- **The match sat 200 MHz above the band.** The input network was sized on the schematic; the
+  extracted lna_rf adds about 21 fF on g (the DC blocks' bottom plates) and wiring on out, and its
+  S11 dip sat at 2.66 GHz at tt and 2.80 GHz at ff_hot_low (Zin 61 - 15j ohm at 2.45 GHz). The input
+  network is now tuned on a scratch copy of the extraction: Lg 5.8 nH, Ls 2.8 nH, Ca up 10 %.
+- **Centring with Ca alone cost noise.** Can and Cap up 25 % (0.27 and 0.25 pF) centred the dip at
+  2.47 GHz but lowered the gate swing: NF 3.02 against 2.78 dB at tt (scratch-extracted). Moving Ls
+  and Lg instead kept the swing; Q is 1.1.
+- **Two-micron core fingers raised the core current to 0.95 mA.** With Mn as 16 x 2 um and its
+  replica as one 2 um finger, the replica carried 14 % more than two 1 um fingers at the same vbn
+  (scratch-extracted, tt). Md is left as it is, because Mid copies it for the detector's bias; Mn's
+  fingers are 1.78 um instead, which gives 0.837 mA.
