@@ -123,24 +123,47 @@ proc landing {sx lo hi cov} {
     rect m2 [expr {$sx - 0.15}] [expr {min($a, $lo - 0.045)}] [expr {$sx + 0.15}] [expr {max($b, $hi + 0.045)}]
 }
 
-# Gate strap (Metal1) over the active fingers 1 .. nf-2 on the side (1 top, -1 bottom) that has
-# the poly contacts; each end dummy's gate tied to its outer strip, so the dummy is shorted
-proc gates {x y w nf p side} {
+# Gate ring (Metal1) of a MOS with poly contacts at both ends: a strap over the contacts of the
+# active fingers 1 .. nf-2 on each side, joined by bars beyond the end strips. On the feed side
+# (1 top, -1 bottom) the strap widens into the line to the bars; on the other side, which the
+# drain stubs cross, it stays narrow and meets that line only at its ends. Each end dummy's gate
+# is tied to its outer strip on both sides, so the dummy is shorted.
+proc gates {x y w nf p feed} {
+    set h [expr {$w/2.0}]
     set s1 [expr {[gate_x $x $nf $p 1] - 0.13}]
     set s2 [expr {[gate_x $x $nf $p [expr {$nf - 2}]] + 0.13}]
     set d1 [expr {[gate_x $x $nf $p 0] + 0.13}]
     set d2 [expr {[gate_x $x $nf $p [expr {$nf - 1}]] - 0.13}]
     set o1 [expr {[strip_x $x $nf $p 0] - 0.13}]
     set o2 [expr {[strip_x $x $nf $p $nf] + 0.13}]
-    set a [expr {$y + $side*($w/2.0 + 0.14)}]
-    set b [expr {$y + $side*($w/2.0 + 0.40)}]
-    set c [expr {$y + $side*($w/2.0 + 0.30)}]
-    set e [expr {$y + $side*($w/2.0 - 0.10)}]
-    rect m1 $s1 [expr {min($a, $b)}] $s2 [expr {max($a, $b)}]
-    rect m1 $o1 [expr {min($a, $c)}] $d1 [expr {max($a, $c)}]
-    rect m1 $d2 [expr {min($a, $c)}] $o2 [expr {max($a, $c)}]
-    rect m1 $o1 [expr {min($e, $c)}] [expr {$o1 + 0.26}] [expr {max($e, $c)}]
-    rect m1 [expr {$o2 - 0.26}] [expr {min($e, $c)}] $o2 [expr {max($e, $c)}]
+    set b1 [expr {[strip_x $x $nf $p 0] - 0.63}]
+    set b2 [expr {[strip_x $x $nf $p $nf] + 0.63}]
+    foreach side {-1 1} {
+        set a [expr {$y + $side*($h + 0.14)}]
+        set b [expr {$y + $side*($h + 0.40)}]
+        set c [expr {$y + $side*($h + 0.30)}]
+        set e [expr {$y + $side*($h - 0.10)}]
+        set f [expr {$y + $side*($h + 0.48)}]
+        set g [expr {$y + $side*($h + 0.74)}]
+        rect m1 $s1 [expr {min($a, $b)}] $s2 [expr {max($a, $b)}]
+        rect m1 $o1 [expr {min($a, $c)}] $d1 [expr {max($a, $c)}]
+        rect m1 $d2 [expr {min($a, $c)}] $o2 [expr {max($a, $c)}]
+        rect m1 $o1 [expr {min($e, $c)}] [expr {$o1 + 0.26}] [expr {max($e, $c)}]
+        rect m1 [expr {$o2 - 0.26}] [expr {min($e, $c)}] $o2 [expr {max($e, $c)}]
+        if {$side == $feed} {
+            rect m1 $b1 [expr {min($f, $g)}] $b2 [expr {max($f, $g)}]
+            rect m1 $s1 [expr {min($a, $g)}] $s2 [expr {max($a, $g)}]
+        } else {
+            rect m1 $b1 [expr {min($f, $g)}] [expr {$s1 + 0.26}] [expr {max($f, $g)}]
+            rect m1 [expr {$s2 - 0.26}] [expr {min($f, $g)}] $b2 [expr {max($f, $g)}]
+            rect m1 $s1 [expr {min($a, $g)}] [expr {$s1 + 0.26}] [expr {max($a, $g)}]
+            rect m1 [expr {$s2 - 0.26}] [expr {min($a, $g)}] $s2 [expr {max($a, $g)}]
+        }
+    }
+    set lo [expr {$y - $h - 0.74}]
+    set hi [expr {$y + $h + 0.74}]
+    rect m1 $b1 $lo [expr {$b1 + 0.26}] $hi
+    rect m1 [expr {$b2 - 0.26}] $lo $b2 $hi
 }
 
 # Metal2 of the strips ks carried on from their via row to y2
@@ -189,96 +212,105 @@ proc ring {kind x1 y1 x2 y2} {
 if {[catch {
 
 # PLACEMENT (um)
-set ny 4.0         ;# Mn centre; Mp is at the origin
+set l 0.13
 set p1 0.51        ;# finger pitch at l = 0.13 um
-set p2 0.64        ;# finger pitch at l = 0.26 um
+set wp 2.5         ;# Mp: 32 fingers of 2.5 um and an end dummy a side
+set np 34
+set wn 1.78        ;# Mn: 16 fingers of 1.78 um and an end dummy a side
+set nn 18
+set ny 5.8         ;# Mn centre; Mp is at the origin
 set cnx -7.9       ;# DC blocks: Ccn above the core, Ccp below
-set cny 20.8
-set cpy -16.8
-set fx 37.0        ;# follower: Mf below, Ms above, fs between
-set mfy 1.0
-set msy 5.0
+set cny 22.7
+set cpy -17.3
+set oy1 2.55       ;# out bus between the Mp well ring and the Mn ring
+set oy2 3.55
+
+# FOLLOWER SIZES: active fingers, finger width and l of Mf and Ms; each gets an end dummy a side
+set mf_nf 32
+set mf_w 2.0
+set mf_l 0.13
+set ms_nf 16
+set ms_w 2.0
+set ms_l 0.26
 
 cellname create lna_rf
 load lna_rf
 box values 0 0 0 0
 
-# CORE: Mp 80 fingers and Mn 32, each with a dummy finger at both ends. The outer strips are
+# CORE: Mp 32 fingers and Mn 16, each with a dummy finger at both ends. The outer strips are
 # sources, so the drains (out) are the inner strips. Source and drain vias sit at opposite ends
-# of the strips, so their Metal2 never runs side by side; the poly contacts are on the gate-feed
-# side only.
-dev mp sg13_lv_pmos 0 0 0 w 1 l 0.13 nf 82 m 1 conn_gates 0 viagate 0 guard 0 doports 0 \
-    topc 0 botc 1 viasrc +30 viadrn -30
-dev mn sg13_lv_nmos 0 $ny 0 w 1 l 0.13 nf 34 m 1 conn_gates 0 viagate 0 guard 0 doports 0 \
-    topc 1 botc 0 viasrc -30 viadrn +30
+# of the strips, so their Metal2 never runs side by side. Every finger is contacted at both
+# ends and the two straps are joined round the device.
+dev mp sg13_lv_pmos 0 0 0 w $wp l $l nf $np m 1 conn_gates 0 viagate 0 guard 0 doports 0 \
+    topc 1 botc 1 viasrc +30 viadrn -30
+dev mn sg13_lv_nmos 0 $ny 0 w $wn l $l nf $nn m 1 conn_gates 0 viagate 0 guard 0 doports 0 \
+    topc 1 botc 1 viasrc -40 viadrn +40
 
 # N-well and its well ties (vdd) around Mp; substrate ties around Mn and around the core
-ring ntap -21.84 -2.4 21.84 1.2
-ring ptap -9.6 [expr {$ny - 1.2}] 9.6 [expr {$ny + 2.4}]
-ring ptap -23.4 -3.6 23.4 [expr {$ny + 3.2}]
+ring ntap -9.7 -2.9 9.7 2.35
+ring ptap -5.55 [expr {$ny - 2.0}] 5.55 [expr {$ny + 2.6}]
+ring ptap -22.8 -3.95 22.8 [expr {$ny + 3.3}]
 
-# Gate straps: Mp fed from below, Mn from above
-gates 0 0 1 82 $p1 -1
-gates 0 $ny 1 34 $p1 1
+# Gate rings: Mp fed from below, Mn from above
+gates 0 0 $wp $np $p1 -1
+gates 0 $ny $wn $nn $p1 1
 
-# out: the drains of Mp (up) and Mn (down) meet on one Metal2 line each, Via2 to a Metal3 bus
-stubs 0 0 1 82 $p1 [strips 2 80] -30 2.6
-stubs 0 $ny 1 34 $p1 [strips 2 32] +30 1.6
-foreach k [strips 2 80] {
-    set sx [strip_x 0 82 $p1 $k]
-    via 2 [expr {$sx - 0.1}] 1.7 [expr {$sx + 0.1}] 2.5
+# out: the drains of Mp (up) and Mn (down) on Metal2, Via2 to a Metal3 bus
+stubs 0 0 $wp $np $p1 [strips 2 [expr {$np - 2}]] -30 [expr {$oy2 - 0.1}]
+stubs 0 $ny $wn $nn $p1 [strips 2 [expr {$nn - 2}]] +40 [expr {$oy1 + 0.1}]
+foreach k [strips 2 [expr {$np - 2}]] {
+    set sx [strip_x 0 $np $p1 $k]
+    via 2 [expr {$sx - 0.1}] [expr {$oy1 + 0.1}] [expr {$sx + 0.1}] [expr {$oy2 - 0.1}]
 }
-rect m3 -20.1 1.6 24.8 2.6
-pin out m3 -4.0 1.6 4.0 2.6
+rect m3 [expr {[strip_x 0 $np $p1 2] - 0.3}] $oy1 24.8 $oy2
+pin out m3 -4.0 $oy1 4.0 $oy2
 
-# sp and sn: sources to a Metal3 plate over their via rows, and a Metal4 plate over the whole
-# device, which lies two levels above the drains' Metal2
-set bp [plate 0 0 1 82 $p1 [strips 1 81] +30 -30]
-set bn [plate 0 $ny 1 34 $p1 [strips 1 33] -30 +30]
-foreach {hx yc band} [list 21.06 0 $bp 8.82 $ny $bn] {
+# sp and sn: sources to a Metal3 plate over their via rows, Via3 to a Metal4 bar on the same
+# band, which runs to the port at the left and to the Ca bottom plate at the right
+set bp [plate 0 0 $wp $np $p1 [strips 1 [expr {$np - 1}]] +30 -30]
+set bn [plate 0 $ny $wn $nn $p1 [strips 1 [expr {$nn - 1}]] -40 +40]
+foreach {hx band} [list [expr {$np/2.0*$p1}] $bp [expr {$nn/2.0*$p1}] $bn] {
     lassign $band y1 y2
     for {set bx [expr {-$hx + 0.3}]} {$bx < $hx - 1.0} {set bx [expr {$bx + 1.5}]} {
         via 3 $bx [expr {$y1 + 0.03}] [expr {$bx + 0.9}] [expr {$y2 - 0.03}]
     }
-    rect m4 [expr {-$hx}] [expr {$yc - 0.5}] $hx [expr {$yc + 0.5}]
+    rect m4 -17.5 [expr {$y1 - 0.08}] 14.0 [expr {$y2 + 0.08}]
+    via 4 -17.0 [expr {$y1 + 0.03}] -15.0 [expr {$y2 - 0.03}]
 }
 
-# Gate feeds at the strap centres, Metal1 to TopMetal1
-rect m1 -0.55 -1.05 0.55 -0.64
-stack 1 6 -0.5 -2.0 0.5 -1.0
-rect m1 -0.55 [expr {$ny + 0.64}] 0.55 [expr {$ny + 1.05}]
-stack 1 6 -0.5 [expr {$ny + 1.0}] 0.5 [expr {$ny + 2.0}]
+# Gate feeds at the centres of the feed-side straps, Metal1 to TopMetal1
+set gpy [expr {-$wp/2.0 - 0.3}]
+set gny [expr {$ny + $wn/2.0 + 0.3}]
+stack 1 6 -0.5 [expr {$gpy - 1.0}] 0.5 $gpy
+stack 1 6 -0.5 $gny 0.5 [expr {$gny + 1.0}]
 
-# DC BLOCKS AND GATE-SOURCE CAPACITORS (top plate first)
+# DC BLOCKS AND GATE-SOURCE CAPACITORS (top plate first); Can and Cap keep the edges that
+# face the core
 dev ccn cap_cmim $cnx $cny 0 w 27 l 27 doports 0
 dev ccp cap_cmim $cnx $cpy 0 w 27 l 27 doports 0
-dev can cap_cmim 13.6 [expr {$cny - 7.5}] 0 w 12 l 12 doports 0
-dev cap cap_cmim 13.4 -9.05 0 w 11.5 l 11.5 doports 0
+dev can cap_cmim 13.95 [expr {$cny - 7.15}] 0 w 12.7 l 12.7 doports 0
+dev cap cap_cmim 13.75 [expr {$cpy + 7.4}] 0 w 12.2 l 12.2 doports 0
 
 # gn: Mn gate feed, Ccn and Can top plates; gp likewise below
-rect m6 -1.0 [expr {$ny + 1.5}] 1.0 [expr {$cny - 12.8}]
+rect m6 -1.0 $gny 1.0 [expr {$cny - 12.8}]
 rect m6 5.0 [expr {$cny - 11.0}] 8.2 [expr {$cny - 3.0}]
-rect m6 -1.0 [expr {$cpy + 12.8}] 1.0 -1.5
-rect m6 5.0 -13.0 8.2 -5.0
+rect m6 -1.0 [expr {$cpy + 12.8}] 1.0 $gpy
+rect m6 5.0 [expr {$cpy + 3.8}] 8.2 [expr {$cpy + 11.8}]
 
-# sn: Mn source plate to the Can bottom plate and to the sn port at the left
+# sn: Metal4 bar to the Can bottom plate, and to the sn port at the left
 lassign $bn y1 y2
-rect m4 8.82 $y1 14.0 $y2
 rect m4 11.0 $y1 14.0 [expr {$cny - 14.2}]
 rect m5 11.0 [expr {$cny - 15.0}] 14.0 [expr {$cny - 13.5}]
 via 4 11.2 [expr {$cny - 14.8}] 13.8 [expr {$cny - 14.3}]
-rect m4 -17.5 [expr {$y2 - 0.8}] -8.82 $y2
-via 4 -17.0 [expr {$y2 - 0.7}] -15.0 [expr {$y2 - 0.1}]
 rect m5 -17.5 [expr {$ny - 0.8}] -14.5 [expr {$ny + 1.0}]
 via 5 -17.0 [expr {$ny - 0.7}] -15.0 [expr {$ny + 0.9}]
 pin sn m6 -18.0 [expr {$ny - 0.9}] -14.0 [expr {$ny + 1.4}]
 
-# sp: Mp source plate to the Cap bottom plate and to the sp port at the left
+# sp: Metal4 bar to the Cap bottom plate, and to the sp port at the left
 lassign $bp y1 y2
-rect m4 11.0 -2.6 14.0 $y2
-rect m5 11.0 -2.7 14.0 -1.6
-via 4 11.2 -2.5 13.8 -1.9
-via 4 -17.0 [expr {$y1 + 0.03}] -15.0 [expr {$y2 - 0.03}]
+rect m4 11.0 [expr {$cpy + 14.1}] 14.0 $y2
+rect m5 11.0 [expr {$cpy + 13.9}] 14.0 [expr {$cpy + 15.0}]
+via 4 11.2 [expr {$cpy + 14.2}] 13.8 [expr {$cpy + 14.8}]
 rect m5 -17.5 -1.5 -14.5 0.7
 via 5 -17.0 -1.4 -15.0 0.6
 pin sp m6 -18.0 -1.6 -14.0 0.8
@@ -295,10 +327,10 @@ pin g m7 -27.0 -1.5 -24.0 1.5
 
 # BIAS RESISTORS: Rbn above Ccn, Rbp below Ccp; gate end at the right, bias pin at the left
 set rny [expr {$cny + 16.4}]
-set rpy -33.0
+set rpy [expr {$cpy - 16.2}]
 dev rbn rppd -1.0 $rny 90 w 0.5 l 40 bar 0 guard 0 doports 0
 dev rbp rppd -1.0 $rpy 90 w 0.5 l 40 bar 0 guard 0 doports 0
-foreach {yc tm1} [list $rny [expr {$cny - 2.2}] $rpy -14.1] {
+foreach {yc tm1} [list $rny [expr {$cny - 2.2}] $rpy [expr {$cpy + 2.7}]] {
     rect m2 19.0 [expr {$yc - 0.3}] 20.9 [expr {$yc + 0.3}]
     stack 2 6 19.8 [expr {$yc - 0.5}] 20.8 [expr {$yc + 0.5}]
     rect m6 16.0 [expr {$yc - 0.82}] 21.12 [expr {$yc + 0.82}]
@@ -323,69 +355,86 @@ stack 2 5 24.3 35.7 25.3 36.7
 rect m2 22.6 35.7 25.3 36.7
 rect m2 23.2 4.2 24.0 16.0
 
-# SUPPLIES: vdd from the Mp well ring, vss from the Mn ring, to the follower beside the core
-rect m1 21.5 -2.75 22.2 -2.05
-via 1 21.6 -2.65 22.1 -2.15
-pin vdd m2 21.5 -3.1 27.9 -2.3
-rect m1 9.3 4.2 9.9 5.0
-via 1 9.4 4.3 9.8 4.9
-pin vss m2 9.4 4.2 26.3 5.0
+# FOLLOWER: Mf below, Ms above, fs between; sizes from the set above
+set pf [expr {$mf_l + 0.38}]
+set ps [expr {$ms_l + 0.38}]
+set nff [expr {$mf_nf + 2}]
+set nfs [expr {$ms_nf + 2}]
+set hf [expr {$mf_w/2.0}]
+set hs [expr {$ms_w/2.0}]
+set xf [expr {$nff/2.0*$pf + 0.63}]  ;# half-widths out to the gate bars
+set xs [expr {$nfs/2.0*$ps + 0.63}]
+set xr [expr {max($xf, $xs) + 1.0}]  ;# substrate ring
+set fx 37.0
+set mfy 1.0
+set fsy [expr {$mfy + $hf + 1.44}]
+set msy [expr {$fsy + 1.44 + $hs}]
+dev mf sg13_lv_nmos $fx $mfy 0 w $mf_w l $mf_l nf $nff m 1 conn_gates 0 viagate 0 guard 0 doports 0 \
+    topc 1 botc 1 viasrc +40 viadrn -40
+dev ms sg13_lv_nmos $fx $msy 0 w $ms_w l $ms_l nf $nfs m 1 conn_gates 0 viagate 0 guard 0 doports 0 \
+    topc 1 botc 1 viasrc -40 viadrn +40
+ring ptap [expr {$fx - $xr}] [expr {$mfy - $hf - 1.65}] [expr {$fx + $xr}] [expr {$msy + $hs + 1.45}]
+gates $fx $mfy $mf_w $nff $pf -1
+gates $fx $msy $ms_w $nfs $ps 1
 
-# FOLLOWER: Mf 32 fingers, Ms 16, each with its end dummies; fs on the inner strips of both
-dev mf sg13_lv_nmos $fx $mfy 0 w 2 l 0.13 nf 34 m 1 conn_gates 0 viagate 0 guard 0 doports 0 \
-    topc 0 botc 1 viasrc +40 viadrn -40
-dev ms sg13_lv_nmos $fx $msy 0 w 2 l 0.26 nf 18 m 1 conn_gates 0 viagate 0 guard 0 doports 0 \
-    topc 1 botc 0 viasrc -40 viadrn +40
-ring ptap 26.0 [expr {$mfy - 2.9}] 48.0 [expr {$msy + 2.9}]
-gates $fx $mfy 2 34 $p1 -1
-gates $fx $msy 2 18 $p2 1
-rect m1 25.7 4.2 26.3 5.0
-via 1 25.8 4.3 26.2 4.9
+# SUPPLIES: vdd from the Mp well ring, vss from the Mn ring, to the follower beside the core
+rect m1 9.55 -2.98 10.1 -2.05
+via 1 9.6 -2.65 10.0 -2.15
+set vdx [expr {$fx - $xf - 0.48}]
+pin vdd m2 9.55 -3.1 [expr {$vdx + 0.8}] -2.3
+rect m1 5.45 4.2 6.0 5.0
+via 1 5.5 4.3 5.95 4.9
+set rlx [expr {$fx - $xr}]
+pin vss m2 5.45 4.2 [expr {$rlx + 0.3}] 5.0
+rect m1 [expr {$rlx - 0.3}] 4.2 [expr {$rlx + 0.3}] 5.0
+via 1 [expr {$rlx - 0.2}] 4.3 [expr {$rlx + 0.2}] 4.9
 
 # fs bus between the Mf sources (up) and the Ms drains (down), each on the even strips
-set fsy [expr {($mfy + $msy)/2.0}]
-stubs $fx $mfy 2 34 $p1 [strips 2 32] -40 [expr {$fsy - 0.12}]
-stubs $fx $msy 2 18 $p2 [strips 2 16] +40 [expr {$fsy + 0.12}]
-foreach k [strips 2 32] {
-    set sx [strip_x $fx 34 $p1 $k]
+stubs $fx $mfy $mf_w $nff $pf [strips 2 [expr {$nff - 2}]] -40 [expr {$fsy - 0.12}]
+stubs $fx $msy $ms_w $nfs $ps [strips 2 [expr {$nfs - 2}]] +40 [expr {$fsy + 0.12}]
+foreach k [strips 2 [expr {$nff - 2}]] {
+    set sx [strip_x $fx $nff $pf $k]
     via 2 [expr {$sx - 0.1}] [expr {$fsy - 0.55}] [expr {$sx + 0.1}] [expr {$fsy - 0.17}]
 }
-foreach k [strips 2 16] {
-    set sx [strip_x $fx 18 $p2 $k]
+foreach k [strips 2 [expr {$nfs - 2}]] {
+    set sx [strip_x $fx $nfs $ps $k]
     via 2 [expr {$sx - 0.1}] [expr {$fsy + 0.17}] [expr {$sx + 0.1}] [expr {$fsy + 0.55}]
 }
-rect m3 28.0 [expr {$fsy - 0.6}] 46.0 [expr {$fsy + 0.6}]
+set xb [expr {max($nff*$pf, $nfs*$ps)/2.0 - 0.5}]
+rect m3 [expr {min($fx - $xb, 28.8)}] [expr {$fsy - 0.6}] [expr {$fx + $xb}] [expr {$fsy + 0.6}]
 
-# vdd on the Mf drain plate, vss on the Ms source plate
-lassign [plate $fx $mfy 2 34 $p1 [strips 1 33] +40 -40] y1 y2
-rect m3 27.1 $y1 28.4 $y2
-via 2 27.2 [expr {$y1 + 0.05}] 27.8 [expr {$y2 - 0.05}]
-rect m2 27.1 -3.1 27.9 $y2
-lassign [plate $fx $msy 2 18 $p2 [strips 1 17] -40 +40] y1 y2
-rect m3 [expr {$fx + 5.9}] $y1 47.1 $y2
-rect m1 46.5 [expr {$y1 - 0.1}] 48.2 [expr {$y2 + 0.1}]
-via 1 46.6 $y1 47.0 $y2
-via 2 46.6 $y1 47.0 $y2
+# vdd on the Mf drain plate, by a Metal2 column down to the vdd line; vss on the Ms source
+# plate, by Via2 and Via1 to the ring
+lassign [plate $fx $mfy $mf_w $nff $pf [strips 1 [expr {$nff - 1}]] +40 -40] y1 y2
+rect m3 $vdx $y1 [expr {$fx - $nff/2.0*$pf}] $y2
+via 2 [expr {$vdx + 0.1}] [expr {$y1 + 0.05}] [expr {$vdx + 0.7}] [expr {$y2 - 0.05}]
+rect m2 $vdx -3.1 [expr {$vdx + 0.8}] $y2
+lassign [plate $fx $msy $ms_w $nfs $ps [strips 1 [expr {$nfs - 1}]] -40 +40] y1 y2
+set vsx [expr {$fx + max($xf, $xs)}]
+rect m3 [expr {$fx + $nfs/2.0*$ps}] $y1 [expr {$vsx + 0.9}] $y2
+rect m1 [expr {$vsx + 0.3}] [expr {$y1 - 0.1}] [expr {$fx + $xr + 0.1}] [expr {$y2 + 0.1}]
+via 1 [expr {$vsx + 0.4}] $y1 [expr {$vsx + 0.8}] $y2
+via 2 [expr {$vsx + 0.4}] $y1 [expr {$vsx + 0.8}] $y2
 
 # fg: Cin bottom plate to the Mf gate feed (from below) and to Rbf at Cin's far side
-rect m1 [expr {$fx - 0.55}] [expr {$mfy - 1.55}] [expr {$fx + 0.55}] [expr {$mfy - 1.14}]
-stack 1 5 [expr {$fx - 0.5}] [expr {$mfy - 2.5}] [expr {$fx + 0.5}] [expr {$mfy - 1.5}]
-rect m5 [expr {$fx - 0.5}] [expr {$mfy - 2.5}] 49.8 [expr {$mfy - 1.5}]
+set fgy [expr {$mfy - $hf - 0.3}]
+stack 1 5 [expr {$fx - 0.5}] [expr {$fgy - 1.0}] [expr {$fx + 0.5}] $fgy
+rect m5 [expr {$fx - 0.5}] [expr {$fgy - 1.0}] 49.8 $fgy
 dev rbf rppd 76.0 1.5 0 w 0.5 l 40 bar 0 guard 0 doports 0
 rect m5 74.4 21.24 76.5 22.24
 stack 2 5 75.5 21.24 76.5 22.24
 pin vbf m2 75.7 -19.1 76.3 -18.4
 
 # vbs: Ms gate feed from above
-rect m1 [expr {$fx - 0.45}] [expr {$msy + 1.14}] [expr {$fx + 0.45}] [expr {$msy + 1.65}]
-via 1 [expr {$fx - 0.4}] [expr {$msy + 1.5}] [expr {$fx + 0.4}] [expr {$msy + 2.3}]
-pin vbs m2 [expr {$fx - 0.4}] [expr {$msy + 1.5}] [expr {$fx + 0.4}] [expr {$msy + 4.0}]
+set vby [expr {$msy + $hs + 0.3}]
+via 1 [expr {$fx - 0.4}] $vby [expr {$fx + 0.4}] [expr {$vby + 0.8}]
+pin vbs m2 [expr {$fx - 0.4}] $vby [expr {$fx + 0.4}] [expr {$vby + 2.7}]
 
 # fs to TopMetal1 and Cout below; rfout on TopMetal2
-stack 3 6 29.0 [expr {$fsy - 1.2}] 31.0 [expr {$fsy + 0.8}]
+stack 3 6 29.0 [expr {$fsy - 0.6}] 31.0 [expr {$fsy + 0.6}]
 # The generator stops at 30 um; the kit's rules allow a MIM up to 5625 um2 (MIM.g).
 dev cout cap_cmim 41.0 -22.1 0 w 36 l 36 wmax 36 lmax 36 doports 0
-rect m6 28.68 -5.0 31.32 [expr {$fsy + 1.12}]
+rect m6 28.68 -5.0 31.32 [expr {$fsy + 0.92}]
 rect m5 59.6 -24.0 65.0 -20.0
 via 5 61.2 -23.5 64.4 -20.5
 via 6 61.8 -23.0 63.8 -21.0
