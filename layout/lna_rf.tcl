@@ -380,7 +380,7 @@ gates $fx $msy $ms_w $nfs $ps 1
 # SUPPLIES: vdd from the Mp well ring, vss from the Mn ring, to the follower beside the core
 rect m1 9.55 -2.98 10.1 -2.05
 via 1 9.6 -2.65 10.0 -2.15
-set vdx [expr {$fx - $xf - 0.48}]
+set vdx [expr {$fx - $xf - 1.0}]
 pin vdd m2 9.55 -3.1 [expr {$vdx + 0.8}] -2.3
 rect m1 5.45 4.2 6.0 5.0
 via 1 5.5 4.3 5.95 4.9

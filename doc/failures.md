@@ -80,6 +80,10 @@ runs at tt unless said otherwise.
   the planted via fault stopped inside the extraction's own match, which counts as no catch. The
   fault's build now only redraws the GDS, and lvs judges it.
 
+- **A Metal1 notch at the vdd tap.** In the redrawn core (16 x 1.78 um Mn, 32 x 2.5 um Mp) the
+  vdd tap on the right side of the Mp well ring stopped 0.07 um above the ring's bottom side, a
+  notch under M1.b. The tap now covers the ring's corner.
+
 ## Whole-circuit bench and faults
 
 - **A looser step control moved the readings.** `xtrtol=7` cut a system run from 645 to 370 s but
