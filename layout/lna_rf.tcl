@@ -123,12 +123,12 @@ proc landing {sx lo hi cov} {
     rect m2 [expr {$sx - 0.15}] [expr {min($a, $lo - 0.045)}] [expr {$sx + 0.15}] [expr {max($b, $hi + 0.045)}]
 }
 
-# Gate ring (Metal1) of a MOS with poly contacts at both ends: a strap over the contacts of the
-# active fingers 1 .. nf-2 on each side, joined by bars beyond the end strips. On the feed side
-# (1 top, -1 bottom) the strap widens into the line to the bars; on the other side, which the
-# drain stubs cross, it stays narrow and meets that line only at its ends. Each end dummy's gate
-# is tied to its outer strip on both sides, so the dummy is shorted.
-proc gates {x y w nf p feed} {
+# Gate straps (Metal1) over the poly contacts of the active fingers 1 .. nf-2, on the feed side
+# (1 top, -1 bottom) only for a MOS contacted at one end (ends 1). Contacted at both ends (ends 2),
+# the two straps are joined by bars beyond the end strips: the feed-side strap widens into the
+# line to the bars; the other, which the drain stubs cross, stays narrow and meets that line only
+# at its ends. Each end dummy's gate is tied to its outer strip, so the dummy is shorted.
+proc gates {x y w nf p feed ends} {
     set h [expr {$w/2.0}]
     set s1 [expr {[gate_x $x $nf $p 1] - 0.13}]
     set s2 [expr {[gate_x $x $nf $p [expr {$nf - 2}]] + 0.13}]
@@ -138,7 +138,8 @@ proc gates {x y w nf p feed} {
     set o2 [expr {[strip_x $x $nf $p $nf] + 0.13}]
     set b1 [expr {[strip_x $x $nf $p 0] - 0.63}]
     set b2 [expr {[strip_x $x $nf $p $nf] + 0.63}]
-    foreach side {-1 1} {
+    set sides [expr {$ends == 2 ? {-1 1} : $feed}]
+    foreach side $sides {
         set a [expr {$y + $side*($h + 0.14)}]
         set b [expr {$y + $side*($h + 0.40)}]
         set c [expr {$y + $side*($h + 0.30)}]
@@ -150,7 +151,9 @@ proc gates {x y w nf p feed} {
         rect m1 $d2 [expr {min($a, $c)}] $o2 [expr {max($a, $c)}]
         rect m1 $o1 [expr {min($e, $c)}] [expr {$o1 + 0.26}] [expr {max($e, $c)}]
         rect m1 [expr {$o2 - 0.26}] [expr {min($e, $c)}] $o2 [expr {max($e, $c)}]
-        if {$side == $feed} {
+        if {$ends == 1} {
+            continue
+        } elseif {$side == $feed} {
             rect m1 $b1 [expr {min($f, $g)}] $b2 [expr {max($f, $g)}]
             rect m1 $s1 [expr {min($a, $g)}] $s2 [expr {max($a, $g)}]
         } else {
@@ -160,6 +163,7 @@ proc gates {x y w nf p feed} {
             rect m1 [expr {$s2 - 0.26}] [expr {min($a, $g)}] $s2 [expr {max($a, $g)}]
         }
     }
+    if {$ends == 1} return
     set lo [expr {$y - $h - 0.74}]
     set hi [expr {$y + $h + 0.74}]
     rect m1 $b1 $lo [expr {$b1 + 0.26}] $hi
@@ -225,7 +229,10 @@ set cpy -17.3
 set oy1 2.55       ;# out bus between the Mp well ring and the Mn ring
 set oy2 3.55
 
-# FOLLOWER SIZES: active fingers, finger width and l of Mf and Ms; each gets an end dummy a side
+# FOLLOWER SIZES: active fingers, finger width and l of Mf and Ms; each gets an end dummy a side.
+# Its gates are contacted at the feed end only (f_ends 1): both ends (2) add 6 fF on fg for under
+# 1 ohm less gate resistance, and cost 0.26 dB of lna_rf gain at tt.
+set f_ends 1
 set mf_nf 32
 set mf_w 2.0
 set mf_l 0.13
@@ -252,8 +259,8 @@ ring ptap -5.55 [expr {$ny - 2.0}] 5.55 [expr {$ny + 2.6}]
 ring ptap -22.8 -3.95 22.8 [expr {$ny + 3.3}]
 
 # Gate rings: Mp fed from below, Mn from above
-gates 0 0 $wp $np $p1 -1
-gates 0 $ny $wn $nn $p1 1
+gates 0 0 $wp $np $p1 -1 2
+gates 0 $ny $wn $nn $p1 1 2
 
 # out: the drains of Mp (up) and Mn (down) on Metal2, Via2 to a Metal3 bus
 stubs 0 0 $wp $np $p1 [strips 2 [expr {$np - 2}]] -30 [expr {$oy2 - 0.1}]
@@ -367,15 +374,17 @@ set xs [expr {$nfs/2.0*$ps + 0.63}]
 set xr [expr {max($xf, $xs) + 1.0}]  ;# substrate ring
 set fx 37.0
 set mfy 1.0
-set fsy [expr {$mfy + $hf + 1.44}]
-set msy [expr {$fsy + 1.44 + $hs}]
+set gi [expr {$f_ends == 2 ? 1.44 : 1.0}]  ;# diffusion edge to the fs bus centre
+set fsy [expr {$mfy + $hf + $gi}]
+set msy [expr {$fsy + $gi + $hs}]
+set tc [expr {$f_ends == 2 ? 1 : 0}]
 dev mf sg13_lv_nmos $fx $mfy 0 w $mf_w l $mf_l nf $nff m 1 conn_gates 0 viagate 0 guard 0 doports 0 \
-    topc 1 botc 1 viasrc +40 viadrn -40
+    topc $tc botc 1 viasrc +40 viadrn -40
 dev ms sg13_lv_nmos $fx $msy 0 w $ms_w l $ms_l nf $nfs m 1 conn_gates 0 viagate 0 guard 0 doports 0 \
-    topc 1 botc 1 viasrc -40 viadrn +40
+    topc 1 botc $tc viasrc -40 viadrn +40
 ring ptap [expr {$fx - $xr}] [expr {$mfy - $hf - 1.65}] [expr {$fx + $xr}] [expr {$msy + $hs + 1.45}]
-gates $fx $mfy $mf_w $nff $pf -1
-gates $fx $msy $ms_w $nfs $ps 1
+gates $fx $mfy $mf_w $nff $pf -1 $f_ends
+gates $fx $msy $ms_w $nfs $ps 1 $f_ends
 
 # SUPPLIES: vdd from the Mp well ring, vss from the Mn ring, to the follower beside the core
 rect m1 9.55 -2.98 10.1 -2.05

@@ -84,6 +84,12 @@ runs at tt unless said otherwise.
   vdd tap on the right side of the Mp well ring stopped 0.07 um above the ring's bottom side, a
   notch under M1.b. The tap now covers the ring's corner.
 
+- **Follower gates contacted at both ends cost 0.26 dB.** Drawn like the core, with both ends of
+  each Mf and Ms finger contacted and the straps joined round the device, fg carried 25.0 fF of
+  wiring against 18.9 fF, and the out node, which sees fg through Cin, lost 0.26 dB of lna_rf gain
+  (16.49 against 16.75 dB, `signoff sim signoff/lna_rf.toml rf --corner tt`, extracted). The
+  follower's gate resistance is under 1 ohm either way, so its gates keep one contacted end.
+
 ## Whole-circuit bench and faults
 
 - **A looser step control moved the readings.** `xtrtol=7` cut a system run from 645 to 370 s but
