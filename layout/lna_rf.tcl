@@ -322,14 +322,15 @@ rect m5 -17.5 -1.5 -14.5 0.7
 via 5 -17.0 -1.4 -15.0 0.6
 pin sp m6 -18.0 -1.6 -14.0 0.8
 
-# g: Ccn and Ccp bottom plates joined on TopMetal2
-foreach yc [list $cny $cpy] {
+# g: Ccn and Ccp bottom plates joined on TopMetal2, tapped at their edges nearest the core so
+# that the bar stays short
+foreach yc [list [expr {$cny - 10.0}] [expr {$cpy + 10.0}]] {
     rect m5 -27.2 [expr {$yc - 1.3}] -22.0 [expr {$yc + 1.3}]
     via 5 -27.0 [expr {$yc - 1.0}] -24.0 [expr {$yc + 1.0}]
     rect m6 -27.5 [expr {$yc - 1.6}] -23.5 [expr {$yc + 1.6}]
     via 6 -26.5 [expr {$yc - 1.0}] -24.5 [expr {$yc + 1.0}]
 }
-rect m7 -27.0 [expr {$cpy - 1.6}] -24.0 [expr {$cny + 1.6}]
+rect m7 -27.0 [expr {$cpy + 8.4}] -24.0 [expr {$cny - 8.4}]
 pin g m7 -27.0 -1.5 -24.0 1.5
 
 # BIAS RESISTORS: Rbn above Ccn, Rbp below Ccp; gate end at the right, bias pin at the left
