@@ -80,6 +80,16 @@ runs at tt unless said otherwise.
   the planted via fault stopped inside the extraction's own match, which counts as no catch. The
   fault's build now only redraws the GDS, and lvs judges it.
 
+- **A Metal1 notch at the vdd tap.** In the redrawn core (16 x 1.78 um Mn, 32 x 2.5 um Mp) the
+  vdd tap on the right side of the Mp well ring stopped 0.07 um above the ring's bottom side, a
+  notch under M1.b. The tap now covers the ring's corner.
+
+- **Follower gates contacted at both ends cost 0.26 dB.** Drawn like the core, with both ends of
+  each Mf and Ms finger contacted and the straps joined round the device, fg carried 25.0 fF of
+  wiring against 18.9 fF, and the out node, which sees fg through Cin, lost 0.26 dB of lna_rf gain
+  (16.49 against 16.75 dB, `signoff sim signoff/lna_rf.toml rf --corner tt`, extracted). The
+  follower's gate resistance is under 1 ohm either way, so its gates keep one contacted end.
+
 ## Whole-circuit bench and faults
 
 - **A looser step control moved the readings.** `xtrtol=7` cut a system run from 645 to 370 s but
@@ -235,3 +245,23 @@ the AC gain at ff_cold (R1). doc/sizing.md, Follower, has the runs and the arith
   compressing at the higher swing; a 96 fF Cin still left 20.3 dB and -0.26 dB at 259 uA (scratch, ideal
   bias lines). It also sources only its bias current, so it is not class AB. It needs a lower core gain
   first.
+
+## Input match and core finger width
+
+- **The match sat 200 MHz above the band.** The input network was sized on the schematic; the
+  extracted lna_rf adds about 21 fF on g (the DC blocks' bottom plates) and wiring on out, and its
+  S11 dip sat at 2.66 GHz at tt and 2.80 GHz at ff_hot_low (Zin 61 - 15j ohm at 2.45 GHz). The input
+  network is now tuned on a scratch copy of the extraction: Lg 5.8 nH, Ls 2.8 nH, Ca up 10 %.
+- **Centring with Ca alone cost noise.** Can and Cap up 25 % (0.27 and 0.25 pF) centred the dip at
+  2.47 GHz but lowered the gate swing: NF 3.02 against 2.78 dB at tt (scratch-extracted). Moving Ls
+  and Lg instead kept the swing; Q is 1.1.
+- **Two-micron core fingers raised the core current to 0.95 mA.** With Mn as 16 x 2 um and its
+  replica as one 2 um finger, the replica carried 14 % more than two 1 um fingers at the same vbn
+  (scratch-extracted, tt). Md is left as it is, because Mid copies it for the detector's bias; Mn's
+  fingers are 1.78 um instead, which gives 0.837 mA.
+- **The centred match lowers the self-test's input step under its 1 mV floor at ss_hot_bcs (open).**
+  A matched input holds RFIN near half the source voltage, where the old match, capacitive and
+  above 50 ohm in band, held it 5 to 12 % higher. The system bench on the scratch extraction gives
+  an input step of 0.994 mV at ss_hot_bcs (1.24 mV before) and 1.11 mV at ff_hot_low (1.37 mV);
+  the self-test error stays 0.45 and 0.59 dB. Ls 3.2 nH (Zin 56 ohm) would win only about 5 %. The
+  fix belongs to the detector's sensitivity or the taps' Ct, not to the match.
