@@ -90,10 +90,10 @@ C {lab_pin.sym} 1120 -280 0 0 {name=l50 lab=vdet}
 C {lab_pin.sym} 1080 -250 0 0 {name=l51 lab=nd}
 C {lab_pin.sym} 1120 -250 0 0 {name=l52 lab=vdet}
 T {current gain 200: baseline 0.35 to 0.85 V over the corners} 1160 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 50 0 0 {name=R2 w=2u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 50 0 0 {name=R2 w=2u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 20 0 0 {name=l53 lab=tli}
 C {lab_pin.sym} 1100 80 0 0 {name=l54 lab=vss}
-T {load 2.1 kohm} 1160 30 0 0 0.2 0.2 {}
+T {load 2.5 kohm: input step at least 1 mV at the hot, fast-resistor crossing} 1160 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 -100 0 0 {name=R3 w=2u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -130 0 0 {name=l55 lab=tli}
 C {lab_pin.sym} 1300 -70 0 0 {name=l56 lab=tline}

@@ -209,9 +209,12 @@ runs at tt unless said otherwise.
   replica as one 2 um finger, the replica carried 14 % more than two 1 um fingers at the same vbn
   (scratch-extracted, tt). Md is left as it is, because Mid copies it for the detector's bias; Mn's
   fingers are 1.78 um instead, which gives 0.837 mA.
-- **The centred match lowers the self-test's input step under its 1 mV floor at ss_hot_bcs (open).**
+- **The centred match lowers the self-test's input step under its 1 mV floor at ss_hot_bcs.**
   A matched input holds RFIN near half the source voltage, where the old match, capacitive and
   above 50 ohm in band, held it 5 to 12 % higher. The system bench on the scratch extraction gives
   an input step of 0.994 mV at ss_hot_bcs (1.24 mV before) and 1.11 mV at ff_hot_low (1.37 mV);
   the self-test error stays 0.45 and 0.59 dB. Ls 3.2 nH (Zin 56 ohm) would win only about 5 %. The
-  fix belongs to the detector's sensitivity or the taps' Ct, not to the match.
+  detector's load R2 went from 2.1 to 2.5 kohm, which raises every read by 19 %: 1.13 mV at
+  ss_hot_bcs, and at ss_cold_high a 5.72 mV input and 261 mV output step on a 704 mV baseline, the
+  top read 0.97 V at 1.32 V (system bench on the scratch extraction). The self-test error there
+  rose from 0.81 to 0.94 dB.
