@@ -115,6 +115,7 @@ RFBOUND_COMMIT := $(shell git describe --always --dirty)
 
 rfbound: all layout extract
 	signoff validate rfbound/mekra.toml
+	@mkdir -p build/rfbound
 	$(PYTHON) layout/fold_fingers.py build/extracted/magic/lna_rf.spice $(RFBOUND_NETLIST) --rfmode
 	rm -rf build/rfbound/signed build/rfbound/bound
 	-$(RFBOUND_SIGNED_RUN)
