@@ -52,7 +52,7 @@ C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=Crl model=cap_cmim w=20u l=20u m=1 sp
 C {lab_pin.sym} 400 -30 0 0 {name=l21 lab=out}
 C {lab_pin.sym} 400 30 0 0 {name=l22 lab=rl}
 T {0.6 pF: 110 ohm against RL} 330 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=RL w=2u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=RL w=2u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -30 0 0 {name=l23 lab=rl}
 C {lab_pin.sym} 500 30 0 0 {name=l24 lab=vss}
-T {2.7 kohm: out is set by its 180 fF; RL damps it} 450 80 0 0 0.2 0.2 {}
+T {1.6 kohm: out is set by its 180 fF; RL damps it and holds the gain where IIP3 keeps its figure} 450 80 0 0 0.2 0.2 {}

@@ -357,11 +357,11 @@ dev cin cap_cmim 62.0 9.7 0 w 24 l 24 doports 0
 rect m6 45.0 17.0 51.0 21.0
 
 # RL: Crl bottom plate (rl) to vss, under the out riser
-dev rl rppd 23.6 26.1 0 w 2 l 20 bar 0 guard 0 doports 0
+dev rl rppd 23.6 30.1 0 w 2 l 12 bar 0 guard 0 doports 0
 rect m5 24.2 35.5 25.6 37.0
 stack 2 5 24.3 35.7 25.3 36.7
 rect m2 22.6 35.7 25.3 36.7
-rect m2 23.2 4.2 24.0 16.0
+rect m2 23.2 4.2 24.0 24.0
 
 # FOLLOWER: Mf below, Ms above, fs between; sizes from the set above
 set pf [expr {$mf_l + 0.38}]

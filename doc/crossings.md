@@ -5,7 +5,8 @@ Written by crossings/report.py from the runs of `make crossings`; do not edit by
 Every figure below comes from the netlists that the configuration names (lna_rf extracted, the rest schematic). A bold figure
 misses the specification's limit, or for the test-circuit current and the two steps the plan's
 target (at most 10 nA, at least 1 mV, at most 500 mV); the limit stands beside it. The power
-limit holds at tt only.
+limit holds at tt only. The follower's current is its quiescent current at the mission-mode
+operating point of the startup bench.
 
 ## Corners
 
@@ -35,27 +36,27 @@ limit holds at tt only.
 
 Run `signoff sim crossings/mekra.toml ac noise sparam startup biasloop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low,ss_cold_high,ss_hot_high,ff_hot_high,ff_cold_low,sf_cold_low,sf_hot_low,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_high,ss_hot_bcs,ss_cold_bcs,ff_cold_wcs,ff_hot_wcs --samples 0 -j 3 --out build/crossings/short` on 2026-12-24, lna_rf extracted, the rest schematic.
 
-| corner | gain (dB) | NF (dB) | S11 (dB) | K | start-up (us) | power (mW) | loop PM (deg) |
-|---|---|---|---|---|---|---|---|
-| tt | 16.52 | 2.91 | -14.4 | 15.5 | 0.27 | 1.70 | 92.3 |
-| ss_hot | 15.91 | 3.42 | -16.7 | 16.5 | 0.33 | 1.46 | 103.7 |
-| ss_cold | 17.07 | 2.37 | -18.4 | 14.6 | 0.33 | 1.68 | 98.5 |
-| ff_cold | 16.88 | 2.55 | -12.3 | 14.5 | 0.22 | 1.91 | 82.2 |
-| ff_hot_low | 15.24 | 3.67 | -11.2 | 16.5 | 0.23 | 1.31 | 97.0 |
-| ss_cold_high | 17.58 | 2.30 | -18.2 | 14.3 | 0.31 | 2.22 | 86.4 |
-| ss_hot_high | 16.52 | 3.30 | -17.0 | 16.3 | 0.32 | 1.91 | 94.9 |
-| ff_hot_high | 15.96 | 3.51 | -11.5 | 16.2 | 0.22 | 1.71 | 91.6 |
-| ff_cold_low | 16.34 | 2.63 | -12.2 | 14.8 | 0.22 | 1.45 | 89.6 |
-| sf_cold_low | 16.90 | 2.44 | -15.0 | 14.5 | 0.27 | 1.63 | 92.3 |
-| sf_hot_low | 15.80 | 3.47 | -13.7 | 16.4 | 0.28 | 1.43 | 98.4 |
-| sf_hot_high | 16.43 | 3.35 | -13.9 | 16.2 | 0.27 | 1.86 | 93.1 |
-| fs_cold_low | 16.50 | 2.55 | -14.5 | 15.0 | 0.26 | 1.49 | 96.3 |
-| fs_cold_high | 17.04 | 2.47 | -14.7 | 14.7 | 0.26 | 1.98 | 84.6 |
-| fs_hot_high | 16.10 | 3.43 | -13.7 | 16.5 | 0.26 | 1.75 | 94.3 |
-| ss_hot_bcs | 15.67 | 3.59 | -11.0 | 17.0 | 0.25 | 1.44 | 101.4 |
-| ss_cold_bcs | 16.89 | 2.51 | -12.1 | 14.9 | 0.25 | 1.66 | 98.7 |
-| ff_cold_wcs | 17.03 | 2.42 | -18.3 | 14.3 | 0.29 | 1.93 | 82.7 |
-| ff_hot_wcs | 16.13 | 3.35 | -17.4 | 15.9 | 0.30 | 1.72 | 91.8 |
+| corner | gain (dB) | NF (dB) | S11 (dB) | K | start-up (us) | power (mW) | follower (uA) | follower (mW) | loop PM (deg) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 16.29 | 2.93 | -26.6 | 17.1 | 0.27 | 1.70 | 490 | 0.588 | 92.1 |
+| ss_hot | 15.61 | 3.52 | -20.7 | 18.0 | 0.33 | 1.47 | 437 | 0.472 | 103.7 |
+| ss_cold | 16.79 | 2.44 | -19.0 | 15.9 | 0.33 | 1.70 | 651 | 0.703 | 98.3 |
+| ff_cold | 16.66 | 2.52 | -18.8 | 16.2 | 0.22 | 1.89 | 525 | 0.693 | 81.7 |
+| ff_hot_low | 15.03 | 3.64 | -16.2 | 18.4 | 0.23 | 1.29 | 318 | 0.343 | 97.0 |
+| ss_cold_high | 17.30 | 2.38 | -18.7 | 15.6 | 0.32 | 2.24 | 713 | 0.941 | 86.3 |
+| ss_hot_high | 16.23 | 3.40 | -20.9 | 17.7 | 0.32 | 1.92 | 467 | 0.617 | 94.7 |
+| ff_hot_high | 15.73 | 3.49 | -16.8 | 18.1 | 0.22 | 1.68 | 340 | 0.449 | 91.3 |
+| ff_cold_low | 16.12 | 2.60 | -18.5 | 16.5 | 0.22 | 1.44 | 481 | 0.519 | 89.4 |
+| sf_cold_low | 16.68 | 2.44 | -27.5 | 15.9 | 0.28 | 1.64 | 614 | 0.663 | 92.3 |
+| sf_hot_low | 15.57 | 3.49 | -23.0 | 18.0 | 0.28 | 1.43 | 408 | 0.441 | 98.5 |
+| sf_hot_high | 16.20 | 3.36 | -24.6 | 17.7 | 0.28 | 1.86 | 435 | 0.574 | 92.9 |
+| fs_cold_low | 16.26 | 2.57 | -27.4 | 16.5 | 0.27 | 1.49 | 518 | 0.559 | 95.8 |
+| fs_cold_high | 16.80 | 2.49 | -28.4 | 16.2 | 0.26 | 1.97 | 570 | 0.752 | 84.2 |
+| fs_hot_high | 15.85 | 3.46 | -23.1 | 18.1 | 0.27 | 1.73 | 368 | 0.486 | 94.0 |
+| ss_hot_bcs | 15.54 | 3.53 | -16.0 | 18.8 | 0.25 | 1.45 | 424 | 0.457 | 101.5 |
+| ss_cold_bcs | 16.75 | 2.45 | -18.7 | 16.4 | 0.25 | 1.68 | 638 | 0.689 | 98.6 |
+| ff_cold_wcs | 16.68 | 2.52 | -19.1 | 15.7 | 0.30 | 1.91 | 544 | 0.719 | 82.3 |
+| ff_hot_wcs | 15.77 | 3.49 | -20.6 | 17.4 | 0.30 | 1.69 | 352 | 0.465 | 91.4 |
 
 ## Test-circuit current in mission mode
 
@@ -79,7 +80,7 @@ diodes, which the kit's schematic models do not hold.
 | ff_hot_high | **20.2** (limit 10) | 1.14 | 0.598 | 0.727 | 17.7 | 0.0129 |
 | ff_cold_low | 0.556 | 0.0118 | 0.0907 | 0.119 | 0.334 | 0.000164 |
 | sf_cold_low | 0.151 | 0.00661 | 0.0259 | 0.0275 | 0.0913 | 4.62e-05 |
-| sf_hot_low | 5.55 | 0.601 | 0.0757 | 0.05 | 4.82 | 0.00735 |
+| sf_hot_low | 5.55 | 0.601 | 0.0757 | 0.05 | 4.82 | 0.00736 |
 | sf_hot_high | 6.85 | 0.629 | 0.161 | 0.138 | 5.92 | 0.00755 |
 | fs_cold_low | 0.157 | 0.00206 | 0.0355 | 0.0505 | 0.0684 | 0.000107 |
 | fs_cold_high | 0.511 | 0.00426 | 0.124 | 0.175 | 0.207 | 0.000107 |
@@ -95,8 +96,8 @@ Run `signoff sim crossings/mekra.toml system --corner ss_hot_bcs,ss_cold_high --
 
 | corner | self-test error (dB) | estimate (dB) | AC gain RFIN to RFOUT (dB) | baseline (mV) | input step (mV) | output step (mV) | tone gain (dB) |
 |---|---|---|---|---|---|---|---|
-| ss_hot_bcs | 0.43 | 14.13 | 14.56 | 428.9 | 1.24 | 32.0 | 15.69 |
-| ss_cold_high | 0.81 | 16.28 | 17.09 | 613.4 | 5.78 | 245.4 | 17.72 |
+| ss_hot_bcs | 0.45 | 15.12 | 15.57 | 498.1 | 1.08 | 35.3 | 15.58 |
+| ss_cold_high | 0.90 | 16.62 | 17.52 | 704.3 | 5.46 | 250.8 | 17.48 |
 
 ## Failed runs
 

@@ -218,8 +218,9 @@ runs at tt unless said otherwise.
   worst). Cause: rfmode=1 puts its own per-instance gate resistance (about 40 ohm NMOS, 22 ohm PMOS)
   and non-quasi-static charge on the core devices, against 0.5 to 1.2 ohm drawn. The drawn resistance
   alone raises the extracted NF by 0.010 dB at tt and 0.011 dB at ff_hot_low and lowers the gain by
-  0.005 dB. Fix: sizing that holds the goal under the bound, redrawn and rerun with `make rfbound`;
-  open.
+  0.005 dB. Fix: the core's fingers widened to 1.78 um (Mn) and 2.5 um (Mp), which cuts the RF
+  model's width penalty, and the match centred; on the redrawn lna_rf the bound gives NF 4.4 dB at
+  ff_hot_low and 14.0 dB of gain at worst (doc/rf_bound.md).
 - **Two test modules shared the name report.** tests/test_rfbound.py first put rfbound/ on the path
   and imported report, so the crossings tests, run in the same session, read the RF bound's
   report.py and failed. The RF bound's test now loads its script under a name of its own.
@@ -268,3 +269,8 @@ the AC gain at ff_cold (R1). doc/sizing.md, Follower, has the runs and the arith
   ss_hot_bcs, and at ss_cold_high a 5.72 mV input and 261 mV output step on a 704 mV baseline, the
   top read 0.97 V at 1.32 V (system bench on the scratch extraction). The self-test error there
   rose from 0.81 to 0.94 dB.
+- **The centred match cost IIP3 0.07 to 0.20 dB.** The redrawn core gained 0.14 to 0.22 dB, and the
+  model's IIP3 fell with it: -10.28 dBm at tt against -10.1, -14.50 against -14.3 at ff_hot_low
+  (model bench, extracted lna_rf). The output swing sets the third-order term, so IIP3 follows the
+  gain. RL went from 2.7 to 1.6 kohm (rppd l 20 to 12 um), which gives 0.4 dB back: -9.91 dBm at tt,
+  -14.01 at ff_hot_low, and every CI corner at or above its figure before the rework.

@@ -92,9 +92,13 @@ The scratch runs confirm the direction of eq. 3.44 within that limit: reducing C
 
 ## Output
 
-- RL is 2.7 kohm rppd behind a 0.6 pF cap_cmim to VSS. With ro of the pair near 1 kohm and 180 fF on the
-  output node, RL only damps. Lower values cost gain faster than they steady it (scratch: 474 ohm gave
-  about 2 dB less than 1 kohm), so the gain spread is held instead by the constant core current from the replica.
+- RL is 1.6 kohm rppd (2 x 12 um) behind a 0.6 pF cap_cmim to VSS. With ro of the pair near 1 kohm and
+  180 fF on the output node, RL mostly damps. Lower values cost gain faster than they steady it (scratch:
+  474 ohm gave about 2 dB less than 1 kohm), so the gain spread is held instead by the constant core
+  current from the replica. RL was 2.7 kohm until the match was centred; the redrawn core then had 0.14
+  to 0.22 dB more gain and the model's IIP3 fell by as much, because the output swing sets the
+  third-order term. 1.6 kohm takes 0.4 dB of gain back and puts IIP3 at or above its earlier figure at
+  every CI corner (model bench, extracted).
 - The follower loses 4.8 dB into 150 fF || 2 kohm (scratch): gm 6.4 mS against body effect, both
   output conductances and the load's 2.3 mS at 2.45 GHz, plus 0.5 dB in the Cin divider. Cout (1.95 pF)
   adds 33 ohm in series.
