@@ -19,29 +19,29 @@ Goal under the bound, at every CI corner: gain (ac.gain_db) at least 12.0 dB and
 
 ## Runs
 
-- signed-off: `signoff sim rfbound/mekra.toml ac noise sparam --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low --samples 0 -j 2 --out build/rfbound/signed` on 2026-12-24, commit 75ff20b
-- bound: `signoff sim rfbound/mekra.toml ac noise sparam --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low --samples 0 -j 2 -D lna_rf_extracted=build/rfbound/lna_rf_rfmode.spice --out build/rfbound/bound` on 2026-12-24, commit 75ff20b
+- signed-off: `signoff sim rfbound/mekra.toml ac noise sparam --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low --samples 0 -j 2 --out build/rfbound/signed` on 2026-12-24, commit e1bde6e
+- bound: `signoff sim rfbound/mekra.toml ac noise sparam --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low --samples 0 -j 2 -D lna_rf_extracted=build/rfbound/lna_rf_rfmode.spice --out build/rfbound/bound` on 2026-12-24, commit e1bde6e
 
 ## Figures
 
-Gain and S11 are the worst over 2.4 to 2.5 GHz, NF at 2.45 GHz. The goal is met at 4 of 5 corners.
+Gain and S11 are the worst over 2.4 to 2.5 GHz, NF at 2.45 GHz. The goal is met at 5 of 5 corners.
 
 | corner | gain (dB) signed-off | gain (dB) bound | NF (dB) signed-off | NF (dB) bound | S11 (dB) signed-off | S11 (dB) bound | goal under the bound |
 |---|---|---|---|---|---|---|---|
-| tt | 16.52 | 14.05 | 2.92 | 4.12 | -14.3 | -14.2 | met |
-| ss_hot | 15.90 | 13.50 | 3.43 | 4.71 | -16.6 | -16.1 | met |
-| ss_cold | 17.06 | 14.65 | 2.38 | 3.38 | -18.4 | -18.3 | met |
-| ff_cold | 16.87 | 14.37 | 2.56 | 3.70 | -12.3 | -12.3 | met |
-| ff_hot_low | 15.24 | 12.75 | 3.68 | 5.13 | -11.2 | -11.2 | missed: NF 5.13 dB over 5.0 |
+| tt | 16.29 | 14.96 | 2.93 | 3.67 | -26.6 | -22.9 | met |
+| ss_hot | 15.61 | 14.31 | 3.52 | 4.32 | -20.7 | -22.9 | met |
+| ss_cold | 16.79 | 15.50 | 2.44 | 3.07 | -19.0 | -21.6 | met |
+| ff_cold | 16.66 | 15.32 | 2.52 | 3.21 | -18.8 | -17.2 | met |
+| ff_hot_low | 15.03 | 13.68 | 3.64 | 4.52 | -16.2 | -15.2 | met |
 
 ## Drawn gate resistance in the signed-off extraction
 
 | instance | gate net | ohm |
 |---|---|---|
-| X0 | xfol_fg | 1.76 |
-| X2 | xcore_gp | 0.479 |
-| X4 | xcore_gn | 1.2 |
-| X14 | vbs | 2.28 |
+| X0 | xcore_gn | 1.14 |
+| X1 | xfol_fg | 1.76 |
+| X2 | xcore_gp | 0.669 |
+| X12 | vbs | 2.28 |
 
 ## Failed runs
 
