@@ -2,7 +2,7 @@
 
 Mekra is a 2.45 GHz low-noise amplifier hard macro on IHP SG13G2 for the body-area-network receiver of
 a wearable sensor chip. The core is a current-reused CMOS inverter: a stacked sg13_lv NMOS and PMOS share
-one 0.83 mA bias current, each with its own degeneration inductor and added gate-source capacitor, sized by
+one 0.84 mA bias current, each with its own degeneration inductor and added gate-source capacitor, sized by
 power-constrained simultaneous noise and input matching. A source follower drives the mixer input. A
 self-test mode lets a production tester check the gain from DC readings alone: a square-law detector reads
 the RF pin and the RF output in turn through two T switches, and the gain estimate is the square root of
@@ -30,48 +30,52 @@ detector's DC current, so its read mirror can have a gain of 200 and the smalles
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-24 at commit bbc7dcc on a clean clone (`signoff run
-signoff/lna_rf.toml` and `signoff run signoff/mekra.toml`, both SIGNOFF PASS, 23.8 minutes on 8 cores). lna_rf, the core with its follower, is
-simulated from its extracted layout with each device's fingers folded back into one instance; the
-bias, the detector and the taps are schematic (xschem leaves with estimated wire loads), and the kit
-buffers come from the kit's netlists. The typical column is the tt corner; the worst column is the
-worst of tt, ss_hot, ss_cold, ff_cold and ff_hot_low (the four locked corners for rf.gain_db), or of
-the 10 fixed-seed mismatch samples at tt where the row has samples.
+Every figure below comes from the CI run of 2026-12-24 at commit e1bde6e on a clean clone (`signoff run
+signoff/lna_rf.toml` and `signoff run signoff/mekra.toml`, both SIGNOFF PASS, 14.1 minutes on 8 cores).
+lna_rf, the core with its follower, is simulated from its extracted layout with each device's fingers
+folded back into one instance and its drawn gate resistance in series with its gate; the bias, the
+detector and the taps are schematic (xschem leaves with estimated wire loads), and the kit buffers come
+from the kit's netlists. The typical column is the tt corner; the worst column is the worst of tt,
+ss_hot, ss_cold, ff_cold and ff_hot_low (the four locked corners for rf.gain_db), or of the 10
+fixed-seed mismatch samples at tt where the row has samples.
 
 | row (bench figure) | typical | worst (where) | bound | lna_rf | state |
 |---|---|---|---|---|---|
-| gain into the mixer model, 2.4 to 2.5 GHz (ac.gain_db) | 16.52 dB | 15.24 dB (ff_hot_low) | at least 12 dB | extracted | met |
-| gain, mismatch (ac.gain_db) | | 15.43 dB (sample 4) | at least 12 dB | extracted | met |
-| noise figure at 2.45 GHz (noise.nf_db) | 2.91 dB | 3.67 dB (ff_hot_low) | at most 5.0 dB | extracted | met |
-| noise figure at typical, stretch (noise.nf_db) | 2.91 dB | | at most 4.0 dB | extracted | met |
-| S11, 2.4 to 2.5 GHz (sparam.s11_db) | -14.4 dB | -11.2 dB (ff_hot_low) | at most -7 dB | extracted | met |
-| Rollett K, 0.1 to 10 GHz (sparam.k_min) | 15.5 | 14.5 (ff_cold) | above 1 | extracted | met |
+| gain into the mixer model, 2.4 to 2.5 GHz (ac.gain_db) | 16.29 dB | 15.03 dB (ff_hot_low) | at least 12 dB | extracted | met |
+| gain, mismatch (ac.gain_db) | | 15.18 dB (sample 4) | at least 12 dB | extracted | met |
+| noise figure at 2.45 GHz (noise.nf_db) | 2.93 dB | 3.64 dB (ff_hot_low) | at most 5.0 dB | extracted | met |
+| noise figure at typical, stretch (noise.nf_db) | 2.93 dB | | at most 4.0 dB | extracted | met |
+| S11, 2.4 to 2.5 GHz (sparam.s11_db) | -26.6 dB | -16.2 dB (ff_hot_low) | at most -7 dB | extracted | met |
+| Rollett K, 0.1 to 10 GHz (sparam.k_min) | 17.1 | 15.9 (ss_cold) | above 1 | extracted | met |
 | core current settling to 2% (startup.settle_us) | 0.27 us | 0.33 us (ss_hot) | at most 1.0 us | extracted | met |
 | mission-mode power (startup.power_mw) | 1.70 mW | | at most 2.6 mW at tt | extracted | met |
-| self-test error (system.selftest_error_db) | 0.56 dB | 0.62 dB (ss_cold) | at most 1.5 dB | extracted | met |
-| self-test error, mismatch (system.selftest_error_db) | | 0.84 dB (sample 2) | at most 1.5 dB | extracted | met |
-| whole-circuit transient gain at -30 dBm (system.gain_db) | 16.61 dB | 15.18 dB (ff_hot_low) | at least 12 dB | extracted | met (function_typical, function_corners) |
-| bias loop phase margin (biasloop.pm_deg) | 92.3 deg | 82.2 deg (ff_cold) | at least 45 deg | extracted | met |
-| lna_rf gain, lna_rf alone with its inductors and the schematic bias (rf.gain_db) | 16.61 dB | 16.00 dB (ss_hot) | at least 12 dB | extracted | met (DRC 0, LVS match) |
-| model gain agreement at 2.45 GHz (model.gain_error_db) | 0.001 dB | 0.017 dB (ss_hot) | at most 0.5 dB | extracted (fit and reference) | met |
-| IIP3 from the model, stretch (model.iip3_dbm) | -10.1 dBm | -14.3 dBm (ff_hot_low) | at least -12 dBm | extracted (fit) | met at the four locked corners, unmet at ff_hot_low (stretch) |
+| self-test error (system.selftest_error_db) | 0.60 dB | 0.67 dB (ff_cold) | at most 1.5 dB | extracted | met |
+| self-test error, mismatch (system.selftest_error_db) | | 1.05 dB (sample 3) | at most 1.5 dB | extracted | met |
+| whole-circuit transient gain at -30 dBm (system.gain_db) | 16.41 dB | 14.99 dB (ff_hot_low) | at least 12 dB | extracted | met (function_typical, function_corners) |
+| bias loop phase margin (biasloop.pm_deg) | 92.1 deg | 81.7 deg (ff_cold) | at least 45 deg | extracted | met |
+| lna_rf gain, lna_rf alone with its inductors and the schematic bias (rf.gain_db) | 16.36 dB | 15.70 dB (ss_hot) | at least 12 dB | extracted | met (DRC 0, LVS match) |
+| model gain agreement at 2.45 GHz (model.gain_error_db) | 0.000 dB | 0.017 dB (ss_hot) | at most 0.5 dB | extracted (fit and reference) | met |
+| IIP3 from the model, stretch (model.iip3_dbm) | -9.9 dBm | -14.0 dBm (ff_hot_low) | at least -12 dBm | extracted (fit) | met at the four locked corners, unmet at ff_hot_low (stretch) |
 | sequencer bench failures (seqbench.failures) | 0 | | 0 | model, typical parameters | met |
 | sequencer outputs unknown after reset (seqbench.unknown_outputs) | 0 | | 0 | | met |
 | sequencer worst slack, slow and fast, 5% derate (seqflow.worst_slack_ns) | | 0.096 ns (fast, hold) | at least 0 | | met |
 | sequencer routing and DRC violations (seqflow.violations) | 0 | | 0 | | met |
 
-lna_rf is 8190 um2 with 219 fF of extracted wiring capacitance (signoff run of signoff/lna_rf.toml);
-its plot is doc/lna_rf_layout.png. The self-test reads at tt are 2.99 mV of input step and 100.5 mV
-of output step above a 580 mV baseline; the smallest input step of the five corners is 1.37 mV
-(ff_hot_low). The estimate is compared with the mission-mode small-signal gain RFIN to RFOUT of the
-same run (15.83 dB at tt). The short benches' rows also hold at the 19 corners and crossings of
-doc/crossings.md, and the self-test rows at the two crossings where the detector reads least and most.
-The sequencer (mekra_seq) is 113 cells, 22 of them flip-flops, on a 95 by 96 um die routed by the
-kit's stock OpenROAD flow, filled to the kit's density rules and clean in the kit's full DRC deck.
-doc/datasheet.md collects the figures, curves and power split; doc/tester.md gives the production
-tester's procedure. signoff/pending lists what is still open: the test circuits' leakage at fast,
-hot corners (the kit buffers and the sequencer's cells), the length of a system run against the
-plan's 4 minutes, and the IIP3 stretch row at ff_hot_low.
+lna_rf is 8388 um2 with 211 fF of extracted wiring capacitance (signoff run of signoff/lna_rf.toml);
+its plot is doc/lna_rf_layout.png. The input match's S11 dip sits at 2.47 GHz at tt. The self-test
+reads at tt are 2.66 mV of input step and 105.3 mV of output step above a 668 mV baseline; the
+smallest input step of the five corners is 1.17 mV (ff_hot_low). The estimate is compared with the
+mission-mode small-signal gain RFIN to RFOUT of the same run (16.58 dB at tt). The short benches'
+rows also hold at the 19 corners and crossings of doc/crossings.md, and the self-test rows at the two
+crossings where the detector reads least and most. Under the kit's RF transistor model, run outside
+CI as a bound (`make rfbound`, doc/rf_bound.md), the gain stays at 13.7 dB or more and the noise
+figure at 4.5 dB or less at the five corners. The sequencer (mekra_seq) is 113 cells, 22 of them
+flip-flops, on a 95 by 96 um die routed by the kit's stock OpenROAD flow, filled to the kit's density
+rules and clean in the kit's full DRC deck. doc/datasheet.md collects the figures, curves and power
+split; doc/tester.md gives the production tester's procedure. signoff/pending lists what is still
+open: the test circuits' leakage at fast, hot corners (the kit buffers and the sequencer's cells), the
+length of a system run against the plan's 4 minutes, the follower's power against its share, and the
+IIP3 stretch row at ff_hot_low.
 
 ## Model
 
@@ -111,8 +115,8 @@ two TCK edges after EN rises release the reset, so the first bit counts on the f
 | STOP | 011 | back to idle, from any step |
 
 TDO rises once a step has dwelt its count (8 TCK for the warm-up, 6 TCK for each read). At 14 MHz the
-6 TCK are 430 ns, after which TLINE is within 2 uV of its final value at ss_cold, the slowest corner
-(scratch runs of the tap steps without a tone, extracted lna_rf). Each step is then held until the next command, so the
+6 TCK are 430 ns; in the CI run no reading moved by more than 38 uV over the last 60 ns of its step
+(the input reading at ss_cold, the slowest corner, 1.2% of its step). Each step is then held until the next command, so the
 tester's DC meter can integrate for as long as it needs. The gain estimate is
 20 log10 sqrt((Vout - Vbase) / (Vin - Vbase)), with no constant. tester/procedure.py computes it and
 fails, with its reason and no gain number, a run whose input step is under 1 mV (tone missing),
@@ -136,9 +140,15 @@ self-test estimate against the AC gain), printing its figures:
     make system
 
 The layout of lna_rf (build/layout/lna_rf.gds), its extraction with the fingers folded back into one
-device each (build/extracted/lna_rf_folded.spice), and the plot in doc/lna_rf_layout.png:
+device each and each device's drawn gate resistance (build/extracted/lna_rf_folded.spice), and the plot
+in doc/lna_rf_layout.png:
 
     make layout extract layout_plot
+
+The ac, noise and sparam benches at the five CI corners on that extraction and again under the kit's
+RF transistor model (rfmode=1 on every MOS of lna_rf, a bound outside CI), written to doc/rf_bound.md:
+
+    make rfbound
 
 The short benches at the 19 corners and crossings of the specification's ranges, and the system bench
 at the two crossings where the detector reads least and most, written to doc/crossings.md (about

@@ -65,7 +65,8 @@ runs at tt unless said otherwise.
   drain stubs, the out bus was wide Metal2 and Metal3, and supply bars ran under Cin. Source and
   drain vias now sit at opposite ends of the strips, the poly contacts only on the feed side, out
   is a 1 um Metal3 bus, and no supply runs under Cin (16.6 dB folded at tt, `signoff sim
-  signoff/lna_rf.toml rf --corner tt`).
+  signoff/lna_rf.toml rf --corner tt`). The redrawn core contacts its gates at both ends again, with
+  the far-side strap narrow where the drain stubs cross it; the follower keeps one contacted end.
 - **Dummies that LVS counted as devices.** Dummy gates tied to vss or vdd while their diffusion sat
   on sn or sp made live transistors from the source net to the rail. Each dummy's gate now goes to
   its own outer strip, so every terminal is on one net and LVS drops it.
@@ -274,3 +275,9 @@ the AC gain at ff_cold (R1). doc/sizing.md, Follower, has the runs and the arith
   (model bench, extracted lna_rf). The output swing sets the third-order term, so IIP3 follows the
   gain. RL went from 2.7 to 1.6 kohm (rppd l 20 to 12 um), which gives 0.4 dB back: -9.91 dBm at tt,
   -14.01 at ff_hot_low, and every CI corner at or above its figure before the rework.
+- **The larger read load raised the mismatch draws' worst self-test error from 0.84 to 1.05 dB.**
+  The 2.5 kohm load lifts every reading by 19 %, and the detector's baseline scatters from 322 to
+  883 mV over CI's ten samples, because the matched branch cancels 5/6 of a DC current that follows
+  the mismatch of its mirrors. In sample 3 the output read reaches 969 mV at 1.2 V, where the read
+  mirror runs short of headroom and the output step compresses (CI run of 2026-12-24, commit
+  e1bde6e). The row holds (1.5 dB); the baseline's spread belongs to the self-test spread work.

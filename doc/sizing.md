@@ -9,8 +9,9 @@ Numbers marked (hand) are arithmetic. Numbers marked (scratch) come from plain n
 signoff at tt, 27 C, 1.2 V, with the bias lines driven from ideal levels through 1.5 to 3 kohm and
 servoed to the replica's targets (0.83 mA in the core, core output at VDD/2, 0.48 mA in the follower,
 follower source at 0.35 V). Numbers marked (scratch-extracted) come from signoff sim on a scratch copy
-of the folded extraction with the new sizes edited in, with the real bias block (Expected figures says
-how); they stand until the layout is redrawn for these sizes and extracted.
+of the earlier folded extraction with the new sizes edited in, with the real bias block; they guided
+the sizing before the layout was redrawn. Numbers marked (extracted) come from the CI run of
+2026-12-24 at commit e1bde6e on the redrawn lna_rf.
 
 ## Devices
 
@@ -29,8 +30,8 @@ how); they stand until the layout is redrawn for these sizes and extracted.
   bound (rfmode=1: about 45 ohm of gate resistance per instance, and a charge width wider by 0.48 um per
   finger), adds about 37 % gate capacitance to 1 um fingers and cost 2.5 dB of gain at every corner.
   Wider fingers cut that penalty in proportion and shorten the drain perimeter on the output node.
-  With the sizes above, the RF model costs 1.4 dB of gain instead of 2.5 dB, and 0.75 dB of NF at tt
-  instead of 1.2 dB (scratch-extracted, below).
+  With the sizes above, the RF model costs 1.3 dB of gain instead of 2.5 dB, and 0.74 dB of NF at tt
+  instead of 1.2 dB (extracted, Figures of the redrawn lna_rf below).
 - Mn has 16 fingers, so its replica is one finger of the same width. Md (0.40 um) sets vbn from IREF
   and Mid is its copy for the detector's bias, so Md stays as it is and Mn's finger width sets the
   core current: one 2 um replica finger gave 0.95 mA in the core (scratch-extracted, tt), because a
@@ -70,12 +71,12 @@ Ls. Their real part is gm Ls / Cn, and the DC block adds reactance only.
   and Mp 14 fF (cgg at tt, scratch-extracted), so gn holds 1.34 pF and gp 1.33 pF. Rb (20.5 kohm)
   times that is 27 ns at typical and 33 ns at wcs resistors and capacitors (each 10 % up), under the
   40 ns of the start-up budget; each network is under 2 pF.
-- Spread (scratch-extracted): the dip runs from 2.36 GHz (ss_cold, wcs capacitors) to 2.60 GHz
-  (ff_hot_low, bcs capacitors); in-band S11 stays at -16.8 dB or lower at the five corners and
-  -15.3 dB or lower at the 14 crossings (ss_hot_bcs).
-- The schematic has none of the 219 fF of wiring and dips at 2.32 GHz at tt (S11 at most -13.6 dB,
-  ss_cold). The match is tuned on the extraction, so a redrawn layout whose g carries much less than
-  21 fF, or an out node much lighter, moves the dip back up: the redrawn lna_rf must be checked.
+- Spread (extracted): the dip runs from 2.36 GHz (ss_cold, wcs capacitors) to 2.60 GHz (ff_hot_low,
+  bcs capacitors) and sits at 2.47 GHz at tt; in-band S11 stays at -16.2 dB or lower at the five
+  corners and -16.0 dB or lower at the 19 corners and crossings (ss_hot_bcs, doc/crossings.md).
+- The schematic has none of the wiring (211 fF on the redrawn layout) and dips at 2.32 GHz at tt.
+  The match is tuned on the extraction, so a redrawn layout whose g carries much less than 21 fF, or
+  an out node much lighter, moves the dip back up.
 
 ### Eq. 3.44
 
@@ -179,28 +180,23 @@ about 4 dB of the class-A follower's loss (21.6 dB in place of 17.5 dB at 306 uA
 then swings more and compresses more (-0.20 dB in all, -0.09 dB of it at the core output); with Cin cut
 to 96 fF it still gives 20.3 dB and -0.26 dB at 259 uA. It only helps together with a lower core gain.
 
-## Expected figures
+## Figures of the redrawn lna_rf
 
-Scratch-extracted: signoff sim of build/m/scratch.toml (the configuration with lna_rf's extracted
-netlist replaced by the folded extraction of commit 5dfc177 with the new device and capacitor sizes
-edited in and its wiring capacitors kept), benches ac, noise and sparam, --samples 0, 2026-12-24.
-RF bound: the same with rfmode=1 on every MOS of that netlist, the shorted dummies too. Schematic:
-`signoff sim signoff/mekra.toml ac noise sparam --corner ... --schematic --samples 0`.
+Extracted: the CI run of 2026-12-24 at commit e1bde6e (`signoff run signoff/mekra.toml`). RF bound:
+`make rfbound` at the same commit (doc/rf_bound.md), rfmode=1 on every MOS of lna_rf as drawn.
 
-| corner | gain dB, rfmode 0 / 1 | NF dB, rfmode 0 / 1 | S11 dB, rfmode 0 / 1 | S11 dip, rfmode 0 | schematic gain / NF / S11 |
-|---|---|---|---|---|---|
-| tt | 16.53 / 15.16 | 2.86 / 3.61 | -27.3 / -23.1 | 2.455 GHz | 17.24 / 2.80 / -17.1 |
-| ss_hot | 15.81 / 14.47 | 3.45 / 4.26 | -21.4 / -24.2 | 2.399 GHz | 16.67 / 3.36 / -15.6 |
-| ss_cold | 17.00 / 15.68 | 2.39 / 3.03 | -18.8 / -21.5 | 2.358 GHz | 17.59 / 2.34 / -13.6 |
-| ff_cold | 16.96 / 15.56 | 2.46 / 3.15 | -18.8 / -17.1 | 2.541 GHz | 17.57 / 2.43 / -18.1 |
-| ff_hot_low | 15.31 / 13.91 | 3.55 / 4.44 | -16.8 / -15.4 | 2.600 GHz | 16.17 / 3.49 / -23.8 |
+| corner | gain dB, rfmode 0 / 1 | NF dB, rfmode 0 / 1 | S11 dB, rfmode 0 / 1 | S11 dip, rfmode 0 |
+|---|---|---|---|---|
+| tt | 16.29 / 14.96 | 2.93 / 3.67 | -26.6 / -22.9 | 2.47 GHz |
+| ss_hot | 15.61 / 14.31 | 3.52 / 4.32 | -20.7 / -22.9 | 2.41 GHz |
+| ss_cold | 16.79 / 15.50 | 2.44 / 3.07 | -19.0 / -21.6 | 2.36 GHz |
+| ff_cold | 16.66 / 15.32 | 2.52 / 3.21 | -18.8 / -17.2 | 2.54 GHz |
+| ff_hot_low | 15.03 / 13.68 | 3.64 / 4.52 | -16.2 / -15.2 | 2.60 GHz |
 
 Gain is the lowest in 2.4 to 2.5 GHz into the mixer model, NF at 2.45 GHz, S11 the highest in band.
-The 14 crossings of crossings/mekra.toml (scratch-extracted, rfmode 0) give gain at least 14.47 dB
-(ss_hot_bcs), NF at most 4.25 dB (ff_hot_wcs) and S11 at most -15.3 dB (ss_hot_bcs); under the RF
-bound the four worst of them give gain at least 14.45 dB and NF at most 4.26 dB. Start-up settles in
-0.33 us at most and the bias loop keeps 82 deg at ff_cold (scratch-extracted, five corners); the
-core takes 0.84 mA, 1.02 mW of 1.71 mW at tt.
+The 19 corners and crossings of doc/crossings.md give gain at least 15.03 dB, NF at most 3.64 dB and
+S11 at most -16.0 dB. Start-up settles in 0.33 us at most and the bias loop keeps 81.7 deg at
+ff_cold; the core takes 0.84 mA, 1.00 mW of 1.70 mW at tt.
 
-The largest noise shares at tt (scratch-extracted) are the source 52%, Mp 16%, Mn 9%, Lg's loss 9%,
-Mf 5% and Ms 3%.
+The largest noise shares at tt (extracted) are the source 51%, Mp 16%, Mn 9%, Lg's loss 9%,
+Mf 6% and Ms 3%.

@@ -69,21 +69,21 @@ command is taken.
 
 | step | taps | bench hold | TDO high after | TLINE last off its reading by 10 uV, tt / ss_hot / ff_cold |
 |---|---|---|---|---|
-| warm-up | x shunted, detector on | 9 TCK, 648 ns | 8 TCK | 490 / 538 / 436 ns after START is taken |
-| baseline | x shunted | 7 TCK, 504 ns | 6 TCK | 60 / 60 / 60 ns, the tone's onset |
-| input | tsw_in on | 7 TCK, 504 ns | 6 TCK | 280 / 322 / 262 ns |
-| output | tsw_out on | 7 TCK, 504 ns | 6 TCK | 486 / 376 / 498 ns |
+| warm-up | x shunted, detector on | 9 TCK, 648 ns | 8 TCK | 540 / 600 / 478 ns after START is taken |
+| baseline | x shunted | 7 TCK, 504 ns | 6 TCK | 64 / 54 / 66 ns, the tone's onset |
+| input | tsw_in on | 7 TCK, 504 ns | 6 TCK | 302 / 344 / 282 ns |
+| output | tsw_out on | 7 TCK, 504 ns | 6 TCK | 496 / 396 / 490 ns |
 
-The last column comes from the curve run's TLINE record (2 ns steps), against the bench's reading of
+The last column comes from the TLINE record of the CI run of 2026-12-24 at commit e1bde6e (2 ns
+steps), against the bench's reading of
 the same step; it is measured from the command that begins the step. The baseline settles during
 the warm-up, so the warm-up is held until TLINE is within 10 uV of it.
 
-Over the five corners of the CI run, no reading moved by more than 17.6 uV inside its 60 ns window
-(input reading at ss_cold, 0.5% of its 3.26 mV step); the bench drops the estimate when a reading
-drifts by more than 2% of the input step. Scratch runs of the tap steps without a tone settled to
-1.2 uV within 440 ns at ss_cold, with a tail time constant of about 42 ns (extracted lna_rf,
-2026-12-24). We set the tester's wait at 1 us after each command is taken, more than 20 of those
-time constants, and let the meter integrate after it.
+Over the five corners of the CI run of 2026-12-24 at commit e1bde6e, no reading moved by more than
+37.9 uV inside its 60 ns window (input reading at ss_cold, 1.2% of its 3.11 mV step); the bench drops
+the estimate when a reading drifts by more than 2% of the input step. The model bench fits TLINE's
+time constant at 44 ns at ss_cold in the same run. We set the tester's wait at 1 us after each
+command is taken, more than 20 of those time constants, and let the meter integrate after it.
 
 ## Estimate and checks
 
@@ -103,27 +103,27 @@ no gain number.
 | tone too strong | input step over 31.5 mV, the 0.5 V ceiling divided by the power ratio of 12 dB | 1 |
 
 The checks run in the order of the table. TLINE cannot rise above VDD, so a part whose baseline sits
-within 0.5 V of VDD (782 mV at 1.2 V in the CI run's sample 3) can never show an output step over
+within 0.5 V of VDD (883 mV at 1.2 V in the CI run's sample 3) can never show an output step over
 0.5 V. The input step's ceiling catches a strong tone there: with 12 dB or more, an input step over
 31.5 mV means an output step over 0.5 V.
 
 The floor and the ceilings hold a margin over what a good part reads at -30 dBm. In the CI run the
-input step is 1.37 mV at least (ff_hot_low) and 2.60 mV at least across the samples, and the output
-step 143 mV at most (ff_cold). At the crossings where the detector reads least and most, the steps
-are 1.24 mV, and 5.78 mV and 245 mV (doc/crossings.md).
+input step is 1.17 mV at least (ff_hot_low) and 2.13 mV at least across the samples, and the output
+step 146 mV at most (ff_cold). At the crossings where the detector reads least and most, the steps
+are 1.08 mV, and 5.46 mV and 251 mV (doc/crossings.md).
 
 ## Limits
 
 The specification's self-test row holds the estimate within 1.5 dB of the AC voltage gain from RFIN
 to RFOUT, untrimmed, at every corner and across a fixed-seed mismatch run.
 
-| run (CI run) | estimate | AC gain RFIN to RFOUT | error |
+| run (CI run of 2026-12-24, commit e1bde6e) | estimate | AC gain RFIN to RFOUT | error |
 |---|---|---|---|
-| tt | 15.27 dB | 15.83 dB | 0.56 dB |
-| five corners | 13.59 to 16.08 dB | 14.17 to 16.70 dB | 0.46 to 0.62 dB |
-| ten samples at tt | 13.97 to 16.02 dB | 14.72 to 16.60 dB | 0.53 to 0.84 dB |
+| tt | 15.97 dB | 16.58 dB | 0.60 dB |
+| five corners | 14.48 to 16.54 dB | 15.08 to 17.16 dB | 0.47 to 0.67 dB |
+| ten samples at tt | 14.81 to 16.29 dB | 15.62 to 17.12 dB | 0.56 to 1.05 dB |
 
-The estimate reads 0.46 to 0.84 dB under the AC gain in every run. A part passes the self-test when
+The estimate reads 0.47 to 1.05 dB under the AC gain in every run. A part passes the self-test when
 the procedure gives an estimate and the estimate lies inside the window that the runs support: the
-AC gain over the corners and samples (14.17 to 16.70 dB) widened by the row's 1.5 dB, which is 12.7
-to 18.2 dB. The window is set again from each new CI run.
+AC gain over the corners and samples (15.08 to 17.16 dB) widened by the row's 1.5 dB, which is 13.6
+to 18.7 dB. The window is set again from each new CI run.

@@ -75,32 +75,35 @@ IIP3, and 2 us of output noise alone for the NF. model.gain_error_db compares th
 with a whole-circuit AC run of mekra in mission mode (benches/model_mekra.sp), which the fit does
 not use. A run takes about 80 s.
 
-Figures of the model bench runs of 2026-12-24 at the five corners (lna_rf extracted and folded,
-the rest schematic):
+Figures of the model bench in the CI run of 2026-12-24 at commit e1bde6e, at the five corners
+(lna_rf extracted and folded, the rest schematic):
 
 | corner | gain error | model gain | whole circuit | IIP3, model | IIP3, lna_rf at -40 dBm | NF, model | NF, .noise | a1 | a2 | a3 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.001 dB | 16.73 dB | 16.73 dB | -10.1 dBm | -10.0 dBm | 2.70 dB | 2.90 dB | 6.86 | 36.4 | -914 |
-| ss_hot | 0.017 dB | 16.11 dB | 16.13 dB | -11.2 dBm | -11.1 dBm | 3.45 dB | 3.41 dB | 6.41 | 36.2 | -1087 |
-| ss_cold | 0.008 dB | 17.28 dB | 17.29 dB | -9.8 dBm | -9.7 dBm | 2.27 dB | 2.37 dB | 7.32 | 32.1 | -896 |
-| ff_cold | 0.003 dB | 17.07 dB | 17.07 dB | -9.8 dBm | -9.6 dBm | 2.46 dB | 2.54 dB | 7.14 | 37.7 | -866 |
-| ff_hot_low | 0.012 dB | 15.42 dB | 15.43 dB | -14.3 dBm | -14.0 dBm | 3.56 dB | 3.66 dB | 5.91 | 46.3 | -1945 |
+| tt | 0.000 dB | 16.52 dB | 16.52 dB | -9.9 dBm | -9.8 dBm | 2.88 dB | 2.92 dB | 6.70 | 34.8 | -849 |
+| ss_hot | 0.017 dB | 15.86 dB | 15.88 dB | -11.0 dBm | -10.9 dBm | 3.53 dB | 3.52 dB | 6.22 | 34.2 | -1001 |
+| ss_cold | 0.006 dB | 17.04 dB | 17.05 dB | -9.5 dBm | -9.5 dBm | 2.33 dB | 2.44 dB | 7.12 | 30.4 | -831 |
+| ff_cold | 0.007 dB | 16.86 dB | 16.87 dB | -9.5 dBm | -9.4 dBm | 2.48 dB | 2.52 dB | 6.98 | 36.2 | -803 |
+| ff_hot_low | 0.015 dB | 15.22 dB | 15.24 dB | -14.0 dBm | -13.7 dBm | 3.47 dB | 3.63 dB | 5.78 | 44.3 | -1800 |
 
 The model's IIP3 comes from its own two tones at -30 dBm each; lna_rf's from the fit's two-tone
 run at -40 dBm each. The model's NF scatters by about 0.1 dB (one sigma) about the fitted one, from the 2000 blocks
-of noise that it is read from. The off taps' load on both pins is 0.08 dB of gain at tt; before
+of noise that it is read from. In the model bench runs before the RF-path rework, the off taps' load on both pins was 0.08 dB of gain at tt; before
 the fit composed it from the taps' admittance, the model stood 0.05 to 0.10 dB above the whole
 circuit.
 
 | corner | detector gain | baseline | top of the DC transfer | law 10% short at | TLINE tau | detector tau | enable, 2% | supply, mission / detector |
 |---|---|---|---|---|---|---|---|---|
-| tt | 406 V/V^2 | 580 mV | 507 mV | 23.7 mV | 35.4 ns | 22.2 ns | 0.27 us | 1.41 / 0.30 mA |
-| ss_hot | 297 V/V^2 | 511 mV | 424 mV | 25.3 mV | 39.1 ns | 24.8 ns | 0.33 us | 1.34 / 0.24 mA |
-| ss_cold | 548 V/V^2 | 419 mV | 500 mV | 19.3 mV | 39.3 ns | 24.9 ns | 0.32 us | 1.55 / 0.20 mA |
-| ff_cold | 528 V/V^2 | 631 mV | 595 mV | 22.8 mV | 31.8 ns | 19.7 ns | 0.22 us | 1.44 / 0.36 mA |
-| ff_hot_low | 254 V/V^2 | 562 mV | 398 mV | 26.6 mV | 32.0 ns | 20.8 ns | 0.23 us | 1.20 / 0.32 mA |
+| tt | 449 V/V^2 | 668 mV | 436 mV | 20.7 mV | 39.6 ns | 23.8 ns | 0.27 us | 1.41 / 0.29 mA |
+| ss_hot | 331 V/V^2 | 590 mV | 368 mV | 21.9 mV | 43.9 ns | 26.5 ns | 0.33 us | 1.35 / 0.24 mA |
+| ss_cold | 618 V/V^2 | 484 mV | 464 mV | 17.9 mV | 44.4 ns | 26.8 ns | 0.33 us | 1.57 / 0.20 mA |
+| ff_cold | 584 V/V^2 | 725 mV | 515 mV | 20.1 mV | 35.5 ns | 21.2 ns | 0.22 us | 1.43 / 0.35 mA |
+| ff_hot_low | 278 V/V^2 | 648 mV | 330 mV | 21.7 mV | 35.6 ns | 22.1 ns | 0.23 us | 1.19 / 0.31 mA |
 
 ## Records
+
+The two records below were run before the RF-path rework (the 1 um core fingers and the earlier
+match, model bench runs of 2026-12-24) and have not been rerun on the present circuit.
 
 `make linearity` (outside CI, about 5 minutes) sweeps the model and lna_rf with one tone from
 -40 to -4 dBm and the model with two tones, into build/linearity/. At tt the model's P1dB is
