@@ -46,6 +46,8 @@ layout:
 # EXTRACTION: Magic's netlist (one device per finger, -D folded= leaves the project's out), its
 # fingers folded back with each device's gate resistance from the drawn poly of the GDS, then
 # signoff's match of the folded netlist against the schematic
+# crossings, rfbound and model_params each run it first: start them one at a time, because
+# signoff refuses a second extraction in its folder while one is running.
 extract: build/cells/lna_rf.spice
 	signoff extract signoff/lna_rf.toml lna_rf -D folded= --to build/extracted/magic
 	$(PYTHON) layout/fold_fingers.py build/extracted/magic/lna_rf.spice build/extracted/lna_rf_folded.spice \

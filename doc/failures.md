@@ -272,7 +272,8 @@ the AC gain at ff_cold (R1). doc/sizing.md, Follower, has the runs and the arith
   rose from 0.81 to 0.94 dB.
 - **The centred match cost IIP3 0.07 to 0.20 dB.** The redrawn core gained 0.14 to 0.22 dB, and the
   model's IIP3 fell with it: -10.28 dBm at tt against -10.1, -14.50 against -14.3 at ff_hot_low
-  (model bench, extracted lna_rf). The output swing sets the third-order term, so IIP3 follows the
+  (`signoff sim signoff/mekra.toml model` at the five corners, extracted lna_rf, 2026-12-24; RL
+  trials on copies of the extraction and schematic with RL's length edited). The output swing sets the third-order term, so IIP3 follows the
   gain. RL went from 2.7 to 1.6 kohm (rppd l 20 to 12 um), which gives 0.4 dB back: -9.91 dBm at tt,
   -14.01 at ff_hot_low, and every CI corner at or above its figure before the rework.
 - **The larger read load raised the mismatch draws' worst self-test error from 0.84 to 1.05 dB.**

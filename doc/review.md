@@ -22,7 +22,7 @@ same circuit.
 | R10 self-test row not judged off typical; CI time | selftest and selftest_mismatch as two rows; CI under 30 min | locked rows; CI time | met: two rows each; CI took 14.1 min on 8 cores at commit e1bde6e (clean clone, empty HOME), 18.6 to 25.1 min in earlier landings, with a system run of 5.1 to 6.0 min (pending: system_run_time, out of reach of the plan's 4 min) |
 | R11 EA input range at VDD/2 on slow cold silicon | loop holds the replica at VDD/2 at ss_cold | biasloop and startup at ss_cold | met: 98.3 deg, start-up 0.33 us at ss_cold |
 | R12 a run with the tone missing or too strong gives a number | the tester procedure rejects it with its reason and gives no gain | tester/procedure.py with tests/test_tester.py (known answer, tone missing, output step over 0.5 V, input step over 31.5 mV, steps below the baseline, gain under 0 dB, garbled, missing and repeated readings); seqbench runs the procedure on the model with no tone and with the tone 20 dB too strong | met: the procedure's tests pass; in the CI run, seqbench's nominal run passed with a 15.99 dB estimate (0.53 dB from the model's 16.52 dB pin-to-pin gain), the run with no tone failed for a missing tone, and the run 20 dB too strong failed for too strong a tone (its output step, 414 mV, stays under the 0.5 V ceiling; its 217 mV input step is over the 31.5 mV input-step ceiling) |
-| R13 input step under the 1 mV floor when hot | input step at least 1 mV at every corner and crossing, output step at most 0.5 V, self-test rows hold | system bench at the five corners, ten samples and the crossings ss_hot_bcs and ss_cold_high | met: lna_det cancels 5/6 of its square-law device's DC current with a matched branch and reads through a 200x mirror into a 2.5 kohm load (2.1 kohm until the match was centred, which lowered the input step to 0.99 mV at ss_hot_bcs); steps as in R2; self-test error 0.47 to 0.67 dB over the corners, 0.56 to 1.05 dB across the samples, 0.90 dB at ss_cold_high |
+| R13 input step under the 1 mV floor when hot | input step at least 1 mV at every corner and crossing, output step at most 0.5 V, self-test rows hold | system bench at the five corners, ten samples and the crossings ss_hot_bcs and ss_cold_high | met: lna_det cancels 5/6 of its square-law device's DC current with a matched branch and reads through a 200x mirror into a 2.5 kohm load (2.1 kohm until the match was centred, which lowered the input step to 0.99 mV at ss_hot_bcs; system bench on a scratch copy of the extraction with the new sizes edited in); steps as in R2; self-test error 0.47 to 0.67 dB over the corners, 0.56 to 1.05 dB across the samples, 0.90 dB at ss_cold_high |
 | R14 test circuits' mission-mode current measured only where leakage is lowest | under 10 nA at every corner and crossing, every current counted | startup bench, testckt_na and its parts (det_na, tsw_na, shunt_na, drive_na, idet_line_na) at the five corners and 19 crossings | pending (testckt_drivers): lna_det, both tsw, the x shunt and the idet line draw at most 2.5 nA everywhere, after thick-oxide off devices in lna_det, tsw and the x shunt's NOR; the three kit buffers that drive det_en, sel_in and sel_out leak 14.4 nA at ff_hot_low and 17.7 nA at ff_hot_high, so the total is 16.0 and 20.2 nA there; the sequencer's own cells leak more (21 nA for one flip-flop at ff, 1.32 V, 85 C, scratch run) and no kit cell leaks less; the specification's no current needs the sequencer's supply switched off in mission mode, which is later work |
 | R15 system run too long for CI once extracted | shorter transient, simulated length printed, CI under 30 min | system bench, sim_length_us; CI time | partly met: 3.49 us simulated, reads held 7 TCK at 13.9 MHz; a system run takes 5.1 to 6.0 min with eight at once; CI 14.1 min (pending: system_run_time, out of reach of the plan's 4 min after four recorded attempts) |
 | R16 follower takes three times its power share | the datasheet states the split and its reason | startup bench, core_mw, follower_mw and bias_mw; doc/datasheet.md, Power | met: 1.00 / 0.59 / 0.10 mW (core / follower / bias) of 1.70 mW at tt, against the specification's 1.0 / 0.2 / 0.1 mW; the datasheet gives the follower's reason; the cut is R26 |
@@ -33,12 +33,12 @@ same circuit.
 | R21 fastest, hottest, highest-supply crossing missing | ff, 1.32 V, 85 C run, every test-circuit current counted, low-leakage gating | startup bench at ff_hot_high (doc/crossings.md) | run: 20.2 nA in all, of which the kit buffers 17.7 nA and lna_det 1.14 nA (the old detector's rail switch and idet line drew 133 nA there); the detector's rail switch is a thick-oxide PMOS; the buffers stay open under R14 |
 | R22 core current scatters by 15 % across mismatch | sigma of the core's and the follower's currents at most 6 %, bias at most 0.2 mW, guards kept | statistics run of fresh draws | coming with the yield work: the core current runs 0.64 to 1.04 mA over CI's ten samples |
 | R23 self-test error has less margin than CI's draws show | signed error's absolute mean plus three sigma at most 1.0 dB, sigma at most 0.2 dB | system bench over a statistics run | coming with the yield work: 0.56 to 1.05 dB over CI's ten samples; the worst sample has the highest detector baseline (883 mV, its output read 969 mV at 1.2 V) |
-| R24 drawn gate resistance not simulated; the kit's RF model a bound the design failed | each drawn MOS's gate resistance in the extraction; NF at most 5.0 dB and gain at least 12 dB at every CI corner under rfmode=1, as a goal | layout/fold_fingers.py (gate resistance from the GDS's poly and contacts, tests/test_fold_fingers.py); `make rfbound`, doc/rf_bound.md | met: the extraction carries 0.67 ohm on Mp, 1.14 ohm on Mn, 1.76 ohm on Mf and 2.28 ohm on Ms (typical sheet resistance at every corner, since signoff reads only numbers); with the core's fingers widened to 1.78 um (Mn) and 2.5 um (Mp) and contacted at both ends, the bound gives gain 13.68 to 15.50 dB and NF 3.07 to 4.52 dB over the five corners (12.75 dB and 5.13 dB before), and the drawn circuit 15.03 dB and 3.64 dB at worst |
-| R25 input match centred 200 MHz above the band | dip in 2.40 to 2.50 GHz at tt, S11 at most -12 dB in band at every corner and crossing | sparam bench at the five corners and 19 crossings | met: the dip sits at 2.47 GHz at tt (2.66 GHz before); S11 is -26.6 dB at tt, -16.2 dB at worst over the corners (ff_hot_low) and -16.0 dB over the crossings (ss_hot_bcs), after Lg 4.8 to 5.8 nH, Ls 3.4 to 2.8 nH and Ca up 10 %, tuned on the extraction |
-| R26 follower takes three times its power share | headroom check at the cold low-supply corners; class AB only with one drop; else class A cut to the tone's peak with R1 held; follower at most 0.35 mW; output tap at most 0.3 dB; IIP3 kept; quiescent current printed at every corner and crossing | startup bench at ss_cold, sf_cold_low and fs_cold_low (doc/sizing.md, Follower); scratch tone runs and the system bench at ff_cold; crossings report's follower columns | pending (follower_power): class AB does not fit (1.18 to 1.31 V of drops at 1.08 V cold); class A at 274 uA (0.33 mW) compressed the tone 0.25 dB at ff_cold and moved the output tap's gain by 0.41 dB, so the follower stays at 490 uA, 0.59 mW at tt (318 to 713 uA over the corners and crossings); the output tap moves the gain 0.20 to 0.28 dB over the CI corners; IIP3 -9.9 dBm at tt and -14.0 dBm at ff_hot_low, at or above the figures before the rework at every CI corner after RL went to 1.6 kohm |
+| R24 drawn gate resistance not simulated; the kit's RF model a bound the design failed | each drawn MOS's gate resistance in the extraction; NF at most 5.0 dB and gain at least 12 dB at every CI corner under rfmode=1, as a goal | layout/fold_fingers.py (gate resistance from the GDS's poly and contacts, tests/test_fold_fingers.py); `make rfbound`, doc/rf_bound.md | met: the extraction carries 0.67 ohm on Mp, 1.14 ohm on Mn, 1.76 ohm on Mf and 2.28 ohm on Ms (typical sheet resistance at every corner, since signoff reads only numbers); with the core's fingers widened to 1.78 um (Mn) and 2.5 um (Mp) and contacted at both ends, the bound gives gain 13.68 to 15.50 dB and NF 3.07 to 4.52 dB over the five corners (12.75 dB and 5.13 dB before, `make rfbound` on the earlier core at commit 75ff20b), and the drawn circuit 15.03 dB and 3.64 dB at worst |
+| R25 input match centred 200 MHz above the band | dip in 2.40 to 2.50 GHz at tt, S11 at most -12 dB in band at every corner and crossing | sparam bench at the five corners and 19 crossings | met: the dip sits at 2.47 GHz at tt (2.66 GHz on the earlier extraction); S11 is -26.6 dB at tt, -16.2 dB at worst over the corners (ff_hot_low) and -16.0 dB over the crossings (ss_hot_bcs), after Lg 4.8 to 5.8 nH, Ls 3.4 to 2.8 nH and Ca up 10 %, tuned on the extraction |
+| R26 follower takes three times its power share | headroom check at the cold low-supply corners; class AB only with one drop; else class A cut to the tone's peak with R1 held; follower at most 0.35 mW; output tap at most 0.3 dB; IIP3 kept; quiescent current printed at every corner and crossing | startup bench at ss_cold, sf_cold_low and fs_cold_low (doc/sizing.md, Follower); scratch tone runs and the system bench at ff_cold; crossings report's follower columns | pending (follower_power): class AB does not fit (1.18 to 1.31 V of drops at 1.08 V cold); class A at 274 uA (0.33 mW) compressed the tone 0.25 dB at ff_cold and moved the output tap's gain by 0.41 dB (schematic lna_rf at commit 5dfc177, system and ac benches; doc/sizing.md, Follower), so the follower stays at 490 uA, 0.59 mW at tt (318 to 713 uA over the corners and crossings); the output tap moves the gain 0.20 to 0.28 dB over the CI corners; IIP3 -9.9 dBm at tt and -14.0 dBm at ff_hot_low, at or above the figures before the rework at every CI corner after RL went to 1.6 kohm |
 | R27 sequencer and its buffers draw current in mission mode | zero test current by a switched sequencer supply | startup bench, testckt_na | pending (testckt_drivers), coming with the drawn macro |
 | R28 bias targets could not all hold; the suggested circuit broke the loop | a separate vbn diode sized for matching, 6 %, 0.2 mW | statistics run | coming with the yield work |
-| R29 complementary follower has no headroom cold | headroom check first, class AB only with one drop, class A fallback | startup bench's operating point at ss_cold, sf_cold_low, fs_cold_low | met: VGSn + VSGp is 1.31, 1.18 and 1.18 V there (doc/sizing.md, Follower), so the follower stays class A (R26) |
+| R29 complementary follower has no headroom cold | headroom check first, class AB only with one drop, class A fallback | startup bench's operating point at ss_cold, sf_cold_low, fs_cold_low | met: VGSn + VSGp is 1.31, 1.18 and 1.18 V there (startup bench's operating point, schematic lna_rf at commit 5dfc177; doc/sizing.md, Follower), so the follower stays class A (R26) |
 | R30 the RF-path rework would undo the yield work | RF path first, then yield and statistics on the final circuit | order of work | met: the RF path and lna_rf's redraw land first; the yield work follows on this circuit |
 | R31 statistics run did not fit the time | short benches while designing, one final pass of 50 and 40 draws | make montecarlo | coming with the yield work |
 | R32 self-test target could be met without cutting the spread | targets on the signed error | statistics run | coming with the yield work |
