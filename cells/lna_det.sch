@@ -40,12 +40,12 @@ C {lab_pin.sym} 120 -130 0 0 {name=l18 lab=vdet}
 C {lab_pin.sym} 80 -100 0 0 {name=l19 lab=idet}
 C {lab_pin.sym} 120 -100 0 0 {name=l20 lab=vdet}
 T {6 units: 7.5 uA into the bias stack} 160 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=M10 l=2u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=M10 l=0.35u w=14u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -70 0 0 {name=l21 lab=nd}
 C {lab_pin.sym} 520 -130 0 0 {name=l22 lab=vdet}
-C {lab_pin.sym} 480 -100 0 0 {name=l23 lab=idet}
+C {lab_pin.sym} 480 -100 0 0 {name=l23 lab=ng10}
 C {lab_pin.sym} 520 -100 0 0 {name=l24 lab=vdet}
-T {cancel, 5 units: 5/6 of M7's DC current leaves through here, so the read diode carries the rest (0.13 to 0.21 over the corners, 0.08 in the worst of 30 mismatch draws) and the read gain can rise} 560 -120 0 0 0.2 0.2 {}
+T {cancel, 14 read units: held at 7/8 of M7's current, sampled with M8 as one diode before the tone} 560 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M11 l=0.25u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 70 0 0 {name=l25 lab=nr}
 C {lab_pin.sym} 120 130 0 0 {name=l26 lab=nb}
@@ -78,26 +78,26 @@ C {lab_pin.sym} 720 280 0 0 {name=l42 lab=s7}
 C {lab_pin.sym} 680 250 0 0 {name=l43 lab=nr}
 C {lab_pin.sym} 720 250 0 0 {name=l44 lab=vss}
 T {cascode: M7 carries M6's current whatever the read diode's voltage} 760 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -250 0 0 {name=M8 l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -250 0 0 {name=M8 l=0.35u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -220 0 0 {name=l45 lab=nd}
 C {lab_pin.sym} 720 -280 0 0 {name=l46 lab=vdet}
 C {lab_pin.sym} 680 -250 0 0 {name=l47 lab=nd}
 C {lab_pin.sym} 720 -250 0 0 {name=l48 lab=vdet}
-T {read diode, small: 18 uS against 0.1 pF at nd, a 6 ns pole} 760 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -250 0 0 {name=M9 l=0.2u w=100u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {read diode, 2 units of 1u/0.35u: 1/8 of M7's current while sampled, the tone's current after} 760 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -250 0 0 {name=M9 l=0.35u w=200u ng=200 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -220 0 0 {name=l49 lab=tli}
 C {lab_pin.sym} 1120 -280 0 0 {name=l50 lab=vdet}
 C {lab_pin.sym} 1080 -250 0 0 {name=l51 lab=nd}
 C {lab_pin.sym} 1120 -250 0 0 {name=l52 lab=vdet}
-T {current gain 200: baseline 0.35 to 0.85 V over the corners} 1160 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 50 0 0 {name=R2 w=2u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {200 read units, current gain 100; matched to M8 and M10 as one array} 1160 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 50 0 0 {name=R2 w=2u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 20 0 0 {name=l53 lab=tli}
 C {lab_pin.sym} 1100 80 0 0 {name=l54 lab=vss}
-T {load 2.5 kohm: input step at least 1 mV at the hot, fast-resistor crossing} 1160 30 0 0 0.2 0.2 {}
+T {load 5 kohm: transimpedance 0.5 Mohm keeps the input step at least 1 mV at the hot, fast-resistor crossing} 1160 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 -100 0 0 {name=R3 w=2u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -130 0 0 {name=l55 lab=tli}
 C {lab_pin.sym} 1300 -70 0 0 {name=l56 lab=tline}
-T {filter 0.7 kohm: tau 28 ns into the meter's 10 pF} 1360 -120 0 0 0.2 0.2 {}
+T {filter 0.7 kohm: TLINE's tau 57 ns with R2 into the meter's 10 pF} 1360 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 400 500 0 0 {name=R4 w=0.5u l=7.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 470 0 0 {name=l57 lab=in}
 C {lab_pin.sym} 400 530 0 0 {name=l58 lab=vss}
@@ -136,3 +136,67 @@ C {lab_pin.sym} 850 780 0 0 {name=l78 lab=vss}
 C {capa.sym} 1000 750 0 0 {name=Cw_tline m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1000 720 0 0 {name=l79 lab=tline}
 C {lab_pin.sym} 1000 780 0 0 {name=l80 lab=vss}
+T {SAMPLED CANCEL} 1500 100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 250 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 220 0 0 {name=l81 lab=nd}
+C {lab_pin.sym} 1520 280 0 0 {name=l82 lab=ng10}
+C {lab_pin.sym} 1480 250 0 0 {name=l83 lab=hold}
+C {lab_pin.sym} 1520 250 0 0 {name=l84 lab=vdet}
+T {sample switch, small: closes M10 on nd until hold rises} 1560 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 250 0 0 {name=C3 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {lab_pin.sym} 1900 220 0 0 {name=l85 lab=vdet}
+C {lab_pin.sym} 1900 280 0 0 {name=l86 lab=ng10}
+T {hold 0.49 pF to M10's source, so a step of vdet does not move M10's current} 1960 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 450 0 0 {name=M13 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 420 0 0 {name=l87 lab=vdet}
+C {lab_pin.sym} 1520 480 0 0 {name=l88 lab=ramp}
+C {lab_pin.sym} 1480 450 0 0 {name=l89 lab=idet}
+C {lab_pin.sym} 1520 450 0 0 {name=l90 lab=vdet}
+T {one idet unit: 1.25 uA ramps the sample timer} 1560 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 450 0 0 {name=C2 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {lab_pin.sym} 1900 420 0 0 {name=l91 lab=ramp}
+C {lab_pin.sym} 1900 480 0 0 {name=l92 lab=vss}
+T {timer 0.94 pF: hold about 400 ns after DET_EN, once M7's current has settled and before the warm-up's 650 ns end} 1960 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 650 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 620 0 0 {name=l93 lab=ramp}
+C {lab_pin.sym} 1520 680 0 0 {name=l94 lab=vss}
+C {lab_pin.sym} 1480 650 0 0 {name=l95 lab=den_b}
+C {lab_pin.sym} 1520 650 0 0 {name=l96 lab=vss}
+T {timer reset, minimum: empties C2 while DET_EN is low} 1560 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 250 0 0 {name=M15 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 220 0 0 {name=l97 lab=vdet}
+C {lab_pin.sym} 2320 280 0 0 {name=l98 lab=ramp_b}
+C {lab_pin.sym} 2280 250 0 0 {name=l99 lab=ramp}
+C {lab_pin.sym} 2320 250 0 0 {name=l100 lab=vdet}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 400 0 0 {name=M16 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 370 0 0 {name=l101 lab=ramp_b}
+C {lab_pin.sym} 2320 430 0 0 {name=l102 lab=vss}
+C {lab_pin.sym} 2280 400 0 0 {name=l103 lab=ramp}
+C {lab_pin.sym} 2320 400 0 0 {name=l104 lab=vss}
+T {timer threshold, long: little current while the ramp crosses} 2360 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 550 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 520 0 0 {name=l105 lab=vdet}
+C {lab_pin.sym} 2320 580 0 0 {name=l106 lab=hold}
+C {lab_pin.sym} 2280 550 0 0 {name=l107 lab=ramp_b}
+C {lab_pin.sym} 2320 550 0 0 {name=l108 lab=vdet}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 700 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 670 0 0 {name=l109 lab=hold}
+C {lab_pin.sym} 2320 730 0 0 {name=l110 lab=vss}
+C {lab_pin.sym} 2280 700 0 0 {name=l111 lab=ramp_b}
+C {lab_pin.sym} 2320 700 0 0 {name=l112 lab=vss}
+T {hold driver, minimum: a sharp edge to M19} 2360 530 0 0 0.2 0.2 {}
+C {capa.sym} 1150 750 0 0 {name=Cw_ng10 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1150 720 0 0 {name=l113 lab=ng10}
+C {lab_pin.sym} 1150 780 0 0 {name=l114 lab=vss}
+C {capa.sym} 1300 750 0 0 {name=Cw_ramp m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1300 720 0 0 {name=l115 lab=ramp}
+C {lab_pin.sym} 1300 780 0 0 {name=l116 lab=vss}
+C {capa.sym} 1450 750 0 0 {name=Cw_hold m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1450 720 0 0 {name=l117 lab=hold}
+C {lab_pin.sym} 1450 780 0 0 {name=l118 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 850 0 0 {name=M20 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 820 0 0 {name=l119 lab=ng10}
+C {lab_pin.sym} 1520 880 0 0 {name=l120 lab=ng10}
+C {lab_pin.sym} 1480 850 0 0 {name=l121 lab=ramp_b}
+C {lab_pin.sym} 1520 850 0 0 {name=l122 lab=vdet}
+T {dummy, half of M19 on the opposite edge: takes back the charge that M19 leaves on ng10} 1560 830 0 0 0.2 0.2 {}
