@@ -40,12 +40,12 @@ C {lab_pin.sym} 120 -130 0 0 {name=l18 lab=vdet}
 C {lab_pin.sym} 80 -100 0 0 {name=l19 lab=idet}
 C {lab_pin.sym} 120 -100 0 0 {name=l20 lab=vdet}
 T {6 units: 7.5 uA into the bias stack} 160 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=M10 l=0.35u w=14u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=M10 l=0.35u w=11u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -70 0 0 {name=l21 lab=nd}
 C {lab_pin.sym} 520 -130 0 0 {name=l22 lab=vdet}
 C {lab_pin.sym} 480 -100 0 0 {name=l23 lab=ng10}
 C {lab_pin.sym} 520 -100 0 0 {name=l24 lab=vdet}
-T {cancel, 14 read units: held at 7/8 of M7's current, sampled with M8 as one diode before the tone} 560 -120 0 0 0.2 0.2 {}
+T {cancel, 11 read units: sampled with M8 as one diode, then held at 11/12 of M7's current; baseline about 0.3 V} 560 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M11 l=0.25u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 70 0 0 {name=l25 lab=nr}
 C {lab_pin.sym} 120 130 0 0 {name=l26 lab=nb}
@@ -78,26 +78,26 @@ C {lab_pin.sym} 720 280 0 0 {name=l42 lab=s7}
 C {lab_pin.sym} 680 250 0 0 {name=l43 lab=nr}
 C {lab_pin.sym} 720 250 0 0 {name=l44 lab=vss}
 T {cascode: M7 carries M6's current whatever the read diode's voltage} 760 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -250 0 0 {name=M8 l=0.35u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -250 0 0 {name=M8 l=0.35u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -220 0 0 {name=l45 lab=nd}
 C {lab_pin.sym} 720 -280 0 0 {name=l46 lab=vdet}
 C {lab_pin.sym} 680 -250 0 0 {name=l47 lab=nd}
 C {lab_pin.sym} 720 -250 0 0 {name=l48 lab=vdet}
-T {read diode, 2 units of 1u/0.35u: 1/8 of M7's current while sampled, the tone's current after} 760 -270 0 0 0.2 0.2 {}
+T {read diode, one unit of 1u/0.35u: 1/12 of M7's current while sampled, and the tone's current after} 760 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -250 0 0 {name=M9 l=0.35u w=200u ng=200 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -220 0 0 {name=l49 lab=tli}
+C {lab_pin.sym} 1120 -220 0 0 {name=l49 lab=n9}
 C {lab_pin.sym} 1120 -280 0 0 {name=l50 lab=vdet}
 C {lab_pin.sym} 1080 -250 0 0 {name=l51 lab=nd}
 C {lab_pin.sym} 1120 -250 0 0 {name=l52 lab=vdet}
-T {200 read units, current gain 100; matched to M8 and M10 as one array} 1160 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 50 0 0 {name=R2 w=2u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {200 read units, current gain 200; one array with M8 and M10, so the baseline is 200/12 of M7's current whatever their thresholds} 1160 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 50 0 0 {name=R2 w=2u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 20 0 0 {name=l53 lab=tli}
 C {lab_pin.sym} 1100 80 0 0 {name=l54 lab=vss}
-T {load 5 kohm: transimpedance 0.5 Mohm keeps the input step at least 1 mV at the hot, fast-resistor crossing} 1160 30 0 0 0.2 0.2 {}
+T {load 2.5 kohm: transimpedance about 0.43 Mohm with the cascode; input step at least 1 mV at the hot, fast-resistor crossing} 1160 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 -100 0 0 {name=R3 w=2u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -130 0 0 {name=l55 lab=tli}
 C {lab_pin.sym} 1300 -70 0 0 {name=l56 lab=tline}
-T {filter 0.7 kohm: TLINE's tau 57 ns with R2 into the meter's 10 pF} 1360 -120 0 0 0.2 0.2 {}
+T {filter 0.7 kohm: tau 32 ns with R2 into the meter's 10 pF} 1360 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 400 500 0 0 {name=R4 w=0.5u l=7.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 470 0 0 {name=l57 lab=in}
 C {lab_pin.sym} 400 530 0 0 {name=l58 lab=vss}
@@ -147,16 +147,14 @@ C {sg13g2_pr/cap_cmim.sym} 1900 250 0 0 {name=C3 model=cap_cmim w=18u l=18u m=1 
 C {lab_pin.sym} 1900 220 0 0 {name=l85 lab=vdet}
 C {lab_pin.sym} 1900 280 0 0 {name=l86 lab=ng10}
 T {hold 0.49 pF to M10's source, so a step of vdet does not move M10's current} 1960 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 450 0 0 {name=M13 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 420 0 0 {name=l87 lab=vdet}
-C {lab_pin.sym} 1520 480 0 0 {name=l88 lab=ramp}
-C {lab_pin.sym} 1480 450 0 0 {name=l89 lab=idet}
-C {lab_pin.sym} 1520 450 0 0 {name=l90 lab=vdet}
-T {one idet unit: 1.25 uA ramps the sample timer} 1560 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1500 450 0 0 {name=R5 w=0.5u l=257u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 420 0 0 {name=l87 lab=vdet}
+C {lab_pin.sym} 1500 480 0 0 {name=l88 lab=ramp}
+T {timer 0.7 Mohm: a resistor, since a mirror of idet in triode couples the ramp into M7's current} 1560 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 450 0 0 {name=C2 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 420 0 0 {name=l91 lab=ramp}
 C {lab_pin.sym} 1900 480 0 0 {name=l92 lab=vss}
-T {timer 0.94 pF: hold about 400 ns after DET_EN, once M7's current has settled and before the warm-up's 650 ns end} 1960 430 0 0 0.2 0.2 {}
+T {timer 0.94 pF: hold about 450 ns after DET_EN, once M7's current has settled; TLINE then settles for 700 ns before the baseline read} 1960 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 650 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 620 0 0 {name=l93 lab=ramp}
 C {lab_pin.sym} 1520 680 0 0 {name=l94 lab=vss}
@@ -200,3 +198,28 @@ C {lab_pin.sym} 1520 880 0 0 {name=l120 lab=ng10}
 C {lab_pin.sym} 1480 850 0 0 {name=l121 lab=ramp_b}
 C {lab_pin.sym} 1520 850 0 0 {name=l122 lab=vdet}
 T {dummy, half of M19 on the opposite edge: takes back the charge that M19 leaves on ng10} 1560 830 0 0 0.2 0.2 {}
+T {READ CASCODE} 2700 100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 250 0 0 {name=M21 l=0.35u w=200u ng=200 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 220 0 0 {name=l123 lab=n9}
+C {lab_pin.sym} 2720 280 0 0 {name=l124 lab=tli}
+C {lab_pin.sym} 2680 250 0 0 {name=l125 lab=vc}
+C {lab_pin.sym} 2720 250 0 0 {name=l126 lab=vdet}
+T {cascode as M9, weak inversion: M9's drain stays put, so the read gain holds flat up to about VDD - 0.3 V} 2760 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 450 0 0 {name=M22 l=2u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 420 0 0 {name=l127 lab=vdet}
+C {lab_pin.sym} 2720 480 0 0 {name=l128 lab=vc}
+C {lab_pin.sym} 2680 450 0 0 {name=l129 lab=vc}
+C {lab_pin.sym} 2720 450 0 0 {name=l130 lab=vdet}
+T {cascode bias diode, 0.7u/2u in strong inversion: M9 keeps about 0.15 V; read gain flat within 0.5% from 0.39 to 0.67 V at tt (swept against 0.5u/2u, 0.5u/3u, 1u/1u)} 2760 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 650 0 0 {name=M23 l=0.35u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 620 0 0 {name=l131 lab=vc}
+C {lab_pin.sym} 2720 680 0 0 {name=l132 lab=vss}
+C {lab_pin.sym} 2680 650 0 0 {name=l133 lab=nb}
+C {lab_pin.sym} 2720 650 0 0 {name=l134 lab=vss}
+T {a quarter of M6: 1.9 uA into M22} 2760 630 0 0 0.2 0.2 {}
+C {capa.sym} 1600 750 0 0 {name=Cw_vc m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1600 720 0 0 {name=l135 lab=vc}
+C {lab_pin.sym} 1600 780 0 0 {name=l136 lab=vss}
+C {capa.sym} 1750 750 0 0 {name=Cw_n9 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1750 720 0 0 {name=l137 lab=n9}
+C {lab_pin.sym} 1750 780 0 0 {name=l138 lab=vss}
