@@ -312,6 +312,56 @@ def reads_settled(input_step, drifts, share=0.02):
             raise FigureError(f"selftest: {name} {drift:g} is over {100 * share:g}% of the input step, TLINE still settling")
 
 
+# READ-CHAIN HEADROOM
+
+COMPRESSION_DB = 0.1
+
+
+def read_chain_compression(time, tline, t1, t2, iref_lo, iref_hi, settle=150e-9, reference=200e-9,
+                           window=50e-9, stride=10e-9):
+    """TLINE level (V) where the read chain's incremental gain has fallen 0.1 dB under its low-level value.
+
+    IREF ramps linearly from iref_lo at t1 to iref_hi at t2, and TLINE follows it through idet and
+    the read current. The gain is the slope of a straight-line fit of TLINE against IREF in windows
+    of `window`, every `stride`; the low-level gain is the median of the windows that lie within
+    `reference` after the first `settle` of the ramp. The level is interpolated between the last
+    window at or over the threshold and the first one under it. A sweep that never compresses, or
+    whose low-level gain is not positive, is undecided and raises.
+    """
+    if not t2 > t1 or not iref_hi > iref_lo:
+        raise FigureError("headroom: the sweep's times or currents are not increasing")
+    points = [(t, v) for t, v in zip(time, tline) if t1 <= t <= t2]
+    if len(points) < 2 or points[-1][0] - points[0][0] < 0.9 * (t2 - t1):
+        raise FigureError("headroom: TLINE record does not cover the sweep")
+    rate = (iref_hi - iref_lo) / (t2 - t1)
+    windows = []
+    start = t1 + settle
+    while start + window <= t2 + 1e-15:
+        chunk = [(t, v) for t, v in points if start <= t <= start + window]
+        if len(chunk) < 5:
+            raise FigureError(f"headroom: too few TLINE points in the window at {start:g} s")
+        n = len(chunk)
+        mt = sum(t for t, _ in chunk) / n
+        mv = sum(v for _, v in chunk) / n
+        den = sum((t - mt) ** 2 for t, _ in chunk)
+        slope = sum((t - mt) * (v - mv) for t, v in chunk) / den / rate
+        windows.append((start + window / 2, mv, slope))
+        start += stride
+    ref = sorted(s for c, _, s in windows if c - window / 2 + window <= t1 + settle + reference)
+    if not ref:
+        raise FigureError("headroom: no window in the low-level span")
+    low_gain = ref[len(ref) // 2]
+    if not low_gain > 0:
+        raise FigureError(f"headroom: low-level read gain {low_gain:g} V/A is not positive")
+    threshold = low_gain * 10 ** (-COMPRESSION_DB / 20)
+    for (ca, va, sa), (cb, vb, sb) in zip(windows, windows[1:]):
+        if ca <= t1 + settle + reference:
+            continue
+        if sa >= threshold > sb:
+            return va + (vb - va) * (sa - threshold) / (sa - sb), low_gain
+    raise FigureError("headroom: the read gain never fell 0.1 dB within the sweep; sweep wider")
+
+
 # BENCHES
 
 def run_dir():
@@ -418,6 +468,7 @@ def bench_system(folder):
     # The gain stands on its own: a reading that gives no estimate leaves only the self-test
     # figures out, so their rows fail as not measured.
     mv = [need(log, name, "run.log") for name in ("vbase_mv", "vin_mv", "vout_mv")]
+    figures.update(readchain_figures(folder, log, mv[2]))
     drifts = {name: need(log, name, "run.log") * 1e-3 for name in ("base_drift_uv", "in_drift_uv", "out_drift_uv")}
     try:
         reads_settled(mv[1] - mv[0], drifts)
@@ -425,8 +476,19 @@ def bench_system(folder):
     except FigureError as error:
         print(f"figures.py system: {error}; no self-test estimate", file=sys.stderr)
         return figures
-    figures["selftest_error_db"] = abs(figures["estimate_db"] - figures["ref_gain_rf_db"])
+    figures["selftest_signed_db"] = figures["estimate_db"] - figures["ref_gain_rf_db"]
+    figures["selftest_error_db"] = abs(figures["selftest_signed_db"])
     return figures
+
+
+def readchain_figures(folder, log, vout_mv):
+    """Compression level and headroom of the read chain from the IREF sweep at the run's end."""
+    columns = read_wrdata(os.path.join(folder, "tline.dat"))
+    tline = pick(columns, "tline", "tline.dat")
+    sweep = [need(log, name, "run.log") for name in ("sweep_t1", "sweep_t2", "sweep_iref_lo_ua", "sweep_iref_hi_ua")]
+    level, gain = read_chain_compression(columns["scale"], tline, sweep[0], sweep[1], sweep[2] * 1e-6, sweep[3] * 1e-6)
+    return {"readchain_top_mv": 1e3 * level, "readchain_sweep_gain_kohm": gain * 1e-3,
+            "readchain_headroom_mv": 1e3 * level - vout_mv}
 
 
 BENCHES = {

@@ -20,6 +20,18 @@ Mekra whole circuit with its sequencer: enable, self-test command sequence, tone
 .param cmd_input = {cmd_base + 7}
 .param cmd_output = {cmd_input + hold_cycles}
 .param run_end = {(cmd_output + hold_cycles + 0.5)*tck}
+* Read-chain headroom: after the output read the tone goes off and IREF, which idet and so the
+* read current follow, steps 5% down and ramps 30% up, so TLINE sweeps from under the baseline
+* past the read chain's compression through the pins alone. A tone step of its own would cost
+* about 10 ps steps for each level; the ramp runs on the 0.5 ns steps of a toneless run (about
+* 10% more run time). 2 us keeps TLINE's lag (tau under 40 ns) under 30 mV at 0.6 V/us.
+.param sweep_wait = 300n
+.param sweep_ramp = 2u
+.param iref_nom = 10u
+.param iref_lo = 9.5u
+.param iref_hi = 13u
+.param sweep_t1 = {run_end + sweep_wait}
+.param sweep_t2 = {sweep_t1 + sweep_ramp}
 * Reads and tone windows: 60 ns (147 periods of 2.45 GHz) ending 2 ns before each step's end.
 * The reference tone comes on 40 ns before its window (the tone gain settles to 0.005 dB within
 * 25 ns). The test tone comes on with the baseline step: it moves TLINE by about 5 uV through the
@@ -32,6 +44,10 @@ Mekra whole circuit with its sequencer: enable, self-test command sequence, tone
 .param ref_end = {(cmd_start - 3)*tck}
 .csparam tck_cs = {tck}
 .csparam run_end_cs = {run_end}
+.csparam sweep_t1_cs = {sweep_t1}
+.csparam sweep_t2_cs = {sweep_t2}
+.csparam iref_lo_cs = {iref_lo}
+.csparam iref_hi_cs = {iref_hi}
 .csparam ref_end_cs = {ref_end}
 .csparam read_end_base_cs = {read_end_base}
 .csparam read_end_input_cs = {read_end_input}
@@ -46,7 +62,7 @@ xdut rfin rfout tline iref en det_en sel_in sel_out vdd 0 mekra
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
-iref vdd iref 10u
+iref vdd iref pwl(0 {iref_nom} {run_end} {iref_nom} {run_end + 1n} {iref_lo} {sweep_t1} {iref_lo} {sweep_t2} {iref_hi})
 rref vdd iref 10Meg
 
 * ENABLE
@@ -96,7 +112,8 @@ xbselout sel_out selout_a vdd 0 sg13g2_buf_1
 * d_cosim's simulator can't be run a second time in one ngspice process, so the reference can't
 * come from an .ac analysis after the transient.
 venv env 0 pwl(0 0 {ref_end - window - lead} 0 {ref_end - window - lead + 0.1n} 2m {ref_end} 2m
-+ {ref_end + 0.1n} 0 {(cmd_base + 0.5)*tck} 0 {(cmd_base + 0.5)*tck + 0.1n} 20m)
++ {ref_end + 0.1n} 0 {(cmd_base + 0.5)*tck} 0 {(cmd_base + 0.5)*tck + 0.1n} 20m {run_end} 20m
++ {run_end + 0.1n} 0)
 bemf emf 0 v = v(env)*sin(2*pi*2.45e9*time)
 rs emf rfin 50 temp=16.85
 cmix rfout 0 150f
@@ -113,10 +130,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-let sim_length_us = 1e6*run_end_cs
+let sim_length_us = 1e6*sweep_t2_cs
 echo sim_length_us = $&sim_length_us
 * Steps without the tone may grow to 0.5 ns; TLINE moves on tens of nanoseconds.
-tran 0.1n $&run_end_cs 0 0.5n
+tran 0.1n $&sweep_t2_cs 0 0.5n
 
 * WINDOWS
 let tone_f0 = 2.45e9
@@ -279,6 +296,17 @@ let rfin_window = v(rfin)[first,last]
 let emf_window = v(emf)[first,last]
 setscale time_window
 wrdata tone.dat rfout_window rfin_window emf_window
+
+* READ-CHAIN SWEEP
+* figures.py takes IREF as the straight line between these points and TLINE from tline.dat.
+let sweep_t1 = sweep_t1_cs
+let sweep_t2 = sweep_t2_cs
+let sweep_iref_lo_ua = 1e6*iref_lo_cs
+let sweep_iref_hi_ua = 1e6*iref_hi_cs
+echo sweep_t1 = $&sweep_t1
+echo sweep_t2 = $&sweep_t2
+echo sweep_iref_lo_ua = $&sweep_iref_lo_ua
+echo sweep_iref_hi_ua = $&sweep_iref_hi_ua
 
 * TLINE AND THE TEST PORT, EVERY 2 NS
 * linearize puts the record on the tran step's 0.1 ns grid, and every twentieth point is kept.
