@@ -324,8 +324,8 @@ def read_chain_compression(time, tline, t1, t2, iref_lo, iref_hi, settle=150e-9,
     IREF ramps linearly from iref_lo at t1 to iref_hi at t2, and TLINE follows it through idet and
     the read current. The gain is the slope of a straight-line fit of TLINE against IREF in windows
     of `window`, every `stride`; the low-level gain is the median of the windows that lie within
-    `reference` after the first `settle` of the ramp. The level is interpolated between the last
-    window at or over the threshold and the first one under it. A sweep that never compresses, or
+    `reference` after the first `settle` of the ramp. The level is interpolated at the last
+    crossing of the threshold before the first window past that span that lies under it. A sweep that never compresses, or
     whose low-level gain is not positive, is undecided and raises.
     """
     if not t2 > t1 or not iref_hi > iref_lo:
@@ -354,10 +354,16 @@ def read_chain_compression(time, tline, t1, t2, iref_lo, iref_hi, settle=150e-9,
     if not low_gain > 0:
         raise FigureError(f"headroom: low-level read gain {low_gain:g} V/A is not positive")
     threshold = low_gain * 10 ** (-COMPRESSION_DB / 20)
-    for (ca, va, sa), (cb, vb, sb) in zip(windows, windows[1:]):
-        if ca <= t1 + settle + reference:
-            continue
-        if sa >= threshold > sb:
+    # The first window past the low-level span under the threshold; the crossing is the last one
+    # before it, which lies inside the span when the chain compresses there already.
+    span_end = t1 + settle + reference
+    for index, (centre, _, slope) in enumerate(windows):
+        if centre > span_end and slope < threshold:
+            while index > 0 and windows[index - 1][2] < threshold:
+                index -= 1
+            if index == 0:
+                return windows[0][1], low_gain
+            (_, va, sa), (_, vb, sb) = windows[index - 1], windows[index]
             return va + (vb - va) * (sa - threshold) / (sa - sb), low_gain
     raise FigureError("headroom: the read gain never fell 0.1 dB within the sweep; sweep wider")
 

@@ -264,7 +264,7 @@ def write_tone(folder, ref_gain, tone_gain, rfin_share=0.55):
             handle.write(" ".join(f"{v:.12e}" for v in row) + "\n")
 
 
-def system_log(folder, drop=None):
+def system_log(folder, drop=None, knee=0.4, decay=0.5, gain=1):
     with open(case("system_run.log")) as handle:
         text = handle.read()
     text = text.replace("REF_T2", f"{REF[1]:.12e}").replace("TONE_T1", f"{TONE[0]:.12e}")
@@ -272,6 +272,86 @@ def system_log(folder, drop=None):
     if drop:
         text = "".join(line for line in text.splitlines(True) if not line.startswith(drop))
     (folder / "run.log").write_text(text)
+    write_sweep(folder / "tline.dat", knee, decay, gain)
+
+
+# READ-CHAIN SWEEP
+# IREF ramps from 9.5 to 13 uA between 1 and 3 us (the case log's sweep lines); TLINE starts at
+# 0.1 V and rises at 200 kohm times IREF's rate, flat up to the knee, then with a gain that falls
+# by `decay` per volt over it, so the 0.1 dB point lies (1 - 10^-0.005) / decay over the knee.
+SWEEP = (1e-6, 3e-6, 9.5e-6, 13e-6)
+SWEEP_GAIN = 200e3
+
+
+def compression_level(knee, decay):
+    return knee + (1 - 10 ** (-0.1 / 20)) / decay
+
+
+def sweep_trace(knee, decay, gain=1, step=2e-9):
+    t1, t2, lo, hi = SWEEP
+    rate = (hi - lo) / (t2 - t1)
+    time, tline = [], []
+    t, v = 0.0, 0.1
+    while t <= t2 + 50e-9:
+        time.append(t)
+        tline.append(v)
+        if t1 <= t < t2:
+            slope = SWEEP_GAIN * (1 - decay * max(0.0, gain * v - knee))
+            v += gain * slope * rate * step
+        t += step
+    return time, tline
+
+
+def write_sweep(path, knee, decay, gain=1):
+    time, tline = sweep_trace(knee, decay, gain)
+    with open(path, "w") as handle:
+        handle.write(" time_trace tline_trace det_en_trace\n")
+        for t, v in zip(time, tline):
+            handle.write(f"{t:.12e} {v:.12e} 1.2\n")
+
+
+@pytest.mark.parametrize("knee,decay", [(0.4, 0.5), (0.6, 2.0), (0.3, 0.25)])
+def test_compression_known_level(knee, decay):
+    time, tline = sweep_trace(knee, decay)
+    level, gain = figures.read_chain_compression(time, tline, *SWEEP)
+    assert level == pytest.approx(compression_level(knee, decay), abs=3e-3)
+    assert gain == pytest.approx(SWEEP_GAIN, rel=1e-3)
+
+
+def test_compression_level_scales_with_tline():
+    # TLINE twice as large: the same chain read through a divider of 2 compresses at half the level
+    time, tline = sweep_trace(0.4, 0.5)
+    level, gain = figures.read_chain_compression(time, [2 * v for v in tline], *SWEEP)
+    assert level == pytest.approx(2 * compression_level(0.4, 0.5), abs=6e-3)
+    assert gain == pytest.approx(2 * SWEEP_GAIN, rel=1e-3)
+
+
+def test_compression_falling_tline_fails():
+    time, tline = sweep_trace(0.4, 0.5)
+    with pytest.raises(figures.FigureError):
+        figures.read_chain_compression(time, [1.0 - v for v in tline], *SWEEP)
+
+
+def test_compression_never_reached_fails():
+    time, tline = sweep_trace(5.0, 0.5)
+    with pytest.raises(figures.FigureError):
+        figures.read_chain_compression(time, tline, *SWEEP)
+
+
+def test_compression_short_record_fails():
+    time, tline = sweep_trace(0.4, 0.5)
+    keep = [i for i, t in enumerate(time) if t < 2e-6]
+    with pytest.raises(figures.FigureError):
+        figures.read_chain_compression([time[i] for i in keep], [tline[i] for i in keep], *SWEEP)
+
+
+def test_compression_swapped_sweep_fails():
+    time, tline = sweep_trace(0.4, 0.5)
+    t1, t2, lo, hi = SWEEP
+    with pytest.raises(figures.FigureError):
+        figures.read_chain_compression(time, tline, t2, t1, lo, hi)
+    with pytest.raises(figures.FigureError):
+        figures.read_chain_compression(time, tline, t1, t2, hi, lo)
 
 
 def test_system_bench_figures(tmp_path):
@@ -284,11 +364,55 @@ def test_system_bench_figures(tmp_path):
     assert result["tran_vs_ac_db"] == pytest.approx(20 * math.log10(5.9 / 6.3), abs=0.02)
     assert result["ref_gain_rf_db"] == pytest.approx(20 * math.log10(6.3 / 2 / 0.55), abs=0.02)
     assert result["estimate_db"] == pytest.approx(10 * math.log10(82 / 2), abs=1e-9)
-    expected_error = abs(10 * math.log10(41) - 20 * math.log10(6.3 / 2 / 0.55))
-    assert result["selftest_error_db"] == pytest.approx(expected_error, abs=0.02)
+    expected_signed = 10 * math.log10(41) - 20 * math.log10(6.3 / 2 / 0.55)
+    assert expected_signed > 0.5
+    assert result["selftest_signed_db"] == pytest.approx(expected_signed, abs=0.02)
+    assert result["selftest_error_db"] == pytest.approx(expected_signed, abs=0.02)
+    # output read at 182 mV
+    assert result["readchain_top_mv"] == pytest.approx(1e3 * compression_level(0.4, 0.5), abs=3)
+    assert result["readchain_headroom_mv"] == pytest.approx(1e3 * compression_level(0.4, 0.5) - 182, abs=3)
 
 
-@pytest.mark.parametrize("drop", ["vin_mv", "ref_t1", "tone_t2", "in_drift_uv"])
+def test_system_bench_signed_error_negative(tmp_path):
+    # RFIN at 0.9 of the EMF: the pin-to-pin gain is higher than the estimate, so the sign turns
+    system_log(tmp_path)
+    write_tone(str(tmp_path), 6.3, 5.9, rfin_share=0.2)
+    result = figures.bench_system(str(tmp_path))
+    expected_signed = 10 * math.log10(41) - 20 * math.log10(6.3 / 2 / 0.2)
+    assert expected_signed < -0.5
+    assert result["selftest_signed_db"] == pytest.approx(expected_signed, abs=0.02)
+    assert result["selftest_error_db"] == pytest.approx(-expected_signed, abs=0.02)
+
+
+def test_system_bench_headroom_negative(tmp_path):
+    # the read chain compresses at 273 mV, under a 400 mV output read
+    system_log(tmp_path, knee=0.25, decay=0.5)
+    text = (tmp_path / "run.log").read_text().replace("vout_mv = 182.0", "vout_mv = 400.0")
+    (tmp_path / "run.log").write_text(text)
+    write_tone(str(tmp_path), 6.3, 5.9)
+    result = figures.bench_system(str(tmp_path))
+    assert result["readchain_headroom_mv"] == pytest.approx(1e3 * compression_level(0.25, 0.5) - 400, abs=3)
+    assert result["readchain_headroom_mv"] < -100
+
+
+def test_system_bench_garbled_sweep_fails(tmp_path):
+    system_log(tmp_path)
+    write_tone(str(tmp_path), 6.3, 5.9)
+    with open(tmp_path / "tline.dat", "a") as handle:
+        handle.write("3.1e-06 0.5x 1.2\n")
+    with pytest.raises(figures.FigureError):
+        figures.bench_system(str(tmp_path))
+
+
+def test_system_bench_missing_sweep_fails(tmp_path):
+    system_log(tmp_path)
+    write_tone(str(tmp_path), 6.3, 5.9)
+    (tmp_path / "tline.dat").unlink()
+    with pytest.raises(figures.FigureError):
+        figures.bench_system(str(tmp_path))
+
+
+@pytest.mark.parametrize("drop", ["vin_mv", "ref_t1", "tone_t2", "in_drift_uv", "sweep_t1", "sweep_iref_hi_ua"])
 def test_system_bench_missing_value_fails(tmp_path, drop):
     system_log(tmp_path, drop)
     write_tone(str(tmp_path), 6.3, 5.9)
