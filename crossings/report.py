@@ -33,6 +33,8 @@ CURRENT = [
 ]
 SYSTEM = [
     ("self-test error (dB)", "system", "selftest_error_db", "{:.2f}"),
+    ("signed error (dB)", "system", "selftest_signed_db", "{:+.2f}"),
+    ("read headroom (mV)", "system", "readchain_headroom_mv", "{:.0f}"),
     ("estimate (dB)", "system", "estimate_db", "{:.2f}"),
     ("AC gain RFIN to RFOUT (dB)", "system", "ref_gain_rf_db", "{:.2f}"),
     ("baseline (mV)", "system", "vbase_mv", "{:.1f}"),
@@ -46,6 +48,7 @@ TARGETS = {
     "startup.testckt_na": ("max", 10.0),
     "system.input_step_mv": ("min", 1.0),
     "system.output_step_mv": ("max", 500.0),
+    "system.readchain_headroom_mv": ("min", 0.0),
 }
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")

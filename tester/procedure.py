@@ -10,6 +10,13 @@ INPUT_FLOOR_V = 1e-3
 OUTPUT_CEILING_V = 0.5  # top of the detector's square law
 TLINE_TOP_V = 1.32  # highest VDD
 
+# READ-CHAIN HEADROOM
+# The read chain's gain holds within 0.1 dB up to READ_DROP_V under VDD at the worst corner and
+# draw (the system bench's readchain_top_mv, doc/tester.md). An output reading above that level is
+# compressed and reads the gain low, so the part is refused, with no gain.
+READ_DROP_V = 0.60
+VDD_RANGE_V = (1.08, 1.32)
+
 # At 12 dB or more the output step is at least 10^1.2 times the input step, so an input step above
 # this means an output step over the ceiling. TLINE stays under VDD, so a baseline within 0.5 V of
 # VDD hides a strong tone from the output ceiling, and only the input step shows it.
@@ -19,7 +26,7 @@ INPUT_CEILING_V = OUTPUT_CEILING_V / 10 ** 1.2
 # meter's resolution and keeps a step of exactly 1 mV on the right side of its floor.
 ROUNDING_V = 1e-12
 
-READING_NAMES = ("base", "input", "output")
+READING_NAMES = ("vdd", "base", "input", "output")
 
 
 class Verdict(NamedTuple):
@@ -36,12 +43,17 @@ def fail(reason):
     return Verdict(False, None, reason)
 
 
-def judge(base_v, input_v, output_v):
+def judge(base_v, input_v, output_v, vdd_v=1.2):
     """Gain estimate 20 log10 sqrt((output - base) / (input - base)), or a failure with its reason."""
-    readings = {"base": base_v, "input": input_v, "output": output_v}
+    readings = {"vdd": vdd_v, "base": base_v, "input": input_v, "output": output_v}
     for name, value in readings.items():
         if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
             return fail(f"{name} reading is not a finite number: {value!r}")
+    if not VDD_RANGE_V[0] - ROUNDING_V <= vdd_v <= VDD_RANGE_V[1] + ROUNDING_V:
+        return fail(f"VDD {vdd_v:.6g} V lies outside the supply range of {VDD_RANGE_V[0]} to {VDD_RANGE_V[1]} V")
+    for name, value in readings.items():
+        if name == "vdd":
+            continue
         if value < 0 or value > TLINE_TOP_V:
             return fail(f"{name} reading {value:.6g} V lies outside TLINE's range of 0 to {TLINE_TOP_V} V "
                         "(meter or contact fault)")
@@ -72,6 +84,13 @@ def judge(base_v, input_v, output_v):
     if input_step > INPUT_CEILING_V + ROUNDING_V:
         return fail(f"tone too strong: input step {input_step * 1e3:.4g} mV is over the "
                     f"{INPUT_CEILING_V * 1e3:.3g} mV that a 12 dB part turns into the output ceiling")
+
+    # READ-CHAIN HEADROOM
+    top = vdd_v - READ_DROP_V
+    if output_v > top + ROUNDING_V:
+        return fail(f"no read headroom: output reading {output_v * 1e3:.4g} mV is over {top * 1e3:.4g} mV "
+                    f"(VDD - {READ_DROP_V * 1e3:g} mV), where the read chain compresses; the baseline "
+                    f"{base_v * 1e3:.4g} mV leaves {(top - base_v) * 1e3:.4g} mV for the output step")
 
     estimate = 10 * math.log10(output_step / input_step)
     return Verdict(True, estimate, "pass")
@@ -117,14 +136,14 @@ def read_readings(path):
 
 def main(argv):
     if len(argv) != 2:
-        print("error: usage: procedure.py READINGS (lines base = V, input = V, output = V)")
+        print("error: usage: procedure.py READINGS (lines vdd = V, base = V, input = V, output = V)")
         return 2
     try:
         readings = read_readings(argv[1])
     except ReadingError as error:
         print(f"error: {error}")
         return 2
-    verdict = judge(readings["base"], readings["input"], readings["output"])
+    verdict = judge(readings["base"], readings["input"], readings["output"], readings["vdd"])
     if not verdict.passed:
         print(f"fail: {verdict.reason}")
         return 1

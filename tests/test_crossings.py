@@ -32,6 +32,8 @@ def test_missed_limit_is_marked_and_met_is_plain():
     assert "**11.50** (limit 12)" in row(text, "Short benches", "c_hot")
     assert "**1.70** (limit 1.5)" in row(text, "Whole-circuit system bench", "c_hot")
     assert "**0.80** (limit 1)" in row(text, "Whole-circuit system bench", "c_hot")
+    assert "| -1.70 |" in row(text, "Whole-circuit system bench", "c_hot")
+    assert "**-12** (limit 0)" in row(text, "Whole-circuit system bench", "c_hot")
 
 
 def test_limit_of_one_corner_is_held_there_only():
