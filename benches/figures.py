@@ -317,16 +317,19 @@ def reads_settled(input_step, drifts, share=0.02):
 COMPRESSION_DB = 0.1
 
 
-def read_chain_compression(time, tline, t1, t2, iref_lo, iref_hi, settle=150e-9, reference=200e-9,
+def read_chain_compression(time, tline, t1, t2, iref_lo, iref_hi, fit_top, settle=300e-9,
                            window=50e-9, stride=10e-9):
-    """TLINE level (V) where the read chain's incremental gain has fallen 0.1 dB under its low-level value.
+    """TLINE level (V) where the read chain's incremental gain has fallen 0.1 dB under its low-level trend.
 
     IREF ramps linearly from iref_lo at t1 to iref_hi at t2, and TLINE follows it through idet and
     the read current. The gain is the slope of a straight-line fit of TLINE against IREF in windows
-    of `window`, every `stride`; the low-level gain is the median of the windows that lie within
-    `reference` after the first `settle` of the ramp. The level is interpolated at the last
-    crossing of the threshold before the first window past that span that lies under it. A sweep that never compresses, or
-    whose low-level gain is not positive, is undecided and raises.
+    of `window`, every `stride`, after the first `settle` of the ramp. IREF reaches the read current
+    through the bias, whose own gain drifts smoothly with the level (about 1% per 100 mV at ss_cold),
+    so the low-level gain is a straight line in the level, fitted to the windows under `fit_top`
+    (the baseline read), and extrapolated. The level is interpolated where the gain first crosses
+    0.1 dB under that line past `fit_top`. A sweep that never compresses, too few low-level
+    windows or a low-level gain that is not positive is undecided and raises.
+    Returns the level and the low-level gain at `fit_top` (V/A of IREF).
     """
     if not t2 > t1 or not iref_hi > iref_lo:
         raise FigureError("headroom: the sweep's times or currents are not increasing")
@@ -345,26 +348,29 @@ def read_chain_compression(time, tline, t1, t2, iref_lo, iref_hi, settle=150e-9,
         mv = sum(v for _, v in chunk) / n
         den = sum((t - mt) ** 2 for t, _ in chunk)
         slope = sum((t - mt) * (v - mv) for t, v in chunk) / den / rate
-        windows.append((start + window / 2, mv, slope))
+        windows.append((mv, slope))
         start += stride
-    ref = sorted(s for c, _, s in windows if c - window / 2 + window <= t1 + settle + reference)
-    if not ref:
-        raise FigureError("headroom: no window in the low-level span")
-    low_gain = ref[len(ref) // 2]
+    low = [(v, s) for v, s in windows if v <= fit_top]
+    if len(low) < 5:
+        raise FigureError(f"headroom: {len(low)} windows under the baseline {fit_top:g} V, too few for the low-level gain")
+    mean_v = sum(v for v, _ in low) / len(low)
+    mean_s = sum(s for _, s in low) / len(low)
+    spread = sum((v - mean_v) ** 2 for v, _ in low)
+    if not spread > 0:
+        raise FigureError("headroom: TLINE does not rise in the low-level span")
+    tilt = sum((v - mean_v) * (s - mean_s) for v, s in low) / spread
+    def trend(level):
+        return mean_s + tilt * (level - mean_v)
+    low_gain = trend(fit_top)
     if not low_gain > 0:
         raise FigureError(f"headroom: low-level read gain {low_gain:g} V/A is not positive")
-    threshold = low_gain * 10 ** (-COMPRESSION_DB / 20)
-    # The first window past the low-level span under the threshold; the crossing is the last one
-    # before it, which lies inside the span when the chain compresses there already.
-    span_end = t1 + settle + reference
-    for index, (centre, _, slope) in enumerate(windows):
-        if centre > span_end and slope < threshold:
-            while index > 0 and windows[index - 1][2] < threshold:
-                index -= 1
-            if index == 0:
-                return windows[0][1], low_gain
-            (_, va, sa), (_, vb, sb) = windows[index - 1], windows[index]
-            return va + (vb - va) * (sa - threshold) / (sa - sb), low_gain
+    scale = 10 ** (-COMPRESSION_DB / 20)
+    margin = [(v, s - scale * trend(v)) for v, s in windows]
+    for (va, ma), (vb, mb) in zip(margin, margin[1:]):
+        if vb > fit_top and ma >= 0 > mb:
+            return va + (vb - va) * ma / (ma - mb), low_gain
+    if margin and margin[0][1] < 0:
+        raise FigureError("headroom: the read gain is under its own low-level trend from the start")
     raise FigureError("headroom: the read gain never fell 0.1 dB within the sweep; sweep wider")
 
 
@@ -492,7 +498,8 @@ def readchain_figures(folder, log, vout_mv):
     columns = read_wrdata(os.path.join(folder, "tline.dat"))
     tline = pick(columns, "tline", "tline.dat")
     sweep = [need(log, name, "run.log") for name in ("sweep_t1", "sweep_t2", "sweep_iref_lo_ua", "sweep_iref_hi_ua")]
-    level, gain = read_chain_compression(columns["scale"], tline, sweep[0], sweep[1], sweep[2] * 1e-6, sweep[3] * 1e-6)
+    level, gain = read_chain_compression(columns["scale"], tline, sweep[0], sweep[1], sweep[2] * 1e-6, sweep[3] * 1e-6,
+                                         need(log, "vbase_mv", "run.log") * 1e-3)
     return {"readchain_top_mv": 1e3 * level, "readchain_sweep_gain_kohm": gain * 1e-3,
             "readchain_headroom_mv": 1e3 * level - vout_mv}
 

@@ -61,11 +61,11 @@ T {bias diode, equal to M7} 160 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 400 250 0 0 {name=R1 w=0.5u l=4u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 220 0 0 {name=l33 lab=nb}
 C {lab_pin.sym} 400 280 0 0 {name=l34 lab=dg}
-T {about 12 kohm: gate bias, 50 times the dg reactance; dg recovers in 5 ns when a tap turns on} 460 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=C1 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+T {about 12 kohm: gate bias, 100 times the dg reactance; dg recovers in 10 ns when a tap turns on} 460 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 70 0 0 {name=l35 lab=in}
 C {lab_pin.sym} 600 130 0 0 {name=l36 lab=dg}
-T {Cdet 300 fF: common attenuation of 0.85 into M7} 660 80 0 0 0.2 0.2 {}
+T {Cdet 600 fF: 0.92 into M7, and M7's gate capacitance, which grows with the tone, moves it half as much as 300 fF did (0.26 dB of the estimate's error at tt)} 660 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=M7 l=0.35u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 370 0 0 {name=l37 lab=s7}
 C {lab_pin.sym} 720 430 0 0 {name=l38 lab=vss}
@@ -137,16 +137,16 @@ C {capa.sym} 1000 750 0 0 {name=Cw_tline m=1 value=2f footprint=1206 device="cer
 C {lab_pin.sym} 1000 720 0 0 {name=l79 lab=tline}
 C {lab_pin.sym} 1000 780 0 0 {name=l80 lab=vss}
 T {SAMPLED CANCEL} 1500 100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 250 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 250 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 220 0 0 {name=l81 lab=nd}
 C {lab_pin.sym} 1520 280 0 0 {name=l82 lab=ng10}
 C {lab_pin.sym} 1480 250 0 0 {name=l83 lab=hold}
 C {lab_pin.sym} 1520 250 0 0 {name=l84 lab=vdet}
-T {sample switch, small: closes M10 on nd until hold rises} 1560 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 250 0 0 {name=C3 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+T {sample switch, PMOS half: conducts where nd sits high (tt, ff)} 1560 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 250 0 0 {name=C3 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 220 0 0 {name=l85 lab=vdet}
 C {lab_pin.sym} 1900 280 0 0 {name=l86 lab=ng10}
-T {hold 0.49 pF to M10's source, so a step of vdet does not move M10's current} 1960 230 0 0 0.2 0.2 {}
+T {hold 1.9 pF to M10's source: vdet's steps do not move M10's current, and the switches' charge and leakage move ng10 a quarter as far as 0.49 pF} 1960 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1500 450 0 0 {name=R5 w=0.5u l=257u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 420 0 0 {name=l87 lab=vdet}
 C {lab_pin.sym} 1500 480 0 0 {name=l88 lab=ramp}
@@ -192,12 +192,12 @@ C {lab_pin.sym} 1300 780 0 0 {name=l116 lab=vss}
 C {capa.sym} 1450 750 0 0 {name=Cw_hold m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1450 720 0 0 {name=l117 lab=hold}
 C {lab_pin.sym} 1450 780 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 850 0 0 {name=M20 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 850 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 820 0 0 {name=l119 lab=ng10}
 C {lab_pin.sym} 1520 880 0 0 {name=l120 lab=ng10}
 C {lab_pin.sym} 1480 850 0 0 {name=l121 lab=ramp_b}
 C {lab_pin.sym} 1520 850 0 0 {name=l122 lab=vdet}
-T {dummy, half of M19 on the opposite edge: takes back the charge that M19 leaves on ng10} 1560 830 0 0 0.2 0.2 {}
+T {PMOS dummy, half of M19, on ramp_b} 1560 830 0 0 0.2 0.2 {}
 T {READ CASCODE} 2700 100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 250 0 0 {name=M21 l=0.35u w=200u ng=200 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 220 0 0 {name=l123 lab=n9}
@@ -223,3 +223,15 @@ C {lab_pin.sym} 1600 780 0 0 {name=l136 lab=vss}
 C {capa.sym} 1750 750 0 0 {name=Cw_n9 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1750 720 0 0 {name=l137 lab=n9}
 C {lab_pin.sym} 1750 780 0 0 {name=l138 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1050 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1020 0 0 {name=l139 lab=nd}
+C {lab_pin.sym} 1520 1080 0 0 {name=l140 lab=ng10}
+C {lab_pin.sym} 1480 1050 0 0 {name=l141 lab=ramp_b}
+C {lab_pin.sym} 1520 1050 0 0 {name=l142 lab=vss}
+T {sample switch, NMOS half: conducts where nd sits low (ss cold, nd 0.39 V, where the PMOS alone left ng10 40% off)} 1560 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1250 0 0 {name=M25 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1220 0 0 {name=l143 lab=ng10}
+C {lab_pin.sym} 1520 1280 0 0 {name=l144 lab=ng10}
+C {lab_pin.sym} 1480 1250 0 0 {name=l145 lab=hold}
+C {lab_pin.sym} 1520 1250 0 0 {name=l146 lab=vss}
+T {NMOS dummy, half of M24, on hold} 1560 1230 0 0 0.2 0.2 {}

@@ -264,7 +264,7 @@ def write_tone(folder, ref_gain, tone_gain, rfin_share=0.55):
             handle.write(" ".join(f"{v:.12e}" for v in row) + "\n")
 
 
-def system_log(folder, drop=None, knee=0.4, decay=0.5, gain=1):
+def system_log(folder, drop=None, knee=0.25, decay=0.5, gain=1):
     with open(case("system_run.log")) as handle:
         text = handle.read()
     text = text.replace("REF_T2", f"{REF[1]:.12e}").replace("TONE_T1", f"{TONE[0]:.12e}")
@@ -276,28 +276,30 @@ def system_log(folder, drop=None, knee=0.4, decay=0.5, gain=1):
 
 
 # READ-CHAIN SWEEP
-# IREF ramps from 9.5 to 13 uA between 1 and 3 us (the case log's sweep lines); TLINE starts at
-# 0.1 V and rises at 200 kohm times IREF's rate, flat up to the knee, then with a gain that falls
-# by `decay` per volt over it, so the 0.1 dB point lies (1 - 10^-0.005) / decay over the knee.
-SWEEP = (1e-6, 3e-6, 9.5e-6, 13e-6)
-SWEEP_GAIN = 200e3
+# IREF ramps from 9.4 to 13.4 uA between 1 and 3.4 us (the case log's sweep lines); TLINE starts at
+# 20 mV and rises at 100 kohm times IREF's rate, with a gain that drifts by `tilt` per volt (the
+# bias) and, over the knee, falls by `decay` per volt more (the read chain). Against the drift the
+# 0.1 dB point lies (1 - 10^-0.005) / decay over the knee. The baseline read is at 100 mV.
+SWEEP = (1e-6, 3.4e-6, 9.4e-6, 13.4e-6)
+SWEEP_GAIN = 100e3
+BASE = 0.1
 
 
 def compression_level(knee, decay):
     return knee + (1 - 10 ** (-0.1 / 20)) / decay
 
 
-def sweep_trace(knee, decay, gain=1, step=2e-9):
+def sweep_trace(knee, decay, gain=1, tilt=0.0, step=2e-9):
     t1, t2, lo, hi = SWEEP
     rate = (hi - lo) / (t2 - t1)
     time, tline = [], []
-    t, v = 0.0, 0.1
+    t, v = 0.0, 0.02
     while t <= t2 + 50e-9:
         time.append(t)
-        tline.append(v)
+        tline.append(gain * v)
         if t1 <= t < t2:
-            slope = SWEEP_GAIN * (1 - decay * max(0.0, gain * v - knee))
-            v += gain * slope * rate * step
+            slope = SWEEP_GAIN * (1 - tilt * v) * (1 - decay * max(0.0, v - knee))
+            v += slope * rate * step
         t += step
     return time, tline
 
@@ -310,48 +312,64 @@ def write_sweep(path, knee, decay, gain=1):
             handle.write(f"{t:.12e} {v:.12e} 1.2\n")
 
 
-@pytest.mark.parametrize("knee,decay", [(0.4, 0.5), (0.6, 2.0), (0.3, 0.25)])
+@pytest.mark.parametrize("knee,decay", [(0.2, 0.5), (0.25, 2.0), (0.3, 1.0)])
 def test_compression_known_level(knee, decay):
     time, tline = sweep_trace(knee, decay)
-    level, gain = figures.read_chain_compression(time, tline, *SWEEP)
+    level, gain = figures.read_chain_compression(time, tline, *SWEEP, BASE)
     assert level == pytest.approx(compression_level(knee, decay), abs=3e-3)
     assert gain == pytest.approx(SWEEP_GAIN, rel=1e-3)
 
 
+@pytest.mark.parametrize("tilt", [0.1, -0.1])
+def test_compression_against_the_bias_drift(tilt):
+    # a gain drift of 1% per 100 mV either way moves the level by under 3 mV
+    time, tline = sweep_trace(0.25, 1.0, tilt=tilt)
+    level, gain = figures.read_chain_compression(time, tline, *SWEEP, BASE)
+    assert level == pytest.approx(compression_level(0.25, 1.0), abs=3e-3)
+    assert gain == pytest.approx(SWEEP_GAIN * (1 - tilt * BASE), rel=2e-3)
+
+
 def test_compression_level_scales_with_tline():
     # TLINE twice as large: the same chain read through a divider of 2 compresses at half the level
-    time, tline = sweep_trace(0.4, 0.5)
-    level, gain = figures.read_chain_compression(time, [2 * v for v in tline], *SWEEP)
-    assert level == pytest.approx(2 * compression_level(0.4, 0.5), abs=6e-3)
+    time, tline = sweep_trace(0.25, 0.5, gain=2)
+    level, gain = figures.read_chain_compression(time, tline, *SWEEP, 2 * BASE)
+    assert level == pytest.approx(2 * compression_level(0.25, 0.5), abs=6e-3)
     assert gain == pytest.approx(2 * SWEEP_GAIN, rel=1e-3)
 
 
 def test_compression_falling_tline_fails():
-    time, tline = sweep_trace(0.4, 0.5)
+    time, tline = sweep_trace(0.25, 0.5)
     with pytest.raises(figures.FigureError):
-        figures.read_chain_compression(time, [1.0 - v for v in tline], *SWEEP)
+        figures.read_chain_compression(time, [1.0 - v for v in tline], *SWEEP, 1.0)
 
 
 def test_compression_never_reached_fails():
     time, tline = sweep_trace(5.0, 0.5)
     with pytest.raises(figures.FigureError):
-        figures.read_chain_compression(time, tline, *SWEEP)
+        figures.read_chain_compression(time, tline, *SWEEP, BASE)
+
+
+def test_compression_baseline_under_the_sweep_fails():
+    # a baseline under the sweep's start leaves no low-level span to fit
+    time, tline = sweep_trace(0.25, 0.5)
+    with pytest.raises(figures.FigureError):
+        figures.read_chain_compression(time, tline, *SWEEP, 0.03)
 
 
 def test_compression_short_record_fails():
-    time, tline = sweep_trace(0.4, 0.5)
+    time, tline = sweep_trace(0.25, 0.5)
     keep = [i for i, t in enumerate(time) if t < 2e-6]
     with pytest.raises(figures.FigureError):
-        figures.read_chain_compression([time[i] for i in keep], [tline[i] for i in keep], *SWEEP)
+        figures.read_chain_compression([time[i] for i in keep], [tline[i] for i in keep], *SWEEP, BASE)
 
 
 def test_compression_swapped_sweep_fails():
-    time, tline = sweep_trace(0.4, 0.5)
+    time, tline = sweep_trace(0.25, 0.5)
     t1, t2, lo, hi = SWEEP
     with pytest.raises(figures.FigureError):
-        figures.read_chain_compression(time, tline, t2, t1, lo, hi)
+        figures.read_chain_compression(time, tline, t2, t1, lo, hi, BASE)
     with pytest.raises(figures.FigureError):
-        figures.read_chain_compression(time, tline, t1, t2, hi, lo)
+        figures.read_chain_compression(time, tline, t1, t2, hi, lo, BASE)
 
 
 def test_system_bench_figures(tmp_path):
@@ -369,12 +387,12 @@ def test_system_bench_figures(tmp_path):
     assert result["selftest_signed_db"] == pytest.approx(expected_signed, abs=0.02)
     assert result["selftest_error_db"] == pytest.approx(expected_signed, abs=0.02)
     # output read at 182 mV
-    assert result["readchain_top_mv"] == pytest.approx(1e3 * compression_level(0.4, 0.5), abs=3)
-    assert result["readchain_headroom_mv"] == pytest.approx(1e3 * compression_level(0.4, 0.5) - 182, abs=3)
+    assert result["readchain_top_mv"] == pytest.approx(1e3 * compression_level(0.25, 0.5), abs=3)
+    assert result["readchain_headroom_mv"] == pytest.approx(1e3 * compression_level(0.25, 0.5) - 182, abs=3)
 
 
 def test_system_bench_signed_error_negative(tmp_path):
-    # RFIN at 0.9 of the EMF: the pin-to-pin gain is higher than the estimate, so the sign turns
+    # RFIN at 0.2 of the EMF: the pin-to-pin gain is higher than the estimate, so the sign turns
     system_log(tmp_path)
     write_tone(str(tmp_path), 6.3, 5.9, rfin_share=0.2)
     result = figures.bench_system(str(tmp_path))
@@ -385,21 +403,19 @@ def test_system_bench_signed_error_negative(tmp_path):
 
 
 def test_system_bench_headroom_negative(tmp_path):
-    # the read chain compresses at 273 mV, under a 400 mV output read
-    system_log(tmp_path, knee=0.25, decay=0.5)
-    text = (tmp_path / "run.log").read_text().replace("vout_mv = 182.0", "vout_mv = 400.0")
-    (tmp_path / "run.log").write_text(text)
+    # the read chain compresses at 143 mV, under the 182 mV output read
+    system_log(tmp_path, knee=0.12, decay=0.5)
     write_tone(str(tmp_path), 6.3, 5.9)
     result = figures.bench_system(str(tmp_path))
-    assert result["readchain_headroom_mv"] == pytest.approx(1e3 * compression_level(0.25, 0.5) - 400, abs=3)
-    assert result["readchain_headroom_mv"] < -100
+    assert result["readchain_headroom_mv"] == pytest.approx(1e3 * compression_level(0.12, 0.5) - 182, abs=3)
+    assert result["readchain_headroom_mv"] < -30
 
 
 def test_system_bench_garbled_sweep_fails(tmp_path):
     system_log(tmp_path)
     write_tone(str(tmp_path), 6.3, 5.9)
     with open(tmp_path / "tline.dat", "a") as handle:
-        handle.write("3.1e-06 0.5x 1.2\n")
+        handle.write("3.5e-06 0.5x 1.2\n")
     with pytest.raises(figures.FigureError):
         figures.bench_system(str(tmp_path))
 
