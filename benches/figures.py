@@ -319,17 +319,17 @@ COMPRESSION_DB = 0.1
 
 def read_chain_compression(time, tline, t1, t2, iref_lo, iref_hi, fit_top, settle=300e-9,
                            window=50e-9, stride=10e-9):
-    """TLINE level (V) where the read chain's incremental gain has fallen 0.1 dB under its low-level trend.
+    """TLINE level (V) where the read chain's incremental gain has fallen 0.1 dB under its low-level value.
 
     IREF ramps linearly from iref_lo at t1 to iref_hi at t2, and TLINE follows it through idet and
     the read current. The gain is the slope of a straight-line fit of TLINE against IREF in windows
-    of `window`, every `stride`, after the first `settle` of the ramp. IREF reaches the read current
-    through the bias, whose own gain drifts smoothly with the level (about 1% per 100 mV at ss_cold),
-    so the low-level gain is a straight line in the level, fitted to the windows under `fit_top`
-    (the baseline read), and extrapolated. The level is interpolated where the gain first crosses
-    0.1 dB under that line past `fit_top`. A sweep that never compresses, too few low-level
-    windows or a low-level gain that is not positive is undecided and raises.
-    Returns the level and the low-level gain at `fit_top` (V/A of IREF).
+    of `window`, every `stride`, after the first `settle` of the ramp. The low-level gain is the
+    median of the windows under `fit_top` (the baseline read). The level is interpolated at the
+    last crossing of the threshold before the first window over `fit_top` that lies under it.
+    IREF reaches the read current through the bias, so a drift of the bias's own gain with IREF
+    counts as compression here: the figure errs low. A sweep that never compresses, too few
+    low-level windows or a low-level gain that is not positive is undecided and raises.
+    Returns the level and the low-level gain (V/A of IREF).
     """
     if not t2 > t1 or not iref_hi > iref_lo:
         raise FigureError("headroom: the sweep's times or currents are not increasing")
@@ -350,27 +350,21 @@ def read_chain_compression(time, tline, t1, t2, iref_lo, iref_hi, fit_top, settl
         slope = sum((t - mt) * (v - mv) for t, v in chunk) / den / rate
         windows.append((mv, slope))
         start += stride
-    low = [(v, s) for v, s in windows if v <= fit_top]
+    low = sorted(s for v, s in windows if v <= fit_top)
     if len(low) < 5:
         raise FigureError(f"headroom: {len(low)} windows under the baseline {fit_top:g} V, too few for the low-level gain")
-    mean_v = sum(v for v, _ in low) / len(low)
-    mean_s = sum(s for _, s in low) / len(low)
-    spread = sum((v - mean_v) ** 2 for v, _ in low)
-    if not spread > 0:
-        raise FigureError("headroom: TLINE does not rise in the low-level span")
-    tilt = sum((v - mean_v) * (s - mean_s) for v, s in low) / spread
-    def trend(level):
-        return mean_s + tilt * (level - mean_v)
-    low_gain = trend(fit_top)
+    low_gain = low[len(low) // 2]
     if not low_gain > 0:
         raise FigureError(f"headroom: low-level read gain {low_gain:g} V/A is not positive")
-    scale = 10 ** (-COMPRESSION_DB / 20)
-    margin = [(v, s - scale * trend(v)) for v, s in windows]
-    for (va, ma), (vb, mb) in zip(margin, margin[1:]):
-        if vb > fit_top and ma >= 0 > mb:
-            return va + (vb - va) * ma / (ma - mb), low_gain
-    if margin and margin[0][1] < 0:
-        raise FigureError("headroom: the read gain is under its own low-level trend from the start")
+    threshold = low_gain * 10 ** (-COMPRESSION_DB / 20)
+    for index, (level, slope) in enumerate(windows):
+        if level > fit_top and slope < threshold:
+            while index > 0 and windows[index - 1][1] < threshold:
+                index -= 1
+            if index == 0:
+                return windows[0][0], low_gain
+            (va, sa), (vb, sb) = windows[index - 1], windows[index]
+            return va + (vb - va) * (sa - threshold) / (sa - sb), low_gain
     raise FigureError("headroom: the read gain never fell 0.1 dB within the sweep; sweep wider")
 
 

@@ -8,13 +8,12 @@ Mekra whole circuit with its sequencer: enable, self-test command sequence, tone
 * is shifted from edge m - 3. The warm-up lasts the sequencer's 8-cycle dwell plus one, the
 * baseline its 6-cycle dwell plus one: TLINE does not move from warm-up to baseline, so the
 * baseline is read after 16 cycles (1.15 us) of warm-up settling.
-* The input and output steps are held for the baseline's 7 cycles (504 ns). After a tap turns on,
-* TLINE's error falls to 1.2 uV within 440 ns at ss_cold, 0.5 uV at ss_hot and 0.2 uV at tt, with a
-* tail time constant of about 42 ns at ss_cold (scratch runs without a tone, extracted lna_rf,
-* 2026-12-24); the reads end 502 ns into each step. Set hold_cycles again from a new run whenever
-* the detector changes.
+* The input and output steps are held 9 cycles (648 ns). After the input tap turns on, TLINE of
+* the sampled-cancel detector was still 129 uV off at 450 ns at ss_cold, with a tail time constant
+* of about 61 ns (system run at 7 cycles, 2026-12-24, schematic lna_det): the reads end 646 ns into
+* each step. Set hold_cycles again from a new run whenever the detector changes.
 .param tck = 72n
-.param hold_cycles = 7
+.param hold_cycles = 9
 .param cmd_start = 18
 .param cmd_base = {cmd_start + 9}
 .param cmd_input = {cmd_base + 7}
@@ -25,9 +24,8 @@ Mekra whole circuit with its sequencer: enable, self-test command sequence, tone
 * past the read chain's compression through the pins alone. A tone step of its own would cost
 * about 10 ps steps for each level; the ramp runs on the 0.5 ns steps of a toneless run (about
 * 10% more run time). 2.4 us keeps TLINE's lag (tau under 40 ns) under 30 mV at 0.6 V/us.
-* IREF reaches the read current through the bias, whose gain drifts smoothly with the level
-* (about 1% per 100 mV at ss_cold); figures.py fits that drift under the baseline and takes the
-* compression against it.
+* IREF reaches the read current through the bias, whose own gain drifts with IREF (about 2% per
+* 100 mV of TLINE at ss_cold, against I7 in scratch runs), so the figure errs low there.
 .param sweep_wait = 300n
 .param sweep_ramp = 2.4u
 .param iref_nom = 10u

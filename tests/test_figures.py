@@ -320,13 +320,12 @@ def test_compression_known_level(knee, decay):
     assert gain == pytest.approx(SWEEP_GAIN, rel=1e-3)
 
 
-@pytest.mark.parametrize("tilt", [0.1, -0.1])
-def test_compression_against_the_bias_drift(tilt):
-    # a gain drift of 1% per 100 mV either way moves the level by under 3 mV
-    time, tline = sweep_trace(0.25, 1.0, tilt=tilt)
-    level, gain = figures.read_chain_compression(time, tline, *SWEEP, BASE)
-    assert level == pytest.approx(compression_level(0.25, 1.0), abs=3e-3)
-    assert gain == pytest.approx(SWEEP_GAIN * (1 - tilt * BASE), rel=2e-3)
+def test_compression_bias_drift_reads_low():
+    # a gain that falls by 2% per 100 mV from the start (the bias at ss_cold) reads as compression
+    # near where the drift alone reaches 0.1 dB under the low-level median: the figure errs low
+    time, tline = sweep_trace(5.0, 0.5, tilt=0.2)
+    level, _ = figures.read_chain_compression(time, tline, *SWEEP, BASE)
+    assert 0.1 < level < 0.2
 
 
 def test_compression_level_scales_with_tline():
