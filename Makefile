@@ -86,9 +86,9 @@ clean:
 # written down and fails the target once the document is written.
 .PHONY: crossings
 CROSSINGS_SHORT := tt,ss_hot,ss_cold,ff_cold,ff_hot_low,ss_cold_high,ss_hot_high,ff_hot_high,ff_cold_low,sf_cold_low,sf_hot_low,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_high,ss_hot_bcs,ss_cold_bcs,ff_cold_wcs,ff_hot_wcs
-CROSSINGS_SYSTEM := ss_hot_bcs,ss_cold_high
+CROSSINGS_SYSTEM := ss_hot_bcs,ss_cold_high,ff_hot_wcs
 CROSSINGS_SHORT_RUN := signoff sim crossings/mekra.toml ac noise sparam startup biasloop --corner $(CROSSINGS_SHORT) --samples 0 -j 3 --out build/crossings/short
-CROSSINGS_SYSTEM_RUN := signoff sim crossings/mekra.toml system --corner $(CROSSINGS_SYSTEM) --samples 0 -j 2 --out build/crossings/system
+CROSSINGS_SYSTEM_RUN := signoff sim crossings/mekra.toml system --corner $(CROSSINGS_SYSTEM) --samples 0 -j 3 --out build/crossings/system
 CROSSINGS_DATE := $(shell date -u '+%Y-%m-%d')
 
 crossings: all layout extract

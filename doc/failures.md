@@ -282,3 +282,54 @@ the AC gain at ff_cold (R1). doc/sizing.md, Follower, has the runs and the arith
   the mismatch of its mirrors. In sample 3 the output read reaches 969 mV at 1.2 V, where the read
   mirror runs short of headroom and the output step compresses (CI run of 2026-12-24, commit
   e1bde6e). The row holds (1.5 dB); the baseline's spread belongs to the self-test spread work.
+
+## Detector read chain: sampled cancel (R33, R23, R32)
+
+Runs named (scratch) are signoff sim of decks under build/scratch on schematic lna_det with the real
+lna_bias, 2026-12-24; (system) are `signoff sim signoff/mekra.toml system --corner C --samples 0`
+on the commit of that step, lna_rf extracted, the rest schematic.
+
+- **The baseline was the difference of two large currents.** The cancel M10 took 5/6 of M7's
+  current from the idet mirror and left the rest to a 0.5 x 0.2 um read diode mirrored 200:1. The
+  mismatch of M6 against M7 (9.8 um2 each, about 5% of M7's current) came six times larger in the
+  read current, and the read diode's own threshold added about 10%; the baseline ran from 387 to
+  954 mV over eight draws (R33). The cancel is now sampled: while a timer runs after DET_EN, a
+  switch ties M10's gate to the read diode's, so M8 and M10 act as one diode of 12 read units and
+  M8 takes 1/12 of M7's current by their ratio; then the switch opens and M10's gate is held. The
+  baseline is 200/12 of M7's current whatever the thresholds of M6, M7, M8 and M10.
+- **A timer fed from idet moved M7's current.** The first timer charged its capacitor from one idet
+  unit; as the ramp neared vdet the unit went into triode and its gate-drain capacitance pumped the
+  ramp's slope into idet, so M7's current moved by 0.05% after the sample, which the cancel turns
+  into 0.6% of the baseline (TLINE wobbled by 1 mV, scratch, tt). The timer is now a 0.7 Mohm
+  rhigh into 0.94 pF.
+- **Gain 100 into 5 kohm settled too slowly.** With two read units in M8 and R2 at 5 kohm, TLINE
+  settled with a time constant of 87 ns in the system run at tt, the output read drifted by 354 uV
+  and the estimate was left out (system, tt). M8 is one unit again and M9 200, into 2.5 kohm.
+- **The read gain fell from the baseline up.** Without a cascode, M9 (L 0.35 um) lost 2.3% of its
+  gain from 0.5 to 0.61 V (scratch sweep of IREF, gain against M7's current), which compresses the
+  output step against the input step. M21 now cascodes M9, biased by the diode M22: 0.3u/3u left
+  M9 in triode (flat only to 0.6 V), 1u/1u and 2u/1u took gain off at low level; 0.7u/2u keeps the
+  gain flat within 0.5% from 0.39 to 0.67 V at tt (scratch).
+- **The PMOS sample switch did not conduct at ss_cold.** The read diode sits 0.67 V under vdet
+  there, so the PMOS switch, its gate at VSS, saw 0.4 to 0.55 V of VSG and M10's gate stayed 0.15 V
+  off: baseline 897 mV, steps 0.16 and 4.5 mV (system, ss_cold). The switch is now a transmission
+  gate (M19 with M24), each half with a half-size dummy on the opposite edge.
+- **The 0.49 pF hold drifted at ff_hot_low.** The baseline read drifted by 49 uV against 2% of a
+  1.67 mV input step, and the estimate was left out (system, ff_hot_low). The hold is now 1.9 pF,
+  and the drift fell to 0.3 mV/us (scratch, ff_hot_low).
+- **The input read was still settling at ss_cold.** After the input tap turns on, TLINE was 129 uV
+  off 450 ns later (tail time constant about 61 ns), and the input read drifted by 151 uV against
+  57 uV allowed (system, ss_cold, 7 TCK holds). The system bench now holds each read 9 TCK.
+- **The headroom sweep also reads the bias.** The system bench sweeps IREF after the output read and
+  finds where TLINE's gain falls 0.1 dB. IREF reaches the read current through the bias, whose own
+  gain falls by about 2% per 100 mV of TLINE at ss_cold and 1% at tt (scratch sweeps, TLINE against
+  IREF and against M7's current). Against M7's current the read chain holds within 0.1 dB up to
+  0.74 V at tt and about 0.58 V at ss_cold, but the pin figure gives 452 and 291 mV. A straight
+  line fitted to the gain under the baseline, to take the bias's drift out, picked up the read
+  chain's own rise at low level and placed the compression at 366 mV at tt; it was dropped, and the
+  figure stays the low-level median's, low by the bias's drift.
+- **The taps' unequal loads still pull the estimate low.** Split at tt (build/scratch/split.sp,
+  taps driven directly, -30 dBm): with Cdet 300 fF the estimate read 0.55 dB under the pin gain at
+  the tone, of which 0.26 dB came from x to M7's gate; Cdet is now 600 fF and that part with the
+  detector's law is -0.04 dB, but the output tap's load on RFOUT (-0.27 dB), the taps' unequal
+  ratios (-0.12 dB) and the follower's compression at the tone (-0.15 dB, outside lna_det) remain.

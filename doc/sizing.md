@@ -200,3 +200,69 @@ ff_cold; the core takes 0.84 mA, 1.00 mW of 1.70 mW at tt.
 
 The largest noise shares at tt (extracted) are the source 51%, Mp 16%, Mn 9%, Lg's loss 9%,
 Mf 6% and Ms 3%.
+
+## Detector (lna_det)
+
+The detector is a square-law NMOS (M7, 28/0.35 um, weak inversion at about 7.5 uA) behind Cdet,
+biased by its copy M6 from the idet mirror and cascoded by M11/M12. The read chain takes what the
+cancel M10 leaves of M7's current into the read diode M8 and mirrors it 200:1 (M9) into R2.
+
+### Read chain
+
+| device | size | reason |
+|---|---|---|
+| C1 (Cdet) | 20 x 20 um MIM, 600 fF | 0.92 into M7; M7's gate capacitance, which grows with the tone, moves it half as far as 300 fF did |
+| M8 | 1 unit, 1u/0.35u PMOS | read diode; 1/12 of M7's current while sampled, the tone's current after |
+| M10 | 11 units | cancel, sampled with M8 as one 12-unit diode, then held |
+| M9 | 200 units | current gain 200; one array with M8 and M10, so the baseline is 200/12 of M7's current |
+| M21 | 200u/0.35u PMOS | cascode: M9's drain stays put up to about VDD - 0.3 V |
+| M22, M23 | 0.7u/2u PMOS diode, 7u/0.35u NMOS (a quarter of M6) | the cascode's bias, about 0.15 V of VSD left to M9 |
+| R2, R3 | rppd 2.5 and 0.7 kohm | 0.43 Mohm of transimpedance with the cascode; tau 32 ns into the meter's 10 pF |
+| M19/M24, M20/M25 | 1u/0.13u transmission gate, half-size dummies | the sample switch: the PMOS conducts where the read diode sits high (tt, ff), the NMOS where it sits low (ss_cold, 0.39 V) |
+| C3 | 36 x 36 um MIM, 1.9 pF, to vdet | the hold; vdet's steps do not move M10's current |
+| R5, C2 | rhigh 0.7 Mohm, MIM 0.94 pF | timer: hold 433 ns after DET_EN at tt (scratch), 252 ns at ff_hot_low, 734 ns at ss_cold |
+| M14, M15-M18 | minimum reset; 0.5u/0.5u threshold inverter, minimum driver | reset of the timer while DET_EN is low; the hold edge |
+
+The sample is taken in the warm-up, with x shunted, so the tone never reaches M7 before it. The
+hold comes 0.25 to 0.75 us after DET_EN (scratch, ff_hot_low to ss_cold); the baseline read comes
+1.15 us after START at the fastest TCK. After the hold, the cancel is fixed, so the baseline moves
+by twelve times any later relative change of M7's current.
+
+### Baseline spread
+
+Over ten draws of seed 21 at tt (scratch detector deck with lna_bias, before the transmission gate
+and the 1.9 pF hold), the baseline ran from 165 to 391 mV, mean 278 mV, sigma 60 mV; in the same
+draws M6's current, which idet sets, ran from 5.3 to 9.8 uA, and TLINE over M7's current stayed
+within 4%. The rest of the spread is the bias's idet (R22), not the read chain. R33's draws of the
+earlier detector ran from 387 to 954 mV.
+
+### Self-test error split at tt
+
+Run: `signoff sim build/scratch/scratch.toml split --corner tt --samples 0` (build/scratch/split.sp:
+the whole mekra with the taps driven directly and a -30 dBm tone, amplitudes at the pins, at x and
+at M7's gate over 240 periods at the end of each 500 ns state), 2026-12-24, lna_rf extracted, the
+rest schematic; the follower's compression from the system run at tt (tran_vs_ac_db and the
+mission-mode reference).
+
+| part | Cdet 300 fF (commit 0e2b9f6 design) | Cdet 600 fF (final) | run |
+|---|---|---|---|
+| output tap's load on RFOUT (RFOUT with the tap on against off) | -0.27 dB | -0.27 dB | split |
+| input tap's load on RFIN (enters with its sign turned) | +0.04 dB | +0.04 dB | split |
+| taps' ratios x/pin, output against input | -0.12 dB | -0.12 dB | split |
+| x to M7's gate, output tone against input tone | -0.26 dB | -0.25 dB | split |
+| detector's law and read chain (estimate against the gate ratio squared) | +0.06 dB | +0.21 dB | split |
+| estimate against the pin gain at -30 dBm | -0.55 dB | -0.39 dB | split (sum of the above) |
+| follower's compression at the tone, RFIN to RFOUT | -0.15 dB | -0.15 dB | system, tt |
+| signed error (system run) | -0.60 dB | -0.46 dB | system, tt |
+
+The detector from x to the estimate now costs -0.04 dB. What is left comes from the taps' unequal
+loads on two pins with unequal source impedances (50 ohm at RFIN, the follower at RFOUT) and from
+the follower; the taps stay equal at 65 fF.
+
+### Headroom
+
+The system bench's readchain_headroom_mv is the pin figure: after the output read, IREF steps to
+9.4 uA and ramps to 13.4 uA in 2.4 us, and figures.py takes the level where TLINE's gain against
+IREF falls 0.1 dB under its median below the baseline. It includes the bias's own drift of gain
+with IREF, so it errs low: against M7's current (scratch sweeps), the read chain holds within
+0.1 dB up to 0.74 V at tt and about 0.58 V at ss_cold, where the pin figure gives 452 and 291 mV.
