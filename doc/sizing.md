@@ -244,7 +244,7 @@ at M7's gate over 240 periods at the end of each 500 ns state), 2026-12-24, lna_
 rest schematic; the follower's compression from the system run at tt (tran_vs_ac_db and the
 mission-mode reference).
 
-| part | Cdet 300 fF (commit 0e2b9f6 design) | Cdet 600 fF (final) | run |
+| part | Cdet 300 fF (lna_det of d5eda78) | Cdet 600 fF (lna_det of f1af9ac, final) | run |
 |---|---|---|---|
 | output tap's load on RFOUT (RFOUT with the tap on against off) | -0.27 dB | -0.27 dB | split |
 | input tap's load on RFIN (enters with its sign turned) | +0.04 dB | +0.04 dB | split |
@@ -253,7 +253,7 @@ mission-mode reference).
 | detector's law and read chain (estimate against the gate ratio squared) | +0.06 dB | +0.21 dB | split |
 | estimate against the pin gain at -30 dBm | -0.55 dB | -0.39 dB | split (sum of the above) |
 | follower's compression at the tone, RFIN to RFOUT | -0.15 dB | -0.15 dB | system, tt |
-| signed error (system run) | -0.60 dB | -0.46 dB | system, tt |
+| signed error (system run) | -0.60 dB (7 TCK holds) | -0.46 dB (commit 53eecca) | system, tt |
 
 The detector from x to the estimate now costs -0.04 dB. What is left comes from the taps' unequal
 loads on two pins with unequal source impedances (50 ohm at RFIN, the follower at RFOUT) and from
