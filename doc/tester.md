@@ -44,7 +44,7 @@ Figures below come from two runs, both with lna_rf extracted and the bias, detec
    has settled (table below).
 5. After the output reading, shift NEXT (to idle) or STOP. det_en falls, both taps open, and the part
    is back in mission mode. Turn off the tone.
-6. Write the three readings to a file and run `python3 tester/procedure.py READINGS`.
+6. Write VDD and the three readings to a file and run `python3 tester/procedure.py READINGS`.
 
 Commands are three bits, shifted MSB first on TDI. TDI is sampled on TCK rising edges while TSEL is
 high. A command is taken on the first TCK rising edge with TSEL low after three bits. A shorter frame
@@ -87,9 +87,10 @@ command is taken, more than 20 of those time constants, and let the meter integr
 
 ## Estimate and checks
 
-tester/procedure.py reads a file of three lines (`base = V`, `input = V`, `output = V`, in volts) and
-exits 0 with `estimate_db = X`, 1 with `fail: REASON`, or 2 with `error: REASON`. A failed part gets
-no gain number.
+tester/procedure.py reads a file of four lines (`vdd = V`, the supply that the tester applies, and
+`base = V`, `input = V`, `output = V`, the TLINE readings, in volts) and exits 0 with
+`estimate_db = X`, 1 with `fail: REASON`, or 2 with `error: REASON`. A failed part gets no gain
+number.
 
 | check | fails when | exit |
 |---|---|---|
@@ -101,6 +102,21 @@ no gain number.
 | tone too strong | output step over 0.5 V, where the detector leaves its square law | 1 |
 | gain under 0 dB | input step over the output step (a broken tap or core) | 1 |
 | tone too strong | input step over 31.5 mV, the 0.5 V ceiling divided by the power ratio of 12 dB | 1 |
+| read headroom | output reading over VDD - 0.6 V, where the read chain may compress | 1 |
+
+A VDD outside 1.08 to 1.32 V, or not a number, fails before the readings are judged.
+
+The read-headroom rule. The tester knows VDD and reads TLINE, so it judges the output reading
+against a level under VDD. The detector's read chain (cascoded mirror M9/M21 into R2) holds its gain
+within 0.1 dB up to 0.74 V at tt (1.2 V) and about 0.58 V at ss_cold (1.08 V), against M7's current
+in scratch sweeps of 2026-12-24 (doc/sizing.md, Detector); VDD - 0.6 V keeps 0.08 to 0.14 V under
+those. A part whose baseline leaves less than that for its output step reads its gain low, so it is
+refused with the levels in its reason and no gain. The system bench's readchain_top_mv, taken from
+the pins by a sweep of IREF, reads lower (452 mV at tt, 291 mV at ss_cold), because it also holds
+the bias's own drift of gain with IREF, which the self-test, run at a fixed IREF, does not see.
+
+The detector samples its cancel 0.25 to 0.75 us after START (x is shunted then, so the tone may be
+on), and the baseline settles after it; the system bench holds the input and output reads 9 TCK.
 
 The checks run in the order of the table. TLINE cannot rise above VDD, so a part whose baseline sits
 within 0.5 V of VDD (883 mV at 1.2 V in the CI run's sample 3) can never show an output step over
