@@ -11,9 +11,9 @@ OUTPUT_CEILING_V = 0.5  # top of the detector's square law
 TLINE_TOP_V = 1.32  # highest VDD
 
 # READ-CHAIN HEADROOM
-# The read chain's gain holds within 0.1 dB up to READ_DROP_V under VDD at the worst corner and
-# draw (the system bench's readchain_top_mv, doc/tester.md). An output reading above that level is
-# compressed and reads the gain low, so the part is refused, with no gain.
+# The read chain's gain holds within 0.1 dB up to 0.46 V under VDD at tt and 0.50 V at ss_cold
+# (doc/tester.md); READ_DROP_V keeps a margin under both. An output reading above that level may be
+# compressed and read the gain low, so the part is refused, with no gain.
 READ_DROP_V = 0.60
 VDD_RANGE_V = (1.08, 1.32)
 
