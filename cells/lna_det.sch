@@ -33,7 +33,7 @@ C {lab_pin.sym} -280 -70 0 0 {name=l13 lab=idet}
 C {lab_pin.sym} -280 -130 0 0 {name=l14 lab=vdet}
 C {lab_pin.sym} -320 -100 0 0 {name=l15 lab=idet}
 C {lab_pin.sym} -280 -100 0 0 {name=l16 lab=vdet}
-T {idet diode, 8 units of 1u/2u for the 10 uA reference; L 2 um keeps M5 and M10 in ratio whatever their drains} -240 -120 0 0 0.2 0.2 {}
+T {idet diode, 8 units of 1u/2u for the 10 uA reference; L 2 um keeps M5 in ratio whatever its drain} -240 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=M5 l=2u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -70 0 0 {name=l17 lab=nr}
 C {lab_pin.sym} 120 -130 0 0 {name=l18 lab=vdet}
