@@ -20,17 +20,18 @@ Mekra whole circuit with its sequencer: enable, self-test command sequence, tone
 .param cmd_output = {cmd_input + hold_cycles}
 .param run_end = {(cmd_output + hold_cycles + 0.5)*tck}
 * Read-chain headroom: after the output read the tone goes off and IREF, which idet and so the
-* read current follow, steps 6% down and ramps 34% up, so TLINE sweeps from under the baseline
-* past the read chain's compression through the pins alone. A tone step of its own would cost
+* read current follow, steps 30% down and ramps to three times its value, so TLINE sweeps from
+* under the baseline past the read chain's compression through the pins alone (the static
+* detector's read current is one eighth of M7's, so TLINE moves as IREF does, not twelve times). A tone step of its own would cost
 * about 10 ps steps for each level; the ramp runs on the 0.5 ns steps of a toneless run (about
-* 10% more run time). 2.4 us keeps TLINE's lag (tau under 40 ns) under 30 mV at 0.6 V/us.
+* 10% more run time). 3.6 us keeps TLINE's lag (tau under 45 ns) under 30 mV at 0.3 V/us.
 * IREF reaches the read current through the bias, whose own gain drifts with IREF (about 2% per
 * 100 mV of TLINE at ss_cold, against I7 in scratch runs), so the figure errs low there.
 .param sweep_wait = 300n
-.param sweep_ramp = 2.4u
+.param sweep_ramp = 3.6u
 .param iref_nom = 10u
-.param iref_lo = 9.4u
-.param iref_hi = 13.4u
+.param iref_lo = 7u
+.param iref_hi = 30u
 .param sweep_t1 = {run_end + sweep_wait}
 .param sweep_t2 = {sweep_t1 + sweep_ramp}
 * Reads and tone windows: 60 ns (147 periods of 2.45 GHz) ending 2 ns before each step's end.

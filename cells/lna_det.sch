@@ -33,19 +33,19 @@ C {lab_pin.sym} -280 -70 0 0 {name=l13 lab=idet}
 C {lab_pin.sym} -280 -130 0 0 {name=l14 lab=vdet}
 C {lab_pin.sym} -320 -100 0 0 {name=l15 lab=idet}
 C {lab_pin.sym} -280 -100 0 0 {name=l16 lab=vdet}
-T {idet diode, 8 units of 1u/2u for the 10 uA reference; L 2 um keeps M5 in ratio whatever its drain} -240 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=M5 l=2u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {idet diode, 8 units of 1u/2u for the 10 uA reference; L 2 um keeps M5 and M10 in ratio whatever their drains} -240 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=M5 l=2u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -70 0 0 {name=l17 lab=nr}
 C {lab_pin.sym} 120 -130 0 0 {name=l18 lab=vdet}
 C {lab_pin.sym} 80 -100 0 0 {name=l19 lab=idet}
 C {lab_pin.sym} 120 -100 0 0 {name=l20 lab=vdet}
-T {6 units: 7.5 uA into the bias stack} 160 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=M10 l=0.35u w=11u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {8 units: 10 uA into the bias stack, one array with M4 and M10} 160 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=M10 l=2u w=7u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -70 0 0 {name=l21 lab=nd}
 C {lab_pin.sym} 520 -130 0 0 {name=l22 lab=vdet}
-C {lab_pin.sym} 480 -100 0 0 {name=l23 lab=ng10}
+C {lab_pin.sym} 480 -100 0 0 {name=l23 lab=idet}
 C {lab_pin.sym} 520 -100 0 0 {name=l24 lab=vdet}
-T {cancel, 11 read units: sampled with M8 as one diode, then held at 11/12 of M7's current; baseline about 0.3 V} 560 -120 0 0 0.2 0.2 {}
+T {cancel, 7 units: 7/8 of M7's current leaves here, so the read diode carries 1/8 (1.25 uA): baseline about 0.44 V, 3.7 mismatch sigmas of M6/M7 over zero} 560 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M11 l=0.25u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 70 0 0 {name=l25 lab=nr}
 C {lab_pin.sym} 120 130 0 0 {name=l26 lab=nb}
@@ -71,33 +71,33 @@ C {lab_pin.sym} 720 370 0 0 {name=l37 lab=s7}
 C {lab_pin.sym} 720 430 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 680 400 0 0 {name=l39 lab=dg}
 C {lab_pin.sym} 720 400 0 0 {name=l40 lab=vss}
-T {square-law device: W/L 80 at about 7 uA, weak inversion; L 0.35 keeps its gate small against Cdet} 760 380 0 0 0.2 0.2 {}
+T {square-law device: W/L 80 at 10 uA, weak inversion; L 0.35 keeps its gate small against Cdet: more area cuts the offset but the steps as much} 760 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 250 0 0 {name=M12 l=0.25u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 220 0 0 {name=l41 lab=nd}
 C {lab_pin.sym} 720 280 0 0 {name=l42 lab=s7}
 C {lab_pin.sym} 680 250 0 0 {name=l43 lab=nr}
 C {lab_pin.sym} 720 250 0 0 {name=l44 lab=vss}
 T {cascode: M7 carries M6's current whatever the read diode's voltage} 760 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -250 0 0 {name=M8 l=0.35u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -250 0 0 {name=M8 l=0.35u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -220 0 0 {name=l45 lab=nd}
 C {lab_pin.sym} 720 -280 0 0 {name=l46 lab=vdet}
 C {lab_pin.sym} 680 -250 0 0 {name=l47 lab=nd}
 C {lab_pin.sym} 720 -250 0 0 {name=l48 lab=vdet}
-T {read diode, one unit of 1u/0.35u: 1/12 of M7's current while sampled, and the tone's current after} 760 -270 0 0 0.2 0.2 {}
+T {read diode, 2 units of 1u/0.35u: 0.7 um2 against 0.35 um2 halves its share of the baseline's spread; nd pole about 15 ns} 760 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -250 0 0 {name=M9 l=0.35u w=200u ng=200 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -220 0 0 {name=l49 lab=n9}
 C {lab_pin.sym} 1120 -280 0 0 {name=l50 lab=vdet}
 C {lab_pin.sym} 1080 -250 0 0 {name=l51 lab=nd}
 C {lab_pin.sym} 1120 -250 0 0 {name=l52 lab=vdet}
-T {200 read units, current gain 200; one array with M8 and M10, so the baseline is 200/12 of M7's current whatever their thresholds} 1160 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 50 0 0 {name=R2 w=2u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {200 read units, one array with M8: current gain 100} 1160 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 50 0 0 {name=R2 w=2u l=26u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 20 0 0 {name=l53 lab=tli}
 C {lab_pin.sym} 1100 80 0 0 {name=l54 lab=vss}
-T {load 2.5 kohm: transimpedance about 0.43 Mohm with the cascode; input step at least 1 mV at the hot, fast-resistor crossing} 1160 30 0 0 0.2 0.2 {}
+T {load 3.4 kohm: 0.34 Mohm at 100 times; with M7 at 10 uA the steps of a 0.5 Mohm, 7.5 uA chain less 10%} 1160 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 -100 0 0 {name=R3 w=2u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -130 0 0 {name=l55 lab=tli}
 C {lab_pin.sym} 1300 -70 0 0 {name=l56 lab=tline}
-T {filter 0.7 kohm: tau 32 ns with R2 into the meter's 10 pF} 1360 -120 0 0 0.2 0.2 {}
+T {filter 0.7 kohm: tau 41 ns with R2 into the meter's 10 pF} 1360 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 400 500 0 0 {name=R4 w=0.5u l=7.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 470 0 0 {name=l57 lab=in}
 C {lab_pin.sym} 400 530 0 0 {name=l58 lab=vss}
@@ -136,68 +136,6 @@ C {lab_pin.sym} 850 780 0 0 {name=l78 lab=vss}
 C {capa.sym} 1000 750 0 0 {name=Cw_tline m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1000 720 0 0 {name=l79 lab=tline}
 C {lab_pin.sym} 1000 780 0 0 {name=l80 lab=vss}
-T {SAMPLED CANCEL} 1500 100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 250 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 220 0 0 {name=l81 lab=nd}
-C {lab_pin.sym} 1520 280 0 0 {name=l82 lab=ng10}
-C {lab_pin.sym} 1480 250 0 0 {name=l83 lab=hold}
-C {lab_pin.sym} 1520 250 0 0 {name=l84 lab=vdet}
-T {sample switch, PMOS half: conducts where nd sits high (tt, ff)} 1560 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 250 0 0 {name=C3 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
-C {lab_pin.sym} 1900 220 0 0 {name=l85 lab=vdet}
-C {lab_pin.sym} 1900 280 0 0 {name=l86 lab=ng10}
-T {hold 1.9 pF to M10's source: vdet's steps do not move M10's current, and the switches' charge and leakage move ng10 a quarter as far as 0.49 pF} 1960 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1500 450 0 0 {name=R5 w=0.5u l=257u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 420 0 0 {name=l87 lab=vdet}
-C {lab_pin.sym} 1500 480 0 0 {name=l88 lab=ramp}
-T {timer 0.7 Mohm: a resistor, since a mirror of idet in triode couples the ramp into M7's current} 1560 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 450 0 0 {name=C2 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
-C {lab_pin.sym} 1900 420 0 0 {name=l91 lab=ramp}
-C {lab_pin.sym} 1900 480 0 0 {name=l92 lab=vss}
-T {timer 0.94 pF: hold about 450 ns after DET_EN, once M7's current has settled; TLINE then settles for 700 ns before the baseline read} 1960 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 650 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 620 0 0 {name=l93 lab=ramp}
-C {lab_pin.sym} 1520 680 0 0 {name=l94 lab=vss}
-C {lab_pin.sym} 1480 650 0 0 {name=l95 lab=den_b}
-C {lab_pin.sym} 1520 650 0 0 {name=l96 lab=vss}
-T {timer reset, minimum: empties C2 while DET_EN is low} 1560 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 250 0 0 {name=M15 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 220 0 0 {name=l97 lab=vdet}
-C {lab_pin.sym} 2320 280 0 0 {name=l98 lab=ramp_b}
-C {lab_pin.sym} 2280 250 0 0 {name=l99 lab=ramp}
-C {lab_pin.sym} 2320 250 0 0 {name=l100 lab=vdet}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 400 0 0 {name=M16 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 370 0 0 {name=l101 lab=ramp_b}
-C {lab_pin.sym} 2320 430 0 0 {name=l102 lab=vss}
-C {lab_pin.sym} 2280 400 0 0 {name=l103 lab=ramp}
-C {lab_pin.sym} 2320 400 0 0 {name=l104 lab=vss}
-T {timer threshold, long: little current while the ramp crosses} 2360 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 550 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 520 0 0 {name=l105 lab=vdet}
-C {lab_pin.sym} 2320 580 0 0 {name=l106 lab=hold}
-C {lab_pin.sym} 2280 550 0 0 {name=l107 lab=ramp_b}
-C {lab_pin.sym} 2320 550 0 0 {name=l108 lab=vdet}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 700 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 670 0 0 {name=l109 lab=hold}
-C {lab_pin.sym} 2320 730 0 0 {name=l110 lab=vss}
-C {lab_pin.sym} 2280 700 0 0 {name=l111 lab=ramp_b}
-C {lab_pin.sym} 2320 700 0 0 {name=l112 lab=vss}
-T {hold driver, minimum: a sharp edge to M19} 2360 530 0 0 0.2 0.2 {}
-C {capa.sym} 1150 750 0 0 {name=Cw_ng10 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1150 720 0 0 {name=l113 lab=ng10}
-C {lab_pin.sym} 1150 780 0 0 {name=l114 lab=vss}
-C {capa.sym} 1300 750 0 0 {name=Cw_ramp m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1300 720 0 0 {name=l115 lab=ramp}
-C {lab_pin.sym} 1300 780 0 0 {name=l116 lab=vss}
-C {capa.sym} 1450 750 0 0 {name=Cw_hold m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1450 720 0 0 {name=l117 lab=hold}
-C {lab_pin.sym} 1450 780 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 850 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 820 0 0 {name=l119 lab=ng10}
-C {lab_pin.sym} 1520 880 0 0 {name=l120 lab=ng10}
-C {lab_pin.sym} 1480 850 0 0 {name=l121 lab=ramp_b}
-C {lab_pin.sym} 1520 850 0 0 {name=l122 lab=vdet}
-T {PMOS dummy, half of M19, on ramp_b} 1560 830 0 0 0.2 0.2 {}
 T {READ CASCODE} 2700 100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 250 0 0 {name=M21 l=0.35u w=200u ng=200 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 220 0 0 {name=l123 lab=n9}
@@ -216,22 +154,10 @@ C {lab_pin.sym} 2720 620 0 0 {name=l131 lab=vc}
 C {lab_pin.sym} 2720 680 0 0 {name=l132 lab=vss}
 C {lab_pin.sym} 2680 650 0 0 {name=l133 lab=nb}
 C {lab_pin.sym} 2720 650 0 0 {name=l134 lab=vss}
-T {a quarter of M6: 1.9 uA into M22} 2760 630 0 0 0.2 0.2 {}
+T {a quarter of M6: 2.5 uA into M22} 2760 630 0 0 0.2 0.2 {}
 C {capa.sym} 1600 750 0 0 {name=Cw_vc m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1600 720 0 0 {name=l135 lab=vc}
 C {lab_pin.sym} 1600 780 0 0 {name=l136 lab=vss}
 C {capa.sym} 1750 750 0 0 {name=Cw_n9 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1750 720 0 0 {name=l137 lab=n9}
 C {lab_pin.sym} 1750 780 0 0 {name=l138 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1050 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 1020 0 0 {name=l139 lab=nd}
-C {lab_pin.sym} 1520 1080 0 0 {name=l140 lab=ng10}
-C {lab_pin.sym} 1480 1050 0 0 {name=l141 lab=ramp_b}
-C {lab_pin.sym} 1520 1050 0 0 {name=l142 lab=vss}
-T {sample switch, NMOS half: conducts where nd sits low (ss cold, nd 0.39 V, where the PMOS alone left ng10 40% off)} 1560 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1250 0 0 {name=M25 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 1220 0 0 {name=l143 lab=ng10}
-C {lab_pin.sym} 1520 1280 0 0 {name=l144 lab=ng10}
-C {lab_pin.sym} 1480 1250 0 0 {name=l145 lab=hold}
-C {lab_pin.sym} 1520 1250 0 0 {name=l146 lab=vss}
-T {NMOS dummy, half of M24, on hold} 1560 1230 0 0 0.2 0.2 {}

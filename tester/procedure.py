@@ -10,6 +10,12 @@ INPUT_FLOOR_V = 1e-3
 OUTPUT_CEILING_V = 0.5  # top of the detector's square law
 TLINE_TOP_V = 1.32  # highest VDD
 
+# BASELINE FLOOR
+# The static detector's read current is what the cancel leaves of M7's current; a part whose M7
+# offset eats it reads a baseline near VSS with the read diode cut off, and its input step reads
+# only what the tone lifts over the cut-off. 50 mV is 15% of the nominal baseline.
+BASELINE_FLOOR_V = 0.05
+
 # READ-CHAIN HEADROOM
 # The read chain's gain holds within 0.1 dB up to 0.46 V under VDD at tt and 0.50 V at ss_cold
 # (doc/tester.md); READ_DROP_V keeps a margin under both. An output reading above that level may be
@@ -57,6 +63,11 @@ def judge(base_v, input_v, output_v, vdd_v=1.2):
         if value < 0 or value > TLINE_TOP_V:
             return fail(f"{name} reading {value:.6g} V lies outside TLINE's range of 0 to {TLINE_TOP_V} V "
                         "(meter or contact fault)")
+
+    # BASELINE FLOOR
+    if base_v < BASELINE_FLOOR_V - ROUNDING_V:
+        return fail(f"no read current: baseline {base_v * 1e3:.4g} mV is under the {BASELINE_FLOOR_V * 1e3:g} mV "
+                    "floor, where the detector's read diode may be cut off and the steps read wrong")
 
     input_step = input_v - base_v
     output_step = output_v - base_v

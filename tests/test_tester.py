@@ -76,6 +76,7 @@ def test_failing_readings_give_no_gain(readings, words):
     ("taps_swapped.txt", "under 0 dB"),
     ("no_headroom.txt", "no read headroom"),
     ("no_headroom_low_vdd.txt", "no read headroom"),
+    ("no_read_current.txt", "no read current"),
     ("vdd_out_of_range.txt", "outside the supply range"),
 ])
 def test_failing_files_exit_one(name, words):
@@ -136,3 +137,22 @@ def test_headroom_reason_names_levels():
 def test_vdd_outside_range_gives_no_gain(vdd):
     verdict = procedure.judge(0.300, 0.303, 0.4005, vdd)
     assert not verdict.passed and verdict.estimate_db is None
+
+
+# BASELINE FLOOR
+
+def test_baseline_floor_edge():
+    # a baseline at the floor passes, 1 mV under it fails with no gain
+    floor = procedure.BASELINE_FLOOR_V
+    assert procedure.judge(floor, floor + 0.003, floor + 0.1005).passed
+    verdict = procedure.judge(floor - 0.001, floor + 0.002, floor + 0.0995)
+    assert not verdict.passed and verdict.estimate_db is None
+    assert "no read current" in verdict.reason
+    assert "49 mV is under the 50 mV floor" in verdict.reason
+
+
+def test_baseline_floor_before_steps():
+    # a cut-off read with a good-looking step is refused for its baseline, not judged on its steps
+    verdict = procedure.judge(0.002, 0.0025, 0.3)
+    assert not verdict.passed and verdict.estimate_db is None
+    assert "no read current" in verdict.reason
