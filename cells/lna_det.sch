@@ -90,7 +90,7 @@ C {lab_pin.sym} 1120 -280 0 0 {name=l50 lab=vdet}
 C {lab_pin.sym} 1080 -250 0 0 {name=l51 lab=nd}
 C {lab_pin.sym} 1120 -250 0 0 {name=l52 lab=vdet}
 T {200 read units, one array with M8: current gain 100} 1160 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 50 0 0 {name=R2 w=2u l=26u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 50 0 0 {name=R2 w=2u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 20 0 0 {name=l53 lab=tli}
 C {lab_pin.sym} 1100 80 0 0 {name=l54 lab=vss}
 T {load 3.4 kohm: 0.34 Mohm at 100 times; with M7 at 10 uA the steps of a 0.5 Mohm, 7.5 uA chain less 10%} 1160 30 0 0 0.2 0.2 {}
