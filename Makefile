@@ -186,11 +186,11 @@ build/rtl/mekra_seq.vvp: rtl/mekra_seq.sv tb/mekra_seq_cosim.sv
 
 # SEQUENCER BENCH AROUND THE MODEL, AND THE RESET TEST (seqbench, in build/seqbench)
 seqbench:
-	$(PYTHON) benches/seqbench.py
+	$(PYTHON) tb/seqbench.py
 
 seqtest: seqbench
 
 # FLOW: the kit's stock OpenROAD flow in build/flow, then its slack and violations (seqflow)
 flow:
 	sh flow/run.sh
-	$(PYTHON) benches/seqflow.py build/flow
+	$(PYTHON) flow/seqflow.py build/flow

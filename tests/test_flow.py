@@ -6,7 +6,7 @@ from xml.sax.saxutils import escape
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "flow"))
 import seqflow  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "flow")

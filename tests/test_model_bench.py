@@ -4,7 +4,7 @@ import sys
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
 import model  # noqa: E402
 import model_linearity  # noqa: E402
 
@@ -46,9 +46,9 @@ def test_read_values_takes_numbers_only():
 # NGSPICE RUNS
 
 def run_scratch_deck(tmp_path, monkeypatch, body):
-    benches = tmp_path / "benches"
-    benches.mkdir()
-    (benches / "scratch.sp").write_text(body)
+    decks = tmp_path / "model"
+    decks.mkdir()
+    (decks / "scratch.sp").write_text(body)
     monkeypatch.setattr(model, "ROOT", str(tmp_path))
     (tmp_path / "header.spice").write_text("* header\n")
     (tmp_path / "cells.spice").write_text("* cells\n")

@@ -19,7 +19,7 @@ STEP = 1 / (32 * F0)
 @pytest.fixture(scope="module")
 def binary(tmp_path_factory):
     path = str(tmp_path_factory.mktemp("model") / "model_tb.vvp")
-    sources = [os.path.join(ROOT, "model", "mekra_lna.sv"), os.path.join(ROOT, "benches", "model_tb.sv")]
+    sources = [os.path.join(ROOT, "model", "mekra_lna.sv"), os.path.join(ROOT, "model", "model_tb.sv")]
     result = subprocess.run(["iverilog", "-g2012", "-s", "model_tb", "-o", path] + sources,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr

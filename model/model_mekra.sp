@@ -5,7 +5,7 @@ Mekra model reference: whole-circuit mission-mode AC gain at 2.45 GHz
 * DEVICE UNDER TEST
 xdut rfin rfout tline iref en det_en sel_in sel_out vdd 0 mekra
 
-.include mission_pins.sp
+.include ../benches/mission_pins.sp
 
 * RF SOURCE AND LOADS
 vsrc emf 0 dc 0 ac 1

@@ -82,7 +82,7 @@ def read_values(text):
 
 
 def run_deck(name, folder, header, netlist, provided):
-    deck = os.path.join(ROOT, "benches", name + ".sp")
+    deck = os.path.join(ROOT, "model", name + ".sp")
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(compose(deck, header, netlist, provided))
@@ -102,7 +102,7 @@ def run_deck(name, folder, header, netlist, provided):
 
 # MODEL RUNS (Icarus)
 
-SOURCES = [os.path.join(ROOT, "model", "mekra_lna.sv"), os.path.join(ROOT, "benches", "model_tb.sv")]
+SOURCES = [os.path.join(ROOT, "model", "mekra_lna.sv"), os.path.join(ROOT, "model", "model_tb.sv")]
 
 
 def compile_model(folder):
@@ -195,7 +195,7 @@ def fit_corner(corner):
     params.update(timing)
     path = os.path.join(corner.folder, "params.txt")
     fit.write_params(path, params, [
-        f"Mekra real-number model parameters at {corner.name}, SI units, fitted by benches/model.py",
+        f"Mekra real-number model parameters at {corner.name}, SI units, fitted by model/model.py",
         "from block runs of lna_rf (configured netlist), lna_bias, lna_det and tsw",
     ])
     fit.read_params(path)

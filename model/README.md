@@ -72,7 +72,7 @@ with 1 fs precision.
 `signoff sim signoff/mekra.toml model --corner CORNER --samples 0` runs the block runs, the fit
 and the model in Icarus: a -40 dBm tone for the gain, two tones of -30 dBm each 20 MHz apart for
 IIP3, and 2 us of output noise alone for the NF. model.gain_error_db compares the model's gain
-with a whole-circuit AC run of mekra in mission mode (benches/model_mekra.sp), which the fit does
+with a whole-circuit AC run of mekra in mission mode (model/model_mekra.sp), which the fit does
 not use. A run takes about 80 s.
 
 Figures of the model bench in the CI run of 2026-12-24 at commit e1bde6e, at the five corners
