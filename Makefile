@@ -129,6 +129,42 @@ rfbound: all layout extract
 	$(PYTHON) rfbound/report.py build/rfbound/signed build/rfbound/bound $(RFBOUND_CORNERS) \
 	  build/extracted/lna_rf_folded.spice doc/rf_bound.md
 
+# STATISTICS RUN (outside CI)
+# Mismatch draws at tt with a seed that CI does not use: the short benches, then the system bench,
+# each with the rows of montecarlo/mekra.toml, then the document from both run folders. A draw
+# that gives no figure is listed in the document with its reason; a bench that cannot run at all,
+# or a named figure that no draw prints, fails the target once the document is written.
+# A shorter trial: make montecarlo MONTECARLO_SHORT_DRAWS=5 MONTECARLO_SYSTEM_DRAWS=2
+.PHONY: montecarlo montecarlo_report
+MONTECARLO_SHORT_DRAWS = 50
+MONTECARLO_SYSTEM_DRAWS = 40
+MONTECARLO_SEED = 2027
+MONTECARLO_JOBS = 2
+MONTECARLO_DOC = doc/montecarlo.md
+MONTECARLO_SHORT_RUN = signoff sim montecarlo/mekra.toml ac noise sparam startup --corner tt --samples $(MONTECARLO_SHORT_DRAWS) --seed $(MONTECARLO_SEED) -j $(MONTECARLO_JOBS) --out build/montecarlo/short
+MONTECARLO_SYSTEM_RUN = signoff sim montecarlo/mekra.toml system --corner tt --samples $(MONTECARLO_SYSTEM_DRAWS) --seed $(MONTECARLO_SEED) -j $(MONTECARLO_JOBS) --out build/montecarlo/system
+MONTECARLO_DATE := $(shell date -u '+%Y-%m-%d')
+MONTECARLO_COMMIT := $(shell git describe --always --dirty)
+
+# Each run folder gets command.txt: the command, its date, the commit, its exit status and seconds.
+define montecarlo_part
+	rm -rf build/montecarlo/$(1)
+	@start=$$(date +%s); $(2); status=$$?; \
+	  mkdir -p build/montecarlo/$(1); \
+	  printf '%s\n%s\n%s\n%s\n%s\n' '$(2)' '$(MONTECARLO_DATE)' '$(MONTECARLO_COMMIT)' "$$status" "$$(( $$(date +%s) - start ))" \
+	  > build/montecarlo/$(1)/command.txt
+endef
+
+montecarlo: all layout extract
+	signoff validate montecarlo/mekra.toml
+	$(call montecarlo_part,short,$(MONTECARLO_SHORT_RUN))
+	$(call montecarlo_part,system,$(MONTECARLO_SYSTEM_RUN))
+	$(MAKE) --no-print-directory montecarlo_report
+
+montecarlo_report:
+	$(PYTHON) montecarlo/report.py montecarlo/mekra.toml build/montecarlo/short build/montecarlo/system \
+	  $(MONTECARLO_SEED) $(MONTECARLO_DOC)
+
 # MODEL
 # model/params_tt.txt is written from the model bench's own fit at tt (signoff sim, extracted
 # lna_rf) and committed for the sequencer bench; its header names this target and the run.
