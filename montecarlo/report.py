@@ -1,9 +1,12 @@
 """Writes doc/montecarlo.md from the mismatch runs that `make montecarlo` leaves under build/montecarlo.
 
 Usage: report.py CONFIG SHORT_DIR SYSTEM_DIR SEED OUT. Each run folder holds signoff's spec/values.csv,
-its spec/BENCH/tt_sample_N runs and a file command.txt (command line, date, commit, exit status,
-seconds). The statistics cover the rows of CONFIG itself that carry samples. A draw that gives a row
-no figure is a failed draw, listed with the reason from its logs. The script exits non-zero, once
+its spec/BENCH/tt_sample_ID runs and a file command.txt (command line, date, commit, exit status,
+seconds). The statistics cover the rows of CONFIG itself that carry samples. A draw's figure comes
+from values.csv, or from the draw's logs where signoff left a row's draws out of values.csv (it does
+so for a row that some draw gave no value). A draw whose run.log holds an error line is void, as
+signoff voids it. A draw that gives a row no figure is a failed draw, listed with the reason from
+its logs. The script exits non-zero, once
 the document is written, when a bench has no draw with a figure (it could not run at all), a
 row's figure is printed by no draw, or a row that the document names is not in CONFIG; a missing
 folder or a garbled file stops it at once.
@@ -19,7 +22,10 @@ import tomllib
 HEADER = ["row", "where", "value", "unit", "netlist"]
 WHERE = re.compile(r"^tt sample (\d+)$")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-ERROR_LINE = re.compile(r"error|timestep too small|figures\.py|time-?out|timed out|killed", re.I)
+DRAW_FOLDER = re.compile(r"^tt_sample_(\d+)$")
+# an ngspice error line voids a draw; a post script's complaint is only a reason
+VOID_LINE = re.compile(r"^\s*(error|fatal)|timestep too small", re.I)
+REASON_LINE = re.compile(r"error|fatal|timestep too small|figures\.py|time-?out|timed out|killed", re.I)
 
 # Spread figures that the document names on their own, by row name
 CORE = "mc_core_current"
@@ -129,12 +135,23 @@ def read_values(folder):
     return found
 
 
+def draw_ids(folder, bench):
+    """Draw numbers of a bench's run folders, in order."""
+    ids = []
+    for name in os.listdir(os.path.join(folder, "spec", bench)):
+        match = DRAW_FOLDER.match(name)
+        if match and os.path.isdir(os.path.join(folder, "spec", bench, name)):
+            ids.append(int(match.group(1)))
+    return sorted(ids)
+
+
 def draw_logs(folder, bench, draw):
-    """Figures printed in a draw's run.log and post.log, and the first error line; None with no folder."""
+    """Figures printed in a draw's run.log and post.log, its first error line, and whether an error
+    in run.log voids it; (None, None, False) with no folder."""
     run = os.path.join(folder, "spec", bench, f"tt_sample_{draw}")
     if not os.path.isdir(run):
-        return None, None
-    figures, error = {}, None
+        return None, None, False
+    figures, error, void = {}, None, False
     for name in ("run.log", "post.log"):
         path = os.path.join(run, name)
         if not os.path.isfile(path):
@@ -147,15 +164,18 @@ def draw_logs(folder, bench, draw):
                         figures[match.group(1)] = float(match.group(2))
                     except ValueError:
                         pass
-                elif error is None and ERROR_LINE.search(line):
+                    continue
+                if name == "run.log" and VOID_LINE.search(line):
+                    void = True
+                if error is None and REASON_LINE.search(line):
                     error = line.strip()
-    return figures, error
+    return figures, error, void
 
 
 # THE RUN
 
 def collect(rows, runs):
-    """Each row's values and failed draws; each bench's failed draws with their reasons."""
+    """Each row's values and failed draws; each draw that failed a row, with its reason."""
     results, failed, absent, dead = [], {}, [], []
     benches = {}
     for row in rows:
@@ -165,57 +185,68 @@ def collect(rows, runs):
         if run is None:
             dead.append(f"{bench}: no run folder under {' or '.join(r['folder'] for r in runs)}")
             for row in bench_rows:
-                results.append({"row": row, "values": [], "failed": [], "draws": 0})
+                results.append({"row": row, "values": [], "failed": 0, "draws": 0})
             continue
-        values = run["values"]
+        ids = draw_ids(run["folder"], bench)
+        if len(ids) > run["draws"]:
+            raise ReportError(f"{run['folder']}/spec/{bench}: {len(ids)} draw folders for {run['draws']} draws")
+        unrun = run["draws"] - len(ids)
+        values = {row["name"]: [] for row in bench_rows}
+        missing = {row["name"]: 0 for row in bench_rows}
         printed = set()
         good_draws = 0
-        for draw in range(1, run["draws"] + 1):
-            logs, error = draw_logs(run["folder"], bench, draw)
-            any_value = False
+        for draw in ids:
+            logs, error, void = draw_logs(run["folder"], bench, draw)
+            lacking, before, written = [], [], []
             for row in bench_rows:
                 figure = row["figure"].split(".", 1)[1]
-                value = values.get((row["name"], draw))
-                if isinstance(value, float):
-                    any_value = True
+                listed = run["values"].get((row["name"], draw))
+                if figure in logs:
                     printed.add(row["name"])
-                elif logs is not None and figure in logs:
-                    printed.add(row["name"])
-            if logs is None:
-                reason = "no run folder"
-            elif error:
-                reason = error
-            else:
-                reason = None
-            if any_value:
+                if isinstance(listed, float):
+                    value = listed
+                elif not void and listed is None and figure in logs:
+                    value = logs[figure]
+                else:
+                    value = None
+                if isinstance(listed, str):
+                    written.append(f"values.csv holds '{listed}' for {row['name']}")
+                if value is None:
+                    lacking.append(row["name"])
+                    missing[row["name"]] += 1
+                    if figure in logs:
+                        before.append(f"{figure} = {logs[figure]:g}")
+                else:
+                    values[row["name"]].append(value)
+            if len(lacking) < len(bench_rows):
                 good_draws += 1
-            for row in bench_rows:
-                value = values.get((row["name"], draw))
-                if isinstance(value, float):
-                    continue
-                figure = row["figure"].split(".", 1)[1]
-                why = reason or (f"signoff wrote '{value}'" if value is not None else f"no {figure} printed")
-                failed.setdefault((bench, draw), {"reason": why, "rows": []})["rows"].append(row["name"])
+            if lacking:
+                figure_names = ", ".join(row["figure"].split(".", 1)[1] for row in bench_rows
+                                         if row["name"] in lacking)
+                reason = error or (written[0] if written else f"no {figure_names} printed")
+                if before:
+                    reason += f" (printed, void: {', '.join(before)})"
+                failed[bench, draw] = {"reason": reason, "rows": lacking}
+        if unrun:
+            failed[bench, 0] = {"reason": f"{unrun} of {run['draws']} draws left no run folder",
+                                "rows": [row["name"] for row in bench_rows]}
         if good_draws == 0:
             dead.append(f"{bench}: no draw of {run['draws']} gave a figure")
         for row in bench_rows:
-            row_values = [values[row["name"], draw] for draw in range(1, run["draws"] + 1)
-                          if isinstance(values.get((row["name"], draw)), float)]
-            row_failed = [draw for draw in range(1, run["draws"] + 1)
-                          if not isinstance(values.get((row["name"], draw)), float)]
             if good_draws and row["name"] not in printed:
                 absent.append(f"{row['figure']} (row {row['name']}): printed by none of the {run['draws']} "
                               f"{bench} draws")
-            results.append({"row": row, "values": row_values, "failed": row_failed, "draws": run["draws"]})
+            results.append({"row": row, "values": values[row["name"]],
+                            "failed": missing[row["name"]] + unrun, "draws": run["draws"]})
     return results, failed, absent, dead
 
 
-def signed_from_logs(run, draws):
-    """estimate_db less ref_gain_rf_db of each system draw that prints both, from its logs."""
+def signed_from_logs(run):
+    """estimate_db less ref_gain_rf_db of each system draw that prints both and is not void."""
     out = []
-    for draw in range(1, draws + 1):
-        logs, _ = draw_logs(run["folder"], "system", draw)
-        if logs and "estimate_db" in logs and "ref_gain_rf_db" in logs:
+    for draw in draw_ids(run["folder"], "system"):
+        logs, _, void = draw_logs(run["folder"], "system", draw)
+        if not void and "estimate_db" in logs and "ref_gain_rf_db" in logs:
             out.append(logs["estimate_db"] - logs["ref_gain_rf_db"])
     return out
 
@@ -282,7 +313,7 @@ def report(config, short_dir, system_dir, seed):
         stats = statistics(values) if values else {}
         lines.append(
             f"| {row['name']} | {row['figure']} | {row.get('unit', '')} | {bound_text(row)} | {result['draws']} "
-            f"| {len(values)} | {len(result['failed'])} | {outside(row, values)} | {fmt(stats.get('mean'))} "
+            f"| {len(values)} | {result['failed']} | {outside(row, values)} | {fmt(stats.get('mean'))} "
             f"| {fmt(stats.get('sigma'))} | {fmt(stats.get('min'))} | {fmt(stats.get('max'))} |")
 
     def spread(name, what):
@@ -311,7 +342,7 @@ def report(config, short_dir, system_dir, seed):
         lines.append(f"- least read-chain headroom ({headroom['row']['figure']}): "
                      f"{fmt(min(headroom['values']))} {headroom['row'].get('unit', '')}")
     system = runs[1]
-    signed = signed_from_logs(system, system["draws"]) if os.path.isdir(os.path.join(system["folder"], "spec", "system")) else []
+    signed = signed_from_logs(system) if os.path.isdir(os.path.join(system["folder"], "spec", "system")) else []
     if signed:
         stats = statistics(signed)
         lines.append(f"- estimate_db less ref_gain_rf_db, from the system draws' logs: mean {fmt(stats['mean'])} dB, "
@@ -323,7 +354,8 @@ def report(config, short_dir, system_dir, seed):
     lines += ["", "## Failed draws", ""]
     if failed:
         for (bench, draw), entry in sorted(failed.items()):
-            lines.append(f"- {bench} draw {draw} ({', '.join(entry['rows'])}): {entry['reason']}")
+            which = f"draw {draw}" if draw else "draws"
+            lines.append(f"- {bench} {which} ({', '.join(entry['rows'])}): {entry['reason']}")
     else:
         lines.append("None: every draw gave every row its figure.")
     lines += ["", "## Figures absent from the run", ""]

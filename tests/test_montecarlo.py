@@ -17,7 +17,9 @@ SHORT = os.path.join(CASE, "short")
 SYSTEM = os.path.join(CASE, "system")
 
 # Case: four short draws (gain 11.5, 13, 14, 17.5 dB rising; core current 0.92 to 0.80 mA falling)
-# and three system draws, the third of which quits with an ERROR line and gives no figure.
+# and three system draws, the third of which quits with an ERROR line after printing a baseline of
+# 655 mV. As signoff does for a row that a draw gave no value, the system's values.csv holds none of
+# its draws: those figures come from the logs.
 
 
 @pytest.fixture(autouse=True)
@@ -84,10 +86,33 @@ def test_rows_from_the_case(tmp_path):
 def test_failed_draw_is_listed_with_its_reason_and_counted(tmp_path):
     code, text = run(tmp_path)
     assert code == 0
-    assert ("- system draw 3 (mc_baseline, mc_selftest, mc_selftest_signed, mc_readchain_headroom): "
-            "ERROR: a TLINE reading failed or is not above VSS") in text
+    assert ("- system draw 70003 (mc_baseline, mc_selftest, mc_selftest_signed, mc_readchain_headroom): "
+            "ERROR: a TLINE reading failed or is not above VSS (printed, void: vbase_mv = 655)") in text
     baseline = row(text, "mc_baseline")
     assert baseline[4:7] == ["3", "2", "1"]
+
+
+def test_void_draw_gives_no_value(tmp_path):
+    _, text = run(tmp_path)
+    # 660 and 670 from the logs; the void draw's 655 would make the mean 661.7
+    assert row(text, "mc_baseline")[8:12] == ["665", "7.071", "660", "670 |"]
+
+
+def test_draw_without_run_folder_is_counted(tmp_path):
+    short, system = copy_case(tmp_path)
+    shutil.rmtree(os.path.join(system, "spec", "system", "tt_sample_70002"))
+    code, text = run(tmp_path, short=short, system=system)
+    assert code == 0
+    assert row(text, "mc_baseline")[4:7] == ["3", "1", "2"]
+    assert "- system draws (mc_baseline, mc_selftest, mc_selftest_signed, mc_readchain_headroom): 1 of 3 draws left no run folder" in text
+
+
+def test_more_draw_folders_than_draws_fails(tmp_path):
+    short, system = copy_case(tmp_path)
+    shutil.copytree(os.path.join(system, "spec", "system", "tt_sample_70002"),
+                    os.path.join(system, "spec", "system", "tt_sample_70004"))
+    code, text = run(tmp_path, short=short, system=system)
+    assert code == 1 and text is None
 
 
 def test_signed_error_from_the_logs_is_estimate_less_gain(tmp_path):
@@ -103,11 +128,11 @@ def test_value_that_is_no_number_is_a_failed_draw(tmp_path):
     with open(path) as handle:
         text = handle.read()
     with open(path, "w") as handle:
-        handle.write(text.replace("mc_gain,tt sample 2,13,", "mc_gain,tt sample 2,nan,"))
+        handle.write(text.replace("mc_gain,tt sample 70002,13,", "mc_gain,tt sample 70002,nan,"))
     code, out = run(tmp_path, short=short, system=system)
     assert code == 0
     assert row(out, "mc_gain")[5:7] == ["3", "1"]
-    assert "- ac draw 2 (mc_gain): signoff wrote 'nan'" in out
+    assert "- ac draw 70002 (mc_gain): values.csv holds 'nan' for mc_gain" in out
 
 
 def test_missing_figure_fails_plainly(tmp_path, capsys):
@@ -138,13 +163,13 @@ def test_bench_whose_every_draw_failed_fails(tmp_path):
         lines = [line for line in handle if not line.startswith("mc_gain,")]
     with open(os.path.join(short, "spec", "values.csv"), "w") as handle:
         handle.writelines(lines)
-    for draw in range(1, 5):
+    for draw in range(70001, 70005):
         with open(os.path.join(short, "spec", "ac", f"tt_sample_{draw}", "run.log"), "w") as handle:
             handle.write("Error: no such file build/extracted/lna_rf_folded.spice\n")
     code, text = run(tmp_path, short=short, system=system)
     assert code == 1
     assert "- ac: no draw of 4 gave a figure" in text
-    assert "- ac draw 4 (mc_gain): Error: no such file build/extracted/lna_rf_folded.spice" in text
+    assert "- ac draw 70004 (mc_gain): Error: no such file build/extracted/lna_rf_folded.spice" in text
 
 
 # BROKEN INPUTS

@@ -156,6 +156,18 @@ at the two crossings where the detector reads least and most, written to doc/cro
 
     make crossings
 
+The statistics run, outside CI: mismatch draws at tt with seed 2027, which CI does not use, through
+`signoff sim` on montecarlo/mekra.toml (signoff/mekra.toml with rows that carry samples): 50 draws of
+the ac, noise, sparam and startup benches, then 40 of the system bench, on 2 cores, lna_rf extracted
+and the rest schematic. montecarlo/report.py writes doc/montecarlo.md from the two run folders under
+build/montecarlo: each row's mean, sigma, least and greatest, the spread of the core and follower
+currents, mission power and the detector's baseline, and every draw that gave no figure with its
+reason. The short benches take about 3 minutes and each pair of system draws about 3.5 minutes, so
+the whole run takes about 75 minutes. The counts and the seed are variables, for a shorter trial:
+
+    make montecarlo
+    make montecarlo MONTECARLO_SHORT_DRAWS=5 MONTECARLO_SYSTEM_DRAWS=2 MONTECARLO_DOC=build/trial.md
+
 The model's parameters at tt (model/params_tt.txt, committed) and its long records on the model:
 
     make model_params

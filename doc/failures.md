@@ -282,3 +282,15 @@ the AC gain at ff_cold (R1). doc/sizing.md, Follower, has the runs and the arith
   the mismatch of its mirrors. In sample 3 the output read reaches 969 mV at 1.2 V, where the read
   mirror runs short of headroom and the output step compresses (CI run of 2026-12-24, commit
   e1bde6e). The row holds (1.5 dB); the baseline's spread belongs to the self-test spread work.
+
+## Statistics run
+
+- **The first report took each draw's figure from spec/values.csv alone.** signoff writes a row's
+  draws there only when every draw gave it a value; a row that one draw left without a value has
+  no draw lines at all (the before run: 5 of 50 ac draws void, and no mc_gain line). The report
+  now takes a draw's figure from its logs where values.csv has none, and treats a draw whose run.log
+  holds an error line as void, as signoff does. tests/test_montecarlo.py holds a system case with no
+  draw lines and one void draw.
+- **The first report numbered the draws 1 to N.** With --seed, signoff names a draw by its seed
+  (tt_sample_20270001 for the first draw of seed 2027). The report now takes the draws from the
+  folder names, and fails when there are more folders than draws.
