@@ -162,8 +162,12 @@ the ac, noise, sparam and startup benches, then 40 of the system bench, on 2 cor
 and the rest schematic. montecarlo/report.py writes doc/montecarlo.md from the two run folders under
 build/montecarlo: each row's mean, sigma, least and greatest, the spread of the core and follower
 currents, mission power and the detector's baseline, and every draw that gave no figure with its
-reason. The short benches take about 3 minutes and each pair of system draws about 3.5 minutes, so
-the whole run takes about 75 minutes. The counts and the seed are variables, for a shorter trial:
+reason. On 2 cores the short benches took 3.1 minutes and 12 system draws 34 minutes (with the
+nominal run, about 5 minutes a pair of runs), so 40 system draws take about 1 hour 50 minutes in
+all (before record of 2026-12-24 at commit 017827c). The target fails, once the document is
+written, when a bench cannot run or a row's figure is printed by no draw; the system bench does not
+yet print selftest_signed_db and readchain_headroom_mv. The counts and the seed are variables, for a
+shorter trial:
 
     make montecarlo
     make montecarlo MONTECARLO_SHORT_DRAWS=5 MONTECARLO_SYSTEM_DRAWS=2 MONTECARLO_DOC=build/trial.md

@@ -294,3 +294,12 @@ the AC gain at ff_cold (R1). doc/sizing.md, Follower, has the runs and the arith
 - **The first report numbered the draws 1 to N.** With --seed, signoff names a draw by its seed
   (tt_sample_20270001 for the first draw of seed 2027). The report now takes the draws from the
   folder names, and fails when there are more folders than draws.
+- **Today's circuit loses draws to its operating-point guards.** In the before record
+  (`make montecarlo MONTECARLO_SHORT_DRAWS=50 MONTECARLO_SYSTEM_DRAWS=12`, seed 2027, 2026-12-24,
+  commit 017827c, lna_rf extracted, the rest schematic; kept in build/, not committed) 5 of 50 ac
+  draws are void: core current 0.536 and 0.596 mA (draws 7 and 30, under the 0.6 mA guard), core
+  output 0.375 and 0.447 V (draws 36 and 39, over 0.15 V from mid-supply), and in draw 20 RFOUT
+  dead (gain under -40 dB, NF 29 dB) at a normal 1.008 mA core and 483 uA follower. One system draw
+  of 12 (draw 6) has a 954 mV baseline and a 1.68 dB self-test error, over the 1.5 dB row. The
+  core current's sigma is 0.098 mA (48 draws) and the baseline's 180 mV (11 draws): the bias and
+  detector work own the fix; the guards stay.
