@@ -21,7 +21,7 @@ vinj inj 0 dc 0 ac 1 $ BREAK
 .include mission_pins.sp
 
 * DEVICE UNDER TEST
-xdut rfin rfout tline iref en det_en sel_in sel_out vdd 0 mekra
+xdut rfin rfout tline iref en det_en sel_in sel_out vdd vdd vdd 0 mekra
 
 * RF SOURCE AND LOAD
 vsrc emf 0 dc 0

@@ -345,16 +345,16 @@ def bench_noise(folder):
     }
 
 
-TEST_CIRCUIT_PARTS = ("det_na", "tsw_na", "shunt_na", "drive_na", "idet_line_na")
+TEST_CIRCUIT_PARTS = ("test_supply_na", "drive_na")
 
 
 def test_circuit_current(values):
     """Mission-mode current of the test circuits, nA: the sum of the parts that the deck prints.
 
-    Each part is a current drawn from a supply, or the idet line's current. The line is fed partly
-    through the detector's rail switch, so the sum can count that share twice and errs high. A part
-    below -1 pA returns current into its supply, which only a wrong sign or a wrong terminal gives,
-    and stops the run.
+    Each part is a current drawn from a supply terminal: vdd_test, which feeds lna_det, both tsw
+    and the x shunt's NOR (and the idet line through the detector), and drv, which feeds the three
+    kit buffers. A part below -1 pA returns current into its supply, which only a wrong sign or a
+    wrong terminal gives, and stops the run.
     """
     parts = [need(values, name, "run.log") for name in TEST_CIRCUIT_PARTS]
     for name, part in zip(TEST_CIRCUIT_PARTS, parts):

@@ -13,7 +13,7 @@ Mekra model record: whole-circuit self-test reads at the test tone and 20 dB abo
 .csparam stop_cs = {stop}
 
 * DEVICE UNDER TEST, TEST MODE
-xdut rfin rfout tline iref en det_en sel_in sel_out vdd 0 mekra
+xdut rfin rfout tline iref en det_en sel_in sel_out vdd vdd vdd 0 mekra
 
 * SUPPLY, REFERENCE AND CONTROL PINS
 vdd vdd 0 {vdd}

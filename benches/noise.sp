@@ -3,7 +3,7 @@ Mekra noise at 2.45 GHz, source at 290 K
 .csparam vdd_cs = {vdd}
 
 * DEVICE UNDER TEST
-xdut rfin rfout tline iref en det_en sel_in sel_out vdd 0 mekra
+xdut rfin rfout tline iref en det_en sel_in sel_out vdd vdd vdd 0 mekra
 
 .include mission_pins.sp
 

@@ -3,11 +3,15 @@ Mekra start-up from zero state and mission-mode power
 .csparam vdd_cs = {vdd}
 
 * DEVICE UNDER TEST
-xdut rfin rfout tline iref en det_en sel_in sel_out vdd 0 mekra
+xdut rfin rfout tline iref en det_en sel_in sel_out vdd vdd_bias vdd_test 0 mekra
 
 * SUPPLY AND REFERENCE
 * The reference pin has its own source at the supply voltage, so that its power is counted apart.
+* The bias's and the test circuits' supply pins are tied to vdd through 0 V sources that read
+* their currents.
 vdd vdd 0 {vdd}
+vbias vdd vdd_bias 0
+vtest vdd vdd_test 0
 vrefsup refsup 0 {vdd}
 iref refsup iref 10u
 rref refsup iref 10Meg
@@ -40,7 +44,7 @@ rmeter tline 0 1Meg
 cmeter tline 0 10p
 
 .options method=gear reltol=1e-4
-.save l.xdut.xlsn.l1#branch vdd#branch vrefsup#branch vdrv#branch v(iref) v(en) v(xdut.xrf.out)
+.save l.xdut.xlsn.l1#branch vdd#branch vbias#branch vtest#branch vrefsup#branch vdrv#branch v(iref) v(en) v(xdut.xrf.out)
 + v(xdut.vbn) v(xdut.vbp) v(xdut.xbias.rep_out)
 
 .control
@@ -89,49 +93,30 @@ echo power_mw = $&power_mw
 * TEST-CIRCUIT CURRENT IN MISSION MODE
 * From the operating point with EN high: leakage charges the floating nodes of the test circuits
 * for far longer than the transient, so its last steps still hold their displacement currents.
-* Each part is drawn from VDD at the VDD terminals (PMOS sources and wells) of lna_det, both tsw
-* and the x shunt's NOR gate, from drv by the three buffers, or is the channel current of the idet
-* line's NMOS in the bias. PSP gives terminal currents into an NMOS and out of a PMOS.
+* lna_det, both tsw and the x shunt's NOR draw from vdd_test (the idet line too, through the
+* detector), the three buffers from drv.
 let core_ma = 1e3*icore_end
 echo core_ma = $&core_ma
 echo out_end_v = $&out_end
 set core_tran = "$&core_ma"
 op
-let det_na = -1e9*(@n.xdut.xdet.xm1.nsg13_lv_pmos[ise] + @n.xdut.xdet.xm1.nsg13_lv_pmos[ibe]
-+ + @n.xdut.xdet.xm3.nsg13_hv_pmos[ise] + @n.xdut.xdet.xm3.nsg13_hv_pmos[ibe])
-let tsw_na = -1e9*(@n.xdut.xtswin.xm1.nsg13_lv_pmos[ise] + @n.xdut.xtswin.xm1.nsg13_lv_pmos[ibe]
-+ + @n.xdut.xtswin.xm3.nsg13_hv_pmos[ise] + @n.xdut.xtswin.xm3.nsg13_hv_pmos[ibe]
-+ + @n.xdut.xtswin.xm6.nsg13_lv_pmos[ibe] + @n.xdut.xtswin.xm9.nsg13_lv_pmos[ibe]
-+ + @n.xdut.xtswout.xm1.nsg13_lv_pmos[ise] + @n.xdut.xtswout.xm1.nsg13_lv_pmos[ibe]
-+ + @n.xdut.xtswout.xm3.nsg13_hv_pmos[ise] + @n.xdut.xtswout.xm3.nsg13_hv_pmos[ibe]
-+ + @n.xdut.xtswout.xm6.nsg13_lv_pmos[ibe] + @n.xdut.xtswout.xm9.nsg13_lv_pmos[ibe])
-let shunt_na = -1e9*(@n.xdut.xpidle1.nsg13_lv_pmos[ise] + @n.xdut.xpidle1.nsg13_lv_pmos[ibe]
-+ + @n.xdut.xpidle2.nsg13_lv_pmos[ibe])
+let test_supply_na = 1e9*vtest#branch
 let drive_na = -1e9*vdrv#branch
-let idet_line_na = 1e9*@n.xdut.xbias.xrep.xmid.nsg13_lv_nmos[ids]
 let op_core_ma = 1e3*l.xdut.xlsn.l1#branch
 if abs(op_core_ma - $core_tran) > 0.02*$core_tran
   echo ERROR: the operating point is not the settled mission mode of the transient
   quit 1
 end
-echo det_na = $&det_na
-echo tsw_na = $&tsw_na
-echo shunt_na = $&shunt_na
+echo test_supply_na = $&test_supply_na
 echo drive_na = $&drive_na
-echo idet_line_na = $&idet_line_na
 
 * POWER SPLIT IN MISSION MODE
-* The bias draws from VDD only through the channels of its NMOS sinks (replica, mirror references,
-* divider, EA tail and its bias), so their sum is its share. The follower is the only DC load of
-* lna_rf on VDD, and extraction renames its devices, so it takes what the core, the bias and the
-* test circuits leave of the supply current. The reference current is the bias's too.
+* Each share is read at a supply terminal: the core at its source inductor, the bias at vdd_bias,
+* the test circuits at vdd_test. The follower is the only other DC load on vdd, so it takes what
+* the core leaves there. The reference current is the bias's too.
 let core_ua = 1e6*l.xdut.xlsn.l1#branch
-let bias_ua = 1e6*(@n.xdut.xbias.xrep.xmrn.nsg13_lv_nmos[ids] + @n.xdut.xbias.xrep.xmk.nsg13_lv_nmos[ids]
-+ + @n.xdut.xbias.xrep.xmsr.nsg13_lv_nmos[ids] + @n.xdut.xbias.xrep.xmfr.nsg13_lv_nmos[ids]
-+ + @n.xdut.xbias.xrep.xmst2.nsg13_lv_nmos[ids] + @n.xdut.xbias.xea.xmt1.nsg13_lv_nmos[ids]
-+ + @n.xdut.xbias.xea.xmt2.nsg13_lv_nmos[ids] + @n.xdut.xbias.xea.xmt3.nsg13_lv_nmos[ids]
-+ + @n.xdut.xbias.xea.xmt4.nsg13_lv_nmos[ids] + @n.xdut.xbias.xea.xmtb.nsg13_lv_nmos[ids])
-let follower_ua = -1e6*vdd#branch - core_ua - bias_ua - 1e-3*(det_na + tsw_na + shunt_na)
+let bias_ua = 1e6*vbias#branch
+let follower_ua = -1e6*(vdd#branch + vbias#branch + vtest#branch) - core_ua
 let iref_ua = -1e6*vrefsup#branch
 echo core_ua = $&core_ua
 echo follower_ua = $&follower_ua

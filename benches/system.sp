@@ -42,7 +42,7 @@ Mekra whole circuit with its sequencer: enable, self-test command sequence, tone
 .csparam frame_output_cs = {cmd_output*tck}
 
 * DEVICE UNDER TEST
-xdut rfin rfout tline iref en det_en sel_in sel_out vdd 0 mekra
+xdut rfin rfout tline iref en det_en sel_in sel_out vdd vdd vdd 0 mekra
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}

@@ -18,6 +18,7 @@ SHORT = [
     ("S11 (dB)", "sparam", "s11_db", "{:.1f}"),
     ("K", "sparam", "k_min", "{:.1f}"),
     ("start-up (us)", "startup", "settle_us", "{:.2f}"),
+    ("core (mA)", "startup", "core_ma", "{:.3f}"),
     ("power (mW)", "startup", "power_mw", "{:.2f}"),
     ("follower (uA)", "startup", "follower_ua", "{:.0f}"),
     ("follower (mW)", "startup", "follower_mw", "{:.3f}"),
@@ -25,11 +26,8 @@ SHORT = [
 ]
 CURRENT = [
     ("test circuits (nA)", "startup", "testckt_na", "{:.3g}"),
-    ("lna_det", "startup", "det_na", "{:.3g}"),
-    ("tsw, both", "startup", "tsw_na", "{:.3g}"),
-    ("x shunt NOR", "startup", "shunt_na", "{:.3g}"),
+    ("vdd_test", "startup", "test_supply_na", "{:.3g}"),
     ("buffers", "startup", "drive_na", "{:.3g}"),
-    ("idet line", "startup", "idet_line_na", "{:.3g}"),
 ]
 SYSTEM = [
     ("self-test error (dB)", "system", "selftest_error_db", "{:.2f}"),
@@ -243,10 +241,10 @@ def report(config, short_dir, system_dir, short_corners, system_corners):
         "## Test-circuit current in mission mode",
         "",
         "From the startup bench of the same run, at the mission-mode operating point after its transient",
-        "(EN high, det_en, sel_in and sel_out low). Each part is drawn from a supply at the VDD terminals",
-        "of its devices (PMOS sources and wells). The buffers that drive det_en, sel_in and sel_out have a",
-        "supply of their own in the bench. The idet line's part is the channel current of its NMOS in the",
-        "bias, which is fed partly through the detector's rail switch, so the sum errs high. The",
+        "(EN high, det_en, sel_in and sel_out low). lna_det, both tsw and the x shunt's NOR have a supply",
+        "net of their own in mekra (vdd_test), read at its terminal; the idet line is fed through the",
+        "detector, so it is in that part. The buffers that drive det_en, sel_in and sel_out have a supply",
+        "of their own in the bench. The",
         "sequencer's logic has no transistor netlist yet and is not counted, nor are the well-to-substrate",
         "diodes, which the kit's schematic models do not hold.",
         "",

@@ -97,3 +97,16 @@ def test_garbled_follower_current_fails():
     text, failures = run()
     assert "| failed | 0.693 |" in row(text, "Short benches", "c_hot")
     assert any("startup at c_hot: no follower_ua printed" in f for f in failures)
+
+
+def test_core_current_is_a_column():
+    text, _ = run()
+    head = next(line for line in text.split("## Short benches")[1].splitlines() if line.startswith("| corner |"))
+    assert "| start-up (us) | core (mA) | power (mW) |" in head
+    assert "| 0.30 | 0.842 | 2.00 |" in row(text, "Short benches", "c_cold")
+
+
+def test_garbled_core_current_fails():
+    text, failures = run()
+    assert "| 0.25 | failed | 3.00 |" in row(text, "Short benches", "c_hot")
+    assert any("startup at c_hot: no core_ma printed" in f for f in failures)

@@ -102,23 +102,29 @@ def test_poly_resistor_noise_missing_or_zero_fails(name, tmp_path):
 
 # TEST-CIRCUIT CURRENT
 
-PARTS = {"det_na": 0.5, "tsw_na": 0.25, "shunt_na": 2.0, "drive_na": 4.0, "idet_line_na": 0.4}
+PARTS = {"test_supply_na": 0.75, "drive_na": 4.0}
 
 
 def test_test_circuit_current_adds_every_part():
-    assert figures.test_circuit_current(PARTS) == pytest.approx(7.15, abs=1e-12)
+    assert figures.test_circuit_current(PARTS) == pytest.approx(4.75, abs=1e-12)
 
 
 def test_test_circuit_current_missing_part_fails():
     values = dict(PARTS)
-    del values["idet_line_na"]
+    del values["test_supply_na"]
     with pytest.raises(figures.FigureError):
         figures.test_circuit_current(values)
 
 
 def test_test_circuit_current_returned_current_fails():
-    # a PMOS source current read with the NMOS sign comes out negative
+    # a supply current read with the wrong sign comes out negative
     values = dict(PARTS, drive_na=-4.0)
+    with pytest.raises(figures.FigureError):
+        figures.test_circuit_current(values)
+
+
+def test_test_circuit_current_returned_supply_current_fails():
+    values = dict(PARTS, test_supply_na=-0.75)
     with pytest.raises(figures.FigureError):
         figures.test_circuit_current(values)
 
