@@ -35,7 +35,7 @@ C {lab_pin.sym} -180 -230 0 0 {name=l11 lab=ni}
 C {lab_pin.sym} -220 -200 0 0 {name=l12 lab=ni}
 C {lab_pin.sym} -180 -170 0 0 {name=l13 lab=vss}
 C {lab_pin.sym} -180 -200 0 0 {name=l14 lab=vss}
-T {IREF diode} -160 -260 0 0 0.2 0.2 {}
+T {IREF diode, 2/4 um: 8 um2, sigma Vt 1.4 mV; long L so that its copies match it} -160 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=Mpdi l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 70 0 0 {name=l15 lab=ni}
 C {lab_pin.sym} -220 100 0 0 {name=l16 lab=enb}
@@ -47,19 +47,19 @@ C {lab_pin.sym} 20 -230 0 0 {name=l19 lab=idet}
 C {lab_pin.sym} -20 -200 0 0 {name=l20 lab=ni}
 C {lab_pin.sym} 20 -170 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 20 -200 0 0 {name=l22 lab=vss}
-T {detector bias: copy of Mi} 40 -260 0 0 0.2 0.2 {}
+T {detector bias: a copy of Mi, so idet = IREF (10 uA); 8 um2, sigma Vt 1.4 mV} 40 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=Mf1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 70 0 0 {name=l23 lab=pb}
 C {lab_pin.sym} 180 100 0 0 {name=l24 lab=ni}
 C {lab_pin.sym} 220 130 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 220 100 0 0 {name=l26 lab=vss}
-T {PMOS mirror feed} 240 160 0 0 0.2 0.2 {}
+T {half of Mi: 5 uA into pb; 4 um2, sigma Vt 2.0 mV} 240 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -450 0 0 {name=Mpb l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -420 0 0 {name=l27 lab=pb}
 C {lab_pin.sym} 580 -450 0 0 {name=l28 lab=pb}
 C {lab_pin.sym} 620 -480 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 620 -450 0 0 {name=l30 lab=vdd}
-T {PMOS mirror diode} 640 -510 0 0 0.2 0.2 {}
+T {PMOS mirror diode, 5 uA: 4 um2, sigma Vt 1.1 mV} 640 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -450 0 0 {name=Mpbu l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -420 0 0 {name=l31 lab=pb}
 C {lab_pin.sym} 780 -450 0 0 {name=l32 lab=en}
@@ -70,13 +70,13 @@ C {lab_pin.sym} 220 -670 0 0 {name=l35 lab=vbn}
 C {lab_pin.sym} 180 -700 0 0 {name=l36 lab=pb}
 C {lab_pin.sym} 220 -730 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 220 -700 0 0 {name=l38 lab=vdd}
-T {feed of Md} 240 -760 0 0 0.2 0.2 {}
+T {11 x Mpb: 53 uA into Md; the feed chain adds about 1.3 % to the core current} 240 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=Md l=0.13u w=1.70u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 0 {name=l39 lab=vbn}
 C {lab_pin.sym} 180 -200 0 0 {name=l40 lab=vbn}
 C {lab_pin.sym} 220 -170 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 220 -200 0 0 {name=l42 lab=vss}
-T {vbn diode} 240 -260 0 0 0.2 0.2 {}
+T {vbn diode, core Mn / 16.75: 1 finger at the core L and density, to track it over corners; 0.22 um2, sigma Vt 8.3 mV, 7.7 % of the core current (0.40 um gave 15 %); a larger one needs power the bias does not have} 240 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=Mpdn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 70 0 0 {name=l43 lab=vbn}
 C {lab_pin.sym} 380 100 0 0 {name=l44 lab=enb}
@@ -106,13 +106,13 @@ C {lab_pin.sym} 1020 -420 0 0 {name=l59 lab=vbs}
 C {lab_pin.sym} 980 -450 0 0 {name=l60 lab=pb}
 C {lab_pin.sym} 1020 -480 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 1020 -450 0 0 {name=l62 lab=vdd}
-T {feed of Msr} 1040 -510 0 0 0.2 0.2 {}
+T {6 x Mpb: 29 uA into Msr} 1040 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=Msr l=0.26u w=1.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -230 0 0 {name=l63 lab=vbs}
 C {lab_pin.sym} 980 -200 0 0 {name=l64 lab=vbs}
 C {lab_pin.sym} 1020 -170 0 0 {name=l65 lab=vss}
 C {lab_pin.sym} 1020 -200 0 0 {name=l66 lab=vss}
-T {follower sink reference} 1040 -260 0 0 0.2 0.2 {}
+T {follower sink reference, Ms / 18.3 at its L and density; 0.46 um2, sigma Vt 5.8 mV, 5.5 % of the follower current (0.15 um gave 19 %)} 1040 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=Mpds l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -230 0 0 {name=l67 lab=vbs}
 C {lab_pin.sym} 1180 -200 0 0 {name=l68 lab=enb}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 1420 -420 0 0 {name=l71 lab=vbf}
 C {lab_pin.sym} 1380 -450 0 0 {name=l72 lab=pb}
 C {lab_pin.sym} 1420 -480 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 1420 -450 0 0 {name=l74 lab=vdd}
-T {feed of Mfr, 3 uA} 1440 -510 0 0 0.2 0.2 {}
+T {0.6 x Mpb: 3 uA into Mfr} 1440 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -200 0 0 {name=Mfr l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -230 0 0 {name=l75 lab=vbf}
 C {lab_pin.sym} 1380 -200 0 0 {name=l76 lab=vbf}

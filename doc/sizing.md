@@ -32,11 +32,10 @@ the sizing before the layout was redrawn. Numbers marked (extracted) come from t
   Wider fingers cut that penalty in proportion and shorten the drain perimeter on the output node.
   With the sizes above, the RF model costs 1.3 dB of gain instead of 2.5 dB, and 0.74 dB of NF at tt
   instead of 1.2 dB (extracted, Figures of the redrawn lna_rf below).
-- Mn has 16 fingers, so its replica is one finger of the same width. Md (0.40 um) sets vbn from IREF
-  and Mid is its copy for the detector's bias, so Md stays as it is and Mn's finger width sets the
-  core current: one 2 um replica finger gave 0.95 mA in the core (scratch-extracted, tt), because a
-  wider finger carries more current per um than two 1 um fingers at the same vbn; 1.78 um gives
-  0.837 mA, as the 32 x 1 um core did.
+- Mn has 16 fingers, so its replica is one finger of the same width, and the vbn diode Md is one
+  finger at the same L and current density (Bias references below). One 2 um replica finger gave
+  0.95 mA in the core (scratch-extracted, tt), because a wider finger carries more current per um than
+  two 1 um fingers at the same vbn; 1.78 um gives 0.837 mA, as the 32 x 1 um core did.
 - Mp keeps 80 um in 32 fingers of 2.5 um, so its replica is 2 fingers of 2.5 um (5 um, as before).
   Wp/Wn is 2.8, which keeps gm within 10% of each other. 5 um fingers gained 0.1 dB of NF under the
   RF model over 2.5 um (scratch-extracted, tt), but their drawn poly, fed from one end, is about
@@ -200,3 +199,78 @@ ff_cold; the core takes 0.84 mA, 1.00 mW of 1.70 mW at tt.
 
 The largest noise shares at tt (extracted) are the source 51%, Mp 16%, Mn 9%, Lg's loss 9%,
 Mf 6% and Ms 3%.
+
+## Bias references
+
+The core current is IREF (10 uA at the pin) times the mirror ratios, and its scatter across mismatch
+is set by the devices that carry the reference at small area. The kit's mismatch model gives a
+threshold sigma of 3.9 mV um / sqrt(W L) for the lv NMOS and 2.2 mV um / sqrt(W L) for the lv PMOS
+(sg13g2_moslv_mismatch.lib), plus 4 nm in W and 2 nm in L per instance. The core NMOS runs at gm/Id
+9.0 /V, so 1 mV in vbn moves the core current by 0.9 % (hand, from the tt operating point).
+
+### Where the scatter came from
+
+Before (commit bda1a8d), Md was one 0.40 x 0.13 um finger (0.052 um2, sigma Vt 17 mV): 15.8 % of the
+core current (hand), 14.6 % over 40 draws with mismatch on Md alone (scratch: signoff's run deck at tt
+turned into an operating point, mm_ok=0 on every other MOS, seeds 110001 to 110020 and 120001 to
+120020). The follower's reference Msr (0.15 x 0.26 um, sigma Vt 20 mV) and its feed Mk (0.15 x
+1.4 um) gave the follower 25 % over CI's 10 draws.
+
+With the new references the same study gives these parts of the core current's sigma (scratch, 40
+draws, each group alone):
+
+| mismatch on | core current sigma |
+|---|---|
+| Md, 1.70 x 0.13 um | 7.7 % |
+| replica Mrn and Mrp | 3.7 % |
+| core Mn and Mp | 1.7 % |
+| feed chain Mi, Mf1, Mpb, Mpo0 | 1.3 % |
+| EA pair and loads | 0.5 % |
+
+The replica, the core and the feed chain together leave 4.3 %, so a 6 % total needs Md at about
+4.2 %: 0.73 um2, which at the core's density (226 uA per um2 of gate at L 0.13 um) is about 165 uA in
+Md alone (hand). The bias has 167 uA for everything at 0.2 mW. Md is therefore one finger of 1.70 um
+(0.22 um2, sigma Vt 8.3 mV), the largest the power allows, and the core's 6 % target is missed
+(doc/failures.md, Bias). The follower's part: Msr 1.75 x 0.26 um (0.46 um2, sigma Vt 5.8 mV) gives
+5.5 %, Ms 1.3 %, the feed chain 1.6 % (scratch, same study).
+
+### The chain
+
+| device | size | current | why |
+|---|---|---|---|
+| Rin | rppd 0.5 x 4 um, 2 kohm | IREF | separates the pin from ni, no switch in the reference path |
+| Mi | 2 / 4 um | 10 uA | IREF diode; 8 um2, sigma Vt 1.4 mV; long L so that its copies match it |
+| Mid | 2 / 4 um | 10 uA | idet, a copy of Mi: follows IREF, zero with EN low (Mpdi) |
+| Mf1 | 1 / 4 um | 5 uA | half of Mi, into the PMOS mirror |
+| Mpb | 2 / 2 um | 5 uA | PMOS mirror diode; 4 um2, sigma Vt 1.1 mV |
+| Mpo0 | 11 x 2 / 2 um | 53 uA | feed of Md |
+| Md | 1.70 / 0.13 um | 53 uA | vbn diode, core Mn / 16.75, at the core's L and density |
+| Mpo1 | 6 x 2 / 2 um | 29 uA | feed of Msr |
+| Msr | 1.75 / 0.26 um | 29 uA | follower sink reference, Ms / 18.3, at its L and density |
+| Mpo2 | 1.2 / 2 um | 3 uA | feed of Mfr, as before |
+
+Mk (the 3 uA feed of the PMOS mirror from vbn) is gone: Mf1 feeds the mirror from ni. The EA's tail
+went from 4 x 3 uA to 2 x 3 uA; the pair's gm falls by about the root of two, so the loop's unity-gain frequency falls and its phase
+margin rises, and start-up still settles well inside 1 us (figures below). The replica stays at 1/16
+of the core: at 1/32 its NMOS's part would grow from 3.7 to 5.2 %, more than the 27 uA it frees buys
+back in Md (7.7 to 6.3 %, hand).
+
+### Power at tt
+
+| part | current |
+|---|---|
+| replica inverter (with the EA input divider) | 55 uA |
+| Md | 53 uA |
+| Msr | 29 uA |
+| EA tail and its 3 uA reference | 9 uA |
+| Mf1 into the PMOS mirror | 5 uA |
+| Mfr | 3 uA |
+| vmid string | 1.5 uA |
+| vdd_bias in all (startup bench) | 156.9 uA |
+| IREF, 10.06 uA at 0.580 V | 5.8 uW |
+| bias power (startup bench) | 0.194 mW |
+
+The rows above vdd_bias are each device's channel current (scratch operating point); the last three
+come from `signoff sim signoff/mekra.toml startup --corner tt --samples 0` at commit beb332b
+(schematic bias, extracted lna_rf, 2026-12-24). The pin sits at 0.580 V where Md put it at 0.665 V,
+so IREF's own power fell by 0.9 uW.
