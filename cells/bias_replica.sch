@@ -30,24 +30,24 @@ C {sg13g2_pr/rppd.sym} -400 -200 0 0 {name=Rin w=0.5u l=4u model=rppd body=vss s
 C {lab_pin.sym} -400 -230 0 0 {name=l9 lab=iref}
 C {lab_pin.sym} -400 -170 0 0 {name=l10 lab=ni}
 T {2 kohm: separates the pin from ni, no switch in the reference path} -380 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -200 0 0 {name=Mi l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -200 0 0 {name=Mi l=4u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -230 0 0 {name=l11 lab=ni}
 C {lab_pin.sym} -220 -200 0 0 {name=l12 lab=ni}
 C {lab_pin.sym} -180 -170 0 0 {name=l13 lab=vss}
 C {lab_pin.sym} -180 -200 0 0 {name=l14 lab=vss}
-T {IREF diode, 2/4 um: 8 um2, sigma Vt 1.4 mV; long L so that its copies match it} -160 -260 0 0 0.2 0.2 {}
+T {IREF diode, 2 fingers of 1/4 um, as Mf1: 8 um2, sigma Vt 1.4 mV; long L so that its copies match it} -160 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=Mpdi l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 70 0 0 {name=l15 lab=ni}
 C {lab_pin.sym} -220 100 0 0 {name=l16 lab=enb}
 C {lab_pin.sym} -180 130 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} -180 100 0 0 {name=l18 lab=vss}
 T {ni off; sinks IREF when EN is low} -160 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=Mid l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=Mid l=4u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l19 lab=idet}
 C {lab_pin.sym} -20 -200 0 0 {name=l20 lab=ni}
 C {lab_pin.sym} 20 -170 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 20 -200 0 0 {name=l22 lab=vss}
-T {detector bias: a copy of Mi, so idet = IREF (10 uA); 8 um2, sigma Vt 1.4 mV} 40 -260 0 0 0.2 0.2 {}
+T {detector bias: a copy of Mi, so idet = IREF (10 uA) at every corner; 8 um2, sigma Vt 1.4 mV} 40 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=Mf1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 70 0 0 {name=l23 lab=pb}
 C {lab_pin.sym} 180 100 0 0 {name=l24 lab=ni}
@@ -70,13 +70,13 @@ C {lab_pin.sym} 220 -670 0 0 {name=l35 lab=vbn}
 C {lab_pin.sym} 180 -700 0 0 {name=l36 lab=pb}
 C {lab_pin.sym} 220 -730 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 220 -700 0 0 {name=l38 lab=vdd}
-T {11 x Mpb: 53 uA into Md; the feed chain adds about 1.3 % to the core current} 240 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=Md l=0.13u w=1.70u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {11 x Mpb: 55 uA into Md; the feed chain adds about 1.3 % to the core current} 240 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=Md l=0.13u w=2.16u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 0 {name=l39 lab=vbn}
 C {lab_pin.sym} 180 -200 0 0 {name=l40 lab=vbn}
 C {lab_pin.sym} 220 -170 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 220 -200 0 0 {name=l42 lab=vss}
-T {vbn diode, core Mn / 16.75: 1 finger at the core L and density, to track it over corners; 0.22 um2, sigma Vt 8.3 mV, 7.7 % of the core current (0.40 um gave 15 %); a larger one needs power the bias does not have} 240 -260 0 0 0.2 0.2 {}
+T {vbn diode at the core L and near its density: 5 fingers of 0.43 um, 0.28 um2, sigma Vt 7.4 mV, about 6.6 % of the core current (0.40 um gave 15 %); a larger one needs power the bias does not have. Narrow fingers, as the old 0.40 um one, offset the diode drain above the core drain over the corners (one 1.70 um finger: -13 to +13 %)} 240 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=Mpdn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 70 0 0 {name=l43 lab=vbn}
 C {lab_pin.sym} 380 100 0 0 {name=l44 lab=enb}
@@ -101,18 +101,18 @@ C {lab_pin.sym} 380 -700 0 0 {name=l56 lab=en}
 C {lab_pin.sym} 420 -730 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 420 -700 0 0 {name=l58 lab=vdd}
 T {vbp off} 440 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -450 0 0 {name=Mpo1 l=2u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -450 0 0 {name=Mpo1 l=2u w=10.8u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -420 0 0 {name=l59 lab=vbs}
 C {lab_pin.sym} 980 -450 0 0 {name=l60 lab=pb}
 C {lab_pin.sym} 1020 -480 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 1020 -450 0 0 {name=l62 lab=vdd}
-T {6 x Mpb: 29 uA into Msr} 1040 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=Msr l=0.26u w=1.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {6 x 0.9 Mpb: 27 uA into Msr} 1040 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=Msr l=0.26u w=1.8u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -230 0 0 {name=l63 lab=vbs}
 C {lab_pin.sym} 980 -200 0 0 {name=l64 lab=vbs}
 C {lab_pin.sym} 1020 -170 0 0 {name=l65 lab=vss}
 C {lab_pin.sym} 1020 -200 0 0 {name=l66 lab=vss}
-T {follower sink reference, Ms / 18.3 at its L and density; 0.46 um2, sigma Vt 5.8 mV, 5.5 % of the follower current (0.15 um gave 19 %)} 1040 -260 0 0 0.2 0.2 {}
+T {follower sink reference at the L of Ms: 3 fingers of 0.6 um, 0.47 um2, sigma Vt 5.7 mV, about 5.5 % of the follower current (0.15 um gave 19 %); 0.6 um fingers hold the follower flat over the corners, where 1.75 um lost 10 % and 0.3 um gained 10 % at ss_cold} 1040 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=Mpds l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -230 0 0 {name=l67 lab=vbs}
 C {lab_pin.sym} 1180 -200 0 0 {name=l68 lab=enb}
