@@ -285,28 +285,28 @@ the AC gain at ff_cold (R1). doc/sizing.md, Follower, has the runs and the arith
 
 ## Bias references for matching (R22, R28)
 
-Runs: `signoff sim signoff/mekra.toml startup --corner tt --samples 10` (CI's draws) and `--samples 20
---seed 11` and `--seed 12`, at commit beb332b, schematic bias, extracted lna_rf, 2026-12-24; the
-corner figures from `signoff sim crossings/mekra.toml startup biasloop --corner CROSSINGS_SHORT
---samples 0 -j 2` at the same commit.
+Runs: `signoff sim signoff/mekra.toml startup --corner tt --samples 10` (CI's draws), `--samples 20
+--seed 11` and `--seed 12`, schematic bias, extracted lna_rf, 2026-12-24; the corner figures from
+`signoff sim crossings/mekra.toml startup biasloop --corner CROSSINGS_SHORT --samples 0 -j 2`. The
+operating-point study is described in doc/sizing.md, Bias references.
 
-- **Attempt 1: the core's sigma stayed over 6 %, and the bias over 0.2 mW.** Md one finger of
-  1.70 um (4.3 times the old area), Msr 1.85 x 0.26 um, EA tail 4 x 3 uA: core sigma 6.0 % (seed 11)
-  and follower 5.4 %, bias 0.201 mW (scratch operating-point study of signoff's run deck). Cause: the
-  replica (3.7 %), the core's own devices (1.7 %) and the feed chain (1.3 %) leave 4.3 % whatever Md
-  is, and at the core's density Md's area costs 226 uA per um2, so 6 % needs about 165 uA in Md.
-- **Attempt 2 (the design): the core's sigma still over 6 %.** EA tail halved to 2 x 3 uA, Msr
-  1.75 um: bias 0.194 mW at tt; core sigma 8.0 % over CI's 10 draws, 6.0 % (seed 11) and 7.6 %
-  (seed 12), 7.0 % over those 40; follower 5.8 %, 5.3 % and 6.0 %, 6.8 % over the 40. The core's
-  target is missed; the follower's holds on each set of 20 and misses on the 40 together.
-- **The core current leaves its 10 % window over the corners.** With the IREF diode Mi and the PMOS
-  up-mirror feeding Md and Msr, the core runs 0.723 mA at ss_cold and 0.945 mA at ff_hot_wcs against
-  0.834 mA at tt (-13.3 and +13.4 %), where IREF straight into Md held 0.814 to 0.843 mA (startup
-  bench, old circuit with the new supply ports, 2026-12-24). The follower moves by the same fraction,
-  so the mirror chain's own ratio follows the process. Attempt 3, PMOS mirror at L 1 um and the NMOS
-  feed at L 2 um: 0.708 to 0.998 mA, worse. Attempt 4, PMOS mirror at L 4 um: 0.727 to 0.943 mA, no
-  better, so the PMOS's channel-length modulation is not the cause. Attempt 5, EA tail back at
-  4 x 3 uA: 0.727 to 0.949 mA, not the EA. Not fixed; the next suspect is the NMOS feed Mf1 against
-  Mi at unequal drain voltages (pb near VDD - 0.6 V, ni near 0.58 V), which a cascode or a
-  drain-matched copy would settle. The ac and noise benches follow the core current: NF 4.08 dB at
-  ss_hot (limit 5 dB; the 4 dB row is at tt only, where it is 3.40 dB).
+- **Attempt 1: the bias over 0.2 mW.** Md one 1.70 um finger (4.3 times the old area), Msr 1.85 x
+  0.26 um, EA tail 4 x 3 uA: bias 0.201 mW, core sigma 6.0 % on seed 11 (study). Fix: EA tail halved
+  to 2 x 3 uA and Msr 1.75 um, 0.194 mW.
+- **Attempt 2: the core's sigma over 6 %, and the core current out of its 10 % window over the
+  corners.** Same Md, at commit beb332b: core sigma 8.0 % over CI's 10 draws, 6.0 % (seed 11), 7.6 %
+  (seed 12); the core ran 0.723 mA at ss_cold and 0.945 mA at ff_hot_wcs against 0.834 mA at tt
+  (-13.3 and +13.4 %), the follower 434 to 561 uA. Cause of the corner spread: the diode's drain sits
+  at vbn and the core's at its output, 0.22 V apart at ss_cold and 0.06 V the other way at ff_hot_wcs,
+  and at L 0.13 um that moves the ratio by about 0.5 % per 10 mV; the old 0.40 um Md had a
+  narrow-width shift that cancelled it. PMOS mirror at L 1 um (0.708 to 0.998 mA) or 4 um (0.727 to
+  0.943 mA), and the EA tail back at 4 x 3 uA (0.727 to 0.949 mA), changed nothing, which ruled out
+  the mirror's channel-length modulation and the EA.
+- **Attempt 3 (the design): corners fixed, the core's sigma still over 6 %.** Md as five 0.43 um
+  fingers (0.28 um2), Msr as three 0.6 um fingers, Mi as two 1 um fingers like Mf1, at commit
+  09c50e3: the core holds -9.4 to +7.1 % of tt at the 19 crossings, the follower 469 to 548 uA, bias
+  0.194 mW at tt. Core sigma 7.1 % over CI's 10 draws, 5.5 % (seed 11), 6.7 % (seed 12), 6.3 % over
+  those 40; follower 5.1, 5.3 and 5.5 %, 6.4 % over the 40. Not fixed: the replica, the core's own
+  devices and the feed chain leave 4.3 % whatever Md is, and 6 % needs about 140 uA in Md alone against
+  167 uA for the whole bias at 0.2 mW (doc/sizing.md). The core's 6 % target is missed with the best
+  figure above; the follower's holds on each set of draws and misses on the 40 together.

@@ -208,69 +208,124 @@ threshold sigma of 3.9 mV um / sqrt(W L) for the lv NMOS and 2.2 mV um / sqrt(W 
 (sg13g2_moslv_mismatch.lib), plus 4 nm in W and 2 nm in L per instance. The core NMOS runs at gm/Id
 9.0 /V, so 1 mV in vbn moves the core current by 0.9 % (hand, from the tt operating point).
 
+Figures marked (study) come from signoff's startup run deck at tt turned into an operating point,
+with mm_ok=0 on every MOS outside the group named, over the draws of seeds 11 and 12 (110001 to
+110020 and 120001 to 120020, 40 draws). Figures marked (startup) come from `signoff sim
+signoff/mekra.toml startup`, schematic bias and extracted lna_rf, at commit 09c50e3, 2026-12-24.
+
 ### Where the scatter came from
 
 Before (commit bda1a8d), Md was one 0.40 x 0.13 um finger (0.052 um2, sigma Vt 17 mV): 15.8 % of the
-core current (hand), 14.6 % over 40 draws with mismatch on Md alone (scratch: signoff's run deck at tt
-turned into an operating point, mm_ok=0 on every other MOS, seeds 110001 to 110020 and 120001 to
-120020). The follower's reference Msr (0.15 x 0.26 um, sigma Vt 20 mV) and its feed Mk (0.15 x
-1.4 um) gave the follower 25 % over CI's 10 draws.
+core current (hand), 14.6 % with mismatch on Md alone (study, seed 11's 20 draws). The follower's reference Msr (0.15 x
+0.26 um, sigma Vt 20 mV) and its feed Mk (0.15 x 1.4 um) gave the follower 28 % over CI's 10 draws
+(study).
 
-With the new references the same study gives these parts of the core current's sigma (scratch, 40
-draws, each group alone):
+The other parts of the core current's sigma stay whatever Md is (study, on the first sizing, each
+group alone):
 
 | mismatch on | core current sigma |
 |---|---|
-| Md, 1.70 x 0.13 um | 7.7 % |
 | replica Mrn and Mrp | 3.7 % |
 | core Mn and Mp | 1.7 % |
 | feed chain Mi, Mf1, Mpb, Mpo0 | 1.3 % |
 | EA pair and loads | 0.5 % |
 
-The replica, the core and the feed chain together leave 4.3 %, so a 6 % total needs Md at about
-4.2 %: 0.73 um2, which at the core's density (226 uA per um2 of gate at L 0.13 um) is about 165 uA in
-Md alone (hand). The bias has 167 uA for everything at 0.2 mW. Md is therefore one finger of 1.70 um
-(0.22 um2, sigma Vt 8.3 mV), the largest the power allows, and the core's 6 % target is missed
-(doc/failures.md, Bias). The follower's part: Msr 1.75 x 0.26 um (0.46 um2, sigma Vt 5.8 mV) gives
-5.5 %, Ms 1.3 %, the feed chain 1.6 % (scratch, same study).
+Together they leave 4.3 %, so a 6 % total needs Md at about 4.2 %: 0.73 um2, which at the core's
+density (about 195 uA per um2 of gate at L 0.13 um) is about 140 uA in Md alone (hand). The bias has
+167 uA for everything at 0.2 mW. Md is therefore 0.28 um2 (5.4 times the old area, sigma Vt
+7.4 mV, about 6.6 % of the core current by hand and 7.0 % with mismatch on Md alone, study), the largest that the power allows, and the core's
+6 % target is missed (doc/failures.md, Bias references for matching).
 
 ### The chain
 
 | device | size | current | why |
 |---|---|---|---|
 | Rin | rppd 0.5 x 4 um, 2 kohm | IREF | separates the pin from ni, no switch in the reference path |
-| Mi | 2 / 4 um | 10 uA | IREF diode; 8 um2, sigma Vt 1.4 mV; long L so that its copies match it |
-| Mid | 2 / 4 um | 10 uA | idet, a copy of Mi: follows IREF, zero with EN low (Mpdi) |
-| Mf1 | 1 / 4 um | 5 uA | half of Mi, into the PMOS mirror |
-| Mpb | 2 / 2 um | 5 uA | PMOS mirror diode; 4 um2, sigma Vt 1.1 mV |
-| Mpo0 | 11 x 2 / 2 um | 53 uA | feed of Md |
-| Md | 1.70 / 0.13 um | 53 uA | vbn diode, core Mn / 16.75, at the core's L and density |
-| Mpo1 | 6 x 2 / 2 um | 29 uA | feed of Msr |
-| Msr | 1.75 / 0.26 um | 29 uA | follower sink reference, Ms / 18.3, at its L and density |
-| Mpo2 | 1.2 / 2 um | 3 uA | feed of Mfr, as before |
+| Mi | 2 x 1 / 4 um | 10 uA | IREF diode; 8 um2, sigma Vt 1.4 mV; long L so that its copies match it |
+| Mid | 2 x 1 / 4 um | 10 uA | idet, a copy of Mi: follows IREF, zero with EN low (Mpdi pulls ni down) |
+| Mf1 | 1 / 4 um | 5.0 uA | half of Mi, into the PMOS mirror; 4 um2, sigma Vt 2.0 mV |
+| Mpb | 2 / 2 um | 5.0 uA | PMOS mirror diode; 4 um2, sigma Vt 1.1 mV |
+| Mpo0 | 11 x 2 / 2 um | 54.7 uA | feed of Md |
+| Md | 5 x 0.43 / 0.13 um | 54.7 uA | vbn diode at the core's L, 0.28 um2, sigma Vt 7.4 mV |
+| Mpo1 | 6 x 1.8 / 2 um | 27.2 uA | feed of Msr |
+| Msr | 3 x 0.6 / 0.26 um | 27.2 uA | follower sink reference at the L of Ms, 0.47 um2, sigma Vt 5.7 mV; with Mpo1, 5.4 % of the follower current (study) |
+| Mpo2 | 1.2 / 2 um | 3.0 uA | feed of Mfr, as before |
+
+Currents are channel currents at the tt operating point (study deck, no mismatch).
+
+Finger width sets the tracking over the corners. The diode's drain sits at vbn (0.64 V at tt,
+0.71 V at ss_cold, 0.57 V at ff_hot_wcs) while the core's sits at its output (0.57, 0.49, 0.63 V),
+and at L 0.13 um the drain voltage moves the current by about 0.5 % per 10 mV. One 1.70 um finger
+for Md put the core at -13.3 % (ss_cold) to +13.4 % (ff_hot_wcs) of tt; narrow fingers, as the old
+0.40 um Md, have a narrow-width threshold shift that runs the other way over the corners, and five
+0.43 um fingers hold the core within -9.4 to +7.1 % at the 19 crossings (table below). Msr is the same
+case: one 1.75 um finger gave the follower -9.5 % at ss_cold and +9.7 % at ff_hot_wcs; 0.3 um fingers
++9.6 and -6.7 %; 0.6 um fingers -1.2 and +2.0 % (study deck, tt supply corners). Mi is two 1 um
+fingers so that Mf1 is one of its fingers.
 
 Mk (the 3 uA feed of the PMOS mirror from vbn) is gone: Mf1 feeds the mirror from ni. The EA's tail
-went from 4 x 3 uA to 2 x 3 uA; the pair's gm falls by about the root of two, so the loop's unity-gain frequency falls and its phase
-margin rises, and start-up still settles well inside 1 us (figures below). The replica stays at 1/16
-of the core: at 1/32 its NMOS's part would grow from 3.7 to 5.2 %, more than the 27 uA it frees buys
-back in Md (7.7 to 6.3 %, hand).
+went from 4 x 3 uA to 2 x 3 uA; the pair's gm falls by about the root of two, so the loop's
+unity-gain frequency falls (10.4 MHz at tt) and its phase margin stays 90 to 107 deg, and start-up
+still settles in 0.37 us at most. The replica stays at 1/16 of the core: at 1/32 its NMOS's part would
+grow from 3.7 to 5.2 %, more than the 27 uA it frees buys back in Md (hand).
+
+### Mismatch figures (startup)
+
+| draws | core sigma | core range (mA) | follower sigma | follower range (uA) |
+|---|---|---|---|---|
+| CI's 10 (`--samples 10`) | 7.1 % | 0.710 to 0.921 | 5.1 % | 497 to 579 |
+| seed 11, 20 | 5.5 % | 0.773 to 0.970 | 5.3 % | 453 to 543 |
+| seed 12, 20 | 6.7 % | 0.723 to 0.938 | 5.5 % | 474 to 576 |
+| seeds 11 and 12, 40 | 6.3 % | 0.723 to 0.970 | 6.4 % | 453 to 576 |
+
+Before, CI's 10 draws gave 17.6 % (0.640 to 1.043 mA) and 25 % (287 to 627 uA).
 
 ### Power at tt
 
 | part | current |
 |---|---|
-| replica inverter (with the EA input divider) | 55 uA |
-| Md | 53 uA |
-| Msr | 29 uA |
-| EA tail and its 3 uA reference | 9 uA |
-| Mf1 into the PMOS mirror | 5 uA |
-| Mfr | 3 uA |
-| vmid string | 1.5 uA |
-| vdd_bias in all (startup bench) | 156.9 uA |
-| IREF, 10.06 uA at 0.580 V | 5.8 uW |
-| bias power (startup bench) | 0.194 mW |
+| replica inverter (with the EA input divider) | 55.2 uA |
+| Md | 54.7 uA |
+| Msr | 27.2 uA |
+| EA tail and its reference | 8.8 uA |
+| Mf1 into the PMOS mirror | 5.0 uA |
+| Mfr | 3.0 uA |
+| vmid string | 3.1 uA |
+| vdd_bias in all (startup) | 156.96 uA |
+| IREF, 10.06 uA at 0.585 V (startup) | 5.9 uW |
+| bias power (startup) | 0.194 mW |
 
-The rows above vdd_bias are each device's channel current (scratch operating point); the last three
-come from `signoff sim signoff/mekra.toml startup --corner tt --samples 0` at commit beb332b
-(schematic bias, extracted lna_rf, 2026-12-24). The pin sits at 0.580 V where Md put it at 0.665 V,
-so IREF's own power fell by 0.9 uW.
+The first rows are channel currents (study deck); the last three are read at the supply terminal by
+the startup bench. The pin sits at 0.585 V where Md put it at 0.665 V, so IREF's own power fell by
+0.8 uW.
+
+### Core current over the crossings (startup)
+
+`signoff sim crossings/mekra.toml startup biasloop --corner CROSSINGS_SHORT --samples 0 -j 2` at
+commit 09c50e3, 2026-12-24, schematic bias, extracted lna_rf. Before: 0.814 to 0.843 mA at tt, ss_cold,
+ss_hot, ff_hot_high, ff_hot_wcs and ff_cold.
+
+| corner | core (mA) | vs tt | follower (uA) | bias (mW) | start-up (us) | loop PM (deg) |
+|---|---|---|---|---|---|---|
+| tt | 0.838 | +0.0 % | 503 | 0.194 | 0.25 | 98.8 |
+| ss_hot | 0.793 | -5.3 % | 482 | 0.164 | 0.35 | 107.2 |
+| ss_cold | 0.799 | -4.6 % | 497 | 0.164 | 0.37 | 105.7 |
+| ff_cold | 0.852 | +1.7 % | 499 | 0.224 | 0.20 | 90.4 |
+| ff_hot_low | 0.789 | -5.8 % | 470 | 0.171 | 0.24 | 99.9 |
+| ss_cold_high | 0.895 | +6.8 % | 548 | 0.219 | 0.28 | 94.4 |
+| ss_hot_high | 0.897 | +7.0 % | 531 | 0.219 | 0.29 | 100.9 |
+| ff_hot_high | 0.871 | +4.0 % | 496 | 0.225 | 0.21 | 97.0 |
+| ff_cold_low | 0.771 | -8.0 % | 469 | 0.170 | 0.22 | 96.5 |
+| sf_cold_low | 0.804 | -4.0 % | 495 | 0.168 | 0.27 | 99.2 |
+| sf_hot_low | 0.812 | -3.1 % | 486 | 0.169 | 0.28 | 101.6 |
+| sf_hot_high | 0.897 | +7.1 % | 524 | 0.223 | 0.25 | 98.8 |
+| fs_cold_low | 0.759 | -9.4 % | 474 | 0.165 | 0.28 | 103.7 |
+| fs_cold_high | 0.854 | +1.9 % | 510 | 0.220 | 0.23 | 92.8 |
+| fs_hot_high | 0.870 | +3.8 % | 504 | 0.221 | 0.25 | 99.9 |
+| ss_hot_bcs | 0.793 | -5.3 % | 473 | 0.166 | 0.30 | 103.8 |
+| ss_cold_bcs | 0.799 | -4.7 % | 489 | 0.165 | 0.32 | 103.8 |
+| ff_cold_wcs | 0.853 | +1.8 % | 517 | 0.221 | 0.25 | 90.9 |
+| ff_hot_wcs | 0.872 | +4.1 % | 514 | 0.222 | 0.26 | 98.4 |
+
+The bias's power follows the supply: 0.225 mW at the 1.32 V corners against 0.194 mW at tt; the 0.2 mW
+target is a tt figure.
