@@ -309,4 +309,11 @@ operating-point study is described in doc/sizing.md, Bias references.
   those 40; follower 5.1, 5.3 and 5.5 %, 6.4 % over the 40. Not fixed: the replica, the core's own
   devices and the feed chain leave 4.3 % whatever Md is, and 6 % needs about 140 uA in Md alone against
   167 uA for the whole bias at 0.2 mW (doc/sizing.md). The core's 6 % target is missed with the best
-  figure above; the follower's holds on each set of draws and misses on the 40 together.
+  figure above; the follower's holds on each set of draws and misses on the 40 together. With the
+  EA tail at 3 x 3 uA (commit e0d6434, below) the figures are 7.2, 5.5, 6.7 and 6.3 % for the core,
+  the same for the follower, the core -9.1 to +7.1 % over the crossings, and the bias 0.198 mW.
+- **The EA tail at 2 x 3 uA hid a planted fault.** With the tail halved for the power budget, the
+  loop's gm fell so far that the divider-cap fault (Cp1's plate on vdd) left 49.6 deg at ff_cold
+  against the 45 deg row, so the fault check would no longer catch it (`signoff sim
+  signoff/mekra.toml biasloop` at the five CI corners on a patched copy, commit 09c50e3). Fix: tail
+  3 x 3 uA, where the same fault gives 42.9 deg at ff_cold (commit e0d6434).

@@ -211,7 +211,7 @@ threshold sigma of 3.9 mV um / sqrt(W L) for the lv NMOS and 2.2 mV um / sqrt(W 
 Figures marked (study) come from signoff's startup run deck at tt turned into an operating point,
 with mm_ok=0 on every MOS outside the group named, over the draws of seeds 11 and 12 (110001 to
 110020 and 120001 to 120020, 40 draws). Figures marked (startup) come from `signoff sim
-signoff/mekra.toml startup`, schematic bias and extracted lna_rf, at commit 09c50e3, 2026-12-24.
+signoff/mekra.toml startup`, schematic bias and extracted lna_rf, at commit e0d6434, 2026-12-24.
 
 ### Where the scatter came from
 
@@ -258,25 +258,26 @@ Finger width sets the tracking over the corners. The diode's drain sits at vbn (
 and at L 0.13 um the drain voltage moves the current by about 0.5 % per 10 mV. One 1.70 um finger
 for Md put the core at -13.3 % (ss_cold) to +13.4 % (ff_hot_wcs) of tt; narrow fingers, as the old
 0.40 um Md, have a narrow-width threshold shift that runs the other way over the corners, and five
-0.43 um fingers hold the core within -9.4 to +7.1 % at the 19 crossings (table below). Msr is the same
+0.43 um fingers hold the core within -9.1 to +7.1 % at the 19 crossings (table below). Msr is the same
 case: one 1.75 um finger gave the follower -9.5 % at ss_cold and +9.7 % at ff_hot_wcs; 0.3 um fingers
 +9.6 and -6.7 %; 0.6 um fingers -1.2 and +2.0 % (study deck, tt supply corners). Mi is two 1 um
 fingers so that Mf1 is one of its fingers.
 
 Mk (the 3 uA feed of the PMOS mirror from vbn) is gone: Mf1 feeds the mirror from ni. The EA's tail
-went from 4 x 3 uA to 2 x 3 uA; the pair's gm falls by about the root of two, so the loop's
-unity-gain frequency falls (10.4 MHz at tt) and its phase margin stays 90 to 107 deg, and start-up
-still settles in 0.37 us at most. The replica stays at 1/16 of the core: at 1/32 its NMOS's part would
+went from 4 x 3 uA to 3 x 3 uA, which saves 3.6 uW; the pair's gm falls by about 13 %, so the loop's
+unity-gain frequency falls a little and its phase margin rises. 2 x 3 uA would save 3.6 uW more, but
+then the planted divider-cap fault (tests/faults/ea_divider_cap.patch) still left 49.6 deg at ff_cold
+and went uncaught (doc/failures.md). The replica stays at 1/16 of the core: at 1/32 its NMOS's part would
 grow from 3.7 to 5.2 %, more than the 27 uA it frees buys back in Md (hand).
 
 ### Mismatch figures (startup)
 
 | draws | core sigma | core range (mA) | follower sigma | follower range (uA) |
 |---|---|---|---|---|
-| CI's 10 (`--samples 10`) | 7.1 % | 0.710 to 0.921 | 5.1 % | 497 to 579 |
-| seed 11, 20 | 5.5 % | 0.773 to 0.970 | 5.3 % | 453 to 543 |
-| seed 12, 20 | 6.7 % | 0.723 to 0.938 | 5.5 % | 474 to 576 |
-| seeds 11 and 12, 40 | 6.3 % | 0.723 to 0.970 | 6.4 % | 453 to 576 |
+| CI's 10 (`--samples 10`) | 7.2 % | 0.711 to 0.923 | 5.1 % | 497 to 579 |
+| seed 11, 20 | 5.5 % | 0.775 to 0.971 | 5.3 % | 453 to 543 |
+| seed 12, 20 | 6.7 % | 0.724 to 0.939 | 5.5 % | 474 to 576 |
+| seeds 11 and 12, 40 | 6.3 % | 0.724 to 0.971 | 6.4 % | 453 to 576 |
 
 Before, CI's 10 draws gave 17.6 % (0.640 to 1.043 mA) and 25 % (287 to 627 uA).
 
@@ -287,13 +288,13 @@ Before, CI's 10 draws gave 17.6 % (0.640 to 1.043 mA) and 25 % (287 to 627 uA).
 | replica inverter (with the EA input divider) | 55.2 uA |
 | Md | 54.7 uA |
 | Msr | 27.2 uA |
-| EA tail and its reference | 8.8 uA |
+| EA tail and its reference | 11.7 uA |
 | Mf1 into the PMOS mirror | 5.0 uA |
 | Mfr | 3.0 uA |
 | vmid string | 3.1 uA |
-| vdd_bias in all (startup) | 156.96 uA |
+| vdd_bias in all (startup) | 159.90 uA |
 | IREF, 10.06 uA at 0.585 V (startup) | 5.9 uW |
-| bias power (startup) | 0.194 mW |
+| bias power (startup) | 0.198 mW |
 
 The first rows are channel currents (study deck); the last three are read at the supply terminal by
 the startup bench. The pin sits at 0.585 V where Md put it at 0.665 V, so IREF's own power fell by
@@ -302,30 +303,30 @@ the startup bench. The pin sits at 0.585 V where Md put it at 0.665 V, so IREF's
 ### Core current over the crossings (startup)
 
 `signoff sim crossings/mekra.toml startup biasloop --corner CROSSINGS_SHORT --samples 0 -j 2` at
-commit 09c50e3, 2026-12-24, schematic bias, extracted lna_rf. Before: 0.814 to 0.843 mA at tt, ss_cold,
+commit e0d6434, 2026-12-24, schematic bias, extracted lna_rf. Before: 0.814 to 0.843 mA at tt, ss_cold,
 ss_hot, ff_hot_high, ff_hot_wcs and ff_cold.
 
 | corner | core (mA) | vs tt | follower (uA) | bias (mW) | start-up (us) | loop PM (deg) |
 |---|---|---|---|---|---|---|
-| tt | 0.838 | +0.0 % | 503 | 0.194 | 0.25 | 98.8 |
-| ss_hot | 0.793 | -5.3 % | 482 | 0.164 | 0.35 | 107.2 |
-| ss_cold | 0.799 | -4.6 % | 497 | 0.164 | 0.37 | 105.7 |
-| ff_cold | 0.852 | +1.7 % | 499 | 0.224 | 0.20 | 90.4 |
-| ff_hot_low | 0.789 | -5.8 % | 470 | 0.171 | 0.24 | 99.9 |
-| ss_cold_high | 0.895 | +6.8 % | 548 | 0.219 | 0.28 | 94.4 |
-| ss_hot_high | 0.897 | +7.0 % | 531 | 0.219 | 0.29 | 100.9 |
-| ff_hot_high | 0.871 | +4.0 % | 496 | 0.225 | 0.21 | 97.0 |
-| ff_cold_low | 0.771 | -8.0 % | 469 | 0.170 | 0.22 | 96.5 |
-| sf_cold_low | 0.804 | -4.0 % | 495 | 0.168 | 0.27 | 99.2 |
-| sf_hot_low | 0.812 | -3.1 % | 486 | 0.169 | 0.28 | 101.6 |
-| sf_hot_high | 0.897 | +7.1 % | 524 | 0.223 | 0.25 | 98.8 |
-| fs_cold_low | 0.759 | -9.4 % | 474 | 0.165 | 0.28 | 103.7 |
-| fs_cold_high | 0.854 | +1.9 % | 510 | 0.220 | 0.23 | 92.8 |
-| fs_hot_high | 0.870 | +3.8 % | 504 | 0.221 | 0.25 | 99.9 |
-| ss_hot_bcs | 0.793 | -5.3 % | 473 | 0.166 | 0.30 | 103.8 |
-| ss_cold_bcs | 0.799 | -4.7 % | 489 | 0.165 | 0.32 | 103.8 |
-| ff_cold_wcs | 0.853 | +1.8 % | 517 | 0.221 | 0.25 | 90.9 |
-| ff_hot_wcs | 0.872 | +4.1 % | 514 | 0.222 | 0.26 | 98.4 |
+| tt | 0.839 | +0.0 % | 503 | 0.198 | 0.24 | 95.3 |
+| ss_hot | 0.797 | -5.0 % | 482 | 0.166 | 0.32 | 105.9 |
+| ss_cold | 0.802 | -4.4 % | 497 | 0.166 | 0.32 | 101.7 |
+| ff_cold | 0.853 | +1.6 % | 499 | 0.229 | 0.19 | 85.8 |
+| ff_hot_low | 0.792 | -5.6 % | 470 | 0.175 | 0.22 | 98.8 |
+| ss_cold_high | 0.896 | +6.8 % | 548 | 0.223 | 0.27 | 89.8 |
+| ss_hot_high | 0.898 | +7.1 % | 531 | 0.223 | 0.28 | 97.7 |
+| ff_hot_high | 0.873 | +4.1 % | 496 | 0.230 | 0.21 | 94.2 |
+| ff_cold_low | 0.772 | -8.0 % | 469 | 0.173 | 0.21 | 92.7 |
+| sf_cold_low | 0.805 | -4.0 % | 495 | 0.170 | 0.25 | 95.6 |
+| sf_hot_low | 0.813 | -3.0 % | 486 | 0.172 | 0.26 | 100.7 |
+| sf_hot_high | 0.898 | +7.1 % | 524 | 0.227 | 0.24 | 95.9 |
+| fs_cold_low | 0.763 | -9.1 % | 474 | 0.168 | 0.25 | 99.3 |
+| fs_cold_high | 0.855 | +1.9 % | 510 | 0.224 | 0.23 | 88.1 |
+| fs_hot_high | 0.872 | +3.9 % | 504 | 0.226 | 0.24 | 96.9 |
+| ss_hot_bcs | 0.798 | -4.9 % | 473 | 0.169 | 0.26 | 103.2 |
+| ss_cold_bcs | 0.801 | -4.5 % | 489 | 0.167 | 0.27 | 101.3 |
+| ff_cold_wcs | 0.854 | +1.7 % | 517 | 0.225 | 0.24 | 86.2 |
+| ff_hot_wcs | 0.874 | +4.1 % | 514 | 0.226 | 0.25 | 94.7 |
 
-The bias's power follows the supply: 0.225 mW at the 1.32 V corners against 0.194 mW at tt; the 0.2 mW
+The bias's power follows the supply: 0.22 to 0.23 mW at the 1.32 V corners against 0.198 mW at tt; the 0.2 mW
 target is a tt figure.
