@@ -85,7 +85,7 @@ C {lab_pin.sym} 920 70 0 0 {name=l49 lab=s}
 C {lab_pin.sym} 880 100 0 0 {name=l50 lab=nb}
 C {lab_pin.sym} 920 130 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 920 100 0 0 {name=l52 lab=vss}
-T {tail 3 x 3 uA: slew near 3 V/us into Cc and the core PMOS gate network; 3 not 4 for the bias budget} 540 160 0 0 0.2 0.2 {}
+T {tail 3 x 3 uA: slew current into Cc and the core PMOS gate network; 3 not 4 for the bias budget, enough for the 1 us start-up} 540 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=Mtb l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 70 0 0 {name=l57 lab=nb}
 C {lab_pin.sym} 1280 100 0 0 {name=l58 lab=nb}
