@@ -303,3 +303,38 @@ the AC gain at ff_cold (R1). doc/sizing.md, Follower, has the runs and the arith
   of 12 (draw 6) has a 954 mV baseline and a 1.68 dB self-test error, over the 1.5 dB row. The
   core current's sigma is 0.098 mA (48 draws) and the baseline's 180 mV (11 draws): the bias and
   detector work own the fix; the guards stay.
+
+## Bias references for matching (R22, R28)
+
+Runs: `signoff sim signoff/mekra.toml startup --corner tt --samples 10` (CI's draws), `--samples 20
+--seed 11` and `--seed 12`, schematic bias, extracted lna_rf, 2026-12-24; the corner figures from
+`signoff sim crossings/mekra.toml startup biasloop --corner CROSSINGS_SHORT --samples 0 -j 2`. The
+operating-point study is described in doc/sizing.md, Bias references.
+
+- **Attempt 1: the bias over 0.2 mW.** Md one 1.70 um finger (4.3 times the old area), Msr 1.85 x
+  0.26 um, EA tail 4 x 3 uA: bias 0.201 mW, core sigma 6.0 % on seed 11 (study). Fix: EA tail halved
+  to 2 x 3 uA and Msr 1.75 um, 0.194 mW.
+- **Attempt 2: the core's sigma over 6 %, and the core current out of its 10 % window over the
+  corners.** Same Md, at commit beb332b: core sigma 8.0 % over CI's 10 draws, 6.0 % (seed 11), 7.6 %
+  (seed 12); the core ran 0.723 mA at ss_cold and 0.945 mA at ff_hot_wcs against 0.834 mA at tt
+  (-13.3 and +13.4 %), the follower 434 to 561 uA. Cause of the corner spread: the diode's drain sits
+  at vbn and the core's at its output, 0.22 V apart at ss_cold and 0.06 V the other way at ff_hot_wcs,
+  and at L 0.13 um that moves the ratio by about 0.5 % per 10 mV; the old 0.40 um Md had a
+  narrow-width shift that cancelled it. PMOS mirror at L 1 um (0.708 to 0.998 mA) or 4 um (0.727 to
+  0.943 mA), and the EA tail back at 4 x 3 uA (0.727 to 0.949 mA), changed nothing, which ruled out
+  the mirror's channel-length modulation and the EA.
+- **Attempt 3 (the design): corners fixed, the core's sigma still over 6 %.** Md as five 0.43 um
+  fingers (0.28 um2), Msr as three 0.6 um fingers, Mi as two 1 um fingers like Mf1, at commit
+  09c50e3: the core holds -9.4 to +7.1 % of tt at the 19 crossings, the follower 469 to 548 uA, bias
+  0.194 mW at tt. Core sigma 7.1 % over CI's 10 draws, 5.5 % (seed 11), 6.7 % (seed 12), 6.3 % over
+  those 40; follower 5.1, 5.3 and 5.5 %, 6.4 % over the 40. Not fixed: the replica, the core's own
+  devices and the feed chain leave 4.3 % whatever Md is, and 6 % needs about 140 uA in Md alone against
+  167 uA for the whole bias at 0.2 mW (doc/sizing.md). The core's 6 % target is missed with the best
+  figure above; the follower's holds on each set of draws and misses on the 40 together. With the
+  EA tail at 3 x 3 uA (commit e0d6434, below) the figures are 7.2, 5.5, 6.7 and 6.3 % for the core,
+  the same for the follower, the core -9.1 to +7.1 % over the crossings, and the bias 0.198 mW.
+- **The EA tail at 2 x 3 uA hid a planted fault.** With the tail halved for the power budget, the
+  loop's gm fell so far that the divider-cap fault (Cp1's plate on vdd) left 49.6 deg at ff_cold
+  against the 45 deg row, so the fault check would no longer catch it (`signoff sim
+  signoff/mekra.toml biasloop` at the five CI corners on a patched copy, commit 09c50e3). Fix: tail
+  3 x 3 uA, where the same fault gives 42.9 deg at ff_cold (commit e0d6434).
