@@ -80,12 +80,7 @@ C {lab_pin.sym} 720 70 0 0 {name=l45 lab=s}
 C {lab_pin.sym} 680 100 0 0 {name=l46 lab=nb}
 C {lab_pin.sym} 720 130 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 720 100 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=Mt3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 70 0 0 {name=l49 lab=s}
-C {lab_pin.sym} 880 100 0 0 {name=l50 lab=nb}
-C {lab_pin.sym} 920 130 0 0 {name=l51 lab=vss}
-C {lab_pin.sym} 920 100 0 0 {name=l52 lab=vss}
-T {tail 3 x 3 uA: slew current into Cc and the core PMOS gate network; 3 not 4 for the bias budget, enough for the 1 us start-up} 540 160 0 0 0.2 0.2 {}
+T {tail 2 x 3 uA: slew current into Cc and the core PMOS gate network; 2 not 4 for the bias budget, start-up 0.37 us at ss_cold} 540 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=Mtb l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 70 0 0 {name=l57 lab=nb}
 C {lab_pin.sym} 1280 100 0 0 {name=l58 lab=nb}

@@ -333,8 +333,15 @@ operating-point study is described in doc/sizing.md, Bias references.
   figure above; the follower's holds on each set of draws and misses on the 40 together. With the
   EA tail at 3 x 3 uA (commit e0d6434, below) the figures are 7.2, 5.5, 6.7 and 6.3 % for the core,
   the same for the follower, the core -9.1 to +7.1 % over the crossings, and the bias 0.198 mW.
-- **The EA tail at 2 x 3 uA hid a planted fault.** With the tail halved for the power budget, the
-  loop's gm fell so far that the divider-cap fault (Cp1's plate on vdd) left 49.6 deg at ff_cold
-  against the 45 deg row, so the fault check would no longer catch it (`signoff sim
-  signoff/mekra.toml biasloop` at the five CI corners on a patched copy, commit 09c50e3). Fix: tail
-  3 x 3 uA, where the same fault gives 42.9 deg at ff_cold (commit e0d6434).
+- **The EA tail at 2 x 3 uA no longer lets the divider-cap fault through the row.** With the tail
+  halved for the power budget the loop's gm falls, and the planted divider-cap fault (Cp1's plate on
+  vdd) leaves 49.6 deg at ff_cold against the 45 deg row (`signoff sim signoff/mekra.toml biasloop`
+  at the five CI corners on a patched copy, commit 09c50e3). Raising the tail again only to bring the
+  fault back under 45 deg would weaken the loop for the fault's sake, so the tail stays at 2 x 3 uA
+  (PM 90.4 to 107.2 deg, start-up at most 0.37 us over the five CI corners, bias 0.194 mW at tt,
+  commit after 740532e) and the fault was replaced. Other loop slips tried on the same tail, each
+  left above 45 deg at every CI corner: Cc's l typed 2.6u (64.2 deg at ff_cold), Rbias's l typed
+  54u (73.3 deg), Cc's top plate on the load mirror's node d1 (116.6 deg), Cc's plates both on out
+  (80.2 deg). The planted bias fault is now Mpo1's finger width typed 108u for 10.8u
+  (tests/faults/follower_ref_width.patch): the follower sinks 2.9 mA and mission power at tt rises
+  from 1.80 to 4.92 mW, over the 2.6 mW row, with the core current and the guards unchanged.

@@ -28,7 +28,7 @@ same circuit.
 | R16 follower takes three times its power share | the datasheet states the split and its reason | startup bench, core_mw, follower_mw and bias_mw; doc/datasheet.md, Power | met: 1.00 / 0.59 / 0.10 mW (core / follower / bias) of 1.70 mW at tt, against the specification's 1.0 / 0.2 / 0.1 mW; the datasheet gives the follower's reason; the cut is R26 |
 | R17 noise bench names a device inside lna_rf | noise rows run on the extracted lna_rf | noise bench: the rppd check reads the follower-bias rppd in lna_bias, and figures.py finds every poly resistor by name (fails on none or on zero noise); probes only lna_rf's ports and its labelled net out | met: the noise rows ran at every corner on the extracted lna_rf; 17 poly resistors found, 2.7% of the output noise at tt |
 | R18 extracted core per finger too slow for the system bench | the project's own extraction, fingers folded, matching the schematic with Magic's capacitance kept; one extracted system run timed | layout/fold_fingers.py with tests/test_fold_fingers.py; `extracted` in signoff/lna_rf.toml and signoff/mekra.toml; system bench at tt | met: Magic's 104 fingers fold into 12 instances, the four devices and eight dummies, with the 77 wiring capacitors kept and each device's drawn gate resistance added (R24); signoff's match passes; a system run at tt on it took 5.2 min in the CI run. The folded netlist gives more gain than a per-finger one, because the kit's model card sets the outer fringe as 2e-16/ng per device, so a netlist of single fingers counts it once per finger (2.3 dB on the 1 um fingers of the earlier core, whose per-finger netlist still gave 13.7 dB at ss_hot) |
-| R19 error-amplifier inputs swapped is a crash, not a catch | a planted slip that keeps the operating point and moves a figure | [[fault]] tests/faults/ea_divider_cap.patch, fails spec:bias_loop | met: Cp1's bottom plate on vdd instead of gp leaves the operating point as it is and drops the margin to 39 deg at ff_cold (51 deg at tt); signoff's faults check catches it. Cc moved to rep_out was tried first and kept 83 deg or more |
+| R19 error-amplifier inputs swapped is a crash, not a catch | a planted slip that keeps the operating point and moves a figure | [[fault]] tests/faults/follower_ref_width.patch, fails spec:power | met: Mpo1's finger width typed 108u for 10.8u keeps the core current and every guard and takes mission power at tt from 1.80 to 4.92 mW (startup bench on a patched copy, 2026-12-24). The earlier bias-loop fault (Cp1's bottom plate on vdd) leaves 49.6 deg at ff_cold with the error amplifier's tail at 2 x 3 uA, so it was replaced rather than the tail raised for it; four other loop slips stayed above 45 deg too (doc/failures.md) |
 | R20 a model fault inside the fitted blocks cannot move the model's agreement | a model fault that joins blocks, shown first by the ac bench | ac bench on a patched copy; [[fault]] tests/faults/x_shunt_on_rfout.patch, fails spec:model_gain | met: the x shunt's drain on RFOUT instead of x (in spice/mekra.sp, which the fit does not simulate) moved gain_2g45 from 16.73 to 14.61 dB and the pin-to-pin gain from 15.84 to 13.69 dB at tt, and the model's error to 1.46 to 2.44 dB over the five corners (ac and model benches on a patched copy, before the RF-path rework); signoff's faults check still catches it in the CI run of e1bde6e; the plan's tap-polarity example moved the gain only 0.28 to 0.30 dB and was not planted |
 | R21 fastest, hottest, highest-supply crossing missing | ff, 1.32 V, 85 C run, every test-circuit current counted, low-leakage gating | startup bench at ff_hot_high (doc/crossings.md) | run: 20.2 nA in all, of which the kit buffers 17.7 nA and lna_det 1.14 nA (the old detector's rail switch and idet line drew 133 nA there); the detector's rail switch is a thick-oxide PMOS; the buffers stay open under R14 |
 | R22 core current scatters by 15 % across mismatch | sigma of the core's and the follower's currents at most 6 %, bias at most 0.2 mW, guards kept | statistics run of fresh draws | coming with the yield work: the core current runs 0.64 to 1.04 mA over CI's ten samples |

@@ -264,19 +264,20 @@ case: one 1.75 um finger gave the follower -9.5 % at ss_cold and +9.7 % at ff_ho
 fingers so that Mf1 is one of its fingers.
 
 Mk (the 3 uA feed of the PMOS mirror from vbn) is gone: Mf1 feeds the mirror from ni. The EA's tail
-went from 4 x 3 uA to 3 x 3 uA, which saves 3.6 uW; the pair's gm falls by about 13 %, so the loop's
-unity-gain frequency falls a little and its phase margin rises. 2 x 3 uA would save 3.6 uW more, but
-then the planted divider-cap fault (tests/faults/ea_divider_cap.patch) still left 49.6 deg at ff_cold
-and went uncaught (doc/failures.md). The replica stays at 1/16 of the core: at 1/32 its NMOS's part would
+went from 4 x 3 uA to 2 x 3 uA, which saves 7.2 uW; the pair's gm falls, so the loop's unity-gain
+frequency falls and its phase margin rises (90.4 deg at ff_cold), and start-up takes 0.37 us at
+ss_cold. With the loop this far from its limit the divider-cap fault planted before no longer
+takes it under 45 deg (49.6 deg at ff_cold), so the bias's planted fault is now on the follower
+reference's mirror, which the power row sees (doc/failures.md). The replica stays at 1/16 of the core: at 1/32 its NMOS's part would
 grow from 3.7 to 5.2 %, more than the 27 uA it frees buys back in Md (hand).
 
 ### Mismatch figures (startup)
 
 | draws | core sigma | core range (mA) | follower sigma | follower range (uA) |
 |---|---|---|---|---|
-| CI's 10 (`--samples 10`) | 7.2 % | 0.711 to 0.923 | 5.1 % | 497 to 579 |
-| seed 11, 20 | 5.5 % | 0.775 to 0.971 | 5.3 % | 453 to 543 |
-| seed 12, 20 | 6.7 % | 0.724 to 0.939 | 5.5 % | 474 to 576 |
+| CI's 10 (`--samples 10`) | 7.1 % | 0.710 to 0.921 | 5.1 % | 497 to 579 |
+| seed 11, 20 | 5.5 % | 0.773 to 0.970 | 5.3 % | 453 to 543 |
+| seed 12, 20 | 6.7 % | 0.723 to 0.937 | 5.6 % | 474 to 576 |
 | seeds 11 and 12, 40 | 6.3 % | 0.724 to 0.971 | 6.4 % | 453 to 576 |
 
 Before, CI's 10 draws gave 17.6 % (0.640 to 1.043 mA) and 25 % (287 to 627 uA).
