@@ -333,3 +333,66 @@ on the commit of that step, lna_rf extracted, the rest schematic.
   the tone, of which 0.26 dB came from x to M7's gate; Cdet is now 600 fF and that part with the
   detector's law is -0.04 dB, but the output tap's load on RFOUT (-0.27 dB), the taps' unequal
   ratios (-0.12 dB) and the follower's compression at the tone (-0.15 dB, outside lna_det) remain.
+
+## Statistics run
+
+- **The first report took each draw's figure from spec/values.csv alone.** signoff writes a row's
+  draws there only when every draw gave it a value; a row that one draw left without a value has
+  no draw lines at all (the before run: 5 of 50 ac draws void, and no mc_gain line). The report
+  now takes a draw's figure from its logs where values.csv has none, and treats a draw whose run.log
+  holds an error line as void, as signoff does. tests/test_montecarlo.py holds a system case with no
+  draw lines and one void draw.
+- **The first report numbered the draws 1 to N.** With --seed, signoff names a draw by its seed
+  (tt_sample_20270001 for the first draw of seed 2027). The report now takes the draws from the
+  folder names, and fails when there are more folders than draws.
+- **Today's circuit loses draws to its operating-point guards.** In the before record
+  (`make montecarlo MONTECARLO_SHORT_DRAWS=50 MONTECARLO_SYSTEM_DRAWS=12`, seed 2027, 2026-12-24,
+  commit 017827c, lna_rf extracted, the rest schematic; kept in build/, not committed) 5 of 50 ac
+  draws are void: core current 0.536 and 0.596 mA (draws 7 and 30, under the 0.6 mA guard), core
+  output 0.375 and 0.447 V (draws 36 and 39, over 0.15 V from mid-supply), and in draw 20 RFOUT
+  dead (gain under -40 dB, NF 29 dB) at a normal 1.008 mA core and 483 uA follower. One system draw
+  of 12 (draw 6) has a 954 mV baseline and a 1.68 dB self-test error, over the 1.5 dB row. The
+  core current's sigma is 0.098 mA (48 draws) and the baseline's 180 mV (11 draws): the bias and
+  detector work own the fix; the guards stay.
+
+## Bias references for matching (R22, R28)
+
+Runs: `signoff sim signoff/mekra.toml startup --corner tt --samples 10` (CI's draws), `--samples 20
+--seed 11` and `--seed 12`, schematic bias, extracted lna_rf, 2026-12-24; the corner figures from
+`signoff sim crossings/mekra.toml startup biasloop --corner CROSSINGS_SHORT --samples 0 -j 2`. The
+operating-point study is described in doc/sizing.md, Bias references.
+
+- **Attempt 1: the bias over 0.2 mW.** Md one 1.70 um finger (4.3 times the old area), Msr 1.85 x
+  0.26 um, EA tail 4 x 3 uA: bias 0.201 mW, core sigma 6.0 % on seed 11 (study). Fix: EA tail halved
+  to 2 x 3 uA and Msr 1.75 um, 0.194 mW.
+- **Attempt 2: the core's sigma over 6 %, and the core current out of its 10 % window over the
+  corners.** Same Md, at commit beb332b: core sigma 8.0 % over CI's 10 draws, 6.0 % (seed 11), 7.6 %
+  (seed 12); the core ran 0.723 mA at ss_cold and 0.945 mA at ff_hot_wcs against 0.834 mA at tt
+  (-13.3 and +13.4 %), the follower 434 to 561 uA. Cause of the corner spread: the diode's drain sits
+  at vbn and the core's at its output, 0.22 V apart at ss_cold and 0.06 V the other way at ff_hot_wcs,
+  and at L 0.13 um that moves the ratio by about 0.5 % per 10 mV; the old 0.40 um Md had a
+  narrow-width shift that cancelled it. PMOS mirror at L 1 um (0.708 to 0.998 mA) or 4 um (0.727 to
+  0.943 mA), and the EA tail back at 4 x 3 uA (0.727 to 0.949 mA), changed nothing, which ruled out
+  the mirror's channel-length modulation and the EA.
+- **Attempt 3 (the design): corners fixed, the core's sigma still over 6 %.** Md as five 0.43 um
+  fingers (0.28 um2), Msr as three 0.6 um fingers, Mi as two 1 um fingers like Mf1, at commit
+  09c50e3: the core holds -9.4 to +7.1 % of tt at the 19 crossings, the follower 469 to 548 uA, bias
+  0.194 mW at tt. Core sigma 7.1 % over CI's 10 draws, 5.5 % (seed 11), 6.7 % (seed 12), 6.3 % over
+  those 40; follower 5.1, 5.3 and 5.5 %, 6.4 % over the 40. Not fixed: the replica, the core's own
+  devices and the feed chain leave 4.3 % whatever Md is, and 6 % needs about 140 uA in Md alone against
+  167 uA for the whole bias at 0.2 mW (doc/sizing.md). The core's 6 % target is missed with the best
+  figure above; the follower's holds on each set of draws and misses on the 40 together. With the
+  EA tail at 3 x 3 uA (commit e0d6434, below) the figures are 7.2, 5.5, 6.7 and 6.3 % for the core,
+  the same for the follower, the core -9.1 to +7.1 % over the crossings, and the bias 0.198 mW.
+- **The EA tail at 2 x 3 uA no longer lets the divider-cap fault through the row.** With the tail
+  halved for the power budget the loop's gm falls, and the planted divider-cap fault (Cp1's plate on
+  vdd) leaves 49.6 deg at ff_cold against the 45 deg row (`signoff sim signoff/mekra.toml biasloop`
+  at the five CI corners on a patched copy, commit 09c50e3). Raising the tail again only to bring the
+  fault back under 45 deg would weaken the loop for the fault's sake, so the tail stays at 2 x 3 uA
+  (PM 90.4 to 107.2 deg, start-up at most 0.37 us over the five CI corners, bias 0.194 mW at tt,
+  commit after 740532e) and the fault was replaced. Other loop slips tried on the same tail, each
+  left above 45 deg at every CI corner: Cc's l typed 2.6u (64.2 deg at ff_cold), Rbias's l typed
+  54u (73.3 deg), Cc's top plate on the load mirror's node d1 (116.6 deg), Cc's plates both on out
+  (80.2 deg). The planted bias fault is now Mpo1's finger width typed 108u for 10.8u
+  (tests/faults/follower_ref_width.patch): the follower sinks 2.9 mA and mission power at tt rises
+  from 1.80 to 4.92 mW, over the 2.6 mW row, with the core current and the guards unchanged.

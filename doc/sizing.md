@@ -32,11 +32,10 @@ the sizing before the layout was redrawn. Numbers marked (extracted) come from t
   Wider fingers cut that penalty in proportion and shorten the drain perimeter on the output node.
   With the sizes above, the RF model costs 1.3 dB of gain instead of 2.5 dB, and 0.74 dB of NF at tt
   instead of 1.2 dB (extracted, Figures of the redrawn lna_rf below).
-- Mn has 16 fingers, so its replica is one finger of the same width. Md (0.40 um) sets vbn from IREF
-  and Mid is its copy for the detector's bias, so Md stays as it is and Mn's finger width sets the
-  core current: one 2 um replica finger gave 0.95 mA in the core (scratch-extracted, tt), because a
-  wider finger carries more current per um than two 1 um fingers at the same vbn; 1.78 um gives
-  0.837 mA, as the 32 x 1 um core did.
+- Mn has 16 fingers, so its replica is one finger of the same width, and the vbn diode Md is one
+  finger at the same L and current density (Bias references below). One 2 um replica finger gave
+  0.95 mA in the core (scratch-extracted, tt), because a wider finger carries more current per um than
+  two 1 um fingers at the same vbn; 1.78 um gives 0.837 mA, as the 32 x 1 um core did.
 - Mp keeps 80 um in 32 fingers of 2.5 um, so its replica is 2 fingers of 2.5 um (5 um, as before).
   Wp/Wn is 2.8, which keeps gm within 10% of each other. 5 um fingers gained 0.1 dB of NF under the
   RF model over 2.5 um (scratch-extracted, tt), but their drawn poly, fed from one end, is about
@@ -266,3 +265,135 @@ The system bench's readchain_headroom_mv is the pin figure: after the output rea
 IREF falls 0.1 dB under its median below the baseline. It includes the bias's own drift of gain
 with IREF, so it errs low: against M7's current (scratch sweeps), the read chain holds within
 0.1 dB up to 0.74 V at tt and about 0.58 V at ss_cold, where the pin figure gives 452 and 291 mV.
+
+## Bias references
+
+The core current is IREF (10 uA at the pin) times the mirror ratios, and its scatter across mismatch
+is set by the devices that carry the reference at small area. The kit's mismatch model gives a
+threshold sigma of 3.9 mV um / sqrt(W L) for the lv NMOS and 2.2 mV um / sqrt(W L) for the lv PMOS
+(sg13g2_moslv_mismatch.lib), plus 4 nm in W and 2 nm in L per instance. The core NMOS runs at gm/Id
+9.0 /V, so 1 mV in vbn moves the core current by 0.9 % (hand, from the tt operating point).
+
+Figures marked (study) come from signoff's startup run deck at tt turned into an operating point,
+with mm_ok=0 on every MOS outside the group named, over the draws of seeds 11 and 12 (110001 to
+110020 and 120001 to 120020, 40 draws). Figures marked (startup) come from `signoff sim
+signoff/mekra.toml startup`, schematic bias and extracted lna_rf, at commit e0d6434, 2026-12-24.
+
+### Where the scatter came from
+
+Before (commit bda1a8d), Md was one 0.40 x 0.13 um finger (0.052 um2, sigma Vt 17 mV): 15.8 % of the
+core current (hand), 14.6 % with mismatch on Md alone (study, seed 11's 20 draws). The follower's reference Msr (0.15 x
+0.26 um, sigma Vt 20 mV) and its feed Mk (0.15 x 1.4 um) gave the follower 28 % over CI's 10 draws
+(study).
+
+The other parts of the core current's sigma stay whatever Md is (study, on the first sizing, each
+group alone):
+
+| mismatch on | core current sigma |
+|---|---|
+| replica Mrn and Mrp | 3.7 % |
+| core Mn and Mp | 1.7 % |
+| feed chain Mi, Mf1, Mpb, Mpo0 | 1.3 % |
+| EA pair and loads | 0.5 % |
+
+Together they leave 4.3 %, so a 6 % total needs Md at about 4.2 %: 0.73 um2, which at the core's
+density (about 195 uA per um2 of gate at L 0.13 um) is about 140 uA in Md alone (hand). The bias has
+167 uA for everything at 0.2 mW. Md is therefore 0.28 um2 (5.4 times the old area, sigma Vt
+7.4 mV, about 6.6 % of the core current by hand and 7.0 % with mismatch on Md alone, study), the largest that the power allows, and the core's
+6 % target is missed (doc/failures.md, Bias references for matching).
+
+### The chain
+
+| device | size | current | why |
+|---|---|---|---|
+| Rin | rppd 0.5 x 4 um, 2 kohm | IREF | separates the pin from ni, no switch in the reference path |
+| Mi | 2 x 1 / 4 um | 10 uA | IREF diode; 8 um2, sigma Vt 1.4 mV; long L so that its copies match it |
+| Mid | 2 x 1 / 4 um | 10 uA | idet, a copy of Mi: follows IREF, zero with EN low (Mpdi pulls ni down) |
+| Mf1 | 1 / 4 um | 5.0 uA | half of Mi, into the PMOS mirror; 4 um2, sigma Vt 2.0 mV |
+| Mpb | 2 / 2 um | 5.0 uA | PMOS mirror diode; 4 um2, sigma Vt 1.1 mV |
+| Mpo0 | 11 x 2 / 2 um | 54.7 uA | feed of Md |
+| Md | 5 x 0.43 / 0.13 um | 54.7 uA | vbn diode at the core's L, 0.28 um2, sigma Vt 7.4 mV |
+| Mpo1 | 6 x 1.8 / 2 um | 27.2 uA | feed of Msr |
+| Msr | 3 x 0.6 / 0.26 um | 27.2 uA | follower sink reference at the L of Ms, 0.47 um2, sigma Vt 5.7 mV; with Mpo1, 5.4 % of the follower current (study) |
+| Mpo2 | 1.2 / 2 um | 3.0 uA | feed of Mfr, as before |
+
+Currents are channel currents at the tt operating point (study deck, no mismatch).
+
+Finger width sets the tracking over the corners. The diode's drain sits at vbn (0.64 V at tt,
+0.71 V at ss_cold, 0.57 V at ff_hot_wcs) while the core's sits at its output (0.57, 0.49, 0.63 V),
+and at L 0.13 um the drain voltage moves the current by about 0.5 % per 10 mV. One 1.70 um finger
+for Md put the core at -13.3 % (ss_cold) to +13.4 % (ff_hot_wcs) of tt; narrow fingers, as the old
+0.40 um Md, have a narrow-width threshold shift that runs the other way over the corners, and five
+0.43 um fingers hold the core within -9.1 to +7.1 % at the 19 crossings (table below). Msr is the same
+case: one 1.75 um finger gave the follower -9.5 % at ss_cold and +9.7 % at ff_hot_wcs; 0.3 um fingers
++9.6 and -6.7 %; 0.6 um fingers -1.2 and +2.0 % (study deck, tt supply corners). Mi is two 1 um
+fingers so that Mf1 is one of its fingers.
+
+Mk (the 3 uA feed of the PMOS mirror from vbn) is gone: Mf1 feeds the mirror from ni. The EA's tail
+went from 4 x 3 uA to 2 x 3 uA, which saves 7.2 uW; the pair's gm falls, so the loop's unity-gain
+frequency falls and its phase margin rises (90.4 deg at ff_cold), and start-up takes 0.37 us at
+ss_cold. With the loop this far from its limit the divider-cap fault planted before no longer
+takes it under 45 deg (49.6 deg at ff_cold), so the bias's planted fault is now on the follower
+reference's mirror, which the power row sees (doc/failures.md). The replica stays at 1/16 of the core: at 1/32 its NMOS's part would
+grow from 3.7 to 5.2 %, more than the 27 uA it frees buys back in Md (hand).
+
+### Mismatch figures (startup)
+
+| draws | core sigma | core range (mA) | follower sigma | follower range (uA) |
+|---|---|---|---|---|
+| CI's 10 (`--samples 10`) | 7.1 % | 0.710 to 0.921 | 5.1 % | 497 to 579 |
+| seed 11, 20 | 5.5 % | 0.773 to 0.970 | 5.3 % | 453 to 543 |
+| seed 12, 20 | 6.7 % | 0.723 to 0.937 | 5.6 % | 474 to 576 |
+| seeds 11 and 12, 40 | 6.3 % | 0.724 to 0.971 | 6.4 % | 453 to 576 |
+
+Before, CI's 10 draws gave 17.6 % (0.640 to 1.043 mA) and 25 % (287 to 627 uA).
+
+### Power at tt
+
+| part | current |
+|---|---|
+| replica inverter (with the EA input divider) | 55.2 uA |
+| Md | 54.7 uA |
+| Msr | 27.2 uA |
+| EA tail and its reference | 11.7 uA |
+| Mf1 into the PMOS mirror | 5.0 uA |
+| Mfr | 3.0 uA |
+| vmid string | 3.1 uA |
+| vdd_bias in all (startup) | 159.90 uA |
+| IREF, 10.06 uA at 0.585 V (startup) | 5.9 uW |
+| bias power (startup) | 0.198 mW |
+
+The first rows are channel currents (study deck); the last three are read at the supply terminal by
+the startup bench. The pin sits at 0.585 V where Md put it at 0.665 V, so IREF's own power fell by
+0.8 uW.
+
+### Core current over the crossings (startup)
+
+`signoff sim crossings/mekra.toml startup biasloop --corner CROSSINGS_SHORT --samples 0 -j 2` at
+commit e0d6434, 2026-12-24, schematic bias, extracted lna_rf. Before: 0.814 to 0.843 mA at tt, ss_cold,
+ss_hot, ff_hot_high, ff_hot_wcs and ff_cold.
+
+| corner | core (mA) | vs tt | follower (uA) | bias (mW) | start-up (us) | loop PM (deg) |
+|---|---|---|---|---|---|---|
+| tt | 0.839 | +0.0 % | 503 | 0.198 | 0.24 | 95.3 |
+| ss_hot | 0.797 | -5.0 % | 482 | 0.166 | 0.32 | 105.9 |
+| ss_cold | 0.802 | -4.4 % | 497 | 0.166 | 0.32 | 101.7 |
+| ff_cold | 0.853 | +1.6 % | 499 | 0.229 | 0.19 | 85.8 |
+| ff_hot_low | 0.792 | -5.6 % | 470 | 0.175 | 0.22 | 98.8 |
+| ss_cold_high | 0.896 | +6.8 % | 548 | 0.223 | 0.27 | 89.8 |
+| ss_hot_high | 0.898 | +7.1 % | 531 | 0.223 | 0.28 | 97.7 |
+| ff_hot_high | 0.873 | +4.1 % | 496 | 0.230 | 0.21 | 94.2 |
+| ff_cold_low | 0.772 | -8.0 % | 469 | 0.173 | 0.21 | 92.7 |
+| sf_cold_low | 0.805 | -4.0 % | 495 | 0.170 | 0.25 | 95.6 |
+| sf_hot_low | 0.813 | -3.0 % | 486 | 0.172 | 0.26 | 100.7 |
+| sf_hot_high | 0.898 | +7.1 % | 524 | 0.227 | 0.24 | 95.9 |
+| fs_cold_low | 0.763 | -9.1 % | 474 | 0.168 | 0.25 | 99.3 |
+| fs_cold_high | 0.855 | +1.9 % | 510 | 0.224 | 0.23 | 88.1 |
+| fs_hot_high | 0.872 | +3.9 % | 504 | 0.226 | 0.24 | 96.9 |
+| ss_hot_bcs | 0.798 | -4.9 % | 473 | 0.169 | 0.26 | 103.2 |
+| ss_cold_bcs | 0.801 | -4.5 % | 489 | 0.167 | 0.27 | 101.3 |
+| ff_cold_wcs | 0.854 | +1.7 % | 517 | 0.225 | 0.24 | 86.2 |
+| ff_hot_wcs | 0.874 | +4.1 % | 514 | 0.226 | 0.25 | 94.7 |
+
+The bias's power follows the supply: 0.22 to 0.23 mW at the 1.32 V corners against 0.198 mW at tt; the 0.2 mW
+target is a tt figure.
