@@ -23,6 +23,8 @@ SEED = 1
 SECONDS = 120
 
 STEPS = ("base", "input", "output")
+# The supply the model's parameters were fitted at (the tt corner), read by the tester as its VDD
+MODEL_VDD_V = 1.2
 # Each tester run and the reason its readings must fail with, or None for a pass
 RUNS = {"nominal": None, "no_tone": "tone missing", "strong": "tone too strong"}
 # The specification's bound on the self-test error, applied to the estimate against the model's gain
@@ -147,7 +149,7 @@ def model_match(text, where="parameter file"):
 
 
 def readings_text(steps):
-    return "".join(f"{step} = {steps[step]:.9e}\n" for step in STEPS)
+    return f"vdd = {MODEL_VDD_V}\n" + "".join(f"{step} = {steps[step]:.9e}\n" for step in STEPS)
 
 
 def judge_outcome(run, status, output):

@@ -22,8 +22,8 @@ def test_tester_log_known():
     values, readings = seqbench.parse_tester(log("tester_known.log"))
     assert values["model_gain_db"] == pytest.approx(16.51234)
     assert values["failures"] == 0
-    assert readings["nominal"] == {"base": 0.58, "input": 0.583, "output": 0.6805}
-    assert readings["strong"]["output"] == pytest.approx(1.15)
+    assert readings["nominal"] == {"base": 0.30, "input": 0.303, "output": 0.4005}
+    assert readings["strong"]["output"] == pytest.approx(0.87)
 
 
 def test_tester_log_with_failures():
