@@ -8,10 +8,11 @@ Mekra whole circuit with its sequencer: enable, self-test command sequence, tone
 * is shifted from edge m - 3. The warm-up lasts the sequencer's 8-cycle dwell plus one, the
 * baseline its 6-cycle dwell plus one: TLINE does not move from warm-up to baseline, so the
 * baseline is read after 16 cycles (1.15 us) of warm-up settling.
-* The input and output steps are held 9 cycles (648 ns). After the input tap turns on, TLINE of
-* the sampled-cancel detector was still 129 uV off at 450 ns at ss_cold, with a tail time constant
-* of about 61 ns (system run at 7 cycles, 2026-12-24, schematic lna_det): the reads end 646 ns into
-* each step. Set hold_cycles again from a new run whenever the detector changes.
+* The input and output steps are held 9 cycles (648 ns); the reads end 646 ns into each step. The
+* static detector's TLINE settles with a time constant of about 34 ns (R2 and R3 into the meter's
+* 10 pF; the model's tline_tau_s at tt), 19 time constants within the hold; figures.py fails the
+* run if a read still drifts by 2% of the input step. Set hold_cycles again from a new run
+* whenever the detector changes.
 .param tck = 72n
 .param hold_cycles = 9
 .param cmd_start = 18

@@ -45,7 +45,7 @@ C {lab_pin.sym} 520 -70 0 0 {name=l21 lab=nd}
 C {lab_pin.sym} 520 -130 0 0 {name=l22 lab=vdet}
 C {lab_pin.sym} 480 -100 0 0 {name=l23 lab=idet}
 C {lab_pin.sym} 520 -100 0 0 {name=l24 lab=vdet}
-T {cancel, 7 units: 7/8 of M7's current leaves here, so the read diode carries 1/8 (1.25 uA): baseline about 0.44 V, 3.7 mismatch sigmas of M6/M7 over zero} 560 -120 0 0 0.2 0.2 {}
+T {cancel, 7 units: 7/8 of M7's current leaves here, so the read diode carries 1/8 (1.25 uA): baseline about 0.37 V at tt, 3.7 mismatch sigmas of M6/M7 over zero} 560 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M11 l=0.25u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 70 0 0 {name=l25 lab=nr}
 C {lab_pin.sym} 120 130 0 0 {name=l26 lab=nb}
@@ -93,11 +93,11 @@ T {200 read units, one array with M8: current gain 100} 1160 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 50 0 0 {name=R2 w=2u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 20 0 0 {name=l53 lab=tli}
 C {lab_pin.sym} 1100 80 0 0 {name=l54 lab=vss}
-T {load 3.4 kohm: 0.34 Mohm at 100 times; with M7 at 10 uA the steps of a 0.5 Mohm, 7.5 uA chain less 10%} 1160 30 0 0 0.2 0.2 {}
+T {load about 2.6 kohm: 0.26 Mohm at the read gain of 100; baseline about 0.37 V and output step about 107 mV at tt, whose sum stays under VDD less the read drop at every corner} 1160 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 -100 0 0 {name=R3 w=2u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -130 0 0 {name=l55 lab=tli}
 C {lab_pin.sym} 1300 -70 0 0 {name=l56 lab=tline}
-T {filter 0.7 kohm: tau 41 ns with R2 into the meter's 10 pF} 1360 -120 0 0 0.2 0.2 {}
+T {filter 0.7 kohm: tau about 33 ns with R2 into the meter's 10 pF} 1360 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 400 500 0 0 {name=R4 w=0.5u l=7.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 470 0 0 {name=l57 lab=in}
 C {lab_pin.sym} 400 530 0 0 {name=l58 lab=vss}
