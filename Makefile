@@ -102,6 +102,20 @@ crossings: all layout extract
 	$(PYTHON) crossings/report.py crossings/mekra.toml build/crossings/short build/crossings/system \
 	  $(CROSSINGS_SHORT) $(CROSSINGS_SYSTEM) doc/crossings.md
 
+# READ-CHAIN HEADROOM (outside CI)
+# lna_det alone from an ideal idet at the locked corners and every crossing: the self-test's steps
+# and the level where the output step compresses by 0.1 dB (readchain/chain.sp). signoff prints
+# each corner's figures and the row; a corner with no figure fails the row and the target.
+.PHONY: readchain
+READCHAIN_RUN := signoff sim readchain/mekra.toml chain --corner $(CROSSINGS_SHORT) --samples 0 -j 3 --out build/readchain
+
+readchain: all
+	signoff validate readchain/mekra.toml
+	@mkdir -p build
+	$(READCHAIN_RUN) > build/readchain.txt; status=$$?; cat build/readchain.txt; test $$status -eq 0
+	@grep -q '^row readchain_chain_headroom, met on' build/readchain.txt || \
+	  { echo "readchain: the headroom row is not met at every corner, or a corner gave no figure" >&2; exit 1; }
+
 # RF MODEL BOUND (outside CI)
 # The ac, noise and sparam benches at the five CI corners on the signed-off extraction, then on
 # the same folded instances with rfmode=1 on every MOS (the kit's RF model, which carries its own
