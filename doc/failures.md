@@ -334,6 +334,54 @@ on the commit of that step, lna_rf extracted, the rest schematic.
   detector's law is -0.04 dB, but the output tap's load on RFOUT (-0.27 dB), the taps' unequal
   ratios (-0.12 dB) and the follower's compression at the tone (-0.15 dB, outside lna_det) remain.
 
+## Detector read chain: static (R33)
+
+- **The held cancel drifted at the hot corners.** At ff_hot_low TLINE climbed 0.31 mV/us through the
+  baseline step (system run of commit 53eecca, TLINE record), 0.20 mV between the baseline and input
+  reads against a 1.51 mV input step, so the estimate read 0.98 dB under the AC gain; ss_hot
+  climbed 0.05 mV/us (-0.79 dB), tt 0.08 mV/us (-0.46 dB). About half was M7's current still moving
+  after the sample, half the hold node's leakage into 1.9 pF (scratch, ff_hot_low).
+- **The held cancel drooped within a tester's read time.** A production tester holds each step until
+  its DC meter has read, milliseconds rather than the system bench's 504 ns. lna_det alone at ff,
+  1.32 V, 85 C (res and cap bcs, x held at 0 V, idet 10 uA, no tone, ngspice deck outside the
+  project): TLINE 311.5 mV at 1.5 us, 305.4 mV at 100 us, 255.9 mV at 1 ms, 213.4 mV at 2 ms; at tt
+  it rose from 312.4 mV to 359.5 mV at 1 ms. The baseline moved by more than the input step within
+  100 us. The sampled cancel was dropped for a static chain: the cancel M10 is 7 units of the idet
+  mirror (1u/2u, one array with M4 and M5), so the read diode M8 (two 1u/0.35u units) carries 1/8
+  of M7's current, mirrored 100:1 by M9 into R2. No node is held, so the reads agree at any meter
+  time.
+- **The model bench did not fit the sampled detector.** On commit 53eecca the model bench's detector
+  fit stopped at the staircase's top level (TLINE at 1.08 V, clipped, creeping 40 to 50 uV a
+  window). The static chain settles there: `make model_params` on commit 75cfee8 fits it (det_base_v
+  0.370 V, tline_tau_s 34 ns), and `make seqbench` reads an estimate 0.44 dB under the model's pin
+  gain.
+- **The 3.4 kohm load took headroom the input step did not need.** R2 at 2u x 26u read every
+  level 1.3 times higher than now (hand, the resistor's ratio), which lifts the baseline plus the
+  output step toward the read chain's compression, highest at the hot corners, while the input
+  step only had to clear its 1 mV floor. R2 is now 2u x 20u (about 2.6 kohm): baseline 366 mV
+  and output step 107 mV at tt, and over
+  the twelve corners of that run the input step stays at 1.49 mV or more (ss_hot_bcs), the
+  baseline runs from 245 mV (ss_cold) to 554 mV (ff_hot_wcs), and the law between the steps stays
+  within -0.42 dB (ff_hot_low, ff_hot_high) (scratch detector-alone run, commit be20f2b).
+- **The system bench's headroom probe reads the cancel, not the read chain.** After the output
+  read the bench ramps IREF, which moves idet, M7 and the cancel M10 together; the read current is
+  their difference, 1/8 of M7's, so any drift of M7's current against M10's with idet comes eight
+  times larger in TLINE's gain against IREF. On the static chain that gain falls 1.7 % per uA of
+  idet from the lowest levels (lna_det alone with an ideal idet sweep: 33.3 kohm at 8 uA, 31.6 at
+  11 uA, 28.6 at 17 uA), and the pin figure reads -103 mV at tt (system run on commit 75cfee8),
+  while the read chain alone, probed by a current drawn from the read diode's node, holds the
+  output step within 0.1 dB up to 718 mV at tt (`make readchain`, doc/sizing.md, Headroom).
+  Three attempts to make the probe read the chain, lna_det alone at tt with an ideal idet sweep:
+  (1) the chain as built: gain 1.7 %/uA down; (2) M5 and M10 cascoded by equal-density PMOS from
+  the read cascode's bias, so that both drains sit at the same voltage: I10/I5 held at 0.8744
+  within 0.01 % from 8 to 19 uA, but I7/I5 still fell from 1.0149 to 1.0101 from 8 to 12 uA (M7's
+  drain, set by M12 against M6's diode, moves with the read diode's node), and the gain fell 1.05 %
+  per uA; (3) M6 and M7 at L 0.7 um, W doubled, with (2): I7/I5 still fell 0.35 % over 4 uA and
+  the gain 1.0 % per uA. Holding 0.1 dB over the 150 mV from the baseline up needs M7 against M6 to
+  track within about 0.14 % over the sweep, which none reached. Not fixed: the pin figure stays
+  printed as what it is, low by the cancel's drift, and the row readchain_headroom is pending with
+  the chain's own figure from `make readchain`.
+
 ## Statistics run
 
 - **The first report took each draw's figure from spec/values.csv alone.** signoff writes a row's

@@ -107,16 +107,21 @@ number.
 A VDD outside 1.08 to 1.32 V, or not a number, fails before the readings are judged.
 
 The read-headroom rule. The tester knows VDD and reads TLINE, so it judges the output reading
-against a level under VDD. The detector's read chain (cascoded mirror M9/M21 into R2) holds its gain
-within 0.1 dB up to 0.74 V at tt (1.2 V) and about 0.58 V at ss_cold (1.08 V), against M7's current
-in scratch sweeps of 2026-12-24 (doc/sizing.md, Detector); VDD - 0.6 V keeps 0.08 to 0.14 V under
-those. A part whose baseline leaves less than that for its output step reads its gain low, so it is
-refused with the levels in its reason and no gain. The system bench's readchain_top_mv, taken from
-the pins by a sweep of IREF, reads lower (452 mV at tt, 291 mV at ss_cold), because it also holds
-the bias's own drift of gain with IREF, which the self-test, run at a fixed IREF, does not see.
+against a level under VDD. The detector's read chain (read diode M8, mirror M9 cascoded by M21, into
+R2) holds the output step within 0.1 dB up to VDD - 0.41 V (sf_hot_low) to VDD - 0.60 V (ff_cold)
+at 17 of the 19 corners and crossings, and to VDD - 0.63 V at ss_cold and VDD - 0.70 V at
+ss_cold_bcs (`make readchain` on commit 1d89ff9: lna_det alone from an ideal idet, probed by a current
+drawn from the read diode's node; doc/sizing.md, Headroom). VDD - 0.6 V is one level for every
+corner, since the tester does not know the part's process or temperature: it refuses every output
+reading the chain compresses at 17 corners, and at ss_cold and ss_cold_bcs it lets through readings
+up to 26 and 102 mV past the 0.1 dB level, which a nominal part there does not reach (its output
+reading sits 65 and 62 mV under that level). A part whose baseline leaves less than the margin for
+its output step reads its gain low, so it is refused with the levels in its reason and no gain.
+The system bench's readchain_top_mv, taken from the pins by a sweep of IREF, reads lower, because
+IREF also moves the cancel against M7 (doc/failures.md, Detector read chain: static).
 
-The detector samples its cancel 0.25 to 0.75 us after START (x is shunted then, so the tone may be
-on), and the baseline settles after it; the system bench holds the input and output reads 9 TCK.
+The detector's cancel is static: no node is held, so the baseline, input and output readings agree
+whatever the meter's integration time; the system bench holds the input and output reads 9 TCK.
 
 The checks run in the order of the table. TLINE cannot rise above VDD, so a part whose baseline sits
 within 0.5 V of VDD (883 mV at 1.2 V in the CI run's sample 3) can never show an output step over
