@@ -386,12 +386,32 @@ def bench_sparam(folder):
     return sparam_figures(freq, *s)
 
 
+# The follower's bias resistor (rppd) sits in lna_bias, instance xbias of the hand-written mekra,
+# which stays schematic when lna_rf is extracted; its noise reaches RFOUT through vbf.
+BIAS_NOISE_PREFIX = "onoise_n.xdut.xbias."
+
+
+def bias_poly_noise(poly, prefix=BIAS_NOISE_PREFIX):
+    """The poly resistors under the bias's instance and their densities; none, or all silent, fails.
+
+    Found by the instance path of lna_bias in mekra, not by a device name inside a leaf, so the
+    check survives the leaf's extraction.
+    """
+    found = {name: density for name, density in poly.items() if name.startswith(prefix)}
+    if not found:
+        raise FigureError(f"noise: no poly resistor under {prefix[len('onoise_n.'):]}")
+    if all(density == 0 for density in found.values()):
+        raise FigureError("noise: the bias's poly resistors make no noise")
+    return found
+
+
 def bench_noise(folder):
     values = read_printed(os.path.join(folder, "noise_all.txt"))
     nf, shares = noise_figures(values)
     for share, name in shares[:6]:
         print(f"contributor {name}: {100 * share:.1f} %")
     poly = poly_resistor_noise(values)
+    bias_poly_noise(poly)
     total = abs(values["onoise_spectrum"])
     return {
         "nf_db": nf,

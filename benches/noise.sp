@@ -39,13 +39,9 @@ end
 * NOISE
 noise v(rfout) vsrc lin 1 2.45e9 2.45e9 1
 setplot noise1
-* The rppd that sets the follower's bias, in lna_bias, stays on the schematic when lna_rf is
-* extracted; its noise reaches RFOUT through vbf (about 13 pV/rtHz at tt). figures.py also finds
-* every poly resistor's share by name and fails if there is none.
-if onoise_n.xdut.xbias.xrep.xrf.nr1 <= 0
-  echo ERROR: the follower bias rppd makes no thermal noise
-  quit 1
-end
+* figures.py finds every poly resistor's share by name and fails if there is none, or if none
+* under the bias's instance (xdut.xbias, whose rppd sets the follower's bias and whose noise
+* reaches RFOUT through vbf) makes noise. No device inside a leaf is named here.
 if onoise_rs <= 0
   echo ERROR: source resistor makes no noise
   quit 1

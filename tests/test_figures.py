@@ -83,11 +83,35 @@ def test_poly_resistor_noise_found_by_name():
 
 
 def test_bench_noise_prints_poly_share(tmp_path):
-    shutil.copy(case("noise_known.txt"), tmp_path / "noise_all.txt")
+    # the known case with its poly resistor under the bias's instance, where the bench needs one
+    shutil.copy(case("noise_known_bias.txt"), tmp_path / "noise_all.txt")
     result = figures.bench_noise(str(tmp_path))
     assert result["nf_db"] == pytest.approx(10 * math.log10(25 / 9), abs=1e-9)
     assert result["poly_count"] == 1
     assert result["poly_share_pct"] == pytest.approx(12.8, abs=1e-4)
+
+
+def test_bias_poly_noise_found_by_instance_path():
+    poly = figures.poly_resistor_noise(figures.read_printed(case("noise_known_bias.txt")))
+    assert figures.bias_poly_noise(poly) == {"onoise_n.xdut.xbias.xrep.xrf.nr1": pytest.approx(1.788854382e-09, rel=1e-9)}
+
+
+@pytest.mark.parametrize("name", ["noise_known.txt", "noise_silent_bias.txt"])
+def test_bias_poly_noise_missing_or_silent_fails(name, tmp_path):
+    # noise_known.txt has a noisy poly resistor, but none under the bias; in noise_silent_bias.txt
+    # the one under the bias is silent while another makes noise
+    poly = figures.poly_resistor_noise(figures.read_printed(case(name)))
+    with pytest.raises(figures.FigureError):
+        figures.bias_poly_noise(poly)
+    shutil.copy(case(name), tmp_path / "noise_all.txt")
+    with pytest.raises(figures.FigureError):
+        figures.bench_noise(str(tmp_path))
+
+
+def test_bias_poly_noise_prefix_is_a_whole_instance():
+    poly = {"onoise_n.xdut.xbias2.xr.nr1": 1e-9, "onoise_n.xdut.xbiasx.nr1": 1e-9}
+    with pytest.raises(figures.FigureError):
+        figures.bias_poly_noise(poly)
 
 
 @pytest.mark.parametrize("name", ["noise_no_poly.txt", "noise_zero_poly.txt"])

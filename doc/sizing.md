@@ -202,48 +202,90 @@ Mf 6% and Ms 3%.
 
 ## Detector (lna_det)
 
-The detector is a square-law NMOS (M7, 28/0.35 um, weak inversion at about 7.5 uA) behind Cdet,
-biased by its copy M6 from the idet mirror and cascoded by M11/M12. The read chain takes what the
-cancel M10 leaves of M7's current into the read diode M8 and mirrors it 200:1 (M9) into R2.
+The detector is a square-law NMOS (M7, 28/0.35 um, weak inversion at about 10 uA) behind Cdet,
+biased by its copy M6 from the idet mirror and cascoded by M11/M12. The read chain is static: the
+cancel M10 takes 7/8 of M7's current from the same idet mirror, the read diode M8 supplies the
+rest, and M9 mirrors it 100:1 into R2. No node is held, so every reading holds for as long as the
+tester's meter integrates (the sampled cancel drooped within 100 us at ff, 1.32 V, 85 C;
+doc/failures.md, Detector read chain: static).
 
 ### Read chain
 
 | device | size | reason |
 |---|---|---|
-| C1 (Cdet) | 20 x 20 um MIM, 600 fF | 0.92 into M7; M7's gate capacitance, which grows with the tone, moves it half as far as 300 fF did |
-| M8 | 1 unit, 1u/0.35u PMOS | read diode; 1/12 of M7's current while sampled, the tone's current after |
-| M10 | 11 units | cancel, sampled with M8 as one 12-unit diode, then held |
-| M9 | 200 units | current gain 200; one array with M8 and M10, so the baseline is 200/12 of M7's current |
-| M21 | 200u/0.35u PMOS | cascode: M9's drain stays put up to about VDD - 0.3 V |
+| M4, M5, M10 | 8, 8 and 7 units of 1u/2u PMOS, one array | idet diode, M6's feed (10 uA) and the cancel (8.75 uA): L 2 um holds M5 and M10 in ratio whatever their drains, and 8 um2 a unit keeps their mismatch under the read current's |
+| C1 (Cdet) | 20 x 20 um MIM, 600 fF | 0.92 of x into M7; M7's gate capacitance, which grows with the tone, moves it half as far as 300 fF did |
+| M8 | 2 units of 1u/0.35u PMOS | read diode, 1/8 of M7's current (1.25 uA at tt): 0.7 um2 against 0.35 um2 halves its share of the baseline's spread; nd pole about 15 ns |
+| M9 | 200 units | current gain 100; one array with M8 |
+| M21 | 200u/0.35u PMOS | cascode, weak inversion: M9's drain stays put up to about VDD - 0.3 V |
 | M22, M23 | 0.7u/2u PMOS diode, 7u/0.35u NMOS (a quarter of M6) | the cascode's bias, about 0.15 V of VSD left to M9 |
-| R2, R3 | rppd 2.5 and 0.7 kohm | 0.43 Mohm of transimpedance with the cascode; tau 32 ns into the meter's 10 pF |
-| M19/M24, M20/M25 | 1u/0.13u transmission gate, half-size dummies | the sample switch: the PMOS conducts where the read diode sits high (tt, ff), the NMOS where it sits low (ss_cold, 0.39 V) |
-| C3 | 36 x 36 um MIM, 1.9 pF, to vdet | the hold; vdet's steps do not move M10's current |
-| R5, C2 | rhigh 0.7 Mohm, MIM 0.94 pF | timer: hold 433 ns after DET_EN at tt (scratch), 252 ns at ff_hot_low, 734 ns at ss_cold |
-| M14, M15-M18 | minimum reset; 0.5u/0.5u threshold inverter, minimum driver | reset of the timer while DET_EN is low; the hold edge |
+| R2, R3 | rppd 2u x 20u (about 2.6 kohm) and 2u x 5u (0.7 kohm) | 0.26 Mohm of transimpedance at the read gain of 100; tau about 34 ns into the meter's 10 pF (the model's tline_tau_s at tt) |
 
-The sample is taken in the warm-up, with x shunted, so the tone never reaches M7 before it. The
-hold comes 0.25 to 0.75 us after DET_EN (scratch, ff_hot_low to ss_cold); the baseline read comes
-1.15 us after START at the fastest TCK. After the hold, the cancel is fixed, so the baseline moves
-by twelve times any later relative change of M7's current.
+### Steps and headroom at every corner (detector alone)
 
-### Baseline spread
+Run: `make readchain` (`signoff sim readchain/mekra.toml chain --corner` the 19 corners and
+crossings `--samples 0 -j 3`) on commit 1d89ff9, 2026-12-24, schematic lna_det alone from an
+ideal 10 uA idet. The steps come from a tone through a 65 fF tap capacitor; they read higher than
+the whole circuit's (107.4 against 88.3 mV of output step at tt), so the headroom errs low. The
+compression level is where TLINE's rise over the baseline, per unit of a current drawn from the
+read diode's node, falls 0.1 dB under its value at the baseline; the headroom is that level less
+the baseline and the output step.
 
-Over ten draws of seed 21 at tt (scratch detector deck with lna_bias, before the transmission gate
-and the 1.9 pF hold), the baseline ran from 165 to 391 mV, mean 278 mV, sigma 60 mV; in the same
-draws M6's current, which idet sets, ran from 5.3 to 9.8 uA, and TLINE over M7's current stayed
-within 4%. The rest of the spread is the bias's idet (R22), not the read chain. R33's draws of the
-earlier detector ran from 387 to 954 mV.
+| corner | baseline mV | input step mV | output step mV | 0.1 dB level mV | headroom mV |
+|---|---|---|---|---|---|
+| tt | 366.0 | 2.27 | 107.4 | 718.2 | 244.9 |
+| ss_hot | 355.8 | 1.88 | 89.8 | 638.5 | 193.0 |
+| ss_cold | 245.5 | 3.06 | 143.4 | 453.6 | 64.8 |
+| ff_cold | 366.8 | 2.60 | 120.8 | 723.2 | 235.6 |
+| ff_hot_low | 400.3 | 1.59 | 70.5 | 654.5 | 183.7 |
+| ss_cold_high | 345.4 | 3.34 | 156.5 | 733.8 | 231.9 |
+| ss_hot_high | 438.2 | 2.01 | 95.8 | 843.0 | 309.0 |
+| ff_hot_high | 454.5 | 1.67 | 73.6 | 851.5 | 323.3 |
+| ff_cold_low | 308.0 | 2.48 | 115.5 | 578.0 | 154.4 |
+| sf_cold_low | 277.8 | 2.84 | 133.1 | 563.8 | 152.8 |
+| sf_hot_low | 379.5 | 1.71 | 81.5 | 666.6 | 205.6 |
+| sf_hot_high | 447.2 | 1.80 | 85.9 | 862.0 | 328.9 |
+| fs_cold_low | 292.3 | 2.72 | 126.7 | 538.5 | 119.5 |
+| fs_cold_high | 364.1 | 2.88 | 134.5 | 732.3 | 233.7 |
+| fs_hot_high | 453.5 | 1.75 | 82.8 | 826.6 | 290.3 |
+| ss_hot_bcs | 292.0 | 1.49 | 70.7 | 582.8 | 220.0 |
+| ss_cold_bcs | 201.6 | 2.44 | 114.2 | 378.2 | 62.4 |
+| ff_cold_wcs | 446.7 | 3.27 | 152.1 | 822.2 | 223.4 |
+| ff_hot_wcs | 553.6 | 1.97 | 93.3 | 859.9 | 212.9 |
 
-### Self-test error split at tt
+The least headroom is at the cold, slow, low-supply corners (62 mV at ss_cold_bcs, 65 mV at
+ss_cold), where the cascode's bias diode M22, in strong inversion, takes the most of VDD.
+
+### Headroom from the pins
+
+The system bench's readchain_headroom_mv is a pin figure: after the output read, IREF steps to 7 uA
+and ramps to 30 uA, and figures.py takes the level where TLINE's gain against IREF falls 0.1 dB
+under its median below the baseline. IREF moves M7 and the cancel together, and the read current is
+their difference, an eighth of M7's, so their tracking drift with idet comes eight times larger in
+that gain: it falls 1.7 % per uA of idet from the lowest levels (lna_det alone with an ideal idet
+sweep, tt), and the pin figure reads -103 mV at tt (system run on commit 75cfee8) against the
+chain's 245 mV above. The self-test runs at a fixed IREF and does not see that drift. Three
+attempts to make the pin probe read the chain are in doc/failures.md; the row readchain_headroom
+is pending.
+
+### Self-test at tt (system bench)
+
+`signoff sim signoff/mekra.toml system --corner tt --samples 0 -j 1` on commit 75cfee8, 2026-12-24,
+lna_rf extracted, the rest schematic: baseline 369.6 mV, input step 2.08 mV, output step 88.3 mV,
+estimate 0.37 dB under the pin-to-pin gain (selftest_signed_db -0.369), the tone's gain
+0.10 dB under the AC reference (tran_vs_ac_db). The statistics run's spread is in
+doc/montecarlo.md.
+
+### Self-test error split at tt (sampled-cancel detector)
 
 Run: `signoff sim build/scratch/scratch.toml split --corner tt --samples 0` (build/scratch/split.sp:
 the whole mekra with the taps driven directly and a -30 dBm tone, amplitudes at the pins, at x and
 at M7's gate over 240 periods at the end of each 500 ns state), 2026-12-24, lna_rf extracted, the
 rest schematic; the follower's compression from the system run at tt (tran_vs_ac_db and the
-mission-mode reference).
+mission-mode reference). These runs were made on the sampled-cancel detector, before the static
+chain; the taps, Cdet and M7 are the same in both.
 
-| part | Cdet 300 fF (lna_det of d5eda78) | Cdet 600 fF (lna_det of f1af9ac, final) | run |
+| part | Cdet 300 fF (lna_det of d5eda78) | Cdet 600 fF (lna_det of f1af9ac) | run |
 |---|---|---|---|
 | output tap's load on RFOUT (RFOUT with the tap on against off) | -0.27 dB | -0.27 dB | split |
 | input tap's load on RFIN (enters with its sign turned) | +0.04 dB | +0.04 dB | split |
@@ -254,17 +296,11 @@ mission-mode reference).
 | follower's compression at the tone, RFIN to RFOUT | -0.15 dB | -0.15 dB | system, tt |
 | signed error (system run) | -0.60 dB (7 TCK holds) | -0.46 dB (commit 53eecca) | system, tt |
 
-The detector from x to the estimate now costs -0.04 dB. What is left comes from the taps' unequal
+On the sampled cancel the detector from x to the estimate cost -0.04 dB; on the static chain the
+law between the two steps, x to the reading, is -0.14 dB at tt (make readchain: 10 log10 of the
+ratio of its steps, 107.39 over 2.2741 mV, against the tone's power ratio (37/5.3)^2). What is left comes from the taps' unequal
 loads on two pins with unequal source impedances (50 ohm at RFIN, the follower at RFOUT) and from
 the follower; the taps stay equal at 65 fF.
-
-### Headroom
-
-The system bench's readchain_headroom_mv is the pin figure: after the output read, IREF steps to
-9.4 uA and ramps to 13.4 uA in 2.4 us, and figures.py takes the level where TLINE's gain against
-IREF falls 0.1 dB under its median below the baseline. It includes the bias's own drift of gain
-with IREF, so it errs low: against M7's current (scratch sweeps), the read chain holds within
-0.1 dB up to 0.74 V at tt and about 0.58 V at ss_cold, where the pin figure gives 452 and 291 mV.
 
 ## Bias references
 
