@@ -324,7 +324,7 @@ def read_chain_compression(time, tline, t1, t2, iref_lo, iref_hi, fit_top, settl
     IREF ramps linearly from iref_lo at t1 to iref_hi at t2, and TLINE follows it through idet and
     the read current. The gain is the slope of a straight-line fit of TLINE against IREF in windows
     of `window`, every `stride`, after the first `settle` of the ramp. The low-level gain is the
-    median of the windows under `fit_top` (the baseline read). The level is interpolated at the
+    median of the windows under `fit_top` (the baseline read) before the first one over it. The level is interpolated at the
     last crossing of the threshold before the first window over `fit_top` that lies under it.
     IREF reaches the read current through the bias, so a drift of the bias's own gain with IREF
     counts as compression here: the figure errs low. A sweep that never compresses, too few
@@ -350,7 +350,14 @@ def read_chain_compression(time, tline, t1, t2, iref_lo, iref_hi, fit_top, settl
         slope = sum((t - mt) * (v - mv) for t, v in chunk) / den / rate
         windows.append((mv, slope))
         start += stride
-    low = sorted(s for v, s in windows if v <= fit_top)
+    # The low level is the sweep's start, up to its first window over the baseline: a chain that
+    # folds back later falls under the baseline again, and those windows are not low-level ones.
+    start_span = []
+    for v, slope in windows:
+        if v > fit_top:
+            break
+        start_span.append(slope)
+    low = sorted(start_span)
     if len(low) < 5:
         raise FigureError(f"headroom: {len(low)} windows under the baseline {fit_top:g} V, too few for the low-level gain")
     low_gain = low[len(low) // 2]

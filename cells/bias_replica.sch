@@ -102,14 +102,14 @@ C {lab_pin.sym} 420 -730 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 420 -700 0 0 {name=l58 lab=vdd}
 T {vbp off} 440 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -450 0 0 {name=Mpo1 l=2u w=10.8u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -420 0 0 {name=l59 lab=vbs}
+C {lab_pin.sym} 1020 -420 0 0 {name=l59 lab=vbsr}
 C {lab_pin.sym} 980 -450 0 0 {name=l60 lab=pb}
 C {lab_pin.sym} 1020 -480 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 1020 -450 0 0 {name=l62 lab=vdd}
 T {6 x 0.9 Mpb: 27 uA into Msr} 1040 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=Msr l=0.26u w=1.8u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 -230 0 0 {name=l63 lab=vbs}
-C {lab_pin.sym} 980 -200 0 0 {name=l64 lab=vbs}
+C {lab_pin.sym} 1020 -230 0 0 {name=l63 lab=vbsr}
+C {lab_pin.sym} 980 -200 0 0 {name=l64 lab=vbsr}
 C {lab_pin.sym} 1020 -170 0 0 {name=l65 lab=vss}
 C {lab_pin.sym} 1020 -200 0 0 {name=l66 lab=vss}
 T {follower sink reference at the L of Ms: 3 fingers of 0.6 um, 0.47 um2, sigma Vt 5.7 mV, about 5.5 % of the follower current (0.15 um gave 19 %); 0.6 um fingers hold the follower flat over the corners, where 1.75 um lost 10 % and 0.3 um gained 10 % at ss_cold} 1040 -260 0 0 0.2 0.2 {}
@@ -192,3 +192,14 @@ C {capa.sym} 400 300 0 0 {name=Cw_enb value=2f m=1 device="wire load"}
 C {lab_pin.sym} 400 270 0 0 {name=l117 lab=enb}
 C {lab_pin.sym} 400 330 0 0 {name=l118 lab=vss}
 T {wire loads} -600 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 3000 -200 0 0 {name=Rs w=0.5u l=15u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3000 -230 0 0 {name=l201 lab=vbsr}
+C {lab_pin.sym} 3000 -170 0 0 {name=l202 lab=vbs}
+T {vbs filter, about 40 kohm: with Cs a 7 MHz pole; Msr's and Mpo1's noise, multiplied 18 times into Ms, took 10 % of the output noise at 2.45 GHz unfiltered; carries no DC} 3040 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 0 0 0 {name=Cs model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 3000 -30 0 0 {name=l203 lab=vbs}
+C {lab_pin.sym} 3000 30 0 0 {name=l204 lab=vss}
+T {600 fF to VSS at Ms's gate: the filter's shunt; 24 ns against the 1 us start-up} 3040 -20 0 0 0.2 0.2 {}
+C {capa.sym} 500 300 0 0 {name=Cw_vbsr value=2f m=1 device="wire load"}
+C {lab_pin.sym} 500 270 0 0 {name=l205 lab=vbsr}
+C {lab_pin.sym} 500 330 0 0 {name=l206 lab=vss}

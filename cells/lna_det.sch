@@ -28,30 +28,30 @@ C {lab_pin.sym} 120 -430 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 80 -400 0 0 {name=l11 lab=den_b}
 C {lab_pin.sym} 120 -400 0 0 {name=l12 lab=vdd}
 T {rail switch, thick oxide: about 1 nA off at ff 1.32 V 85 C; 0.3 mA at 50 mV drop at ss 1.08 V} 160 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -100 0 0 {name=M4 l=2u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -100 0 0 {name=M4 l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -70 0 0 {name=l13 lab=idet}
 C {lab_pin.sym} -280 -130 0 0 {name=l14 lab=vdet}
 C {lab_pin.sym} -320 -100 0 0 {name=l15 lab=idet}
 C {lab_pin.sym} -280 -100 0 0 {name=l16 lab=vdet}
-T {idet diode, 8 units of 1u/2u for the 10 uA reference; L 2 um keeps M5 and M10 in ratio whatever their drains} -240 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=M5 l=2u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {idet diode, 8 units of 4u/2u for the 10 uA reference; L 2 um keeps M5 and M10 in ratio whatever their drains; W 4 um per unit keeps M5 in saturation at ss_cold, 1.08 V (1u units let it into triode over 12 uA, and the read current folded back), and 8 um2 a unit halves the cancel's mismatch against 1u units} -240 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=M5 l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -70 0 0 {name=l17 lab=nr}
 C {lab_pin.sym} 120 -130 0 0 {name=l18 lab=vdet}
 C {lab_pin.sym} 80 -100 0 0 {name=l19 lab=idet}
 C {lab_pin.sym} 120 -100 0 0 {name=l20 lab=vdet}
-T {8 units: 10 uA into the bias stack, one array with M4 and M10} 160 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=M10 l=2u w=7u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {8 units of 4u/2u: 10 uA into the bias stack, one array with M4 and M10} 160 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=M10 l=2u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -70 0 0 {name=l21 lab=nd}
 C {lab_pin.sym} 520 -130 0 0 {name=l22 lab=vdet}
 C {lab_pin.sym} 480 -100 0 0 {name=l23 lab=idet}
 C {lab_pin.sym} 520 -100 0 0 {name=l24 lab=vdet}
-T {cancel, 7 units: 7/8 of M7's current leaves here, so the read diode carries 1/8 (1.25 uA): baseline about 0.37 V at tt, 3.7 mismatch sigmas of M6/M7 over zero} 560 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M11 l=0.25u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cancel, 7 units of 4u/2u: 7/8 of M7's current leaves here, so the read diode carries 1/8 (1.25 uA): baseline about 0.38 V at tt, 3.7 mismatch sigmas of M6/M7 over zero} 560 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M11 l=0.25u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 70 0 0 {name=l25 lab=nr}
 C {lab_pin.sym} 120 130 0 0 {name=l26 lab=nb}
 C {lab_pin.sym} 80 100 0 0 {name=l27 lab=nr}
 C {lab_pin.sym} 120 100 0 0 {name=l28 lab=vss}
-T {cascode diode, equal to M12: M6 sits at M7's drain voltage} 160 80 0 0 0.2 0.2 {}
+T {cascode diode, equal to M12: M6 sits at M7's drain voltage; 8 fingers of 5 um, weak inversion, so that M6 and M11 leave M5 about 0.3 V at ss_cold, 1.08 V} 160 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 250 0 0 {name=M6 l=0.35u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 220 0 0 {name=l29 lab=nb}
 C {lab_pin.sym} 120 280 0 0 {name=l30 lab=vss}
@@ -72,7 +72,7 @@ C {lab_pin.sym} 720 430 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 680 400 0 0 {name=l39 lab=dg}
 C {lab_pin.sym} 720 400 0 0 {name=l40 lab=vss}
 T {square-law device: W/L 80 at 10 uA, weak inversion; L 0.35 keeps its gate small against Cdet: more area cuts the offset but the steps as much} 760 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 250 0 0 {name=M12 l=0.25u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 250 0 0 {name=M12 l=0.25u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 220 0 0 {name=l41 lab=nd}
 C {lab_pin.sym} 720 280 0 0 {name=l42 lab=s7}
 C {lab_pin.sym} 680 250 0 0 {name=l43 lab=nr}
@@ -93,7 +93,7 @@ T {200 read units, one array with M8: current gain 100} 1160 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 50 0 0 {name=R2 w=2u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 20 0 0 {name=l53 lab=tli}
 C {lab_pin.sym} 1100 80 0 0 {name=l54 lab=vss}
-T {load about 2.6 kohm: 0.26 Mohm at the read gain of 100; baseline about 0.37 V and output step about 107 mV at tt, whose sum stays under VDD less the read drop at every corner} 1160 30 0 0 0.2 0.2 {}
+T {load about 2.6 kohm: 0.26 Mohm at the read gain of 100; baseline about 0.38 V and output step about 110 mV at tt, whose sum stays under VDD less the read drop at every corner} 1160 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 -100 0 0 {name=R3 w=2u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -130 0 0 {name=l55 lab=tli}
 C {lab_pin.sym} 1300 -70 0 0 {name=l56 lab=tline}

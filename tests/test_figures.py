@@ -366,6 +366,32 @@ def test_compression_level_scales_with_tline():
     assert gain == pytest.approx(2 * SWEEP_GAIN, rel=1e-3)
 
 
+def folding_trace(peak_ua, step=2e-9):
+    # TLINE rises at SWEEP_GAIN times IREF from 20 mV up to IREF = peak_ua, then falls as fast:
+    # a read current that folds back, as when the cancel's feed leaves saturation
+    t1, t2, lo, hi = SWEEP
+    rate = (hi - lo) / (t2 - t1)
+    time, tline = [], []
+    t = 0.0
+    while t <= t2 + 50e-9:
+        iref = lo + rate * min(max(t - t1, 0.0), t2 - t1)
+        rise = min(iref, peak_ua * 1e-6) - lo
+        fall = max(0.0, iref - peak_ua * 1e-6)
+        time.append(t)
+        tline.append(0.02 + SWEEP_GAIN * (rise - fall))
+        t += step
+    return time, tline
+
+
+def test_compression_folding_tline_found_at_the_fold():
+    # peak at 11.0 uA: TLINE 0.18 V there, and back to 0.02 V by 12.6 uA; the windows that fall
+    # under the baseline again are not taken for the low-level gain
+    time, tline = folding_trace(11.0)
+    level, gain = figures.read_chain_compression(time, tline, *SWEEP, BASE)
+    assert gain == pytest.approx(SWEEP_GAIN, rel=1e-3)
+    assert 0.15 < level <= 0.18
+
+
 def test_compression_falling_tline_fails():
     time, tline = sweep_trace(0.25, 0.5)
     with pytest.raises(figures.FigureError):

@@ -432,6 +432,15 @@ operating-point study is described in doc/sizing.md, Bias references.
   figure above; the follower's holds on each set of draws and misses on the 40 together. With the
   EA tail at 3 x 3 uA (commit e0d6434, below) the figures are 7.2, 5.5, 6.7 and 6.3 % for the core,
   the same for the follower, the core -9.1 to +7.1 % over the crossings, and the bias 0.198 mW.
+- **The follower's sink reference put its noise, and the output's signal, on Ms's gate.** The
+  matched reference (Msr, 27 uA from Mpo1) drove vbs straight into Ms's gate, 18 times Msr's width,
+  with about 3 kohm behind it. At tt Mpo1 and Msr took 6.7 and 3.3 % of the output noise at
+  2.45 GHz and the NF read 3.37 dB; Ms's gate-drain capacitance also coupled the follower's output
+  onto vbs, so Ms sank a share of the signal current and the gain read 16.36 dB (`signoff sim
+  signoff/mekra.toml noise ac --corner tt` on commit cecbadd, lna_rf extracted). Fix: Rs (rhigh,
+  about 40 kohm) and Cs (600 fF MIM) filter vbs at 7 MHz; no DC flows in Rs. NF 2.88 dB and gain
+  17.02 dB at tt, NF at most 3.53 dB (ss_hot) and gain 16.18 to 17.48 dB over the five CI corners
+  (same benches after the change).
 - **The EA tail at 2 x 3 uA no longer lets the divider-cap fault through the row.** With the tail
   halved for the power budget the loop's gm falls, and the planted divider-cap fault (Cp1's plate on
   vdd) leaves 49.6 deg at ff_cold against the 45 deg row (`signoff sim signoff/mekra.toml biasloop`

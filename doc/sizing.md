@@ -352,6 +352,7 @@ density (about 195 uA per um2 of gate at L 0.13 um) is about 140 uA in Md alone 
 | Mpo1 | 6 x 1.8 / 2 um | 27.2 uA | feed of Msr |
 | Msr | 3 x 0.6 / 0.26 um | 27.2 uA | follower sink reference at the L of Ms, 0.47 um2, sigma Vt 5.7 mV; with Mpo1, 5.4 % of the follower current (study) |
 | Mpo2 | 1.2 / 2 um | 3.0 uA | feed of Mfr, as before |
+| Rs, Cs | rhigh 0.5 x 15 um (about 40 kohm), MIM 20 x 20 um (600 fF) | none | vbs filter at 7 MHz: without it Mpo1's and Msr's noise took 10 % of the output noise at tt and Ms's gate followed the output through its gate-drain capacitance (doc/failures.md) |
 
 Currents are channel currents at the tt operating point (study deck, no mismatch).
 
