@@ -45,7 +45,7 @@ C {lab_pin.sym} 520 -70 0 0 {name=l21 lab=nd}
 C {lab_pin.sym} 520 -130 0 0 {name=l22 lab=vdet}
 C {lab_pin.sym} 480 -100 0 0 {name=l23 lab=idet}
 C {lab_pin.sym} 520 -100 0 0 {name=l24 lab=vdet}
-T {cancel, 7 units of 4u/2u: 7/8 of M7's current leaves here, so the read diode carries 1/8 (1.25 uA): baseline about 0.38 V at tt, 3.7 mismatch sigmas of M6/M7 over zero} 560 -120 0 0 0.2 0.2 {}
+T {cancel, 7 units of 4u/2u: 7/8 of M7's current leaves here, so the read diode carries 1/8 (1.25 uA): baseline about 0.27 V at tt, 3.7 mismatch sigmas of M6/M7 over zero} 560 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M11 l=0.25u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 70 0 0 {name=l25 lab=nr}
 C {lab_pin.sym} 120 130 0 0 {name=l26 lab=nb}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 680 250 0 0 {name=l43 lab=nr}
 C {lab_pin.sym} 720 250 0 0 {name=l44 lab=vss}
 T {cascode: M7 carries M6's current whatever the read diode's voltage} 760 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -250 0 0 {name=M8 l=0.35u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -220 0 0 {name=l45 lab=nd}
+C {lab_pin.sym} 720 -220 0 0 {name=l45 lab=n8}
 C {lab_pin.sym} 720 -280 0 0 {name=l46 lab=vdet}
 C {lab_pin.sym} 680 -250 0 0 {name=l47 lab=nd}
 C {lab_pin.sym} 720 -250 0 0 {name=l48 lab=vdet}
@@ -90,14 +90,14 @@ C {lab_pin.sym} 1120 -280 0 0 {name=l50 lab=vdet}
 C {lab_pin.sym} 1080 -250 0 0 {name=l51 lab=nd}
 C {lab_pin.sym} 1120 -250 0 0 {name=l52 lab=vdet}
 T {200 read units, one array with M8: current gain 100} 1160 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 50 0 0 {name=R2 w=2u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 50 0 0 {name=R2 w=2u l=14u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 20 0 0 {name=l53 lab=tli}
 C {lab_pin.sym} 1100 80 0 0 {name=l54 lab=vss}
-T {load about 2.6 kohm: 0.26 Mohm at the read gain of 100; baseline about 0.38 V and output step about 110 mV at tt, whose sum stays under VDD less the read drop at every corner} 1160 30 0 0 0.2 0.2 {}
+T {load about 1.8 kohm: 0.18 Mohm at the read gain of 100; baseline about 0.27 V at tt; the taps' two-finger passes doubled the steps, so the load came down from 2.6 kohm to give the baseline's spread and the output step their headroom under the read chain's compression} 1160 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 -100 0 0 {name=R3 w=2u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -130 0 0 {name=l55 lab=tli}
 C {lab_pin.sym} 1300 -70 0 0 {name=l56 lab=tline}
-T {filter 0.7 kohm: tau about 33 ns with R2 into the meter's 10 pF} 1360 -120 0 0 0.2 0.2 {}
+T {filter 0.7 kohm: tau about 25 ns with R2 into the meter's 10 pF} 1360 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 400 500 0 0 {name=R4 w=0.5u l=7.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 470 0 0 {name=l57 lab=in}
 C {lab_pin.sym} 400 530 0 0 {name=l58 lab=vss}
@@ -161,3 +161,12 @@ C {lab_pin.sym} 1600 780 0 0 {name=l136 lab=vss}
 C {capa.sym} 1750 750 0 0 {name=Cw_n9 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1750 720 0 0 {name=l137 lab=n9}
 C {lab_pin.sym} 1750 780 0 0 {name=l138 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 250 0 0 {name=M8c l=0.35u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 280 0 0 {name=l301 lab=nd}
+C {lab_pin.sym} 3120 220 0 0 {name=l302 lab=n8}
+C {lab_pin.sym} 3080 250 0 0 {name=l303 lab=vc}
+C {lab_pin.sym} 3120 250 0 0 {name=l304 lab=vdet}
+T {read diode's cascode, M21's density: M8 sits at M9's drain voltage, so the 100:1 ratio holds as the read current rises (without it M8's VSD grew with its current while M9's stayed put, and the output step lost 0.1 dB)} 3160 230 0 0 0.2 0.2 {}
+C {capa.sym} 1150 750 0 0 {name=Cw_n8 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1150 720 0 0 {name=l305 lab=n8}
+C {lab_pin.sym} 1150 780 0 0 {name=l306 lab=vss}

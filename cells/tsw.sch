@@ -32,12 +32,12 @@ C {lab_pin.sym} 420 -230 0 0 {name=l13 lab=selp}
 C {lab_pin.sym} 420 -170 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 380 -200 0 0 {name=l15 lab=selb}
 C {lab_pin.sym} 420 -200 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M5 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M5 l=0.13u w=1.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l17 lab=a}
 C {lab_pin.sym} 20 30 0 0 {name=l18 lab=m}
 C {lab_pin.sym} -20 0 0 0 {name=l19 lab=selp}
 C {lab_pin.sym} 20 0 0 0 {name=l20 lab=vss}
-T {series pass: small, since Ct and the x load set the divider} 60 -20 0 0 0.2 0.2 {}
+T {series pass, 2 fingers of 0.7 um: with one finger its on-resistance against x's load cut the tone at x, and the input step fell to 0.88 mV at ss_hot_bcs, under the 1 mV floor; two fingers raise the steps 1.7 to 2 times, and the on output tap's load on RFOUT grows from 0.28 to 0.33 dB at tt} 60 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=M6 l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 150 0 0 {name=l21 lab=m}
 C {lab_pin.sym} 20 90 0 0 {name=l22 lab=a}
@@ -50,12 +50,12 @@ C {lab_pin.sym} 420 30 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 380 0 0 0 {name=l27 lab=selb}
 C {lab_pin.sym} 420 0 0 0 {name=l28 lab=vss}
 T {middle shunt: off-tap isolation about -80 dB} 460 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M8 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M8 l=0.13u w=1.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l29 lab=m}
 C {lab_pin.sym} 820 30 0 0 {name=l30 lab=b}
 C {lab_pin.sym} 780 0 0 0 {name=l31 lab=selp}
 C {lab_pin.sym} 820 0 0 0 {name=l32 lab=vss}
-T {series pass into x} 860 -20 0 0 0.2 0.2 {}
+T {series pass into x, as M5} 860 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 120 0 0 {name=M9 l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 150 0 0 {name=l33 lab=b}
 C {lab_pin.sym} 820 90 0 0 {name=l34 lab=m}

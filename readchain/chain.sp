@@ -2,10 +2,11 @@ lna_det alone: the self-test's steps and the read chain's compression, from an i
 * Outside CI (make readchain). The detector runs alone from an ideal 10 uA idet, the bias's idet
 * at tt, so the read chain is probed without the bias: the system bench's IREF sweep moves the
 * cancel and M7 together and reads their tracking as well (doc/sizing.md, Headroom).
-* 1. Steps: a 2.45 GHz tone through a 65 fF tap capacitor, off, then 5.3 mV, then 37 mV: the
-*    input and output steps at tt come out at or over the system run's (107 against 88 mV at tt).
+* 1. Steps: a 2.45 GHz tone through a 65 fF tap capacitor, off, then 7 mV, then 49 mV: the
+*    input and output steps come out at or over the system run's (143 against 136 mV of output
+*    step at tt, 201 against 187 mV at ss_cold).
 * 2. Compression: a current drawn from the read diode's node nd, which the read diode M8 supplies
-*    as it does M7's tone current, from 0 to 4 uA. The output step compresses by 0.1 dB at the
+*    as it does M7's tone current, from 0 to 8 uA. The output step compresses by 0.1 dB at the
 *    level where TLINE's rise over the baseline, divided by the current drawn, falls 0.1 dB under
 *    the gain at the baseline. The node is named inside the leaf, so this deck runs on the
 *    schematic of lna_det.
@@ -14,7 +15,7 @@ lna_det alone: the self-test's steps and the read chain's compression, from an i
 vdd vdd 0 {vdd}
 vden den 0 {vdd}
 iidet idet 0 10u
-venv env 0 pwl(0 0 1.5u 0 1.501u 5.3m 2.5u 5.3m 2.501u 37m)
+venv env 0 pwl(0 0 1.5u 0 1.501u 7m 2.5u 7m 2.501u 49m)
 bsrc src 0 v = v(env)*sin(2*pi*2.45e9*time)
 cct src in 65f
 xdet in tline den idet vdd 0 lna_det
@@ -40,7 +41,7 @@ echo in_step_mv = $&in_step_mv
 echo out_step_mv = $&out_step_mv
 
 * the DC sweep starts at 0 drawn, so its first point is the baseline
-dc iinj 0 4u 10n
+dc iinj 0 8u 10n
 let tl = v(tline)
 let n = length(tl)
 let g0 = (tl[1] - tl[0])/10n

@@ -36,68 +36,69 @@ operating point of the startup bench.
 
 Run `signoff sim crossings/mekra.toml ac noise sparam startup biasloop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low,ss_cold_high,ss_hot_high,ff_hot_high,ff_cold_low,sf_cold_low,sf_hot_low,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_high,ss_hot_bcs,ss_cold_bcs,ff_cold_wcs,ff_hot_wcs --samples 0 -j 3 --out build/crossings/short` on 2026-12-24, lna_rf extracted, the rest schematic.
 
-| corner | gain (dB) | NF (dB) | S11 (dB) | K | start-up (us) | power (mW) | follower (uA) | follower (mW) | loop PM (deg) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 16.29 | 2.93 | -26.6 | 17.1 | 0.27 | 1.70 | 490 | 0.588 | 92.1 |
-| ss_hot | 15.61 | 3.52 | -20.7 | 18.0 | 0.33 | 1.47 | 437 | 0.472 | 103.7 |
-| ss_cold | 16.79 | 2.44 | -19.0 | 15.9 | 0.33 | 1.70 | 651 | 0.703 | 98.3 |
-| ff_cold | 16.66 | 2.52 | -18.8 | 16.2 | 0.22 | 1.89 | 525 | 0.693 | 81.7 |
-| ff_hot_low | 15.03 | 3.64 | -16.2 | 18.4 | 0.23 | 1.29 | 318 | 0.343 | 97.0 |
-| ss_cold_high | 17.30 | 2.38 | -18.7 | 15.6 | 0.32 | 2.24 | 713 | 0.941 | 86.3 |
-| ss_hot_high | 16.23 | 3.40 | -20.9 | 17.7 | 0.32 | 1.92 | 467 | 0.617 | 94.7 |
-| ff_hot_high | 15.73 | 3.49 | -16.8 | 18.1 | 0.22 | 1.68 | 340 | 0.449 | 91.3 |
-| ff_cold_low | 16.12 | 2.60 | -18.5 | 16.5 | 0.22 | 1.44 | 481 | 0.519 | 89.4 |
-| sf_cold_low | 16.68 | 2.44 | -27.5 | 15.9 | 0.28 | 1.64 | 614 | 0.663 | 92.3 |
-| sf_hot_low | 15.57 | 3.49 | -23.0 | 18.0 | 0.28 | 1.43 | 408 | 0.441 | 98.5 |
-| sf_hot_high | 16.20 | 3.36 | -24.6 | 17.7 | 0.28 | 1.86 | 435 | 0.574 | 92.9 |
-| fs_cold_low | 16.26 | 2.57 | -27.4 | 16.5 | 0.27 | 1.49 | 518 | 0.559 | 95.8 |
-| fs_cold_high | 16.80 | 2.49 | -28.4 | 16.2 | 0.26 | 1.97 | 570 | 0.752 | 84.2 |
-| fs_hot_high | 15.85 | 3.46 | -23.1 | 18.1 | 0.27 | 1.73 | 368 | 0.486 | 94.0 |
-| ss_hot_bcs | 15.54 | 3.53 | -16.0 | 18.8 | 0.25 | 1.45 | 424 | 0.457 | 101.5 |
-| ss_cold_bcs | 16.75 | 2.45 | -18.7 | 16.4 | 0.25 | 1.68 | 638 | 0.689 | 98.6 |
-| ff_cold_wcs | 16.68 | 2.52 | -19.1 | 15.7 | 0.30 | 1.91 | 544 | 0.719 | 82.3 |
-| ff_hot_wcs | 15.77 | 3.49 | -20.6 | 17.4 | 0.30 | 1.69 | 352 | 0.465 | 91.4 |
+| corner | gain (dB) | NF (dB) | S11 (dB) | K | start-up (us) | core (mA) | power (mW) | follower (uA) | follower (mW) | loop PM (deg) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 16.36 | 3.37 | -26.6 | 16.8 | 0.25 | 0.838 | 1.80 | 503 | 0.604 | 98.8 |
+| ss_hot | 15.67 | 3.97 | -21.0 | 17.7 | 0.35 | 0.793 | 1.54 | 482 | 0.521 | 107.2 |
+| ss_cold | 16.50 | 2.97 | -19.6 | 16.0 | 0.37 | 0.799 | 1.56 | 497 | 0.537 | 105.7 |
+| ff_cold | 16.77 | 2.93 | -19.4 | 16.0 | 0.20 | 0.852 | 2.01 | 499 | 0.659 | 90.4 |
+| ff_hot_low | 15.57 | 3.96 | -16.2 | 17.8 | 0.24 | 0.789 | 1.53 | 470 | 0.507 | 99.9 |
+| ss_cold_high | 17.13 | 2.85 | -18.8 | 15.6 | 0.28 | 0.895 | 2.12 | 548 | 0.723 | 94.4 |
+| ss_hot_high | 16.42 | 3.80 | -21.0 | 17.2 | 0.29 | 0.897 | 2.10 | 531 | 0.701 | 100.9 |
+| ff_hot_high | 16.29 | 3.77 | -17.2 | 17.4 | 0.21 | 0.871 | 2.03 | 496 | 0.655 | 97.0 |
+| ff_cold_low | 16.15 | 3.07 | -18.6 | 16.4 | 0.22 | 0.771 | 1.51 | 469 | 0.506 | 96.5 |
+| sf_cold_low | 16.47 | 2.96 | -28.7 | 16.0 | 0.27 | 0.804 | 1.57 | 495 | 0.535 | 99.2 |
+| sf_hot_low | 15.77 | 3.90 | -22.4 | 17.6 | 0.28 | 0.812 | 1.57 | 486 | 0.525 | 101.6 |
+| sf_hot_high | 16.47 | 3.73 | -25.0 | 17.2 | 0.25 | 0.897 | 2.10 | 524 | 0.691 | 98.8 |
+| fs_cold_low | 16.16 | 3.08 | -26.6 | 16.5 | 0.28 | 0.759 | 1.50 | 474 | 0.512 | 103.7 |
+| fs_cold_high | 16.80 | 2.94 | -27.2 | 16.1 | 0.23 | 0.854 | 2.02 | 510 | 0.673 | 92.8 |
+| fs_hot_high | 16.27 | 3.79 | -23.6 | 17.5 | 0.25 | 0.870 | 2.03 | 504 | 0.666 | 99.9 |
+| ss_hot_bcs | 15.63 | 3.96 | -15.4 | 18.4 | 0.30 | 0.793 | 1.53 | 473 | 0.511 | 103.8 |
+| ss_cold_bcs | 16.47 | 2.96 | -18.0 | 16.6 | 0.32 | 0.799 | 1.55 | 489 | 0.528 | 103.8 |
+| ff_cold_wcs | 16.80 | 2.96 | -18.5 | 15.5 | 0.25 | 0.853 | 2.03 | 517 | 0.683 | 90.9 |
+| ff_hot_wcs | 16.32 | 3.79 | -20.3 | 16.8 | 0.26 | 0.872 | 2.05 | 514 | 0.678 | 98.4 |
 
 ## Test-circuit current in mission mode
 
 From the startup bench of the same run, at the mission-mode operating point after its transient
-(EN high, det_en, sel_in and sel_out low). Each part is drawn from a supply at the VDD terminals
-of its devices (PMOS sources and wells). The buffers that drive det_en, sel_in and sel_out have a
-supply of their own in the bench. The idet line's part is the channel current of its NMOS in the
-bias, which is fed partly through the detector's rail switch, so the sum errs high. The
+(EN high, det_en, sel_in and sel_out low). lna_det, both tsw and the x shunt's NOR have a supply
+net of their own in mekra (vdd_test), read at its terminal; the idet line is fed through the
+detector, so it is in that part. The buffers that drive det_en, sel_in and sel_out have a supply
+of their own in the bench. The
 sequencer's logic has no transistor netlist yet and is not counted, nor are the well-to-substrate
 diodes, which the kit's schematic models do not hold.
 
-| corner | test circuits (nA) | lna_det | tsw, both | x shunt NOR | buffers | idet line |
-|---|---|---|---|---|---|---|
-| tt | 0.441 | 0.0122 | 0.0618 | 0.0776 | 0.289 | 0.000138 |
-| ss_hot | 0.406 | 0.114 | 0.0281 | 0.0148 | 0.247 | 0.00214 |
-| ss_cold | 0.0295 | 0.00115 | 0.00696 | 0.00836 | 0.013 | 2.89e-05 |
-| ff_cold | 1.37 | 0.0236 | 0.279 | 0.379 | 0.685 | 0.000165 |
-| ff_hot_low | **16** (limit 10) | 1.09 | 0.223 | 0.232 | 14.4 | 0.0126 |
-| ss_cold_high | 0.0891 | 0.00239 | 0.022 | 0.0273 | 0.0374 | 2.89e-05 |
-| ss_hot_high | 0.575 | 0.121 | 0.0614 | 0.0492 | 0.342 | 0.00223 |
-| ff_hot_high | **20.2** (limit 10) | 1.14 | 0.598 | 0.727 | 17.7 | 0.0129 |
-| ff_cold_low | 0.556 | 0.0118 | 0.0907 | 0.119 | 0.334 | 0.000164 |
-| sf_cold_low | 0.151 | 0.00661 | 0.0259 | 0.0275 | 0.0913 | 4.62e-05 |
-| sf_hot_low | 5.55 | 0.601 | 0.0757 | 0.05 | 4.82 | 0.00736 |
-| sf_hot_high | 6.85 | 0.629 | 0.161 | 0.138 | 5.92 | 0.00755 |
-| fs_cold_low | 0.157 | 0.00206 | 0.0355 | 0.0505 | 0.0684 | 0.000107 |
-| fs_cold_high | 0.511 | 0.00426 | 0.124 | 0.175 | 0.207 | 0.000107 |
-| fs_hot_high | 3.12 | 0.207 | 0.265 | 0.332 | 2.32 | 0.00322 |
-| ss_hot_bcs | 0.406 | 0.114 | 0.0281 | 0.0148 | 0.247 | 0.00214 |
-| ss_cold_bcs | 0.0295 | 0.00115 | 0.00696 | 0.00836 | 0.013 | 2.89e-05 |
-| ff_cold_wcs | 1.37 | 0.0236 | 0.279 | 0.379 | 0.685 | 0.000165 |
-| ff_hot_wcs | **20.2** (limit 10) | 1.14 | 0.598 | 0.727 | 17.7 | 0.0129 |
+| corner | test circuits (nA) | vdd_test | buffers |
+|---|---|---|---|
+| tt | 0.441 | 0.152 | 0.289 |
+| ss_hot | 0.404 | 0.157 | 0.247 |
+| ss_cold | 0.0295 | 0.0165 | 0.013 |
+| ff_cold | 1.37 | 0.682 | 0.685 |
+| ff_hot_low | **16** (limit 10) | 1.54 | 14.4 |
+| ss_cold_high | 0.089 | 0.0517 | 0.0374 |
+| ss_hot_high | 0.573 | 0.231 | 0.342 |
+| ff_hot_high | **20.2** (limit 10) | 2.46 | 17.7 |
+| ff_cold_low | 0.556 | 0.222 | 0.334 |
+| sf_cold_low | 0.151 | 0.06 | 0.0913 |
+| sf_hot_low | 5.54 | 0.727 | 4.82 |
+| sf_hot_high | 6.85 | 0.928 | 5.92 |
+| fs_cold_low | 0.156 | 0.0881 | 0.0684 |
+| fs_cold_high | 0.511 | 0.304 | 0.207 |
+| fs_hot_high | 3.12 | 0.803 | 2.32 |
+| ss_hot_bcs | 0.404 | 0.157 | 0.247 |
+| ss_cold_bcs | 0.0295 | 0.0165 | 0.013 |
+| ff_cold_wcs | 1.37 | 0.682 | 0.685 |
+| ff_hot_wcs | **20.2** (limit 10) | 2.46 | 17.7 |
 
 ## Whole-circuit system bench
 
-Run `signoff sim crossings/mekra.toml system --corner ss_hot_bcs,ss_cold_high --samples 0 -j 2 --out build/crossings/system` on 2026-12-24, lna_rf extracted, the rest schematic.
+Run `signoff sim crossings/mekra.toml system --corner ss_hot_bcs,ss_cold_high,ff_hot_wcs --samples 0 -j 3 --out build/crossings/system` on 2026-12-24, lna_rf extracted, the rest schematic.
 
-| corner | self-test error (dB) | estimate (dB) | AC gain RFIN to RFOUT (dB) | baseline (mV) | input step (mV) | output step (mV) | tone gain (dB) |
-|---|---|---|---|---|---|---|---|
-| ss_hot_bcs | 0.45 | 15.12 | 15.57 | 498.1 | 1.08 | 35.3 | 15.58 |
-| ss_cold_high | 0.90 | 16.62 | 17.52 | 704.3 | 5.46 | 250.8 | 17.48 |
+| corner | self-test error (dB) | signed error (dB) | read headroom (mV) | estimate (dB) | AC gain RFIN to RFOUT (dB) | baseline (mV) | input step (mV) | output step (mV) | tone gain (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_bcs | 0.32 | -0.32 | **-43** (limit 0) | 15.34 | 15.66 | 287.1 | **0.84** (limit 1) | 28.7 | 15.70 |
+| ss_cold_high | 0.42 | -0.42 | **-213** (limit 0) | 16.92 | 17.34 | 350.7 | 4.03 | 197.9 | 17.28 |
+| ff_hot_wcs | 0.37 | -0.37 | **-100** (limit 0) | 16.46 | 16.82 | 570.6 | 1.89 | 83.4 | 16.47 |
 
 ## Failed runs
 

@@ -347,7 +347,7 @@ on the commit of that step, lna_rf extracted, the rest schematic.
   project): TLINE 311.5 mV at 1.5 us, 305.4 mV at 100 us, 255.9 mV at 1 ms, 213.4 mV at 2 ms; at tt
   it rose from 312.4 mV to 359.5 mV at 1 ms. The baseline moved by more than the input step within
   100 us. The sampled cancel was dropped for a static chain: the cancel M10 is 7 units of the idet
-  mirror (1u/2u, one array with M4 and M5), so the read diode M8 (two 1u/0.35u units) carries 1/8
+  mirror (1u/2u at first, now 4u/2u; one array with M4 and M5), so the read diode M8 (two 1u/0.35u units) carries 1/8
   of M7's current, mirrored 100:1 by M9 into R2. No node is held, so the reads agree at any meter
   time.
 - **The model bench did not fit the sampled detector.** On commit 53eecca the model bench's detector
@@ -363,6 +363,39 @@ on the commit of that step, lna_rf extracted, the rest schematic.
   the twelve corners of that run the input step stays at 1.49 mV or more (ss_hot_bcs), the
   baseline runs from 245 mV (ss_cold) to 554 mV (ff_hot_wcs), and the law between the steps stays
   within -0.42 dB (ff_hot_low, ff_hot_high) (scratch detector-alone run, commit be20f2b).
+- **The read current folded back at ss_cold.** The system run at ss_cold (commit 1d89ff9 with the
+  vbs filter) gave no figures: its IREF sweep's TLINE rose to 286 mV at 16 uA and fell to 103 mV
+  by 30 uA, and figures.py took the falling windows under the baseline for the low-level gain
+  (-17.3 kohm, "not positive"). lna_det alone at ss_cold with an ideal idet sweep: gain 20.5 kohm
+  at 8 uA, 17.4 at 10 uA, 5.9 at 14 uA and negative from 16 uA; M6 and M11 stacked put nr at
+  0.78 V, which left M5 (1u/2u units, moderate inversion when cold and slow) 0.28 V under vdet at
+  10 uA, at the edge of saturation, so M6's and M7's current fell behind the cancel's. Fix: M4, M5
+  and M10 in 4u/2u units and M11, M12 four times wider (weak inversion, nr 0.73 V): no fold up to
+  24 uA at ss_cold, gain 21.7 kohm at 10 uA (same deck); the chain's headroom at ss_cold rose from
+  65 to 105 mV (make readchain on commits 1d89ff9 and 00ed60d). figures.py now takes the low-level
+  windows from the sweep's start up to its first window over the baseline, with a test of a
+  folding trace.
+- **The taps' series passes cut the tone at x, and the input step fell under its floor at
+  ss_hot_bcs.** With the static chain's read gain (an eighth of M7's current at 100:1, 22 % under the
+  sampled cancel's), the system run at ss_hot_bcs read a 0.88 mV input step (commit 00ed60d, crossings
+  configuration), under the tester's 1 mV floor; ss_hot and ff_hot_low read 1.10 and 1.05 mV. The
+  system's steps at the hot corners were 0.58 times the detector-alone run's: each tap's two series
+  passes (0.7 um NMOS) against x's load formed a low-pass near the tone, worst when slow and hot.
+  Fix: two fingers of 0.7 um in each pass. The steps rose 1.7 to 2 times (input step 1.80 mV at
+  ss_hot_bcs, 3.72 mV at tt, system runs on the same commit with the change), and the on output
+  tap's load on RFOUT grew from 0.28 to 0.33 dB at tt (0.31 to 0.34 dB over the five CI corners, ac
+  bench), over the 0.3 dB that R26 set for the follower's rework; one finger of 1.0 um gave 0.30 to
+  0.32 dB for about 1.35 times the steps (ac bench), which leaves the floor too little margin. R2 came
+  down from 2u x 20u to 2u x 14u (about 1.8 kohm) to hold the baseline near 0.27 V at tt.
+- **The read mirror lost its ratio as the read current rose.** With the doubled steps the output step
+  lifts the read current by half at tt and by 90 % at ss_cold; M8, a diode, sat at its own VSG while
+  the cascode held M9 at about 0.15 V, so their ratio fell with the current, and the chain's 0.1 dB
+  level came down to 378 mV at ss_cold, 10 mV over the baseline plus the output step (make readchain
+  with R2 at 1.8 kohm, before the fix; the 0.1 dB level then followed the read current, not VDD).
+  Fix: M8c, M21's density, cascodes M8 from the same bias, so M8 and M9 sit at one drain voltage; the
+  chain then holds 0.1 dB to within about 0.36 to 0.48 V of VDD, with 279 mV or more over the baseline
+  plus the output step at every corner that compressed within the sweep (make readchain, same
+  commit); the sweep now runs to 8 uA, since ff_cold did not compress within 4 uA.
 - **The system bench's headroom probe reads the cancel, not the read chain.** After the output
   read the bench ramps IREF, which moves idet, M7 and the cancel M10 together; the read current is
   their difference, 1/8 of M7's, so any drift of M7's current against M10's with idet comes eight
@@ -370,7 +403,8 @@ on the commit of that step, lna_rf extracted, the rest schematic.
   idet from the lowest levels (lna_det alone with an ideal idet sweep: 33.3 kohm at 8 uA, 31.6 at
   11 uA, 28.6 at 17 uA), and the pin figure reads -103 mV at tt (system run on commit 75cfee8),
   while the read chain alone, probed by a current drawn from the read diode's node, holds the
-  output step within 0.1 dB up to 718 mV at tt (`make readchain`, doc/sizing.md, Headroom).
+  output step within 0.1 dB up to 718 mV at tt (`make readchain` on commit 1d89ff9; doc/sizing.md,
+  Headroom, for the final circuit).
   Three attempts to make the probe read the chain, lna_det alone at tt with an ideal idet sweep:
   (1) the chain as built: gain 1.7 %/uA down; (2) M5 and M10 cascoded by equal-density PMOS from
   the read cascode's bias, so that both drains sit at the same voltage: I10/I5 held at 0.8744

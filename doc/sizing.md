@@ -213,48 +213,54 @@ doc/failures.md, Detector read chain: static).
 
 | device | size | reason |
 |---|---|---|
-| M4, M5, M10 | 8, 8 and 7 units of 1u/2u PMOS, one array | idet diode, M6's feed (10 uA) and the cancel (8.75 uA): L 2 um holds M5 and M10 in ratio whatever their drains, and 8 um2 a unit keeps their mismatch under the read current's |
+| M4, M5, M10 | 8, 8 and 7 units of 4u/2u PMOS, one array | idet diode, M6's feed (10 uA) and the cancel (8.75 uA): L 2 um holds M5 and M10 in ratio whatever their drains; 4 um a unit keeps M5 in saturation at ss_cold, 1.08 V, and 8 um2 a unit halves the cancel's mismatch against 1u units |
+| M11, M12 | 40u/0.25u NMOS, 8 fingers each | cascode diode on M6 and M7's cascode, equal, so M7's drain sits at M6's; weak inversion, so the stack leaves M5 about 0.3 V at ss_cold |
 | C1 (Cdet) | 20 x 20 um MIM, 600 fF | 0.92 of x into M7; M7's gate capacitance, which grows with the tone, moves it half as far as 300 fF did |
 | M8 | 2 units of 1u/0.35u PMOS | read diode, 1/8 of M7's current (1.25 uA at tt): 0.7 um2 against 0.35 um2 halves its share of the baseline's spread; nd pole about 15 ns |
 | M9 | 200 units | current gain 100; one array with M8 |
 | M21 | 200u/0.35u PMOS | cascode, weak inversion: M9's drain stays put up to about VDD - 0.3 V |
+| tsw passes M5, M8 | 2 fingers of 0.7u/0.13u NMOS in each tap | their on-resistance against x's load sets how much of the tone reaches x: one finger halved the steps at the hot corners |
 | M22, M23 | 0.7u/2u PMOS diode, 7u/0.35u NMOS (a quarter of M6) | the cascode's bias, about 0.15 V of VSD left to M9 |
-| R2, R3 | rppd 2u x 20u (about 2.6 kohm) and 2u x 5u (0.7 kohm) | 0.26 Mohm of transimpedance at the read gain of 100; tau about 34 ns into the meter's 10 pF (the model's tline_tau_s at tt) |
+| M8c | 2u/0.35u PMOS, M21's density | the read diode's cascode from M21's bias: M8 sits at M9's drain voltage, so the 100:1 ratio holds as the read current rises |
+| R2, R3 | rppd 2u x 14u (about 1.8 kohm) and 2u x 5u (0.7 kohm) | 0.18 Mohm of transimpedance at the read gain of 100; tau about 25 ns into the meter's 10 pF |
 
 ### Steps and headroom at every corner (detector alone)
 
 Run: `make readchain` (`signoff sim readchain/mekra.toml chain --corner` the 19 corners and
-crossings `--samples 0 -j 3`) on commit 1d89ff9, 2026-12-24, schematic lna_det alone from an
+crossings `--samples 0 -j 3`) on commit 00ed60d, 2026-12-24, schematic lna_det alone from an
 ideal 10 uA idet. The steps come from a tone through a 65 fF tap capacitor; they read higher than
-the whole circuit's (107.4 against 88.3 mV of output step at tt), so the headroom errs low. The
+the whole circuit's (108.5 mV of output step at tt here), so the headroom errs low. The
 compression level is where TLINE's rise over the baseline, per unit of a current drawn from the
 read diode's node, falls 0.1 dB under its value at the baseline; the headroom is that level less
 the baseline and the output step.
 
 | corner | baseline mV | input step mV | output step mV | 0.1 dB level mV | headroom mV |
 |---|---|---|---|---|---|
-| tt | 366.0 | 2.27 | 107.4 | 718.2 | 244.9 |
-| ss_hot | 355.8 | 1.88 | 89.8 | 638.5 | 193.0 |
-| ss_cold | 245.5 | 3.06 | 143.4 | 453.6 | 64.8 |
-| ff_cold | 366.8 | 2.60 | 120.8 | 723.2 | 235.6 |
-| ff_hot_low | 400.3 | 1.59 | 70.5 | 654.5 | 183.7 |
-| ss_cold_high | 345.4 | 3.34 | 156.5 | 733.8 | 231.9 |
-| ss_hot_high | 438.2 | 2.01 | 95.8 | 843.0 | 309.0 |
-| ff_hot_high | 454.5 | 1.67 | 73.6 | 851.5 | 323.3 |
-| ff_cold_low | 308.0 | 2.48 | 115.5 | 578.0 | 154.4 |
-| sf_cold_low | 277.8 | 2.84 | 133.1 | 563.8 | 152.8 |
-| sf_hot_low | 379.5 | 1.71 | 81.5 | 666.6 | 205.6 |
-| sf_hot_high | 447.2 | 1.80 | 85.9 | 862.0 | 328.9 |
-| fs_cold_low | 292.3 | 2.72 | 126.7 | 538.5 | 119.5 |
-| fs_cold_high | 364.1 | 2.88 | 134.5 | 732.3 | 233.7 |
-| fs_hot_high | 453.5 | 1.75 | 82.8 | 826.6 | 290.3 |
-| ss_hot_bcs | 292.0 | 1.49 | 70.7 | 582.8 | 220.0 |
-| ss_cold_bcs | 201.6 | 2.44 | 114.2 | 378.2 | 62.4 |
-| ff_cold_wcs | 446.7 | 3.27 | 152.1 | 822.2 | 223.4 |
-| ff_hot_wcs | 553.6 | 1.97 | 93.3 | 859.9 | 212.9 |
+| tt | 383.5 | 2.27 | 108.5 | 710.9 | 218.9 |
+| ss_hot | 377.9 | 1.88 | 90.0 | 625.3 | 157.4 |
+| ss_cold | 266.0 | 3.10 | 146.4 | 517.2 | 104.8 |
+| ff_cold | 384.0 | 2.61 | 123.8 | 731.6 | 223.9 |
+| ff_hot_low | 417.2 | 1.50 | 71.9 | 625.7 | 136.6 |
+| ss_cold_high | 360.2 | 3.35 | 158.4 | 745.6 | 227.0 |
+| ss_hot_high | 457.1 | 2.00 | 95.9 | 827.2 | 274.2 |
+| ff_hot_high | 471.1 | 1.57 | 75.1 | 812.8 | 266.6 |
+| ff_cold_low | 323.6 | 2.49 | 117.8 | 581.2 | 139.8 |
+| sf_cold_low | 294.9 | 2.85 | 135.1 | 576.8 | 146.8 |
+| sf_hot_low | 397.9 | 1.72 | 82.6 | 641.7 | 161.2 |
+| sf_hot_high | 463.8 | 1.81 | 86.8 | 829.1 | 278.5 |
+| fs_cold_low | 307.5 | 2.72 | 128.4 | 548.9 | 113.0 |
+| fs_cold_high | 380.7 | 2.89 | 136.8 | 743.7 | 226.2 |
+| fs_hot_high | 473.0 | 1.74 | 83.6 | 814.0 | 257.4 |
+| ss_hot_bcs | 310.2 | 1.49 | 71.6 | 566.3 | 184.4 |
+| ss_cold_bcs | 218.5 | 2.47 | 117.1 | 434.2 | 98.7 |
+| ff_cold_wcs | 467.5 | 3.28 | 154.8 | 829.9 | 207.6 |
+| ff_hot_wcs | 573.8 | 1.97 | 94.3 | 837.6 | 169.6 |
 
-The least headroom is at the cold, slow, low-supply corners (62 mV at ss_cold_bcs, 65 mV at
-ss_cold), where the cascode's bias diode M22, in strong inversion, takes the most of VDD.
+The least headroom is at the cold, slow, low-supply corners (99 mV at ss_cold_bcs, 105 mV at
+ss_cold), where the cascode's bias diode M22, in strong inversion, takes the most of VDD. With the
+idet mirror in 1u/2u units and the cascode stack M11/M12 at 10 um (commit 1d89ff9, same run) these
+were 62 and 65 mV, and M5, 0.28 V under vdet at ss_cold, left saturation as idet rose past 12 uA,
+so the read current folded back in the system bench's IREF sweep (doc/failures.md).
 
 ### Headroom from the pins
 
@@ -264,7 +270,7 @@ under its median below the baseline. IREF moves M7 and the cancel together, and 
 their difference, an eighth of M7's, so their tracking drift with idet comes eight times larger in
 that gain: it falls 1.7 % per uA of idet from the lowest levels (lna_det alone with an ideal idet
 sweep, tt), and the pin figure reads -103 mV at tt (system run on commit 75cfee8) against the
-chain's 245 mV above. The self-test runs at a fixed IREF and does not see that drift. Three
+chain's 245 mV on the same circuit (commit 1d89ff9). The self-test runs at a fixed IREF and does not see that drift. Three
 attempts to make the pin probe read the chain are in doc/failures.md; the row readchain_headroom
 is pending.
 
@@ -297,8 +303,9 @@ chain; the taps, Cdet and M7 are the same in both.
 | signed error (system run) | -0.60 dB (7 TCK holds) | -0.46 dB (commit 53eecca) | system, tt |
 
 On the sampled cancel the detector from x to the estimate cost -0.04 dB; on the static chain the
-law between the two steps, x to the reading, is -0.14 dB at tt (make readchain: 10 log10 of the
-ratio of its steps, 107.39 over 2.2741 mV, against the tone's power ratio (37/5.3)^2). What is left comes from the taps' unequal
+law between the two steps, x to the reading, is -0.09 dB at tt (make readchain: 10 log10 of the
+ratio of its steps, 108.47 over 2.2737 mV on commit 00ed60d, against the tone's power ratio
+(37/5.3)^2). What is left comes from the taps' unequal
 loads on two pins with unequal source impedances (50 ohm at RFIN, the follower at RFOUT) and from
 the follower; the taps stay equal at 65 fF.
 
