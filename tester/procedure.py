@@ -17,8 +17,8 @@ TLINE_TOP_V = 1.32  # highest VDD
 BASELINE_FLOOR_V = 0.05
 
 # READ-CHAIN HEADROOM
-# The read chain holds the output step within 0.1 dB up to 0.44 to 0.59 V under VDD at 18 of the 19
-# corners and crossings, and 0.65 V at ss_cold_bcs (make readchain, doc/tester.md).
+# The read chain holds the output step within 0.1 dB up to 0.32 to 0.48 V under VDD at the 19
+# corners and crossings (make readchain, doc/tester.md), so 0.6 V keeps at least 0.12 V under it.
 # One level serves every corner, since the tester does not know the part's corner. An output reading
 # above it may be compressed and read the gain low, so the part is refused, with no gain.
 READ_DROP_V = 0.60

@@ -227,40 +227,41 @@ doc/failures.md, Detector read chain: static).
 ### Steps and headroom at every corner (detector alone)
 
 Run: `make readchain` (`signoff sim readchain/mekra.toml chain --corner` the 19 corners and
-crossings `--samples 0 -j 3`) on commit 00ed60d, 2026-12-24, schematic lna_det alone from an
-ideal 10 uA idet. The steps come from a tone through a 65 fF tap capacitor; they read higher than
-the whole circuit's (108.5 mV of output step at tt here), so the headroom errs low. The
-compression level is where TLINE's rise over the baseline, per unit of a current drawn from the
-read diode's node, falls 0.1 dB under its value at the baseline; the headroom is that level less
-the baseline and the output step.
+crossings `--samples 0 -j 3`) on commit 1e1d8d9, 2026-12-24, schematic lna_det alone from an
+ideal 10 uA idet. The steps come from a 7 mV and then a 49 mV tone through a 65 fF tap capacitor;
+they read at or over the whole circuit's (143 against 136 mV of output step at tt, 201 against
+187 mV at ss_cold), so the headroom errs low. The compression level is where TLINE's rise over the
+baseline, per unit of a current drawn from the read diode's node (0 to 8 uA), falls 0.1 dB under
+its value at the baseline; the headroom is that level less the baseline and the output step.
 
 | corner | baseline mV | input step mV | output step mV | 0.1 dB level mV | headroom mV |
 |---|---|---|---|---|---|
-| tt | 383.5 | 2.27 | 108.5 | 710.9 | 218.9 |
-| ss_hot | 377.9 | 1.88 | 90.0 | 625.3 | 157.4 |
-| ss_cold | 266.0 | 3.10 | 146.4 | 517.2 | 104.8 |
-| ff_cold | 384.0 | 2.61 | 123.8 | 731.6 | 223.9 |
-| ff_hot_low | 417.2 | 1.50 | 71.9 | 625.7 | 136.6 |
-| ss_cold_high | 360.2 | 3.35 | 158.4 | 745.6 | 227.0 |
-| ss_hot_high | 457.1 | 2.00 | 95.9 | 827.2 | 274.2 |
-| ff_hot_high | 471.1 | 1.57 | 75.1 | 812.8 | 266.6 |
-| ff_cold_low | 323.6 | 2.49 | 117.8 | 581.2 | 139.8 |
-| sf_cold_low | 294.9 | 2.85 | 135.1 | 576.8 | 146.8 |
-| sf_hot_low | 397.9 | 1.72 | 82.6 | 641.7 | 161.2 |
-| sf_hot_high | 463.8 | 1.81 | 86.8 | 829.1 | 278.5 |
-| fs_cold_low | 307.5 | 2.72 | 128.4 | 548.9 | 113.0 |
-| fs_cold_high | 380.7 | 2.89 | 136.8 | 743.7 | 226.2 |
-| fs_hot_high | 473.0 | 1.74 | 83.6 | 814.0 | 257.4 |
-| ss_hot_bcs | 310.2 | 1.49 | 71.6 | 566.3 | 184.4 |
-| ss_cold_bcs | 218.5 | 2.47 | 117.1 | 434.2 | 98.7 |
-| ff_cold_wcs | 467.5 | 3.28 | 154.8 | 829.9 | 207.6 |
-| ff_hot_wcs | 573.8 | 1.97 | 94.3 | 837.6 | 169.6 |
+| tt | 278.3 | 3.24 | 143.2 | 839.4 | 417.9 |
+| ss_hot | 272.6 | 2.66 | 118.0 | 687.0 | 296.5 |
+| ss_cold | 199.6 | 4.56 | 201.1 | 685.9 | 285.2 |
+| ff_cold | 279.4 | 3.79 | 164.1 | 974.4 | 530.9 |
+| ff_hot_low | 297.3 | 2.10 | 91.8 | 693.8 | 304.7 |
+| ss_cold_high | 268.9 | 4.89 | 215.9 | 976.9 | 492.1 |
+| ss_hot_high | 327.9 | 2.86 | 124.5 | 924.7 | 472.3 |
+| ff_hot_high | 334.8 | 2.17 | 95.0 | 908.9 | 479.0 |
+| ff_cold_low | 237.6 | 3.59 | 158.3 | 744.8 | 348.9 |
+| sf_cold_low | 217.7 | 4.13 | 182.8 | 756.2 | 355.6 |
+| sf_hot_low | 284.0 | 2.39 | 106.3 | 712.3 | 321.9 |
+| sf_hot_high | 330.0 | 2.49 | 110.6 | 932.6 | 492.0 |
+| fs_cold_low | 229.9 | 3.98 | 175.6 | 705.0 | 299.5 |
+| fs_cold_high | 282.2 | 4.19 | 184.9 | 963.3 | 496.2 |
+| fs_hot_high | 338.1 | 2.43 | 107.5 | 910.8 | 465.2 |
+| ss_hot_bcs | 223.9 | 2.11 | 93.9 | 661.1 | 343.3 |
+| ss_cold_bcs | 164.1 | 3.64 | 161.0 | 603.6 | 278.6 |
+| ff_cold_wcs | 339.9 | 4.70 | 205.2 | 980.2 | 435.1 |
+| ff_hot_wcs | 407.5 | 2.73 | 119.5 | 904.5 | 377.5 |
 
-The least headroom is at the cold, slow, low-supply corners (99 mV at ss_cold_bcs, 105 mV at
-ss_cold), where the cascode's bias diode M22, in strong inversion, takes the most of VDD. With the
-idet mirror in 1u/2u units and the cascode stack M11/M12 at 10 um (commit 1d89ff9, same run) these
-were 62 and 65 mV, and M5, 0.28 V under vdet at ss_cold, left saturation as idet rose past 12 uA,
-so the read current folded back in the system bench's IREF sweep (doc/failures.md).
+The chain holds 0.1 dB to within 0.32 V (sf_cold_low) to 0.48 V (ss_cold_bcs) of VDD, and the
+least headroom is 279 mV (ss_cold_bcs). Before the read diode's cascode M8c (same run on the commit
+before, R2 at 1.8 kohm) the 0.1 dB level followed the read current rather than VDD, since M8's VSD
+grew with its current while M9's stayed put, and the headroom at ss_cold was 10 mV; before the idet
+mirror went to 4u/2u units and M11/M12 to 40 um (commit 1d89ff9, R2 at 2.6 kohm, one-finger tap
+passes) it was 65 mV at ss_cold, and M5 left saturation as idet rose past 12 uA (doc/failures.md).
 
 ### Headroom from the pins
 
@@ -269,18 +270,29 @@ and ramps to 30 uA, and figures.py takes the level where TLINE's gain against IR
 under its median below the baseline. IREF moves M7 and the cancel together, and the read current is
 their difference, an eighth of M7's, so their tracking drift with idet comes eight times larger in
 that gain: it falls 1.7 % per uA of idet from the lowest levels (lna_det alone with an ideal idet
-sweep, tt), and the pin figure reads -103 mV at tt (system run on commit 75cfee8) against the
-chain's 245 mV on the same circuit (commit 1d89ff9). The self-test runs at a fixed IREF and does not see that drift. Three
+sweep, tt), and the pin figure reads -148 mV at tt (system run on commit 1e1d8d9) against the
+chain's 418 mV above. The self-test runs at a fixed IREF and does not see that drift. Three
 attempts to make the pin probe read the chain are in doc/failures.md; the row readchain_headroom
 is pending.
 
-### Self-test at tt (system bench)
+### Self-test over the CI corners (system bench)
 
-`signoff sim signoff/mekra.toml system --corner tt --samples 0 -j 1` on commit 75cfee8, 2026-12-24,
-lna_rf extracted, the rest schematic: baseline 369.6 mV, input step 2.08 mV, output step 88.3 mV,
-estimate 0.37 dB under the pin-to-pin gain (selftest_signed_db -0.369), the tone's gain
-0.10 dB under the AC reference (tran_vs_ac_db). The statistics run's spread is in
-doc/montecarlo.md.
+`signoff sim crossings/mekra.toml system --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low,ss_hot_bcs,ss_cold_bcs
+--samples 0 -j 7` on commit 1e1d8d9, 2026-12-24, lna_rf extracted, the rest schematic:
+
+| corner | baseline mV | input step mV | output step mV | signed error dB |
+|---|---|---|---|---|
+| tt | 284.4 | 2.78 | 135.9 | -0.42 |
+| ss_hot | 272.0 | 1.74 | 79.8 | -0.41 |
+| ss_cold | 199.0 | 3.62 | 187.1 | -0.45 |
+| ff_cold | 293.5 | 3.51 | 171.8 | -0.43 |
+| ff_hot_low | 302.7 | 1.45 | 55.6 | -0.40 |
+| ss_hot_bcs | 223.5 | 1.33 | 51.6 | -0.38 |
+| ss_cold_bcs | 163.6 | 2.64 | 122.6 | -0.42 |
+
+The estimate reads under the pin-to-pin gain by 0.38 to 0.45 dB; the tone's gain is 0.09 to 0.12 dB
+under the AC reference (tran_vs_ac_db), and the on output tap takes 0.31 to 0.34 dB off RFOUT (ac
+bench). The statistics run's spread is in doc/montecarlo.md.
 
 ### Self-test error split at tt (sampled-cancel detector)
 
@@ -302,12 +314,12 @@ chain; the taps, Cdet and M7 are the same in both.
 | follower's compression at the tone, RFIN to RFOUT | -0.15 dB | -0.15 dB | system, tt |
 | signed error (system run) | -0.60 dB (7 TCK holds) | -0.46 dB (commit 53eecca) | system, tt |
 
-On the sampled cancel the detector from x to the estimate cost -0.04 dB; on the static chain the
-law between the two steps, x to the reading, is -0.09 dB at tt (make readchain: 10 log10 of the
-ratio of its steps, 108.47 over 2.2737 mV on commit 00ed60d, against the tone's power ratio
-(37/5.3)^2). What is left comes from the taps' unequal
-loads on two pins with unequal source impedances (50 ohm at RFIN, the follower at RFOUT) and from
-the follower; the taps stay equal at 65 fF.
+On the sampled cancel the detector from x to the estimate cost -0.04 dB, and what was left came
+from the taps' unequal loads on two pins with unequal source impedances (50 ohm at RFIN, the follower
+at RFOUT) and from the follower; the taps stay equal at 65 fF. No split was run on the static chain.
+Its law between the two steps, x to the reading, is -0.45 dB at tt with make readchain's 49 mV tone
+(10 log10 of the ratio of its steps, 143.21 over 3.2424 mV on commit 1e1d8d9, against (49/7)^2), and
+the system's signed error at tt is -0.42 dB (table above).
 
 ## Bias references
 

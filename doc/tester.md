@@ -107,18 +107,16 @@ number.
 A VDD outside 1.08 to 1.32 V, or not a number, fails before the readings are judged.
 
 The read-headroom rule. The tester knows VDD and reads TLINE, so it judges the output reading
-against a level under VDD. The detector's read chain (read diode M8, mirror M9 cascoded by M21, into
-R2) holds the output step within 0.1 dB up to VDD - 0.44 V (sf_hot_low) to VDD - 0.59 V (ff_cold)
-at 18 of the 19 corners and crossings, and to VDD - 0.65 V at ss_cold_bcs (`make readchain` on
-commit 00ed60d: lna_det alone from an ideal idet, probed by a current drawn from the read diode's
-node; doc/sizing.md, Headroom). VDD - 0.6 V is one level for every corner, since the tester does
-not know the part's process or temperature: it refuses every output reading that the chain
-compresses at 18 corners, and at ss_cold_bcs it lets through readings up to 46 mV past the 0.1 dB
-level, which a nominal part there does not reach (its output reading sits 99 mV under that
-level). A part whose baseline leaves less than the margin for its output step reads its gain low,
-so it is refused with the levels in its reason and no gain. The system bench's readchain_top_mv,
-taken from the pins by a sweep of IREF, reads lower, because IREF also moves the cancel against M7
-(doc/failures.md, Detector read chain: static).
+against a level under VDD. The detector's read chain (read diode M8 and mirror M9, each cascoded
+from one bias, into R2) holds the output step within 0.1 dB up to VDD - 0.32 V (sf_cold_low) to
+VDD - 0.48 V (ss_cold_bcs) at the 19 corners and crossings (`make readchain` on commit 1e1d8d9:
+lna_det alone from an ideal idet, probed by a current drawn from the read diode's node;
+doc/sizing.md, Headroom). VDD - 0.6 V is one level for every corner, since the tester does not know
+the part's process or temperature, and it lies at least 0.12 V under the chain's 0.1 dB level at
+every one. A part whose baseline leaves less than the margin for its output step reads its gain
+low, so it is refused with the levels in its reason and no gain. The system bench's
+readchain_top_mv, taken from the pins by a sweep of IREF, reads lower, because IREF also moves the
+cancel against M7 (doc/failures.md, Detector read chain: static).
 
 The detector's cancel is static: no node is held, so the baseline, input and output readings agree
 whatever the meter's integration time; the system bench holds the input and output reads 9 TCK.
