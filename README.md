@@ -6,9 +6,10 @@ one 0.84 mA bias current, each with its own degeneration inductor and added gate
 power-constrained simultaneous noise and input matching. A source follower drives the mixer input. A
 self-test mode lets a production tester check the gain from DC readings alone: a square-law detector reads
 the RF pin and the RF output in turn through two T switches, and the gain estimate is the square root of
-the ratio of the two baseline-subtracted readings. A matched branch that sees no RF cancels most of the
-detector's DC current, so its read mirror can have a gain of 200 and the smallest input step stays above
-1 mV. The core and its follower (lna_rf) are drawn by a Magic script and simulated from their extraction.
+the ratio of the two baseline-subtracted readings. A cancel copied from the detector's own bias current
+takes seven eighths of its DC current, so the read mirror (gain 100, both sides cascoded) sees an eighth
+and the smallest input step stays above 1 mV; nothing is sampled or held, so the readings hold for as long
+as the tester's meter integrates. The core and its follower (lna_rf) are drawn by a Magic script and simulated from their extraction.
 
 ## Block diagram
 
@@ -21,7 +22,7 @@ detector's DC current, so its read mirror can have a gain of 200 and the smalles
    Ct                                                                             Ct
    └── tsw_in ──► x ◄── tsw_out ───────────────────────────────────────────────────┘
                   │  (shunted to VSS unless a tap is on)
-             lna_det: Cdet ─► square-law MOS ─► DC cancel ─► 200x mirror ─► rppd load ─► rppd filter ─► TLINE
+             lna_det: Cdet ─► square-law MOS ─► 7/8 DC cancel ─► 100x cascoded mirror ─► rppd load ─► rppd filter ─► TLINE
 
  lna_bias: IREF ─► NMOS diode ─► replica inverter (1/16 of the core) ◄── bias_ea holds its output at VDD/2
            vbn, vbp ─► core gates through Rbn, Rbp; vbf, vbs ─► follower; idet ─► lna_det (test mode only)
@@ -95,6 +96,7 @@ reads with the tone 20 dB too strong, against the circuit).
 | RFIN | RF in | 50 ohm source; DC-blocked inside after Lg |
 | RFOUT | RF out | mixer model, 150 fF in parallel with 2 kohm to VSS; DC 0 V behind the on-chip Cout |
 | VDD, VSS | supply | 1.08 / 1.20 / 1.32 V |
+| VDD_BIAS, VDD_TEST | supply | the bias's and the test circuits' supply nets, tied to VDD at the macro's VDD pin; brought out in the hand-written netlist (spice/mekra.sp) so that the startup bench reads each share at a supply terminal |
 | EN | CMOS in | high: LNA on; low: all bias lines off and the sequencer in reset. EN must stay low until VDD is valid, for at least 20 ns, and must not be tied high, because the sequencer has no power-on reset |
 | IREF | analog in | 10 uA sourced into the pin by the bench (a source with 10 Mohm in parallel), sunk by an NMOS diode |
 | TLINE | analog out | detector output to the tester's DC meter (1 Mohm in parallel with 10 pF); at VSS in mission mode |
@@ -119,9 +121,11 @@ TDO rises once a step has dwelt its count (8 TCK for the warm-up, 6 TCK for each
 (the input reading at ss_cold, the slowest corner, 1.2% of its step). Each step is then held until the next command, so the
 tester's DC meter can integrate for as long as it needs. The gain estimate is
 20 log10 sqrt((Vout - Vbase) / (Vin - Vbase)), with no constant. tester/procedure.py computes it and
-fails, with its reason and no gain number, a run whose input step is under 1 mV (tone missing),
-whose output step is over 0.5 V or input step over 31.5 mV (tone too strong), or whose readings fall
-below the baseline or give under 0 dB; doc/tester.md gives the whole procedure.
+fails, with its reason and no gain number, a run whose VDD reading lies outside 1.08 to 1.32 V,
+whose baseline is under 50 mV (no read current), whose input step is under 1 mV (tone missing),
+whose output step is over 0.5 V or input step over 31.5 mV (tone too strong), whose readings fall
+below the baseline or give under 0 dB, or whose output reading lies over VDD - 0.6 V, where the read
+chain may compress (no read headroom); doc/tester.md gives the whole procedure.
 
 ## Tools
 
@@ -158,19 +162,23 @@ at the two crossings where the detector reads least and most, written to doc/cro
 
 The statistics run, outside CI: mismatch draws at tt with seed 2027, which CI does not use, through
 `signoff sim` on montecarlo/mekra.toml (signoff/mekra.toml with rows that carry samples): 50 draws of
-the ac, noise, sparam and startup benches, then 40 of the system bench, on 2 cores, lna_rf extracted
-and the rest schematic. montecarlo/report.py writes doc/montecarlo.md from the two run folders under
+the ac, noise, sparam and startup benches, then 40 of the system bench, lna_rf extracted and the rest
+schematic. montecarlo/report.py writes doc/montecarlo.md from the two run folders under
 build/montecarlo: each row's mean, sigma, least and greatest, the spread of the core and follower
-currents, mission power and the detector's baseline, and every draw that gave no figure with its
-reason. On 2 cores the short benches took 3.1 minutes and 12 system draws 34 minutes (with the
-nominal run, about 5 minutes a pair of runs), so 40 system draws take about 1 hour 50 minutes in
-all (before record of 2026-12-24 at commit 017827c). The target fails, once the document is
-written, when a bench cannot run or a row's figure is printed by no draw; the system bench does not
-yet print selftest_signed_db and readchain_headroom_mv. The counts and the seed are variables, for a
-shorter trial:
+currents, mission power, the detector's baseline and the signed self-test error, the least
+read-chain headroom, and every draw that gave no figure with its reason. MONTECARLO_JOBS sets the
+cores (2 by default); doc/montecarlo.md gives each part's time. The target fails, once the document
+is written, when a bench cannot run or a row's figure is printed by no draw. The counts and the seed
+are variables, for a shorter trial:
 
     make montecarlo
     make montecarlo MONTECARLO_SHORT_DRAWS=5 MONTECARLO_SYSTEM_DRAWS=2 MONTECARLO_DOC=build/trial.md
+
+The detector alone at the 19 corners and crossings, from an ideal idet: the self-test's steps and the
+level where the output step compresses by 0.1 dB, probed by a current drawn from the read diode's
+node (readchain/chain.sp; about 2 minutes, outside CI):
+
+    make readchain
 
 The model's parameters at tt (model/params_tt.txt, committed) and its long records on the model:
 

@@ -34,29 +34,29 @@ operating point of the startup bench.
 
 ## Short benches
 
-Run `signoff sim crossings/mekra.toml ac noise sparam startup biasloop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low,ss_cold_high,ss_hot_high,ff_hot_high,ff_cold_low,sf_cold_low,sf_hot_low,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_high,ss_hot_bcs,ss_cold_bcs,ff_cold_wcs,ff_hot_wcs --samples 0 -j 3 --out build/crossings/short` on 2026-12-24, lna_rf extracted, the rest schematic.
+Run `signoff sim crossings/mekra.toml ac noise sparam startup biasloop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low,ss_cold_high,ss_hot_high,ff_hot_high,ff_cold_low,sf_cold_low,sf_hot_low,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_high,ss_hot_bcs,ss_cold_bcs,ff_cold_wcs,ff_hot_wcs --samples 0 -j 3 --out build/crossings/short` on 2026-12-25, lna_rf extracted, the rest schematic.
 
 | corner | gain (dB) | NF (dB) | S11 (dB) | K | start-up (us) | core (mA) | power (mW) | follower (uA) | follower (mW) | loop PM (deg) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 16.36 | 3.37 | -26.6 | 16.8 | 0.25 | 0.838 | 1.80 | 503 | 0.604 | 98.8 |
-| ss_hot | 15.67 | 3.97 | -21.0 | 17.7 | 0.35 | 0.793 | 1.54 | 482 | 0.521 | 107.2 |
-| ss_cold | 16.50 | 2.97 | -19.6 | 16.0 | 0.37 | 0.799 | 1.56 | 497 | 0.537 | 105.7 |
-| ff_cold | 16.77 | 2.93 | -19.4 | 16.0 | 0.20 | 0.852 | 2.01 | 499 | 0.659 | 90.4 |
-| ff_hot_low | 15.57 | 3.96 | -16.2 | 17.8 | 0.24 | 0.789 | 1.53 | 470 | 0.507 | 99.9 |
-| ss_cold_high | 17.13 | 2.85 | -18.8 | 15.6 | 0.28 | 0.895 | 2.12 | 548 | 0.723 | 94.4 |
-| ss_hot_high | 16.42 | 3.80 | -21.0 | 17.2 | 0.29 | 0.897 | 2.10 | 531 | 0.701 | 100.9 |
-| ff_hot_high | 16.29 | 3.77 | -17.2 | 17.4 | 0.21 | 0.871 | 2.03 | 496 | 0.655 | 97.0 |
-| ff_cold_low | 16.15 | 3.07 | -18.6 | 16.4 | 0.22 | 0.771 | 1.51 | 469 | 0.506 | 96.5 |
-| sf_cold_low | 16.47 | 2.96 | -28.7 | 16.0 | 0.27 | 0.804 | 1.57 | 495 | 0.535 | 99.2 |
-| sf_hot_low | 15.77 | 3.90 | -22.4 | 17.6 | 0.28 | 0.812 | 1.57 | 486 | 0.525 | 101.6 |
-| sf_hot_high | 16.47 | 3.73 | -25.0 | 17.2 | 0.25 | 0.897 | 2.10 | 524 | 0.691 | 98.8 |
-| fs_cold_low | 16.16 | 3.08 | -26.6 | 16.5 | 0.28 | 0.759 | 1.50 | 474 | 0.512 | 103.7 |
-| fs_cold_high | 16.80 | 2.94 | -27.2 | 16.1 | 0.23 | 0.854 | 2.02 | 510 | 0.673 | 92.8 |
-| fs_hot_high | 16.27 | 3.79 | -23.6 | 17.5 | 0.25 | 0.870 | 2.03 | 504 | 0.666 | 99.9 |
-| ss_hot_bcs | 15.63 | 3.96 | -15.4 | 18.4 | 0.30 | 0.793 | 1.53 | 473 | 0.511 | 103.8 |
-| ss_cold_bcs | 16.47 | 2.96 | -18.0 | 16.6 | 0.32 | 0.799 | 1.55 | 489 | 0.528 | 103.8 |
-| ff_cold_wcs | 16.80 | 2.96 | -18.5 | 15.5 | 0.25 | 0.853 | 2.03 | 517 | 0.683 | 90.9 |
-| ff_hot_wcs | 16.32 | 3.79 | -20.3 | 16.8 | 0.26 | 0.872 | 2.05 | 514 | 0.678 | 98.4 |
+| tt | 17.02 | 2.88 | -26.7 | 15.3 | 0.25 | 0.838 | 1.80 | 503 | 0.604 | 98.8 |
+| ss_hot | 16.26 | 3.53 | -21.0 | 16.1 | 0.35 | 0.793 | 1.54 | 482 | 0.521 | 107.2 |
+| ss_cold | 17.18 | 2.51 | -19.6 | 14.5 | 0.37 | 0.799 | 1.56 | 497 | 0.537 | 105.7 |
+| ff_cold | 17.48 | 2.43 | -19.5 | 14.4 | 0.20 | 0.852 | 2.01 | 499 | 0.659 | 90.4 |
+| ff_hot_low | 16.18 | 3.49 | -16.3 | 16.3 | 0.24 | 0.789 | 1.53 | 470 | 0.507 | 99.9 |
+| ss_cold_high | 17.82 | 2.40 | -18.7 | 14.1 | 0.28 | 0.895 | 2.12 | 548 | 0.723 | 94.4 |
+| ss_hot_high | 17.02 | 3.36 | -21.0 | 15.7 | 0.29 | 0.897 | 2.10 | 531 | 0.701 | 100.9 |
+| ff_hot_high | 16.89 | 3.33 | -17.2 | 15.9 | 0.21 | 0.871 | 2.03 | 496 | 0.655 | 97.0 |
+| ff_cold_low | 16.85 | 2.54 | -18.6 | 14.8 | 0.22 | 0.771 | 1.51 | 469 | 0.506 | 96.5 |
+| sf_cold_low | 17.16 | 2.47 | -28.6 | 14.5 | 0.27 | 0.804 | 1.57 | 495 | 0.535 | 99.2 |
+| sf_hot_low | 16.37 | 3.44 | -22.4 | 16.1 | 0.28 | 0.812 | 1.57 | 486 | 0.525 | 101.6 |
+| sf_hot_high | 17.07 | 3.29 | -25.0 | 15.7 | 0.25 | 0.897 | 2.10 | 524 | 0.691 | 98.8 |
+| fs_cold_low | 16.86 | 2.56 | -26.6 | 14.9 | 0.28 | 0.759 | 1.50 | 474 | 0.512 | 103.7 |
+| fs_cold_high | 17.50 | 2.44 | -27.1 | 14.5 | 0.23 | 0.854 | 2.02 | 510 | 0.673 | 92.8 |
+| fs_hot_high | 16.88 | 3.35 | -23.6 | 16.0 | 0.25 | 0.870 | 2.03 | 504 | 0.666 | 99.9 |
+| ss_hot_bcs | 16.22 | 3.54 | -15.4 | 16.8 | 0.29 | 0.793 | 1.53 | 473 | 0.511 | 103.8 |
+| ss_cold_bcs | 17.15 | 2.51 | -18.1 | 15.0 | 0.32 | 0.799 | 1.55 | 489 | 0.528 | 103.8 |
+| ff_cold_wcs | 17.52 | 2.43 | -18.5 | 13.9 | 0.25 | 0.853 | 2.03 | 517 | 0.683 | 90.9 |
+| ff_hot_wcs | 16.94 | 3.33 | -20.3 | 15.3 | 0.26 | 0.872 | 2.05 | 514 | 0.678 | 98.4 |
 
 ## Test-circuit current in mission mode
 
@@ -75,7 +75,7 @@ diodes, which the kit's schematic models do not hold.
 | ss_cold | 0.0295 | 0.0165 | 0.013 |
 | ff_cold | 1.37 | 0.682 | 0.685 |
 | ff_hot_low | **16** (limit 10) | 1.54 | 14.4 |
-| ss_cold_high | 0.089 | 0.0517 | 0.0374 |
+| ss_cold_high | 0.0891 | 0.0517 | 0.0374 |
 | ss_hot_high | 0.573 | 0.231 | 0.342 |
 | ff_hot_high | **20.2** (limit 10) | 2.46 | 17.7 |
 | ff_cold_low | 0.556 | 0.222 | 0.334 |
@@ -84,7 +84,7 @@ diodes, which the kit's schematic models do not hold.
 | sf_hot_high | 6.85 | 0.928 | 5.92 |
 | fs_cold_low | 0.156 | 0.0881 | 0.0684 |
 | fs_cold_high | 0.511 | 0.304 | 0.207 |
-| fs_hot_high | 3.12 | 0.803 | 2.32 |
+| fs_hot_high | 3.12 | 0.804 | 2.32 |
 | ss_hot_bcs | 0.404 | 0.157 | 0.247 |
 | ss_cold_bcs | 0.0295 | 0.0165 | 0.013 |
 | ff_cold_wcs | 1.37 | 0.682 | 0.685 |
@@ -92,13 +92,13 @@ diodes, which the kit's schematic models do not hold.
 
 ## Whole-circuit system bench
 
-Run `signoff sim crossings/mekra.toml system --corner ss_hot_bcs,ss_cold_high,ff_hot_wcs --samples 0 -j 3 --out build/crossings/system` on 2026-12-24, lna_rf extracted, the rest schematic.
+Run `signoff sim crossings/mekra.toml system --corner ss_hot_bcs,ss_cold_high,ff_hot_wcs --samples 0 -j 3 --out build/crossings/system` on 2026-12-25, lna_rf extracted, the rest schematic.
 
 | corner | self-test error (dB) | signed error (dB) | read headroom (mV) | estimate (dB) | AC gain RFIN to RFOUT (dB) | baseline (mV) | input step (mV) | output step (mV) | tone gain (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_hot_bcs | 0.32 | -0.32 | **-43** (limit 0) | 15.34 | 15.66 | 287.1 | **0.84** (limit 1) | 28.7 | 15.70 |
-| ss_cold_high | 0.42 | -0.42 | **-213** (limit 0) | 16.92 | 17.34 | 350.7 | 4.03 | 197.9 | 17.28 |
-| ff_hot_wcs | 0.37 | -0.37 | **-100** (limit 0) | 16.46 | 16.82 | 570.6 | 1.89 | 83.4 | 16.47 |
+| ss_hot_bcs | 0.38 | -0.38 | **-62** (limit 0) | 15.88 | 16.26 | 223.5 | 1.33 | 51.6 | 16.30 |
+| ss_cold_high | 0.45 | -0.45 | **-309** (limit 0) | 17.57 | 18.02 | 276.1 | 5.16 | 294.8 | 17.97 |
+| ff_hot_wcs | 0.44 | -0.44 | **-139** (limit 0) | 16.99 | 17.44 | 424.2 | 2.47 | 123.8 | 17.10 |
 
 ## Failed runs
 

@@ -411,13 +411,13 @@ Before, CI's 10 draws gave 17.6 % (0.640 to 1.043 mA) and 25 % (287 to 627 uA).
 | replica inverter (with the EA input divider) | 55.2 uA |
 | Md | 54.7 uA |
 | Msr | 27.2 uA |
-| EA tail and its reference | 11.7 uA |
+| EA tail (2 x 3 uA) and its reference | 8.8 uA (11.7 uA at 3 x 3 uA in the study, less the 2.94 uA by which vdd_bias fell, startup) |
 | Mf1 into the PMOS mirror | 5.0 uA |
 | Mfr | 3.0 uA |
 | vmid string | 3.1 uA |
-| vdd_bias in all (startup) | 159.90 uA |
+| vdd_bias in all (startup) | 156.96 uA |
 | IREF, 10.06 uA at 0.585 V (startup) | 5.9 uW |
-| bias power (startup) | 0.198 mW |
+| bias power (startup) | 0.194 mW |
 
 The first rows are channel currents (study deck); the last three are read at the supply terminal by
 the startup bench. The pin sits at 0.585 V where Md put it at 0.665 V, so IREF's own power fell by
@@ -425,31 +425,31 @@ the startup bench. The pin sits at 0.585 V where Md put it at 0.665 V, so IREF's
 
 ### Core current over the crossings (startup)
 
-`signoff sim crossings/mekra.toml startup biasloop --corner CROSSINGS_SHORT --samples 0 -j 2` at
-commit e0d6434, 2026-12-24, schematic bias, extracted lna_rf. Before: 0.814 to 0.843 mA at tt, ss_cold,
-ss_hot, ff_hot_high, ff_hot_wcs and ff_cold.
+`make crossings` (`signoff sim crossings/mekra.toml startup biasloop --corner CROSSINGS_SHORT
+--samples 0 -j 3`, with the other short benches) at commit d13c65d, 2026-12-25, schematic bias,
+extracted lna_rf; doc/crossings.md holds the rest of that run.
 
 | corner | core (mA) | vs tt | follower (uA) | bias (mW) | start-up (us) | loop PM (deg) |
 |---|---|---|---|---|---|---|
-| tt | 0.839 | +0.0 % | 503 | 0.198 | 0.24 | 95.3 |
-| ss_hot | 0.797 | -5.0 % | 482 | 0.166 | 0.32 | 105.9 |
-| ss_cold | 0.802 | -4.4 % | 497 | 0.166 | 0.32 | 101.7 |
-| ff_cold | 0.853 | +1.6 % | 499 | 0.229 | 0.19 | 85.8 |
-| ff_hot_low | 0.792 | -5.6 % | 470 | 0.175 | 0.22 | 98.8 |
-| ss_cold_high | 0.896 | +6.8 % | 548 | 0.223 | 0.27 | 89.8 |
-| ss_hot_high | 0.898 | +7.1 % | 531 | 0.223 | 0.28 | 97.7 |
-| ff_hot_high | 0.873 | +4.1 % | 496 | 0.230 | 0.21 | 94.2 |
-| ff_cold_low | 0.772 | -8.0 % | 469 | 0.173 | 0.21 | 92.7 |
-| sf_cold_low | 0.805 | -4.0 % | 495 | 0.170 | 0.25 | 95.6 |
-| sf_hot_low | 0.813 | -3.0 % | 486 | 0.172 | 0.26 | 100.7 |
-| sf_hot_high | 0.898 | +7.1 % | 524 | 0.227 | 0.24 | 95.9 |
-| fs_cold_low | 0.763 | -9.1 % | 474 | 0.168 | 0.25 | 99.3 |
-| fs_cold_high | 0.855 | +1.9 % | 510 | 0.224 | 0.23 | 88.1 |
-| fs_hot_high | 0.872 | +3.9 % | 504 | 0.226 | 0.24 | 96.9 |
-| ss_hot_bcs | 0.798 | -4.9 % | 473 | 0.169 | 0.26 | 103.2 |
-| ss_cold_bcs | 0.801 | -4.5 % | 489 | 0.167 | 0.27 | 101.3 |
-| ff_cold_wcs | 0.854 | +1.7 % | 517 | 0.225 | 0.24 | 86.2 |
-| ff_hot_wcs | 0.874 | +4.1 % | 514 | 0.226 | 0.25 | 94.7 |
+| tt | 0.838 | +0.0 % | 503 | 0.194 | 0.25 | 98.8 |
+| ss_hot | 0.793 | -5.3 % | 482 | 0.164 | 0.35 | 107.2 |
+| ss_cold | 0.799 | -4.6 % | 497 | 0.164 | 0.37 | 105.7 |
+| ff_cold | 0.852 | +1.7 % | 499 | 0.224 | 0.20 | 90.4 |
+| ff_hot_low | 0.789 | -5.8 % | 470 | 0.171 | 0.24 | 99.9 |
+| ss_cold_high | 0.895 | +6.8 % | 548 | 0.219 | 0.28 | 94.4 |
+| ss_hot_high | 0.897 | +7.0 % | 531 | 0.219 | 0.29 | 100.9 |
+| ff_hot_high | 0.871 | +4.0 % | 496 | 0.225 | 0.21 | 97.0 |
+| ff_cold_low | 0.771 | -8.0 % | 469 | 0.170 | 0.22 | 96.5 |
+| sf_cold_low | 0.804 | -4.0 % | 495 | 0.168 | 0.27 | 99.2 |
+| sf_hot_low | 0.812 | -3.1 % | 486 | 0.169 | 0.28 | 101.6 |
+| sf_hot_high | 0.897 | +7.1 % | 524 | 0.223 | 0.25 | 98.8 |
+| fs_cold_low | 0.759 | -9.4 % | 474 | 0.165 | 0.28 | 103.7 |
+| fs_cold_high | 0.854 | +1.9 % | 510 | 0.220 | 0.23 | 92.8 |
+| fs_hot_high | 0.870 | +3.8 % | 504 | 0.221 | 0.25 | 99.9 |
+| ss_hot_bcs | 0.793 | -5.3 % | 473 | 0.166 | 0.29 | 103.8 |
+| ss_cold_bcs | 0.799 | -4.7 % | 489 | 0.165 | 0.32 | 103.8 |
+| ff_cold_wcs | 0.853 | +1.8 % | 517 | 0.221 | 0.25 | 90.9 |
+| ff_hot_wcs | 0.872 | +4.1 % | 514 | 0.222 | 0.26 | 98.4 |
 
-The bias's power follows the supply: 0.22 to 0.23 mW at the 1.32 V corners against 0.198 mW at tt; the 0.2 mW
-target is a tt figure.
+The core holds -9.4 % (fs_cold_low) to +7.1 % (sf_hot_high) of tt. The bias's power follows the
+supply: 0.22 mW at the 1.32 V corners against 0.194 mW at tt; the 0.2 mW target is a tt figure.
