@@ -437,6 +437,19 @@ on the commit of that step, lna_rf extracted, the rest schematic.
   core current's sigma is 0.098 mA (48 draws) and the baseline's 180 mV (11 draws): the bias and
   detector work own the fix; the guards stay.
 
+- **The core's output DC still voids draws.** In the final run (`make montecarlo
+  MONTECARLO_JOBS=6`, seed 2027, 2026-12-25, commit d13c65d, lna_rf extracted, the rest schematic)
+  no draw falls under the 0.6 mA core guard (0.731 to 0.981 mA), but 6 of 50 draws are void in ac,
+  noise and sparam on the 0.15 V guard of the core output around mid-supply: the startup bench
+  reads the core output at 0.573 V with a sigma of 91 mV over the 50 draws (0.382 to 0.768 V), and
+  it follows the core current (correlation 0.55). The loop holds the replica's output at VDD/2, so
+  what moves the core's is the core's mismatch against its 1/16 replica, multiplied by the core
+  output's DC resistance (about 3 kohm: RL is AC-coupled). Not fixed: a larger replica at the
+  core's density costs bias current over the 0.2 mW target (doc/sizing.md); the fix is a bias loop
+  that senses the core's own output through a low-pass in place of the replica's, which changes
+  the loop and its bench and is not built. The guards stay; the row montecarlo_void_draws in
+  signoff/pending holds it.
+
 ## Bias references for matching (R22, R28)
 
 Runs: `signoff sim signoff/mekra.toml startup --corner tt --samples 10` (CI's draws), `--samples 20
