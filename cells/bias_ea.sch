@@ -21,31 +21,31 @@ C {lab_pin.sym} -620 -100 0 0 {name=l6 lab=en}
 C {lab_pin.sym} -580 -70 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} -580 -100 0 0 {name=l8 lab=vss}
 T {enable inverter} -560 -200 0 0 0.2 0.2 {}
-T {Both inputs are halved toward VDD (gate = (vin + VDD) / 2), so the NMOS pair keeps its tail in saturation at 1.08 V, -20 C on slow silicon.} -420 -520 0 0 0.2 0.2 {}
+T {Both inputs are lifted a third of the way toward VDD (gate = (2 vin + VDD) / 3), so the NMOS pair keeps its tail in saturation at 1.08 V, -20 C on slow silicon; halving toward VDD lifted the pair's sources so far that the output could not pull vbp low enough at ss_hot, and the replica sat 43 mV under vmid} -420 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -400 -200 0 0 {name=Rp1 w=0.5u l=577u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 -230 0 0 {name=l9 lab=inp}
 C {lab_pin.sym} -400 -170 0 0 {name=l10 lab=gp}
-C {sg13g2_pr/rppd.sym} -400 -400 0 0 {name=Rp2 w=0.5u l=577u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -400 -400 0 0 {name=Rp2 w=0.5u l=1154u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 -430 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} -400 -370 0 0 {name=l12 lab=gp}
-T {300 kohm each, 1 uA} -380 -460 0 0 0.2 0.2 {}
+T {Rp1, Rn1 about 300 kohm; Rp2, Rn2 twice that, toward VDD} -380 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -300 -200 0 0 {name=Cp1 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} -300 -230 0 0 {name=l13 lab=inp}
 C {lab_pin.sym} -300 -170 0 0 {name=l14 lab=gp}
-C {sg13g2_pr/cap_cmim.sym} -300 -400 0 0 {name=Cp2 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 -400 0 0 {name=Cp2 model=cap_cmim w=4.45u l=4.45u m=1 spiceprefix=X}
 C {lab_pin.sym} -300 -430 0 0 {name=l15 lab=gp}
 C {lab_pin.sym} -300 -370 0 0 {name=l16 lab=vdd}
-T {flat divider: Cp1 = Cp2 + gate and wire} -280 -140 0 0 0.2 0.2 {}
+T {flat divider: Cp2 about half of Cp1, as Rp2 is twice Rp1} -280 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -200 -200 0 0 {name=Rn1 w=0.5u l=577u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -230 0 0 {name=l17 lab=inn}
 C {lab_pin.sym} -200 -170 0 0 {name=l18 lab=gn}
-C {sg13g2_pr/rppd.sym} -200 -400 0 0 {name=Rn2 w=0.5u l=577u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -200 -400 0 0 {name=Rn2 w=0.5u l=1154u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -430 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} -200 -370 0 0 {name=l20 lab=gn}
 C {sg13g2_pr/cap_cmim.sym} -100 -200 0 0 {name=Cn1 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -230 0 0 {name=l21 lab=inn}
 C {lab_pin.sym} -100 -170 0 0 {name=l22 lab=gn}
-C {sg13g2_pr/cap_cmim.sym} -100 -400 0 0 {name=Cn2 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 -400 0 0 {name=Cn2 model=cap_cmim w=4.45u l=4.45u m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -430 0 0 {name=l23 lab=gn}
 C {lab_pin.sym} -100 -370 0 0 {name=l24 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=M1 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -148,10 +148,10 @@ C {sg13g2_pr/rppd.sym} 1800 -300 0 0 {name=Rt w=0.5u l=577u model=rppd body=vss 
 C {lab_pin.sym} 1800 -330 0 0 {name=l89 lab=st1}
 C {lab_pin.sym} 1800 -270 0 0 {name=l90 lab=vmid}
 T {300 kohm} 1820 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 -150 0 0 {name=Rb w=0.5u l=385u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -150 0 0 {name=Rb w=0.5u l=467u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -180 0 0 {name=l91 lab=vmid}
 C {lab_pin.sym} 1800 -120 0 0 {name=l92 lab=st2}
-T {200 kohm: with the 600 kohm EA input divider to vdd it equals Rt, so vmid = VDD/2 loaded} 1820 -210 0 0 0.2 0.2 {}
+T {about 240 kohm: with the EA input divider to vdd, vmid = 0.519 VDD loaded, which puts the core's output at VDD/2 at tt: the core sits about 16 mV under its replica (extracted core, inductor resistance) and the EA leaves the replica about 8 mV under vmid} 1820 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 50 0 0 {name=Mst2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 20 0 0 {name=l93 lab=st2}
 C {lab_pin.sym} 1780 50 0 0 {name=l94 lab=en}

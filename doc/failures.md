@@ -450,6 +450,22 @@ on the commit of that step, lna_rf extracted, the rest schematic.
   the loop and its bench and is not built. The guards stay; the row montecarlo_void_draws in
   signoff/pending holds it.
 
+- **CI's draws met the core output's guard too, and the bias loop railed at the slow corners.** On
+  commit ed1a758 CI's sample 7 stopped its ac bench with the core output at 0.4445 V, 5.5 mV past
+  the guard (clean-clone CI run, 2026-12-25). The core output's mean sat under mid-supply at every
+  corner: 0.567 V at tt and 0.479 to 0.487 V at ss_hot, ss_cold and fs_cold_low against 0.54 V
+  (`make crossings` on commit d13c65d). At the slow 1.08 V corners the loop had run out of range:
+  the EA lifts both inputs halfway toward VDD, which lifted its pair's sources, and its output could
+  not pull vbp low enough, so the replica sat 35 to 43 mV under vmid; at tt the EA left 12 mV and the
+  core sat 22 mV under its replica (5 mV of it the inductors' series resistance, the rest the
+  extracted core against its schematic replica). Fix: the EA's input dividers lift a third of the
+  way (Rp2 and Rn2 doubled, Cp2 and Cn2 halved), so the replica sits 13 to 16 mV under vmid at the
+  slow corners, and vmid is 0.519 VDD (Rb 467 um), which centres the core output: 0.600 V at tt,
+  0.532 to 0.539 V at the 1.08 V corners, 0.660 V at ff_cold; CI's ten draws read 0.476 to 0.672 V
+  (signoff sim on the changed circuit, 2026-12-25; loop phase margin 85.6 to 96.5 deg and start-up
+  at most 0.33 us over the 19 corners and crossings). The mismatch sigma of the core output is
+  unchanged; the statistics run on this circuit gives its void draws (doc/montecarlo.md).
+
 ## Bias references for matching (R22, R28)
 
 Runs: `signoff sim signoff/mekra.toml startup --corner tt --samples 10` (CI's draws), `--samples 20
