@@ -31,8 +31,8 @@ as the tester's meter integrates. The core and its follower (lna_rf) are drawn b
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-24 at commit e1bde6e on a clean clone (`signoff run
-signoff/lna_rf.toml` and `signoff run signoff/mekra.toml`, both SIGNOFF PASS, 14.1 minutes on 8 cores).
+Every figure below comes from the CI run of 2026-12-25 at commit 5668a4e on a clean clone (`signoff run
+signoff/lna_rf.toml` and `signoff run signoff/mekra.toml`, both SIGNOFF PASS, 18.4 minutes on 8 cores).
 lna_rf, the core with its follower, is simulated from its extracted layout with each device's fingers
 folded back into one instance and its drawn gate resistance in series with its gate; the bias, the
 detector and the taps are schematic (xschem leaves with estimated wire loads), and the kit buffers come
@@ -42,21 +42,21 @@ fixed-seed mismatch samples at tt where the row has samples.
 
 | row (bench figure) | typical | worst (where) | bound | lna_rf | state |
 |---|---|---|---|---|---|
-| gain into the mixer model, 2.4 to 2.5 GHz (ac.gain_db) | 16.29 dB | 15.03 dB (ff_hot_low) | at least 12 dB | extracted | met |
-| gain, mismatch (ac.gain_db) | | 15.18 dB (sample 4) | at least 12 dB | extracted | met |
-| noise figure at 2.45 GHz (noise.nf_db) | 2.93 dB | 3.64 dB (ff_hot_low) | at most 5.0 dB | extracted | met |
-| noise figure at typical, stretch (noise.nf_db) | 2.93 dB | | at most 4.0 dB | extracted | met |
-| S11, 2.4 to 2.5 GHz (sparam.s11_db) | -26.6 dB | -16.2 dB (ff_hot_low) | at most -7 dB | extracted | met |
-| Rollett K, 0.1 to 10 GHz (sparam.k_min) | 17.1 | 15.9 (ss_cold) | above 1 | extracted | met |
-| core current settling to 2% (startup.settle_us) | 0.27 us | 0.33 us (ss_hot) | at most 1.0 us | extracted | met |
-| mission-mode power (startup.power_mw) | 1.70 mW | | at most 2.6 mW at tt | extracted | met |
-| self-test error (system.selftest_error_db) | 0.60 dB | 0.67 dB (ff_cold) | at most 1.5 dB | extracted | met |
-| self-test error, mismatch (system.selftest_error_db) | | 1.05 dB (sample 3) | at most 1.5 dB | extracted | met |
-| whole-circuit transient gain at -30 dBm (system.gain_db) | 16.41 dB | 14.99 dB (ff_hot_low) | at least 12 dB | extracted | met (function_typical, function_corners) |
-| bias loop phase margin (biasloop.pm_deg) | 92.1 deg | 81.7 deg (ff_cold) | at least 45 deg | extracted | met |
-| lna_rf gain, lna_rf alone with its inductors and the schematic bias (rf.gain_db) | 16.36 dB | 15.70 dB (ss_hot) | at least 12 dB | extracted | met (DRC 0, LVS match) |
-| model gain agreement at 2.45 GHz (model.gain_error_db) | 0.000 dB | 0.017 dB (ss_hot) | at most 0.5 dB | extracted (fit and reference) | met |
-| IIP3 from the model, stretch (model.iip3_dbm) | -9.9 dBm | -14.0 dBm (ff_hot_low) | at least -12 dBm | extracted (fit) | met at the four locked corners, unmet at ff_hot_low (stretch) |
+| gain into the mixer model, 2.4 to 2.5 GHz (ac.gain_db) | 17.04 dB | 16.21 dB (ff_hot_low) | at least 12 dB | extracted | met |
+| gain, mismatch (ac.gain_db) | | 16.78 dB (sample 10) | at least 12 dB | extracted | met |
+| noise figure at 2.45 GHz (noise.nf_db) | 2.87 dB | 3.51 dB (ss_hot) | at most 5.0 dB | extracted | met |
+| noise figure at typical, stretch (noise.nf_db) | 2.87 dB | | at most 4.0 dB | extracted | met |
+| S11, 2.4 to 2.5 GHz (sparam.s11_db) | -27.3 dB | -16.5 dB (ff_hot_low) | at most -7 dB | extracted | met |
+| Rollett K, 0.1 to 10 GHz (sparam.k_min) | 15.2 | 14.4 (ff_cold) | above 1 | extracted | met |
+| core current settling to 2% (startup.settle_us) | 0.23 us | 0.33 us (ss_cold) | at most 1.0 us | extracted | met |
+| mission-mode power (startup.power_mw) | 1.82 mW | | at most 2.6 mW at tt | extracted | met |
+| self-test error (system.selftest_error_db) | 0.42 dB | 0.45 dB (ss_cold) | at most 1.5 dB | extracted | met |
+| self-test error, mismatch (system.selftest_error_db) | | 0.48 dB (sample 7) | at most 1.5 dB | extracted | met |
+| whole-circuit transient gain at -30 dBm (system.gain_db) | 17.17 dB | 16.29 dB (ff_hot_low) | at least 12 dB | extracted | met (function_typical, function_corners) |
+| bias loop phase margin (biasloop.pm_deg) | 91.8 deg | 85.6 deg (ff_cold) | at least 45 deg | extracted | met |
+| lna_rf gain, lna_rf alone with its inductors and the schematic bias (rf.gain_db) | 17.13 dB | 16.40 dB (ss_hot) | at least 12 dB | extracted | met (DRC 0, LVS match) |
+| model gain agreement at 2.45 GHz (model.gain_error_db) | 0.010 dB | 0.011 dB (ff_hot_low) | at most 0.5 dB | extracted (fit and reference) | met |
+| IIP3 from the model, stretch (model.iip3_dbm) | -10.1 dBm | -11.2 dBm (ss_cold) | at least -12 dBm | extracted (fit) | met |
 | sequencer bench failures (seqbench.failures) | 0 | | 0 | model, typical parameters | met |
 | sequencer outputs unknown after reset (seqbench.unknown_outputs) | 0 | | 0 | | met |
 | sequencer worst slack, slow and fast, 5% derate (seqflow.worst_slack_ns) | | 0.096 ns (fast, hold) | at least 0 | | met |
@@ -64,19 +64,22 @@ fixed-seed mismatch samples at tt where the row has samples.
 
 lna_rf is 8388 um2 with 211 fF of extracted wiring capacitance (signoff run of signoff/lna_rf.toml);
 its plot is doc/lna_rf_layout.png. The input match's S11 dip sits at 2.47 GHz at tt. The self-test
-reads at tt are 2.66 mV of input step and 105.3 mV of output step above a 668 mV baseline; the
-smallest input step of the five corners is 1.17 mV (ff_hot_low). The estimate is compared with the
-mission-mode small-signal gain RFIN to RFOUT of the same run (16.58 dB at tt). The short benches'
-rows also hold at the 19 corners and crossings of doc/crossings.md, and the self-test rows at the two
-crossings where the detector reads least and most. Under the kit's RF transistor model, run outside
-CI as a bound (`make rfbound`, doc/rf_bound.md), the gain stays at 13.7 dB or more and the noise
-figure at 4.5 dB or less at the five corners. The sequencer (mekra_seq) is 113 cells, 22 of them
-flip-flops, on a 95 by 96 um die routed by the kit's stock OpenROAD flow, filled to the kit's density
-rules and clean in the kit's full DRC deck. doc/datasheet.md collects the figures, curves and power
-split; doc/tester.md gives the production tester's procedure. signoff/pending lists what is still
-open: the test circuits' leakage at fast, hot corners (the kit buffers and the sequencer's cells), the
-length of a system run against the plan's 4 minutes, the follower's power against its share, and the
-IIP3 stretch row at ff_hot_low.
+reads at tt are 2.79 mV of input step and 136.6 mV of output step above a 284 mV baseline; the
+smallest input step of the five corners is 1.45 mV (ff_hot_low). The estimate reads 0.40 to 0.45 dB
+under the mission-mode small-signal gain RFIN to RFOUT of the same run at every corner. The short
+benches' rows also hold at the 19 corners and crossings of doc/crossings.md, and the self-test rows at
+three crossings where the detector reads least and most. The statistics run (doc/montecarlo.md, seed
+2027: 50 draws of the short benches, 40 of the system bench) gives the signed self-test error's
+mean, sigma and worst draw, the core current's sigma and the detector baseline's spread. Under the
+kit's RF transistor model, run outside CI as a bound on the earlier circuit (`make rfbound` at commit
+e1bde6e, doc/rf_bound.md), the gain stayed at 13.7 dB or more and the noise figure at 4.5 dB or less
+at the five corners. The sequencer (mekra_seq) is 113 cells, 22 of them flip-flops, on a 95 by 96 um
+die routed by the kit's stock OpenROAD flow, filled to the kit's density rules and clean in the kit's
+full DRC deck. doc/datasheet.md collects the figures, curves and power split; doc/tester.md gives the
+production tester's procedure. signoff/pending lists what is still open: the test circuits' leakage
+at fast, hot corners (the kit buffers and the sequencer's cells), the length of a system run against
+the plan's 4 minutes, the follower's power against its share, the core current's sigma against 6 %,
+the system bench's pin figure of the read chain's headroom, and the statistics run's void draws.
 
 ## Model
 
@@ -117,8 +120,8 @@ two TCK edges after EN rises release the reset, so the first bit counts on the f
 | STOP | 011 | back to idle, from any step |
 
 TDO rises once a step has dwelt its count (8 TCK for the warm-up, 6 TCK for each read). At 14 MHz the
-6 TCK are 430 ns; in the CI run no reading moved by more than 38 uV over the last 60 ns of its step
-(the input reading at ss_cold, the slowest corner, 1.2% of its step). Each step is then held until the next command, so the
+6 TCK are 430 ns; in the CI run no reading moved by more than 7 uV over the last 60 ns of its step
+(the output reading at ss_cold). Each step is then held until the next command, so the
 tester's DC meter can integrate for as long as it needs. The gain estimate is
 20 log10 sqrt((Vout - Vbase) / (Vin - Vbase)), with no constant. tester/procedure.py computes it and
 fails, with its reason and no gain number, a run whose VDD reading lies outside 1.08 to 1.32 V,

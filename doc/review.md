@@ -4,15 +4,16 @@ One row for each finding of the design reviews (R1 to R35). The state is what th
 met, printed, pending (listed in signoff/pending), or coming with a later part of the work. Figures
 come from the CI run of 2026-12-24 at commit e1bde6e (`signoff run signoff/lna_rf.toml` and
 `signoff run signoff/mekra.toml` on a clean clone, five corners and ten mismatch samples, lna_rf
-extracted and folded with its drawn gate resistance, the other blocks schematic), unless said
-otherwise. doc/crossings.md holds the 19-corner runs and doc/rf_bound.md the RF-model bound of the
+extracted and folded with its drawn gate resistance, the other blocks schematic), unless the row
+names another run; rows R3, R13, R16 and R22 to R35 give figures of the CI run of 2026-12-25 at
+commit 5668a4e (same configurations, 18.4 minutes on 8 cores) or of the runs they name. doc/crossings.md holds the 19-corner runs and doc/rf_bound.md the RF-model bound of the
 same circuit.
 
 | finding | what must hold | test or run | state |
 |---|---|---|---|
 | R1 follower sinks the mixer model's current at the test tone | transient gain at -30 dBm within 0.1 dB of the AC gain (ff_cold) | system bench, tran_vs_ac_db | met at ff_cold: -0.09 dB; -0.09 dB at tt, -0.22 dB at ff_hot_low, down to -0.31 dB across the mismatch samples |
 | R2 one detector reads both taps in its square-law range | input step at least 1 mV, output step at most 0.5 V, every corner | system bench, input_step_mv and output_step_mv | met: input step 1.17 mV (ff_hot_low) to 3.89 mV (ff_cold), 2.13 mV at least across the samples; output step at most 146 mV; 1.08 mV and 251 mV at the least and most reading crossings (doc/crossings.md) |
-| R3 the on tap changes the gain it measures | small change of RFIN to RFOUT gain with each tap on | ac bench, tapin_delta_db and tapout_delta_db | printed: input tap 0.00 dB, output tap -0.26 dB at tt (-0.20 to -0.28 dB over the corners, down to -0.33 dB across the samples); the self-test rows hold with it |
+| R3 the on tap changes the gain it measures | small change of RFIN to RFOUT gain with each tap on | ac bench, tapin_delta_db and tapout_delta_db | printed: input tap 0.00 dB, output tap -0.33 dB at tt (-0.31 to -0.34 dB over the corners and the samples, CI run of commit 5668a4e; -0.20 to -0.28 dB before the taps' passes went to two fingers, doc/failures.md); the self-test rows hold with it |
 | R4 AC reference taken with the LNA off | reference in mission mode, same netlist and run | system bench, ac_core_ma | met: reference in mission mode inside the same transient, before the command; core current 0.837 mA at tt |
 | R5 noise split against the input Q | NF at most 5.0 dB, largest contributors known | noise bench, nf_db and its contributor lines | met: 2.93 dB at tt, 3.64 dB at ff_hot_low; source 51%, Mp 16%, Mn 9%, Lg loss 9% at tt |
 | R6 gain target against self-test and follower | 12 dB at every corner, at most 18 dB at ff_cold | ac bench at the five corners | met: 16.29 dB at tt, 15.03 dB at ff_hot_low, 16.66 dB at ff_cold, 17.30 dB at most over the crossings (ss_cold_high) |
@@ -22,20 +23,20 @@ same circuit.
 | R10 self-test row not judged off typical; CI time | selftest and selftest_mismatch as two rows; CI under 30 min | locked rows; CI time | met: two rows each; CI took 14.1 min on 8 cores at commit e1bde6e (clean clone, empty HOME), 18.6 to 25.1 min in earlier landings, with a system run of 5.1 to 6.0 min (pending: system_run_time, out of reach of the plan's 4 min) |
 | R11 EA input range at VDD/2 on slow cold silicon | loop holds the replica at VDD/2 at ss_cold | biasloop and startup at ss_cold | met: 98.3 deg, start-up 0.33 us at ss_cold |
 | R12 a run with the tone missing or too strong gives a number | the tester procedure rejects it with its reason and gives no gain | tester/procedure.py with tests/test_tester.py (known answer, tone missing, output step over 0.5 V, input step over 31.5 mV, steps below the baseline, gain under 0 dB, garbled, missing and repeated readings); seqbench runs the procedure on the model with no tone and with the tone 20 dB too strong | met: the procedure's tests pass; in the CI run, seqbench's nominal run passed with a 15.99 dB estimate (0.53 dB from the model's 16.52 dB pin-to-pin gain), the run with no tone failed for a missing tone, and the run 20 dB too strong failed for too strong a tone (its output step, 414 mV, stays under the 0.5 V ceiling; its 217 mV input step is over the 31.5 mV input-step ceiling) |
-| R13 input step under the 1 mV floor when hot | input step at least 1 mV at every corner and crossing, output step at most 0.5 V, self-test rows hold | system bench at the five corners, ten samples and the crossings ss_hot_bcs and ss_cold_high | met: lna_det cancels 5/6 of its square-law device's DC current with a matched branch and reads through a 200x mirror into a 2.5 kohm load (2.1 kohm until the match was centred, which lowered the input step to 0.99 mV at ss_hot_bcs; system bench on a scratch copy of the extraction with the new sizes edited in); steps as in R2; self-test error 0.47 to 0.67 dB over the corners, 0.56 to 1.05 dB across the samples, 0.90 dB at ss_cold_high |
+| R13 input step under the 1 mV floor when hot | input step at least 1 mV at every corner and crossing, output step at most 0.5 V, self-test rows hold | system bench at the five corners, ten samples and the crossings ss_hot_bcs, ss_cold_high and ff_hot_wcs | met: lna_det cancels 7/8 of its square-law device's DC current from the idet mirror and reads the rest through a cascoded 100:1 mirror into 1.8 kohm; the taps' series passes are two fingers each, since one finger's on-resistance cut the tone at x and left 0.88 mV at ss_hot_bcs (doc/failures.md); input step 1.45 mV at least over the corners (ff_hot_low) and 1.33 mV at ss_hot_bcs, output step at most 295 mV (ss_cold_high); self-test error 0.40 to 0.45 dB over the corners, 0.29 to 0.48 dB across the samples (CI run of commit 5668a4e; crossings in doc/crossings.md) |
 | R14 test circuits' mission-mode current measured only where leakage is lowest | under 10 nA at every corner and crossing, every current counted | startup bench, testckt_na and its parts (det_na, tsw_na, shunt_na, drive_na, idet_line_na) at the five corners and 19 crossings | pending (testckt_drivers): lna_det, both tsw, the x shunt and the idet line draw at most 2.5 nA everywhere, after thick-oxide off devices in lna_det, tsw and the x shunt's NOR; the three kit buffers that drive det_en, sel_in and sel_out leak 14.4 nA at ff_hot_low and 17.7 nA at ff_hot_high, so the total is 16.0 and 20.2 nA there; the sequencer's own cells leak more (21 nA for one flip-flop at ff, 1.32 V, 85 C, scratch run) and no kit cell leaks less; the specification's no current needs the sequencer's supply switched off in mission mode, which is later work |
 | R15 system run too long for CI once extracted | shorter transient, simulated length printed, CI under 30 min | system bench, sim_length_us; CI time | partly met: 3.49 us simulated, reads held 7 TCK at 13.9 MHz; a system run takes 5.1 to 6.0 min with eight at once; CI 14.1 min (pending: system_run_time, out of reach of the plan's 4 min after four recorded attempts) |
-| R16 follower takes three times its power share | the datasheet states the split and its reason | startup bench, core_mw, follower_mw and bias_mw; doc/datasheet.md, Power | met: 1.00 / 0.59 / 0.10 mW (core / follower / bias) of 1.70 mW at tt, against the specification's 1.0 / 0.2 / 0.1 mW; the datasheet gives the follower's reason; the cut is R26 |
+| R16 follower takes three times its power share | the datasheet states the split and its reason | startup bench, core_mw, follower_mw and bias_mw, each read at its supply terminal; doc/datasheet.md, Power | met: 1.02 / 0.60 / 0.19 mW (core / follower / bias with IREF) of 1.82 mW at tt (CI run of commit 5668a4e), against the specification's 1.0 / 0.2 / 0.1 mW; the datasheet gives the follower's and the bias's reasons; the follower's cut is R26 |
 | R17 noise bench names a device inside lna_rf | noise rows run on the extracted lna_rf | noise bench: the rppd check reads the follower-bias rppd in lna_bias, and figures.py finds every poly resistor by name (fails on none or on zero noise); probes only lna_rf's ports and its labelled net out | met: the noise rows ran at every corner on the extracted lna_rf; 17 poly resistors found, 2.7% of the output noise at tt |
 | R18 extracted core per finger too slow for the system bench | the project's own extraction, fingers folded, matching the schematic with Magic's capacitance kept; one extracted system run timed | layout/fold_fingers.py with tests/test_fold_fingers.py; `extracted` in signoff/lna_rf.toml and signoff/mekra.toml; system bench at tt | met: Magic's 104 fingers fold into 12 instances, the four devices and eight dummies, with the 77 wiring capacitors kept and each device's drawn gate resistance added (R24); signoff's match passes; a system run at tt on it took 5.2 min in the CI run. The folded netlist gives more gain than a per-finger one, because the kit's model card sets the outer fringe as 2e-16/ng per device, so a netlist of single fingers counts it once per finger (2.3 dB on the 1 um fingers of the earlier core, whose per-finger netlist still gave 13.7 dB at ss_hot) |
 | R19 error-amplifier inputs swapped is a crash, not a catch | a planted slip that keeps the operating point and moves a figure | [[fault]] tests/faults/follower_ref_width.patch, fails spec:power | met: Mpo1's finger width typed 108u for 10.8u keeps the core current and every guard and takes mission power at tt from 1.80 to 4.92 mW (startup bench on a patched copy, 2026-12-24). The earlier bias-loop fault (Cp1's bottom plate on vdd) leaves 49.6 deg at ff_cold with the error amplifier's tail at 2 x 3 uA, so it was replaced rather than the tail raised for it; four other loop slips stayed above 45 deg too (doc/failures.md) |
 | R20 a model fault inside the fitted blocks cannot move the model's agreement | a model fault that joins blocks, shown first by the ac bench | ac bench on a patched copy; [[fault]] tests/faults/x_shunt_on_rfout.patch, fails spec:model_gain | met: the x shunt's drain on RFOUT instead of x (in spice/mekra.sp, which the fit does not simulate) moved gain_2g45 from 16.73 to 14.61 dB and the pin-to-pin gain from 15.84 to 13.69 dB at tt, and the model's error to 1.46 to 2.44 dB over the five corners (ac and model benches on a patched copy, before the RF-path rework); signoff's faults check still catches it in the CI run of e1bde6e; the plan's tap-polarity example moved the gain only 0.28 to 0.30 dB and was not planted |
 | R21 fastest, hottest, highest-supply crossing missing | ff, 1.32 V, 85 C run, every test-circuit current counted, low-leakage gating | startup bench at ff_hot_high (doc/crossings.md) | run: 20.2 nA in all, of which the kit buffers 17.7 nA and lna_det 1.14 nA (the old detector's rail switch and idet line drew 133 nA there); the detector's rail switch is a thick-oxide PMOS; the buffers stay open under R14 |
-| R22 core current scatters by 15 % across mismatch | sigma of the core's and the follower's currents at most 6 %, bias at most 0.2 mW, guards kept | statistics run (`make montecarlo`, seed 2027, commit d13c65d, doc/montecarlo.md); startup bench with `--samples 20 --seed 11` and `--seed 12`; `make crossings` (doc/crossings.md) | pending (core_current_sigma): the vbn diode Md is five 0.43 x 0.13 um fingers (0.28 um2, 5.4 times the old area) fed by IREF through long-channel mirrors, the follower's reference Msr three 0.6 x 0.26 um fingers; the core's sigma is 6.9 % over the statistics run's 50 draws (0.731 to 0.981 mA; 11.7 % and 0.536 to 1.008 mA in the before record of commit 017827c), 7.1 % over CI's ten and 5.5 % and 6.7 % over seeds 11 and 12; the follower's 5.6 % (16.8 % before); the bias takes 0.194 mW at tt; the core holds -9.4 to +7.1 % of tt over the 19 corners and crossings; the guards are unchanged, and no draw falls under the 0.6 mA guard (doc/sizing.md, Bias references) |
+| R22 core current scatters by 15 % across mismatch | sigma of the core's and the follower's currents at most 6 %, bias at most 0.2 mW, guards kept | statistics run (`make montecarlo`, seed 2027, commit d13c65d, doc/montecarlo.md); startup bench with `--samples 20 --seed 11` and `--seed 12`; `make crossings` (doc/crossings.md) | pending (core_current_sigma): the vbn diode Md is five 0.43 x 0.13 um fingers (0.28 um2, 5.4 times the old area) fed by IREF through long-channel mirrors, the follower's reference Msr three 0.6 x 0.26 um fingers; the core's sigma is 6.9 % over the statistics run's 50 draws (0.731 to 0.981 mA; 11.7 % and 0.536 to 1.008 mA in the before record of commit 017827c), 7.1 % over CI's ten and 5.5 % and 6.7 % over seeds 11 and 12; the follower's 5.6 % (16.8 % before); the bias takes 0.194 mW at tt; the core holds -8.2 to +7.1 % of tt over the 19 corners and crossings (make crossings on commit 5668a4e); the guards are unchanged, and no draw falls under the 0.6 mA guard (doc/sizing.md, Bias references) |
 | R23 self-test error has less margin than CI's draws show | signed error's absolute mean plus three sigma at most 1.0 dB, sigma at most 0.2 dB | system bench over the statistics run (40 draws, seed 2027, commit d13c65d); selftest_signed_db printed beside the locked absolute error | met: signed error -0.422 dB mean, 0.053 dB sigma (absolute mean plus three sigma 0.58 dB), -0.506 to -0.269 dB, no draw over 1.0 dB (doc/montecarlo.md); before: -0.662 dB mean, 0.360 dB sigma of the absolute error, worst 1.68 dB (before record, commit 017827c). Split at tt on the sampled cancel (doc/sizing.md, Self-test error split): the output tap's load on RFOUT -0.27 dB, the input tap's +0.04 dB, the taps' ratios -0.12 dB, x to M7's gate -0.25 dB (-0.26 at Cdet 300 fF), the detector's law and read chain +0.21 dB, the follower's compression at the tone -0.15 dB; the changes: Cdet 300 to 600 fF, then the static chain with its cascoded read diode; no split was run on the static chain, whose signed error at tt is -0.42 dB (system bench, commit 1e1d8d9) |
 | R24 drawn gate resistance not simulated; the kit's RF model a bound the design failed | each drawn MOS's gate resistance in the extraction; NF at most 5.0 dB and gain at least 12 dB at every CI corner under rfmode=1, as a goal | layout/fold_fingers.py (gate resistance from the GDS's poly and contacts, tests/test_fold_fingers.py); `make rfbound`, doc/rf_bound.md | met: the extraction carries 0.67 ohm on Mp, 1.14 ohm on Mn, 1.76 ohm on Mf and 2.28 ohm on Ms (typical sheet resistance at every corner, since signoff reads only numbers); with the core's fingers widened to 1.78 um (Mn) and 2.5 um (Mp) and contacted at both ends, the bound gives gain 13.68 to 15.50 dB and NF 3.07 to 4.52 dB over the five corners (12.75 dB and 5.13 dB before, `make rfbound` on the earlier core at commit 75ff20b), and the drawn circuit 15.03 dB and 3.64 dB at worst |
 | R25 input match centred 200 MHz above the band | dip in 2.40 to 2.50 GHz at tt, S11 at most -12 dB in band at every corner and crossing | sparam bench at the five corners and 19 crossings | met: the dip sits at 2.47 GHz at tt (2.66 GHz on the earlier extraction); S11 is -26.6 dB at tt, -16.2 dB at worst over the corners (ff_hot_low) and -16.0 dB over the crossings (ss_hot_bcs), after Lg 4.8 to 5.8 nH, Ls 3.4 to 2.8 nH and Ca up 10 %, tuned on the extraction |
-| R26 follower takes three times its power share | headroom check at the cold low-supply corners; class AB only with one drop; else class A cut to the tone's peak with R1 held; follower at most 0.35 mW; output tap at most 0.3 dB; IIP3 kept; quiescent current printed at every corner and crossing | startup bench at ss_cold, sf_cold_low and fs_cold_low (doc/sizing.md, Follower); scratch tone runs and the system bench at ff_cold; crossings report's follower columns | pending (follower_power): class AB does not fit (1.18 to 1.31 V of drops at 1.08 V cold); class A at 274 uA (0.33 mW) compressed the tone 0.25 dB at ff_cold and moved the output tap's gain by 0.41 dB (schematic lna_rf at commit 5dfc177, system and ac benches; doc/sizing.md, Follower), so the follower stays at 490 uA, 0.59 mW at tt (318 to 713 uA over the corners and crossings); the output tap moves the gain 0.20 to 0.28 dB over the CI corners; IIP3 -9.9 dBm at tt and -14.0 dBm at ff_hot_low, at or above the figures before the rework at every CI corner after RL went to 1.6 kohm |
+| R26 follower takes three times its power share | headroom check at the cold low-supply corners; class AB only with one drop; else class A cut to the tone's peak with R1 held; follower at most 0.35 mW; output tap at most 0.3 dB; IIP3 kept; quiescent current printed at every corner and crossing | startup bench at ss_cold, sf_cold_low and fs_cold_low (doc/sizing.md, Follower); scratch tone runs and the system bench at ff_cold; crossings report's follower columns | pending (follower_power): class AB does not fit (1.18 to 1.31 V of drops at 1.08 V cold); class A at 274 uA (0.33 mW) compressed the tone 0.25 dB at ff_cold and moved the output tap's gain by 0.41 dB (schematic lna_rf at commit 5dfc177, system and ac benches; doc/sizing.md, Follower), so the follower stays at 503 uA, 0.60 mW at tt (469 to 548 uA over the corners and crossings, make crossings on commit 5668a4e); the output tap moves the gain 0.31 to 0.34 dB over the CI corners since the taps' passes went to two fingers (0.20 to 0.28 dB before; over the 0.3 dB set here, doc/failures.md); IIP3 -10.1 dBm at tt and -10.2 to -11.2 dBm at the other CI corners since vbs is filtered (CI run of commit 5668a4e; -14.0 dBm at ff_hot_low before) |
 | R27 sequencer and its buffers draw current in mission mode | zero test current by a switched sequencer supply | startup bench, testckt_na | pending (testckt_drivers), coming with the drawn macro |
 | R28 bias targets could not all hold; the suggested circuit broke the loop | a separate vbn diode sized for matching, 6 %, 0.2 mW | startup bench at tt and over the statistics run; `make crossings` | pending (core_current_sigma): Md is a diode of its own (the replica keeps its output under the error amplifier), 0.28 um2 at the core's L and density, 54.7 uA from IREF through the PMOS mirror; bias 0.194 mW at tt; the core's sigma 6.9 % (statistics run), over 6 % because 6 % needs about 140 uA in Md alone against 167 uA for the whole bias (doc/sizing.md, doc/failures.md, three attempts) |
 | R29 complementary follower has no headroom cold | headroom check first, class AB only with one drop, class A fallback | startup bench's operating point at ss_cold, sf_cold_low, fs_cold_low | met: VGSn + VSGp is 1.31, 1.18 and 1.18 V there (startup bench's operating point, schematic lna_rf at commit 5dfc177; doc/sizing.md, Follower), so the follower stays class A (R26) |

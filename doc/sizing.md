@@ -426,30 +426,31 @@ the startup bench. The pin sits at 0.585 V where Md put it at 0.665 V, so IREF's
 ### Core current over the crossings (startup)
 
 `make crossings` (`signoff sim crossings/mekra.toml startup biasloop --corner CROSSINGS_SHORT
---samples 0 -j 3`, with the other short benches) at commit d13c65d, 2026-12-25, schematic bias,
-extracted lna_rf; doc/crossings.md holds the rest of that run.
+--samples 0 -j 3`, with the other short benches) at commit 5668a4e, 2026-12-25, schematic bias,
+extracted lna_rf; doc/crossings.md holds the rest of that run. The last column is the core output's
+DC level from the ac bench.
 
-| corner | core (mA) | vs tt | follower (uA) | bias (mW) | start-up (us) | loop PM (deg) |
-|---|---|---|---|---|---|---|
-| tt | 0.838 | +0.0 % | 503 | 0.194 | 0.25 | 98.8 |
-| ss_hot | 0.793 | -5.3 % | 482 | 0.164 | 0.35 | 107.2 |
-| ss_cold | 0.799 | -4.6 % | 497 | 0.164 | 0.37 | 105.7 |
-| ff_cold | 0.852 | +1.7 % | 499 | 0.224 | 0.20 | 90.4 |
-| ff_hot_low | 0.789 | -5.8 % | 470 | 0.171 | 0.24 | 99.9 |
-| ss_cold_high | 0.895 | +6.8 % | 548 | 0.219 | 0.28 | 94.4 |
-| ss_hot_high | 0.897 | +7.0 % | 531 | 0.219 | 0.29 | 100.9 |
-| ff_hot_high | 0.871 | +4.0 % | 496 | 0.225 | 0.21 | 97.0 |
-| ff_cold_low | 0.771 | -8.0 % | 469 | 0.170 | 0.22 | 96.5 |
-| sf_cold_low | 0.804 | -4.0 % | 495 | 0.168 | 0.27 | 99.2 |
-| sf_hot_low | 0.812 | -3.1 % | 486 | 0.169 | 0.28 | 101.6 |
-| sf_hot_high | 0.897 | +7.1 % | 524 | 0.223 | 0.25 | 98.8 |
-| fs_cold_low | 0.759 | -9.4 % | 474 | 0.165 | 0.28 | 103.7 |
-| fs_cold_high | 0.854 | +1.9 % | 510 | 0.220 | 0.23 | 92.8 |
-| fs_hot_high | 0.870 | +3.8 % | 504 | 0.221 | 0.25 | 99.9 |
-| ss_hot_bcs | 0.793 | -5.3 % | 473 | 0.166 | 0.29 | 103.8 |
-| ss_cold_bcs | 0.799 | -4.7 % | 489 | 0.165 | 0.32 | 103.8 |
-| ff_cold_wcs | 0.853 | +1.8 % | 517 | 0.221 | 0.25 | 90.9 |
-| ff_hot_wcs | 0.872 | +4.1 % | 514 | 0.222 | 0.26 | 98.4 |
+| corner | core (mA) | vs tt | follower (uA) | bias (mW) | start-up (us) | loop PM (deg) | core out (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.851 | +0.0 % | 503 | 0.194 | 0.23 | 91.8 | 0.600 |
+| ss_hot | 0.816 | -4.1 % | 482 | 0.165 | 0.30 | 96.5 | 0.532 |
+| ss_cold | 0.818 | -3.9 % | 497 | 0.164 | 0.33 | 95.1 | 0.535 |
+| ff_cold | 0.864 | +1.6 % | 499 | 0.224 | 0.19 | 85.6 | 0.660 |
+| ff_hot_low | 0.803 | -5.6 % | 470 | 0.172 | 0.21 | 91.1 | 0.539 |
+| ss_cold_high | 0.908 | +6.6 % | 548 | 0.219 | 0.25 | 89.4 | 0.659 |
+| ss_hot_high | 0.912 | +7.1 % | 531 | 0.219 | 0.27 | 93.7 | 0.659 |
+| ff_hot_high | 0.885 | +4.0 % | 496 | 0.225 | 0.20 | 90.0 | 0.662 |
+| ff_cold_low | 0.783 | -8.0 % | 469 | 0.170 | 0.19 | 89.6 | 0.538 |
+| sf_cold_low | 0.816 | -4.1 % | 495 | 0.168 | 0.24 | 92.4 | 0.537 |
+| sf_hot_low | 0.825 | -3.1 % | 486 | 0.169 | 0.25 | 93.5 | 0.538 |
+| sf_hot_high | 0.911 | +7.0 % | 524 | 0.223 | 0.23 | 92.0 | 0.661 |
+| fs_cold_low | 0.781 | -8.2 % | 474 | 0.166 | 0.24 | 92.9 | 0.535 |
+| fs_cold_high | 0.867 | +1.9 % | 510 | 0.220 | 0.22 | 87.4 | 0.660 |
+| fs_hot_high | 0.886 | +4.1 % | 504 | 0.221 | 0.23 | 92.0 | 0.661 |
+| ss_hot_bcs | 0.816 | -4.2 % | 473 | 0.167 | 0.24 | 92.2 | 0.532 |
+| ss_cold_bcs | 0.817 | -4.0 % | 489 | 0.165 | 0.28 | 92.0 | 0.533 |
+| ff_cold_wcs | 0.865 | +1.6 % | 517 | 0.221 | 0.24 | 86.6 | 0.662 |
+| ff_hot_wcs | 0.886 | +4.1 % | 514 | 0.222 | 0.25 | 92.3 | 0.663 |
 
-The core holds -9.4 % (fs_cold_low) to +7.1 % (sf_hot_high) of tt. The bias's power follows the
+The core holds -8.2 % (fs_cold_low) to +7.1 % (ss_hot_high) of tt. The bias's power follows the
 supply: 0.22 mW at the 1.32 V corners against 0.194 mW at tt; the 0.2 mW target is a tt figure.
