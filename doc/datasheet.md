@@ -157,28 +157,29 @@ for its headroom figure, the ramp at the right.
 
 ## Statistics
 
-Mismatch at tt, from the statistics run of 2026-12-25 at commit d13c65d (`make montecarlo
-MONTECARLO_JOBS=6`, seed 2027, which CI does not use: 50 draws of the short benches, 40 of the
+Mismatch at tt, from the statistics run of 2026-12-25 at commit 5668a4e (`make montecarlo
+MONTECARLO_JOBS=7`, seed 2027, which CI does not use: 50 draws of the short benches, 40 of the
 system bench; lna_rf extracted, the rest schematic). doc/montecarlo.md holds every row and every
 failed draw.
 
 | figure | mean | sigma | least | greatest | draws with a figure |
 |---|---|---|---|---|---|
-| gain into the mixer model (dB) | 17.06 | 0.145 | 16.63 | 17.42 | 44 of 50 |
-| noise figure (dB) | 2.858 | 0.057 | 2.726 | 3.014 | 44 of 50 |
-| S11 (dB) | -26.96 | 1.58 | -29.03 | -22.67 | 44 of 50 |
-| core current (mA) | 0.856 | 0.059 (6.9 %) | 0.731 | 0.981 | 50 of 50 |
+| gain into the mixer model (dB) | 17.07 | 0.140 | 16.66 | 17.43 | 46 of 50 |
+| noise figure (dB) | 2.849 | 0.055 | 2.721 | 3.001 | 46 of 50 |
+| S11 (dB) | -27.10 | 1.46 | -29.12 | -23.14 | 46 of 50 |
+| core current (mA) | 0.870 | 0.059 (6.8 %) | 0.744 | 0.994 | 50 of 50 |
 | follower current (uA) | 496.3 | 27.6 (5.6 %) | 434.2 | 563.1 | 50 of 50 |
-| mission power (mW) | 1.819 | 0.083 | 1.604 | 2.045 | 50 of 50 |
-| start-up (us) | 0.252 | 0.002 | 0.246 | 0.257 | 50 of 50 |
+| mission power (mW) | 1.836 | 0.083 | 1.620 | 2.062 | 50 of 50 |
+| start-up (us) | 0.228 | 0.001 | 0.224 | 0.231 | 50 of 50 |
 | detector baseline (mV) | 299.5 | 87.0 | 146.5 | 476.2 | 40 of 40 |
-| signed self-test error (dB) | -0.422 | 0.053 | -0.506 | -0.269 | 40 of 40 |
+| signed self-test error (dB) | -0.423 | 0.053 | -0.505 | -0.271 | 40 of 40 |
 
-Six of the 50 draws give no ac, noise or sparam figure: their core output sits more than 0.15 V from
-mid-supply, where those benches stop (the core output's DC sigma is 91 mV); they count as failed
-draws, and the fix stays open in signoff/pending (montecarlo_void_draws). The core current's sigma
-is over the 6 % target (core_current_sigma). The self-test's signed error holds its targets: the
-absolute mean plus three sigma is 0.58 dB, and no draw is over 0.51 dB.
+Four of the 50 draws give no ac, noise or sparam figure: their core output sits more than 0.15 V
+from mid-supply, where those benches stop (the core output's DC sigma is 91 mV around 0.606 V,
+startup bench); they count as failed draws, and the fix stays open in signoff/pending
+(montecarlo_void_draws). The core current's sigma is over the 6 % target (core_current_sigma). The
+self-test's signed error holds its targets: the absolute mean plus three sigma is 0.58 dB, and no
+draw is over 0.51 dB.
 
 ## Curves
 

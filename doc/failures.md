@@ -464,7 +464,8 @@ on the commit of that step, lna_rf extracted, the rest schematic.
   0.532 to 0.539 V at the 1.08 V corners, 0.660 V at ff_cold; CI's ten draws read 0.476 to 0.672 V
   (signoff sim on the changed circuit, 2026-12-25; loop phase margin 85.6 to 96.5 deg and start-up
   at most 0.33 us over the 19 corners and crossings). The mismatch sigma of the core output is
-  unchanged; the statistics run on this circuit gives its void draws (doc/montecarlo.md).
+  unchanged: the statistics run on this circuit (commit 5668a4e) reads it at 91 mV around 0.606 V,
+  and 4 of its 50 draws are void on the guard, 6 before (doc/montecarlo.md).
 
 ## Bias references for matching (R22, R28)
 
