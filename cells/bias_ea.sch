@@ -35,7 +35,7 @@ C {lab_pin.sym} -300 -170 0 0 {name=l14 lab=gp}
 C {sg13g2_pr/cap_cmim.sym} -300 -400 0 0 {name=Cp2 model=cap_cmim w=4.45u l=4.45u m=1 spiceprefix=X}
 C {lab_pin.sym} -300 -430 0 0 {name=l15 lab=gp}
 C {lab_pin.sym} -300 -370 0 0 {name=l16 lab=vdd}
-T {flat divider: Cp2 about half of Cp1, as Rp2 is twice Rp1} -280 -140 0 0 0.2 0.2 {}
+T {divider kept roughly flat: Cp2 (20 um2) is 0.4 of Cp1 (49 um2) against Rp1/Rp2 of 0.5, the rest being the pair's gate and wire; its step response was not simulated} -280 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -200 -200 0 0 {name=Rn1 w=0.5u l=577u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -230 0 0 {name=l17 lab=inn}
 C {lab_pin.sym} -200 -170 0 0 {name=l18 lab=gn}
