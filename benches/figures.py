@@ -11,6 +11,11 @@ import os
 import re
 import sys
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tester"))
+import procedure  # noqa: E402
+import readnoise  # noqa: E402
+
 
 class FigureError(Exception):
     pass
@@ -312,6 +317,57 @@ def reads_settled(input_step, drifts, share=0.02):
             raise FigureError(f"selftest: {name} {drift:g} is over {100 * share:g}% of the input step, TLINE still settling")
 
 
+# READ NOISE OF THE ESTIMATE
+
+def read_state_densities(folder):
+    """TLINE's noise density (V/sqrt(Hz)) in each read state, from the files the noise deck writes.
+
+    Returns the frequencies and, at each, the largest density of the three states: the readout
+    treats TLINE's noise as one stationary process, so it takes the worst state's everywhere.
+    """
+    freq, largest = None, None
+    for state in procedure.STATES:
+        name = f"readnoise_{state}.dat"
+        columns = read_wrdata(os.path.join(folder, name))
+        density = pick(columns, f"{state}_density", name)
+        if isinstance(density[0], complex):
+            raise FigureError(f"{name}: the density is complex")
+        if freq is None:
+            freq, largest = columns["scale"], list(density)
+        elif columns["scale"] != freq:
+            raise FigureError(f"{name}: its frequencies differ from the baseline state's")
+        else:
+            largest = [max(a, b) for a, b in zip(largest, density)]
+    return freq, largest
+
+
+def selftest_noise(freq, density, input_step, output_step, error_db, schedule=None, aperture=None):
+    """The estimate's read-noise sigma and the self-test error plus three of it, in dB.
+
+    The readings follow tester/procedure.py's schedule and aperture unless others are given. The
+    steps are in volts; error_db is the absolute self-test error of the noiseless run.
+    """
+    schedule = procedure.read_schedule() if schedule is None else schedule
+    aperture = procedure.APERTURE_S if aperture is None else aperture
+    try:
+        sigma = readnoise.estimate_sigma_db(freq, density, schedule, aperture, input_step, output_step)
+        count = sum(1 for state, _ in schedule if state == "input")
+        step_windows = [(start, (1 if state == "input" else -1) / count) for state, start in schedule
+                        if state in ("base", "input")]
+        step_noise = math.sqrt(readnoise.readout_variance(freq, density, step_windows, aperture))
+        at_1hz = float(readnoise.density_at(freq, density, [1.0])[0]) if freq[0] <= 1 <= freq[-1] else None
+    except readnoise.ReadNoiseError as error:
+        raise FigureError(str(error))
+    if at_1hz is None:
+        raise FigureError("read noise: the density does not cover 1 Hz")
+    return {
+        "selftest_noise_sigma_db": sigma,
+        "selftest_noise_error_db": error_db + 3 * sigma,
+        "input_step_noise_uv": 1e6 * step_noise,
+        "tline_noise_1hz_uv": 1e6 * at_1hz,
+    }
+
+
 # READ-CHAIN HEADROOM
 
 COMPRESSION_DB = 0.1
@@ -530,7 +586,6 @@ BENCHES = {
     "noise": bench_noise,
     "startup": bench_startup,
     "loop": bench_loop,
-    "system": bench_system,
 }
 
 

@@ -106,9 +106,10 @@ def bounds(specs):
 
 
 def read_figures(folder):
-    """Figures printed in run.log and post.log (post.log wins), and the first error line."""
+    """Figures printed in run.log, post.log and command.log (a command bench's output; the later
+    file wins), and the first error line."""
     values, error = {}, None
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         path = os.path.join(folder, name)
         if not os.path.isfile(path):
             continue
@@ -120,7 +121,7 @@ def read_figures(folder):
                         values[match.group(1)] = float(match.group(2))
                     except ValueError:
                         pass
-                elif error is None and re.search(r"error|timestep too small|figures\.py", line, re.I):
+                elif error is None and re.search(r"error|timestep too small|figures\.py|system\.py", line, re.I):
                     error = line.strip()
     return values, error
 

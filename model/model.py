@@ -2,102 +2,24 @@
 
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 import fit  # noqa: E402
 import measure  # noqa: E402
-
-
-class BenchError(Exception):
-    pass
+import spicedeck  # noqa: E402
+from spicedeck import DeckError as BenchError, compose, read_values, subckt_names  # noqa: E402,F401
 
 
 # DECKS
 
-def subckt_names(path):
-    with open(path) as handle:
-        return {line.split()[1].lower() for line in handle
-                if line.lower().startswith(".subckt") and len(line.split()) > 1}
-
-
-def inline(path, provided, seen):
-    """A project SPICE file with its includes resolved; a file whose every subcircuit the
-    configured netlist already holds (lna_rf.sp over the extracted lna_rf) is left out."""
-    path = os.path.realpath(path)
-    if path in seen:
-        return []
-    seen.add(path)
-    if not os.path.isfile(path):
-        raise BenchError(f"{path}: no such file")
-    names = subckt_names(path)
-    if names and names <= provided:
-        return [f"* {os.path.relpath(path, ROOT)}: taken from the configured netlist"]
-    lines = []
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if words and words[0].lower() == ".include":
-                target = os.path.join(os.path.dirname(path), words[1].strip("'\""))
-                lines.extend(inline(target, provided, seen))
-            else:
-                lines.append(line.rstrip("\n"))
-    return lines
-
-
-def compose(deck, header, netlist, provided):
-    """The deck with the corner's header, the configured netlist and the project files inlined."""
-    with open(deck) as handle:
-        title = handle.readline().rstrip("\n")
-        body = handle.read().splitlines()
-    lines = [title, f".include {header}", f".include {netlist}"]
-    seen = set()
-    for line in body:
-        words = line.split()
-        if words and words[0].lower() == ".include":
-            target = os.path.join(os.path.dirname(deck), words[1].strip("'\""))
-            lines.extend(inline(target, provided, seen))
-        else:
-            lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-
-
-def read_values(text):
-    values = {}
-    for line in text.splitlines():
-        match = VALUE.match(line)
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return values
-
-
 def run_deck(name, folder, header, netlist, provided):
     deck = os.path.join(ROOT, "model", name + ".sp")
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(compose(deck, header, netlist, provided))
-    log = os.path.join(folder, name + ".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        text = handle.read()
-    errors = [line for line in text.splitlines()
-              if re.match(r"^\s*(error|fatal)", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"{name}: ngspice failed ({result.returncode}): "
-                         + (errors[0].strip() if errors else f"see {log}"))
-    return read_values(text)
+    return spicedeck.run_deck(deck, name, folder, header, netlist, provided)
 
 
 # MODEL RUNS (Icarus)
@@ -154,15 +76,7 @@ class Corner:
             if shutil.which(tool) is None:
                 raise BenchError(f"no {tool} on the path")
 
-        # The kit's Verilog-A devices; one thread a run
-        osdi = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-        with open(os.path.join(self.folder, ".spiceinit"), "w") as handle:
-            handle.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
-            for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
-                path = os.path.join(osdi, name + ".osdi")
-                if not os.path.isfile(path):
-                    raise BenchError(f"{path}: no such file")
-                handle.write(f"osdi {path}\n")
+        spicedeck.write_spiceinit(self.folder, os.environ["PDK_ROOT"])
         self.provided = subckt_names(self.netlist)
         for block in BLOCKS:
             if block not in self.provided:

@@ -25,7 +25,7 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 DRAW_FOLDER = re.compile(r"^tt_sample_(\d+)$")
 # an ngspice error line voids a draw; a post script's complaint is only a reason
 VOID_LINE = re.compile(r"^\s*(error|fatal)|timestep too small", re.I)
-REASON_LINE = re.compile(r"error|fatal|timestep too small|figures\.py|time-?out|timed out|killed", re.I)
+REASON_LINE = re.compile(r"error|fatal|timestep too small|figures\.py|system\.py|time-?out|timed out|killed", re.I)
 
 # Spread figures that the document names on their own, by row name
 CORE = "mc_core_current"
@@ -146,13 +146,13 @@ def draw_ids(folder, bench):
 
 
 def draw_logs(folder, bench, draw):
-    """Figures printed in a draw's run.log and post.log, its first error line, and whether an error
-    in run.log voids it; (None, None, False) with no folder."""
+    """Figures printed in a draw's run.log, post.log and command.log (a command bench's output), its
+    first error line, and whether an error in run.log voids it; (None, None, False) with no folder."""
     run = os.path.join(folder, "spec", bench, f"tt_sample_{draw}")
     if not os.path.isdir(run):
         return None, None, False
     figures, error, void = {}, None, False
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         path = os.path.join(run, name)
         if not os.path.isfile(path):
             continue

@@ -29,6 +29,35 @@ VDD_RANGE_V = (1.08, 1.32)
 # VDD hides a strong tone from the output ceiling, and only the input step shows it.
 INPUT_CEILING_V = OUTPUT_CEILING_V / 10 ** 1.2
 
+# READING SCHEDULE
+# Each reading is TLINE's mean over the meter's aperture, taken once the step's command has been
+# taken and TLINE has settled. The readings of a state are averaged over the sequences.
+REPEATS = 1  # START to output sequences
+APERTURE_S = 1e-3  # meter's integration time of one reading
+SETTLE_S = 1e-6  # wait from a command's taking edge to the start of the reading
+TCK_S = 100e-9  # the tester's clock, 10 MHz
+FRAME_TCK = 4  # three bits and the edge that takes them
+WARM_TCK = 8  # the warm-up's dwell, until TDO rises
+STATES = ("base", "input", "output")
+
+
+def read_schedule(repeats=REPEATS, aperture=APERTURE_S, settle=SETTLE_S, tck=TCK_S):
+    """(state, start in seconds) of every reading, in the order taken, from the first START frame.
+
+    Each sequence is START, the warm-up's dwell, then NEXT into each state, the settling wait and
+    the reading; the next sequence's START follows the output reading, so det_en stays high.
+    """
+    schedule = []
+    time = 0.0
+    for _ in range(repeats):
+        time += (FRAME_TCK + WARM_TCK) * tck
+        for state in STATES:
+            time += FRAME_TCK * tck + settle
+            schedule.append((state, time))
+            time += aperture
+    return schedule
+
+
 # The readings are decimal, their differences are not exact in binary; 1 pV is far below any
 # meter's resolution and keeps a step of exactly 1 mV on the right side of its floor.
 ROUNDING_V = 1e-12
