@@ -221,9 +221,14 @@ module mekra_seq_tb #(
   endtask
 
   // SELF-TEST AS THE TESTER RUNS IT
-  // NEXT is sent as soon as TDO flags a step; TLINE is averaged from the flag to the fall of
-  // TSEL that ends the NEXT frame, the last 400 ns of the step.
-  task automatic read_step(input string run, input string name, input logic [3:0] pins);
+  // The command that ends a step is sent as soon as TDO flags it; TLINE is averaged from the flag
+  // to the fall of TSEL that ends the frame, the last 400 ns of the step. The tester averages its
+  // sequences; the model's TLINE carries no read noise, so two sequences show the repeat, the
+  // second started by START from the output step as the tester does.
+  localparam int PLAYED_SEQUENCES = 2;
+
+  task automatic read_step(input string run, input string name, input int round, input logic [3:0] pins,
+                           input logic [2:0] code);
     wait_flag({run, " ", name}, STEP_DWELL);
     expect_pins({run, " ", name, " flagged"}, pins);
     tline_sum    = 0.0;
@@ -232,7 +237,7 @@ module mekra_seq_tb #(
     for (int i = 2; i >= 0; i--) begin
       @(negedge tck);
       tsel = 1'b1;
-      tdi  = NEXT[i];
+      tdi  = code[i];
     end
     @(negedge tck);
     reading = 1'b0;
@@ -240,22 +245,24 @@ module mekra_seq_tb #(
     tdi     = 1'b0;
     @(negedge tck);
     if (read_samples == 0) fail({run, " ", name, ": no TLINE sample"});
-    else $display("reading %s %s = %.9e", run, name, tline_sum / read_samples);
+    else $display("reading %s %s %0d = %.9e", run, name, round, tline_sum / read_samples);
   endtask
 
   task automatic self_test(input string run, input real level);
     amplitude = level;
     repeat (2) @(negedge tck);
     command(START);
-    expect_pins({run, " warm-up"}, 4'b0100);
-    wait_flag({run, " warm-up"}, WARM_DWELL);
-    command(NEXT);
-    expect_pins({run, " baseline entered"}, 4'b0100);
-    read_step(run, "base", 4'b1100);
-    expect_pins({run, " input entered"}, 4'b0110);
-    read_step(run, "input", 4'b1110);
-    expect_pins({run, " output entered"}, 4'b0101);
-    read_step(run, "output", 4'b1101);
+    for (int round = 1; round <= PLAYED_SEQUENCES; round++) begin
+      expect_pins({run, " warm-up"}, 4'b0100);
+      wait_flag({run, " warm-up"}, WARM_DWELL);
+      command(NEXT);
+      expect_pins({run, " baseline entered"}, 4'b0100);
+      read_step(run, "base", round, 4'b1100, NEXT);
+      expect_pins({run, " input entered"}, 4'b0110);
+      read_step(run, "input", round, 4'b1110, NEXT);
+      expect_pins({run, " output entered"}, 4'b0101);
+      read_step(run, "output", round, 4'b1101, round < PLAYED_SEQUENCES ? START : NEXT);
+    end
     expect_pins({run, " back to idle"}, 4'b0000);
   endtask
 

@@ -1,7 +1,8 @@
 """Sequencer bench: the self-checking tester bench around the real-number model, and the reset test.
 
 Builds and runs both Icarus benches in $SIGNOFF_DIR (build/seqbench outside signoff), puts the
-three tester runs' readings through tester/procedure.py, and prints "name = value" lines. A build
+three tester runs' readings through tester/procedure.py, each run's two played sequences standing
+for the procedure's REPEATS, and prints "name = value" lines. A build
 or simulation that fails, a log that does not parse, or a tester answer outside its interface
 stops the bench with exit status 1 and no figure.
 """
@@ -14,6 +15,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tester"))
+import procedure  # noqa: E402
+
 SOURCES = ["rtl/mekra_seq.sv", "model/mekra_lna.sv", "tb/mekra_seq_tb.sv"]
 # The command part reads no analog output, so the model's noise is held 1 ns there (see the bench).
 COMMANDS_NOISE_STEP_NS = 1.0
@@ -22,7 +26,14 @@ PARAMETERS = "model/params_tt.txt"
 SEED = 1
 SECONDS = 120
 
-STEPS = ("base", "input", "output")
+STEPS = procedure.STATES
+# The bench plays two sequences of each tester run (mekra_seq_tb.sv) and hands the procedure its
+# REPEATS sequences as those two in turn: the model's TLINE has no read noise, so the sequences
+# agree within what the model's RF noise leaves in a 400 ns reading, 0.3 uV on the nominal input
+# step and 18 uV on the strong run's 305 mV one.
+PLAYED_SEQUENCES = 2
+SAME_READING_V = 2e-6
+SAME_READING_SHARE = 1e-3  # of the reading's step over the baseline
 # The supply the model's parameters were fitted at (the tt corner), read by the tester as its VDD
 MODEL_VDD_V = 1.2
 # Each tester run and the reason its readings must fail with, or None for a pass
@@ -32,7 +43,7 @@ ESTIMATE_ERROR_DB = 1.5
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"^(\w+) = ({NUMBER})$")
-READING = re.compile(rf"^reading (\w+) (\w+) = ({NUMBER})$")
+READING = re.compile(rf"^reading (\w+) (\w+) (\d+) = ({NUMBER})$")
 FINISH = re.compile(r"^\S+: \$finish called at \d+ \(\w+\)$")
 ESTIMATE = re.compile(rf"^estimate_db = ({NUMBER})$")
 
@@ -60,12 +71,13 @@ def parse_log(text, needed, where):
             continue
         match = READING.match(line)
         if match:
-            run, step, value = match.groups()
-            if run not in RUNS or step not in STEPS:
-                raise BenchError(f"{where}: reading of unknown run or step: {line}")
-            if step in readings.setdefault(run, {}):
-                raise BenchError(f"{where}: {run} {step} read twice")
-            readings[run][step] = number(value, where)
+            run, step, sequence, value = match.groups()
+            if run not in RUNS or step not in STEPS or not 1 <= int(sequence) <= PLAYED_SEQUENCES:
+                raise BenchError(f"{where}: reading of unknown run, step or sequence: {line}")
+            played = readings.setdefault(run, {}).setdefault(step, [None] * PLAYED_SEQUENCES)
+            if played[int(sequence) - 1] is not None:
+                raise BenchError(f"{where}: {run} {step} {sequence} read twice")
+            played[int(sequence) - 1] = number(value, where)
             continue
         match = VALUE.match(line)
         if match:
@@ -102,13 +114,25 @@ def parse_part(text, where, needed):
 
 
 def parse_tester(text):
-    """The tester part: the model's gains and every run's three readings."""
+    """The tester part: the model's gains and every run's readings, a list of the played sequences' for each step."""
     values, readings = parse_part(text, "tester part", ["model_gain_db", "model_tone_gain_db"])
     for run in RUNS:
         for step in STEPS:
-            if step not in readings.get(run, {}):
-                raise BenchError(f"tester part: no {run} {step} reading")
+            played = readings.get(run, {}).get(step, [None])
+            if None in played:
+                raise BenchError(f"tester part: no {run} {step} reading in every sequence")
     return values, readings
+
+
+def sequences_agree(readings):
+    """The played sequences read alike, as a model without read noise must: each step's readings
+    within SAME_READING_V, or SAME_READING_SHARE of their step over the baseline where that is more."""
+    for run, steps in readings.items():
+        for step, played in steps.items():
+            rise = max(abs(value - base) for value, base in zip(played, steps["base"]))
+            if max(played) - min(played) > max(SAME_READING_V, SAME_READING_SHARE * rise):
+                raise BenchError(f"tester part: {run} {step} reads {min(played):.9g} to {max(played):.9g} V "
+                                 "over the sequences")
 
 
 def parse_commands(text):
@@ -149,7 +173,11 @@ def model_match(text, where="parameter file"):
 
 
 def readings_text(steps):
-    return f"vdd = {MODEL_VDD_V}\n" + "".join(f"{step} = {steps[step]:.9e}\n" for step in STEPS)
+    """The procedure's readings file: VDD, then its REPEATS sequences, the played ones in turn."""
+    lines = [f"vdd = {MODEL_VDD_V}"]
+    for sequence in range(procedure.REPEATS):
+        lines += [f"{step} = {steps[step][sequence % len(steps[step])]:.9e}" for step in STEPS]
+    return "\n".join(lines) + "\n"
 
 
 def judge_outcome(run, status, output):
@@ -231,6 +259,7 @@ def bench(folder):
     model = [f"+mekra_params={PARAMETERS}", f"+mekra_seed={SEED}"]
     values, readings = parse_tester(simulate(folder, "tester", "mekra_seq_tb", SOURCES,
                                              model + ["+part=tester"], "tester part"))
+    sequences_agree(readings)
     commands = parse_commands(simulate(
         folder, "commands", "mekra_seq_tb", SOURCES, model + ["+part=commands"], "command part",
         [f"-Pmekra_seq_tb.NOISE_STEP_NS={COMMANDS_NOISE_STEP_NS}"]))
@@ -256,10 +285,10 @@ def bench(folder):
     if estimate is not None:
         figures["estimate_db"] = estimate
         figures["estimate_error_db"] = error
-    figures["base_mv"] = 1e3 * nominal["base"]
-    figures["input_step_mv"] = 1e3 * (nominal["input"] - nominal["base"])
-    figures["output_step_mv"] = 1e3 * (nominal["output"] - nominal["base"])
-    figures["strong_output_step_mv"] = 1e3 * (readings["strong"]["output"] - readings["strong"]["base"])
+    figures["base_mv"] = 1e3 * nominal["base"][0]
+    figures["input_step_mv"] = 1e3 * (nominal["input"][0] - nominal["base"][0])
+    figures["output_step_mv"] = 1e3 * (nominal["output"][0] - nominal["base"][0])
+    figures["strong_output_step_mv"] = 1e3 * (readings["strong"]["output"][0] - readings["strong"]["base"][0])
     figures["checks"] = int(values["checks"]) + int(commands["checks"]) + int(reset["reset_checks"])
     figures["failures"] = failures
     figures["unknown_outputs"] = int(reset["unknown_outputs"])

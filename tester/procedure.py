@@ -1,4 +1,4 @@
-"""The production tester's gain estimate from the three self-test readings on TLINE."""
+"""The production tester's gain estimate from the self-test readings on TLINE, averaged over sequences."""
 
 import math
 import re
@@ -30,10 +30,15 @@ VDD_RANGE_V = (1.08, 1.32)
 INPUT_CEILING_V = OUTPUT_CEILING_V / 10 ** 1.2
 
 # READING SCHEDULE
-# Each reading is TLINE's mean over the meter's aperture, taken once the step's command has been
-# taken and TLINE has settled. The readings of a state are averaged over the sequences.
-REPEATS = 1  # START to output sequences
-APERTURE_S = 1e-3  # meter's integration time of one reading
+# TLINE carries the flicker noise of the detector's bias, square-law and read devices, about
+# 0.3 mV/sqrt(Hz) at 1 Hz, which a longer aperture does not average away: two single readings
+# differ by about 0.45 mV rms whatever the meter's integration time, against input steps of 1.4
+# to 3.6 mV. The tester runs REPEATS sequences and averages each state's readings; the baseline
+# and input readings alternate, so their difference's flicker noise falls as the root of REPEATS,
+# as a chopper's does. Each reading is TLINE's mean over the meter's aperture, started once the
+# step's command has been taken and TLINE has settled.
+REPEATS = 64  # START to output sequences, averaged
+APERTURE_S = 100e-6  # meter's integration time of one reading
 SETTLE_S = 1e-6  # wait from a command's taking edge to the start of the reading
 TCK_S = 100e-9  # the tester's clock, 10 MHz
 FRAME_TCK = 4  # three bits and the edge that takes them
@@ -62,7 +67,7 @@ def read_schedule(repeats=REPEATS, aperture=APERTURE_S, settle=SETTLE_S, tck=TCK
 # meter's resolution and keeps a step of exactly 1 mV on the right side of its floor.
 ROUNDING_V = 1e-12
 
-READING_NAMES = ("vdd", "base", "input", "output")
+READING_NAMES = ("vdd",) + STATES
 
 
 class Verdict(NamedTuple):
@@ -80,7 +85,10 @@ def fail(reason):
 
 
 def judge(base_v, input_v, output_v, vdd_v=1.2):
-    """Gain estimate 20 log10 sqrt((output - base) / (input - base)), or a failure with its reason."""
+    """Gain estimate 20 log10 sqrt((output - base) / (input - base)), or a failure with its reason.
+
+    Each reading is the mean of its state's REPEATS readings (average_readings).
+    """
     readings = {"vdd": vdd_v, "base": base_v, "input": input_v, "output": output_v}
     for name, value in readings.items():
         if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
@@ -143,13 +151,16 @@ LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 def read_readings(path):
-    """The three readings of a file, or ReadingError for a missing, repeated or garbled one."""
+    """The readings of a file: VDD once, and each state's readings in the order taken.
+
+    A missing, repeated VDD, an unknown name or a garbled line raises ReadingError.
+    """
     try:
         with open(path) as handle:
             lines = handle.readlines()
     except OSError as error:
         raise ReadingError(f"{path}: cannot read: {error.strerror}")
-    readings = {}
+    readings = {name: [] for name in READING_NAMES}
     for number, line in enumerate(lines, start=1):
         text = line.split("#", 1)[0].strip()
         if not text:
@@ -160,31 +171,43 @@ def read_readings(path):
         name, field = match.groups()
         if name not in READING_NAMES:
             raise ReadingError(f"{path}:{number}: unknown reading {name}")
-        if name in readings:
-            raise ReadingError(f"{path}:{number}: {name} read twice")
+        if name == "vdd" and readings["vdd"]:
+            raise ReadingError(f"{path}:{number}: vdd read twice")
         try:
             value = float(field)
         except ValueError:
             raise ReadingError(f"{path}:{number}: {name} is not a number: {field}")
         if not math.isfinite(value):
             raise ReadingError(f"{path}:{number}: {name} is not a finite number: {field}")
-        readings[name] = value
-    missing = [name for name in READING_NAMES if name not in readings]
+        readings[name].append(value)
+    missing = [name for name in READING_NAMES if not readings[name]]
     if missing:
         raise ReadingError(f"{path}: no {' and no '.join(missing)} reading")
     return readings
 
 
+def average_readings(readings, repeats=REPEATS):
+    """VDD and the mean of each state's readings, which must number exactly repeats each."""
+    for state in STATES:
+        if len(readings[state]) != repeats:
+            raise ReadingError(f"{state} read {len(readings[state])} times; the procedure averages "
+                               f"{repeats} sequences")
+    means = {state: sum(readings[state]) / repeats for state in STATES}
+    means["vdd"] = readings["vdd"][0]
+    return means
+
+
 def main(argv):
     if len(argv) != 2:
-        print("error: usage: procedure.py READINGS (lines vdd = V, base = V, input = V, output = V)")
+        print(f"error: usage: procedure.py READINGS (vdd = V once, then base = V, input = V and output = V, "
+              f"{REPEATS} of each)")
         return 2
     try:
-        readings = read_readings(argv[1])
+        means = average_readings(read_readings(argv[1]))
     except ReadingError as error:
         print(f"error: {error}")
         return 2
-    verdict = judge(readings["base"], readings["input"], readings["output"], readings["vdd"])
+    verdict = judge(means["base"], means["input"], means["output"], means["vdd"])
     if not verdict.passed:
         print(f"fail: {verdict.reason}")
         return 1

@@ -22,8 +22,8 @@ def test_tester_log_known():
     values, readings = seqbench.parse_tester(log("tester_known.log"))
     assert values["model_gain_db"] == pytest.approx(16.51234)
     assert values["failures"] == 0
-    assert readings["nominal"] == {"base": 0.30, "input": 0.303, "output": 0.4005}
-    assert readings["strong"]["output"] == pytest.approx(0.87)
+    assert readings["nominal"] == {"base": [0.30, 0.30], "input": [0.303, 0.303], "output": [0.4005, 0.4005]}
+    assert readings["strong"]["output"] == pytest.approx([0.87, 0.87])
 
 
 def test_tester_log_with_failures():
@@ -33,10 +33,42 @@ def test_tester_log_with_failures():
 
 @pytest.mark.parametrize("name", ["tester_unfinished.log", "tester_no_reading.log", "tester_reading_twice.log",
                                   "tester_count_without_lines.log", "tester_lines_without_count.log",
-                                  "tester_nan.log", "tester_unparsed.log", "tester_unknown_run.log"])
+                                  "tester_nan.log", "tester_unparsed.log", "tester_unknown_run.log",
+                                  "tester_one_sequence.log"])
 def test_bad_tester_log_fails(name):
     with pytest.raises(seqbench.BenchError):
         seqbench.parse_tester(log(name))
+
+
+def test_sequences_agree():
+    _, readings = seqbench.parse_tester(log("tester_known.log"))
+    seqbench.sequences_agree(readings)
+
+
+def test_sequences_that_differ_fail():
+    # the nominal input reads 1 mV higher in the second sequence
+    _, readings = seqbench.parse_tester(log("tester_sequences_differ.log"))
+    with pytest.raises(seqbench.BenchError):
+        seqbench.sequences_agree(readings)
+
+
+def test_sequence_tolerance_follows_the_step():
+    # 18 uV apart on a 305 mV step passes, 18 uV on a 3 mV step fails, either sequence first
+    for first, second in ((0.589727, 0.589745), (0.589745, 0.589727)):
+        seqbench.sequences_agree({"strong": {"base": [0.2844, 0.2844], "input": [first, second]}})
+    for first, second in ((0.287553, 0.287571), (0.287571, 0.287553)):
+        with pytest.raises(seqbench.BenchError):
+            seqbench.sequences_agree({"nominal": {"base": [0.2844, 0.2844], "input": [first, second]}})
+
+
+def test_readings_file_holds_the_stated_sequences(tmp_path):
+    steps = {"base": [0.300, 0.301], "input": [0.303, 0.304], "output": [0.4005, 0.4006]}
+    text = seqbench.readings_text(steps)
+    lines = text.splitlines()
+    assert lines[0] == "vdd = 1.2"
+    assert len(lines) == 1 + 3 * seqbench.procedure.REPEATS
+    assert lines[1:7] == ["base = 3.000000000e-01", "input = 3.030000000e-01", "output = 4.005000000e-01",
+                          "base = 3.010000000e-01", "input = 3.040000000e-01", "output = 4.006000000e-01"]
 
 
 def test_command_log():

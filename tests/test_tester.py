@@ -13,10 +13,28 @@ CASES = os.path.join(ROOT, "tests", "cases", "tester")
 SCRIPT = os.path.join(ROOT, "tester", "procedure.py")
 
 
-def run(name):
-    result = subprocess.run([sys.executable, SCRIPT, os.path.join(CASES, name)],
-                            capture_output=True, text=True, timeout=30)
+def call(path):
+    result = subprocess.run([sys.executable, SCRIPT, str(path)], capture_output=True, text=True, timeout=30)
     return result.returncode, result.stdout.strip()
+
+
+def run(name, folder, repeats=procedure.REPEATS):
+    """The procedure on a case file that holds one sequence's readings, written as repeats sequences.
+
+    Lines other than base, input and output (vdd, comments, garbled lines) are written once, ahead
+    of the sequences; a case file that does not exist is passed on as it is.
+    """
+    source = os.path.join(CASES, name)
+    if not os.path.isfile(source):
+        return call(source)
+    head, sequence = [], []
+    with open(source) as handle:
+        for line in handle:
+            name_part = line.split("=", 1)[0].strip()
+            (sequence if name_part in procedure.STATES else head).append(line.rstrip("\n"))
+    path = folder / name
+    path.write_text("\n".join(head + sequence * repeats) + "\n")
+    return call(path)
 
 
 # KNOWN ANSWER
@@ -27,8 +45,8 @@ def test_known_answer():
     assert verdict.estimate_db == pytest.approx(10 * math.log10(100.5 / 3.0), abs=1e-9)
 
 
-def test_known_answer_from_file():
-    code, out = run("known.txt")
+def test_known_answer_from_file(tmp_path):
+    code, out = run("known.txt", tmp_path)
     assert code == 0
     name, value = out.split(" = ")
     assert name == "estimate_db"
@@ -79,8 +97,8 @@ def test_failing_readings_give_no_gain(readings, words):
     ("no_read_current.txt", "no read current"),
     ("vdd_out_of_range.txt", "outside the supply range"),
 ])
-def test_failing_files_exit_one(name, words):
-    code, out = run(name)
+def test_failing_files_exit_one(name, words, tmp_path):
+    code, out = run(name, tmp_path)
     assert code == 1
     assert out.startswith("fail: ")
     assert words in out
@@ -91,7 +109,7 @@ def test_failing_files_exit_one(name, words):
 
 @pytest.mark.parametrize("name, words", [
     ("missing_input.txt", "no input reading"),
-    ("repeated_input.txt", "input read twice"),
+    ("repeated_input.txt", f"input read {2 * procedure.REPEATS} times"),
     ("garbled_unit.txt", "not a `name = V` line"),
     ("garbled_comma.txt", "not a number"),
     ("garbled_nan.txt", "not a finite number"),
@@ -100,8 +118,8 @@ def test_failing_files_exit_one(name, words):
     ("missing_vdd.txt", "no vdd reading"),
     ("no_such_file.txt", "cannot read"),
 ])
-def test_bad_readings_exit_two(name, words):
-    code, out = run(name)
+def test_bad_readings_exit_two(name, words, tmp_path):
+    code, out = run(name, tmp_path)
     assert code == 2
     assert out.startswith("error: ")
     assert words in out
@@ -119,10 +137,10 @@ def test_headroom_edge_by_vdd():
         assert "no read headroom" in verdict.reason
 
 
-def test_headroom_follows_vdd_both_ways():
+def test_headroom_follows_vdd_both_ways(tmp_path):
     # the same readings pass at 1.32 V and fail at 1.08 V
-    assert run("headroom_high_vdd.txt")[0] == 0
-    code, out = run("no_headroom_low_vdd.txt")
+    assert run("headroom_high_vdd.txt", tmp_path)[0] == 0
+    code, out = run("no_headroom_low_vdd.txt", tmp_path)
     assert code == 1 and "no read headroom" in out and "estimate_db" not in out
 
 
@@ -156,3 +174,44 @@ def test_baseline_floor_before_steps():
     verdict = procedure.judge(0.002, 0.0025, 0.3)
     assert not verdict.passed and verdict.estimate_db is None
     assert "no read current" in verdict.reason
+
+
+# AVERAGED SEQUENCES
+
+def test_readings_averaged_over_sequences(tmp_path):
+    # base alternates 299 and 301 mV, input 301 and 305 mV: the means 300 and 303 mV give the
+    # known answer, where the first sequence alone would give 10 log10(100.5 / 2)
+    lines = ["vdd = 1.2"]
+    for k in range(procedure.REPEATS):
+        lines += [f"base = {0.299 if k % 2 == 0 else 0.301}", f"input = {0.301 if k % 2 == 0 else 0.305}",
+                  "output = 0.4005"]
+    path = tmp_path / "noisy.txt"
+    path.write_text("\n".join(lines) + "\n")
+    code, out = call(path)
+    assert code == 0
+    assert float(out.split(" = ")[1]) == pytest.approx(10 * math.log10(100.5 / 3.0), abs=1e-6)
+
+
+@pytest.mark.parametrize("counts, words", [
+    ({"base": -1, "input": 0, "output": 0}, f"base read {procedure.REPEATS - 1} times"),
+    ({"base": 0, "input": 1, "output": 0}, f"input read {procedure.REPEATS + 1} times"),
+    ({"base": 0, "input": 0, "output": -procedure.REPEATS + 1}, "output read 1 times"),
+])
+def test_sequence_count_other_than_stated_exits_two(tmp_path, counts, words):
+    lines = ["vdd = 1.2"]
+    for state, value in (("base", 0.300), ("input", 0.303), ("output", 0.4005)):
+        lines += [f"{state} = {value}"] * (procedure.REPEATS + counts[state])
+    path = tmp_path / "count.txt"
+    path.write_text("\n".join(lines) + "\n")
+    code, out = call(path)
+    assert code == 2
+    assert out.startswith("error: ") and words in out
+
+
+def test_vdd_read_twice_exits_two(tmp_path):
+    code, out = run("known.txt", tmp_path)
+    assert code == 0
+    text = (tmp_path / "known.txt").read_text()
+    (tmp_path / "known.txt").write_text("vdd = 1.2\n" + text)
+    code, out = call(tmp_path / "known.txt")
+    assert code == 2 and "vdd read twice" in out
