@@ -598,9 +598,13 @@ def main(argv):
     except (FigureError, KeyError, IndexError, ValueError, ZeroDivisionError) as error:
         print(f"figures.py {argv[1]}: {error}", file=sys.stderr)
         return 1
+    report(figures)
+    return 0
+
+
+def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return 0
 
 
 if __name__ == "__main__":

@@ -25,6 +25,19 @@ def substitute(line, substitutions):
     return line
 
 
+def expand(lines, directory, provided, seen, substitutions):
+    """lines with each .include, relative to directory, replaced by the file it names."""
+    out = []
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            target = os.path.join(directory, words[1].strip("'\""))
+            out.extend(inline(target, provided, seen, substitutions))
+        else:
+            out.append(substitute(line, substitutions))
+    return out
+
+
 def inline(path, provided, seen, substitutions=None):
     """A project SPICE file with its includes resolved; a file whose every subcircuit the
     configured netlist already holds (lna_rf.sp over the extracted lna_rf) is left out."""
@@ -37,16 +50,9 @@ def inline(path, provided, seen, substitutions=None):
     names = subckt_names(path)
     if names and names <= provided:
         return [f"* {os.path.basename(path)}: taken from the configured netlist"]
-    lines = []
     with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if words and words[0].lower() == ".include":
-                target = os.path.join(os.path.dirname(path), words[1].strip("'\""))
-                lines.extend(inline(target, provided, seen, substitutions))
-            else:
-                lines.append(substitute(line.rstrip("\n"), substitutions or {}))
-    return lines
+        lines = handle.read().splitlines()
+    return expand(lines, os.path.dirname(path), provided, seen, substitutions or {})
 
 
 def compose(deck, header, netlist, provided, substitutions=None):
@@ -61,14 +67,7 @@ def compose(deck, header, netlist, provided, substitutions=None):
         title = handle.readline().rstrip("\n")
         body = handle.read().splitlines()
     lines = [title, f".include {header}", f".include {netlist}"]
-    seen = set()
-    for line in body:
-        words = line.split()
-        if words and words[0].lower() == ".include":
-            target = os.path.join(os.path.dirname(deck), words[1].strip("'\""))
-            lines.extend(inline(target, provided, seen, substitutions))
-        else:
-            lines.append(substitute(line, substitutions or {}))
+    lines += expand(body, os.path.dirname(deck), provided, set(), substitutions or {})
     return "\n".join(lines) + "\n"
 
 

@@ -63,8 +63,7 @@ def main():
     except (spicedeck.DeckError, figures.FigureError, KeyError, IndexError, ValueError, ZeroDivisionError) as error:
         print(f"system.py: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    figures.report(values)
     return 0
 
 

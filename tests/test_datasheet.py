@@ -136,3 +136,22 @@ def test_step_edges_fail_without_the_output_step():
     sel_in = [1.2 if 50 <= i else 0 for i in range(100)]
     with pytest.raises(datasheet.DatasheetError, match="never reached"):
         datasheet.step_edges(time, det_en, tdo, sel_in, [0] * 100, 0.6)
+
+
+# ROWS FROM SEVERAL FILES
+
+def test_rows_of_the_project_follow_the_specification():
+    rows = datasheet.read_rows([LIMITS, case("project.toml"), case("project_no_rows.toml")])
+    names = [row["name"] for row in rows]
+    assert names[:len(datasheet.read_limits(LIMITS))] == [row["name"] for row in datasheet.read_limits(LIMITS)]
+    assert names[-1] == "gain_margin"
+
+
+def test_row_given_twice_fails():
+    with pytest.raises(datasheet.DatasheetError, match="given twice"):
+        datasheet.read_rows([LIMITS, LIMITS])
+
+
+def test_no_rows_anywhere_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no"):
+        datasheet.read_rows([case("project_no_rows.toml")])

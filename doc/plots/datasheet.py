@@ -86,6 +86,26 @@ def read_limits(path):
     return rows
 
 
+def read_rows(paths):
+    """The rows of several files in order; a name given twice stops the run. A file may hold no row."""
+    rows, names = [], set()
+    for path in paths:
+        try:
+            found = read_limits(path)
+        except DatasheetError as error:
+            if not str(error).endswith("no [[spec]] rows"):
+                raise
+            found = []
+        for row in found:
+            if row["name"] in names:
+                raise DatasheetError(f"{path}: row {row['name']} given twice")
+            names.add(row["name"])
+        rows.extend(found)
+    if not rows:
+        raise DatasheetError(f"{', '.join(paths)}: no [[spec]] rows")
+    return rows
+
+
 # TABLE
 
 LABELS = {
@@ -97,6 +117,7 @@ LABELS = {
     "startup": "Core current within 2% after EN",
     "power": "Mission-mode power",
     "selftest": "Self-test error against the AC gain RFIN to RFOUT",
+    "selftest_noise": "Self-test error plus three sigma of its read noise (the project's row)",
     "function_typical": "Whole-circuit transient gain at -30 dBm",
     "bias_loop": "Bias loop phase margin",
     "model_gain": "Model gain against the transistors",
@@ -435,7 +456,9 @@ def main(argv):
     parser.add_argument("--run-name", required=True, help="the run as the datasheet names it")
     parser.add_argument("--curves", help="run folder with the benches' curve files (default: --run)")
     parser.add_argument("--curves-name", help="that run as the plots name it (default: --run-name)")
-    parser.add_argument("--limits", default=os.path.join(ROOT, "signoff", "mekra.limits.toml"))
+    parser.add_argument("--limits", action="append",
+                        help="a file of [[spec]] rows, repeatable (default: the specification's locked "
+                             "rows, then the project's own in signoff/mekra.toml)")
     parser.add_argument("--datasheet", default=os.path.join(ROOT, "doc", "datasheet.md"))
     parser.add_argument("--plots", default=os.path.join(ROOT, "doc", "plots"))
     parser.add_argument("--table-only", action="store_true", help="rewrite the table, draw no plot")
@@ -443,8 +466,11 @@ def main(argv):
     curves = options.curves or options.run
     curves_name = options.curves_name or options.run_name
 
+    paths = options.limits or [os.path.join(ROOT, "signoff", "mekra.limits.toml"),
+                               os.path.join(ROOT, "signoff", "mekra.toml")]
+
     try:
-        limits = read_limits(options.limits)
+        limits = read_rows(paths)
         values = read_values(os.path.join(options.run, "spec", "values.csv"))
         benches = sorted({row["figure"].split(".")[0] for row in limits})
         sources = bench_sources(os.path.join(options.run, "spec"), benches)

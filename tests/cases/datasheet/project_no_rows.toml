@@ -1,0 +1,2 @@
+# A project configuration with no row of its own.
+include = "limits.toml"

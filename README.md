@@ -8,8 +8,9 @@ self-test mode lets a production tester check the gain from DC readings alone: a
 the RF pin and the RF output in turn through two T switches, and the gain estimate is the square root of
 the ratio of the two baseline-subtracted readings. A cancel copied from the detector's own bias current
 takes seven eighths of its DC current, so the read mirror (gain 100, both sides cascoded) sees an eighth
-and the smallest input step stays above 1 mV; nothing is sampled or held, so the readings hold for as long
-as the tester's meter integrates. The core and its follower (lna_rf) are drawn by a Magic script and simulated from their extraction.
+and the smallest input step stays above 1 mV; nothing is sampled or held, so no reading drifts. The
+tester averages 64 sequences of readings, because the detector's flicker noise does not average away
+within one reading. The core and its follower (lna_rf) are drawn by a Magic script and simulated from their extraction.
 
 ## Block diagram
 
@@ -53,6 +54,7 @@ fixed-seed mismatch samples at tt where the row has samples.
 | mission-mode power (startup.power_mw) | 1.82 mW | | at most 2.6 mW at tt | extracted | met |
 | self-test error (system.selftest_error_db) | 0.41 dB | 0.44 dB (ss_cold) | at most 1.5 dB | extracted | met |
 | self-test error, mismatch (system.selftest_error_db) | | 0.44 dB (sample 2) | at most 1.5 dB | extracted | met |
+| self-test error plus three sigma of its read noise, the project's row (system.selftest_noise_error_db) | 0.68 dB | 0.86 dB (ff_hot_low); 0.73 dB (sample 2) | at most 1.5 dB | extracted | met (`signoff sim` of commit fcf1d7c) |
 | whole-circuit transient gain at -30 dBm (system.gain_db) | 17.08 dB | 16.20 dB (ff_hot_low) | at least 12 dB | extracted | met (function_typical, function_corners) |
 | bias loop phase margin (biasloop.pm_deg) | 83.7 deg | 68.5 deg (ff_cold) | at least 45 deg | extracted | met |
 | lna_rf gain, lna_rf alone with its inductors and the schematic bias (rf.gain_db) | 17.04 dB | 16.31 dB (ss_hot) | at least 12 dB | extracted | met (DRC 0, LVS match) |
@@ -122,20 +124,27 @@ two TCK edges after EN rises release the reset, so the first bit counts on the f
 
 TDO rises once a step has dwelt its count (8 TCK for the warm-up, 6 TCK for each read). At 14 MHz the
 6 TCK are 430 ns; in the CI run no reading moved by more than 7 uV over the last 60 ns of its step
-(the output reading at ss_cold). Each step is then held until the next command, so the
-tester's DC meter can integrate for as long as it needs. The gain estimate is
-20 log10 sqrt((Vout - Vbase) / (Vin - Vbase)), with no constant. tester/procedure.py computes it and
-fails, with its reason and no gain number, a run whose VDD reading lies outside 1.08 to 1.32 V,
+(the output reading at ss_cold). Each step is then held until the next command. The tester waits
+1 us after each command is taken, reads TLINE as its mean over 100 us, and after the output reading
+shifts START for the next sequence; it reads 64 sequences, about 20 ms at a 10 MHz TCK. TLINE carries
+about 0.3 mV/sqrt(Hz) of flicker noise at 1 Hz from the detector, which a longer reading does not
+average away; over the 64 sequences the self-test error plus three sigma of its read noise is 0.63
+to 0.86 dB at the five corners and 0.62 to 0.73 dB over the ten samples, an estimate from .noise
+of TLINE in the read states (system bench, `signoff sim` of commit fcf1d7c; doc/tester.md, Read
+noise). The gain estimate is 20 log10 sqrt((Vout - Vbase) / (Vin - Vbase)) from the means of each
+step's readings, with no constant. tester/procedure.py computes it and fails, with its reason and
+no gain number, a run whose VDD reading lies outside 1.08 to 1.32 V,
 whose baseline is under 50 mV (no read current), whose input step is under 1 mV (tone missing),
 whose output step is over 0.5 V or input step over 31.5 mV (tone too strong), whose readings fall
 below the baseline or give under 0 dB, or whose output reading lies over VDD - 0.6 V, where the read
-chain may compress (no read headroom); doc/tester.md gives the whole procedure.
+chain may compress (no read headroom). A readings file without 64 readings of each step is an
+error. doc/tester.md gives the whole procedure.
 
 ## Tools
 
 The project needs ngspice (45), xschem, Magic, Icarus Verilog, OpenROAD-flow-scripts (in FLOW_HOME,
 with OpenROAD, OpenSTA and Yosys) and KLayout for the sequencer's flow and DRC, Python 3 with pytest,
-matplotlib and KLayout's Python module (klayout), GNU make, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command
+NumPy, matplotlib and KLayout's Python module (klayout), GNU make, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command
 installed on the machine. `signoff run` judges every locked row of the specification at every corner;
 its last line is the verdict, and only SIGNOFF PASS is signed off. Rows not yet met, and parts not yet
 built, are listed in signoff/pending.
@@ -143,7 +152,8 @@ built, are listed in signoff/pending.
 ## Commands
 
 The main job, the whole-circuit system bench at typical (enable, self-test sequence, tone gain and the
-self-test estimate against the AC gain), printing its figures:
+self-test estimate against the AC gain, then .noise of TLINE in the read states and the estimate's
+read noise on the tester's schedule), printing its figures:
 
     make system
 

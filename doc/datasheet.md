@@ -4,7 +4,7 @@ Mekra is a 2.45 GHz low-noise amplifier hard macro on IHP SG13G2 for the body-ar
 of a wearable sensor chip. A current-reused CMOS inverter (a stacked sg13_lv NMOS and PMOS on one
 0.85 mA bias current) gives 17.0 dB of gain into the mixer input and a 2.9 dB noise figure at tt,
 and a source follower drives the mixer. A self-test mode lets a production tester check the gain
-from three DC readings on one test line. The macro draws 1.82 mW at 1.2 V and 27 C.
+from DC readings of three steps on one test line, averaged over 64 sequences. The macro draws 1.82 mW at 1.2 V and 27 C.
 
 The figures in this datasheet come from the CI run of 2026-12-25 at commit 212900e (`signoff run
 signoff/mekra.toml` on a clean clone, five corners and ten mismatch samples at tt): the results table
@@ -139,11 +139,20 @@ which is later work, and stays open in signoff/pending.
 ## Self-test
 
 The tester applies -30 dBm at 2.45 GHz, shifts START and then NEXT through the baseline, input and
-output steps, and reads TLINE at the end of each. The estimate is
-20 log10 sqrt((Vout - Vbase) / (Vin - Vbase)), with no constant. tester/procedure.py computes it and
-fails a part whose input step is under 1 mV (tone missing), whose output step is over 0.5 V or input
-step over 31.5 mV (tone too strong), or whose readings fall below the baseline or give under 0 dB.
-doc/tester.md gives the full procedure and its timing.
+output steps, and reads TLINE in each as its mean over 100 us, 1 us after the step's command. It
+repeats the sequence 64 times, each new START shifted after the output reading, and averages each
+step's readings: TLINE carries the detector's flicker noise, about 0.3 mV/sqrt(Hz) at 1 Hz, which a
+longer reading does not average away. The estimate is 20 log10 sqrt((Vout - Vbase) / (Vin - Vbase))
+from the means, with no constant. tester/procedure.py computes it and fails a part whose input step
+is under 1 mV (tone missing), whose output step is over 0.5 V or input step over 31.5 mV (tone too
+strong), or whose readings fall below the baseline or give under 0 dB. doc/tester.md gives the full
+procedure and its timing.
+
+The project's row selftest_noise adds three sigma of the estimate's read noise to the self-test
+error: 0.68 dB at tt, 0.63 to 0.86 dB (ff_hot_low) over the corners and 0.62 to 0.73 dB over the ten
+samples, against 1.5 dB (system bench, `signoff sim signoff/mekra.toml system --samples 10` on commit
+fcf1d7c). The noise is an estimate from .noise of TLINE in the read states, read on the tester's
+schedule; one sequence alone gave 2.16 to 4.23 dB.
 
 At tt the readings are 284.4 mV, 287.2 mV and 418.3 mV, and the estimate is 16.80 dB against 17.22 dB
 of AC gain from RFIN to RFOUT. The error is 0.40 to 0.44 dB over the corners and 0.35 to 0.44 dB

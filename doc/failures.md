@@ -159,6 +159,22 @@ runs at tt unless said otherwise.
 - **The supply split read a current that was not kept.** The operating point after the start-up
   transient holds only the `.save` list, so Lsp's branch current did not exist. The core current
   comes from the saved Lsn branch.
+- **One reading of each state left the estimate at the mercy of TLINE's flicker noise.** The
+  procedure read each state once and let the meter integrate as long as it liked. .noise of TLINE
+  in the read states (benches/readnoise.sp, system bench at the five corners, commit 54ea9f2) gives
+  262 to 295 uV/sqrt(Hz) at 1 Hz, from the detector's M6 and M7 (a third each), M8 (a fifth), M5
+  and M10, falling as 1/f to about 0.9 uV/sqrt(Hz) near 1 MHz. The difference of two readings then
+  carries 0.44 to 0.49 mV rms whatever the aperture, against input steps of 1.46 to 3.64 mV, so the
+  estimate's noise sigma was 0.58 dB (ss_cold) to 1.28 dB (ff_hot_low), and the error plus three
+  sigma 2.16 to 4.23 dB against 1.5 dB. The transient is noiseless, so the self-test rows never
+  showed it. The circuit is near its own optimum here: a larger M7 cuts its noise as the root of
+  its area but loads x and its own gate, and the step falls faster (hand estimate from x's 0.31
+  division and Cdet's 0.92). Fix: the tester runs 64 START to output sequences, each reading a
+  100 us mean started 1 us after its command, and averages each state; the baseline and input
+  readings alternate, so their flicker noise falls as a chopper's. The figure is 0.63 dB (ff_cold)
+  to 0.86 dB (ff_hot_low) on the same densities; 16 and 32 sequences gave 1.32 and 1.05 dB at
+  ff_hot_low, and a 10 us aperture 0.94 dB, where white noise starts to count (scratch evaluation
+  of benches/readnoise.py on that run's densities).
 
 ## Sequencer, its bench and flow
 

@@ -205,9 +205,10 @@ Mf 6% and Ms 3%.
 The detector is a square-law NMOS (M7, 28/0.35 um, weak inversion at about 10 uA) behind Cdet,
 biased by its copy M6 from the idet mirror and cascoded by M11/M12. The read chain is static: the
 cancel M10 takes 7/8 of M7's current from the same idet mirror, the read diode M8 supplies the
-rest, and M9 mirrors it 100:1 into R2. No node is held, so every reading holds for as long as the
-tester's meter integrates (the sampled cancel drooped within 100 us at ff, 1.32 V, 85 C;
-doc/failures.md, Detector read chain: static).
+rest, and M9 mirrors it 100:1 into R2. No node is held, so no reading drifts with the tester's
+integration time (the sampled cancel drooped within 100 us at ff, 1.32 V, 85 C; doc/failures.md,
+Detector read chain: static). The chain's flicker noise does not average away within a reading,
+so the tester averages 64 sequences (doc/tester.md, Read noise).
 
 ### Read chain
 

@@ -1,20 +1,18 @@
 # Production self-test
 
-The production tester checks Mekra's gain from three DC readings of TLINE. The sequencer mekra_seq
+The production tester checks Mekra's gain from DC readings of TLINE. The sequencer mekra_seq
 connects the detector in turn to nothing (baseline), to RFIN (input) and to RFOUT (output) while a
--30 dBm tone drives RFIN. The gain estimate is
+-30 dBm tone drives RFIN. The tester runs this sequence 64 times and averages the readings of each
+step. The gain estimate is
 
     estimate_db = 20 log10 sqrt((output - base) / (input - base))
 
-with no constant and no trim. tester/procedure.py computes it from the readings and rejects a set of
-readings that cannot give a gain.
+from those means, with no constant and no trim. tester/procedure.py computes it from the readings and
+rejects a set of readings that cannot give a gain.
 
-Figures below come from two runs, both with lna_rf extracted and the bias, detector and taps schematic:
-- the CI run of 2026-12-24 at commit 7778733 (`signoff run signoff/mekra.toml` on a clean clone, five
-  corners and ten mismatch samples), called the CI run;
-- the curve run of 2026-12-24 at commit a57eb91 (`signoff sim signoff/mekra.toml ac noise sparam
-  startup system --corner tt,ss_hot,ff_cold --samples 0`), whose system bench writes TLINE every 2 ns.
-  Its printed figures at tt are the CI run's, digit for digit.
+Figures come from the system run unless a section names another: `signoff sim signoff/mekra.toml
+system --samples 10 -j 8` on commit fcf1d7c, 2026-12-25, at the five corners and ten mismatch samples
+at tt, with lna_rf extracted and the bias, detector and taps schematic.
 
 ## Set-up
 
@@ -40,11 +38,16 @@ Figures below come from two runs, both with lna_rf extracted and the bias, detec
    peak into a matched RFIN). It must be on at least 0.5 us before the baseline is read. The tone
    moves TLINE by about 5 uV through the bias lines, which settle in about 450 ns at tt (the system
    bench's notes).
-4. Shift START, wait for TDO, then shift NEXT for each step and read TLINE once TDO is high and TLINE
-   has settled (table below).
-5. After the output reading, shift NEXT (to idle) or STOP. det_en falls, both taps open, and the part
-   is back in mission mode. Turn off the tone.
-6. Write VDD and the three readings to a file and run `python3 tester/procedure.py READINGS`.
+4. Shift START, wait for TDO, then shift NEXT into the baseline step. In the baseline, input and
+   output steps, wait 1 us after the command that begins the step is taken, then read TLINE as its
+   mean over 100 us, and shift NEXT into the next step.
+5. After the output reading, shift START instead of NEXT: the warm-up begins again with det_en
+   still high. Repeat steps 4 and 5 until 64 sequences have been read.
+6. After the 64th output reading, shift NEXT (to idle) or STOP. det_en falls, both taps open, and
+   the part is back in mission mode. Turn off the tone.
+7. Write VDD and the 192 readings to a file and run `python3 tester/procedure.py READINGS`.
+
+At a 10 MHz TCK the 64 sequences take about 20 ms.
 
 Commands are three bits, shifted MSB first on TDI. TDI is sampled on TCK rising edges while TSEL is
 high. A command is taken on the first TCK rising edge with TSEL low after three bits. A shorter frame
@@ -58,8 +61,8 @@ commit 48b8be8), so the tester must send exactly three. It changes TSEL and TDI 
 | STOP | 011 | to idle from any step |
 
 TDO goes low when a step begins and high once the step has dwelt its count: 8 TCK for the warm-up
-and 6 TCK for each reading step. A step is held until the next command is taken, so the meter may
-integrate for as long as it needs.
+and 6 TCK for each reading step. A step is held until the next command is taken, so a reading of
+100 us, or of any length, sees a settled TLINE.
 
 ## Timing of the readings
 
@@ -77,24 +80,60 @@ command is taken.
 The last column comes from the TLINE record of the CI run of 2026-12-24 at commit e1bde6e (2 ns
 steps), against the bench's reading of
 the same step; it is measured from the command that begins the step. The baseline settles during
-the warm-up, so the warm-up is held until TLINE is within 10 uV of it.
+the warm-up, so the warm-up is held until TLINE is within 10 uV of it. From the output step, START
+takes TLINE back to the baseline within the warm-up in the same way.
 
 Over the five corners of the CI run of 2026-12-24 at commit e1bde6e, no reading moved by more than
 37.9 uV inside its 60 ns window (input reading at ss_cold, 1.2% of its 3.11 mV step); the bench drops
 the estimate when a reading drifts by more than 2% of the input step. The model bench fits TLINE's
 time constant at 44 ns at ss_cold in the same run. We set the tester's wait at 1 us after each
-command is taken, more than 20 of those time constants, and let the meter integrate after it.
+command is taken, more than 20 of those time constants, before the 100 us reading.
+
+## Read noise
+
+TLINE carries the flicker noise of the detector: its bias diode M6 and square-law device M7 give a
+third each at 1 Hz, the read diode M8 a fifth, and the idet mirror M5 and the cancel M10 most of the
+rest. A longer reading does not average flicker noise away. Two single readings differ by about
+0.45 mV rms whatever the meter's aperture, against input steps of 1.5 to 3.6 mV, so one sequence
+gave an estimate with 0.58 to 1.28 dB of noise sigma over the five corners (doc/failures.md). Over
+64 sequences the baseline and input readings alternate, and the flicker noise of their averaged
+difference falls as the square root of the count, as a chopper's does.
+
+The system bench runs .noise of v(tline) from 10 mHz to 1 GHz in each read state (detector on, the
+taps as in the step, no tone) on the transient's netlist and mismatch draw, and integrates the
+largest density of the three states against the readout of this procedure: 64 sequences at a 10 MHz
+TCK, each reading a 100 us mean started 1 us after its command. ngspice has no periodic noise
+analysis and its devices are silent in transient, so this is an estimate from .noise. The tester's
+meter adds its own noise, which is not included. Its row, selftest_noise, holds the self-test error
+plus three noise sigmas within 1.5 dB at every corner and sample.
+
+The system run gives:
+
+| run | baseline mV | input step mV | output step mV | TLINE at 1 Hz uV/sqrt(Hz) | averaged input step noise uV rms | signed error dB | noise sigma dB | error plus three sigma dB |
+|---|---|---|---|---|---|---|---|---|
+| tt | 284.4 | 2.79 | 133.8 | 295 | 58.8 | -0.41 | 0.090 | 0.68 |
+| ss_hot | 272.0 | 1.76 | 79.0 | 299 | 59.5 | -0.40 | 0.145 | 0.83 |
+| ss_cold | 199.0 | 3.64 | 184.7 | 294 | 58.8 | -0.44 | 0.069 | 0.65 |
+| ff_cold | 293.5 | 3.52 | 168.9 | 286 | 56.8 | -0.43 | 0.069 | 0.63 |
+| ff_hot_low | 302.7 | 1.46 | 54.8 | 262 | 51.9 | -0.40 | 0.153 | 0.86 |
+| ten samples at tt | 180.0 to 369.4 | 2.64 to 2.88 | 124.9 to 138.5 | 257 to 319 | 51.3 to 63.3 | -0.44 to -0.35 | 0.084 to 0.096 | 0.62 to 0.73 |
+
+A slower tester spreads the readings further apart, which lets a little more flicker noise in: at
+a 1 MHz TCK with 20 us waits the figure is 0.90 dB at ff_hot_low, against 0.86 dB. Sixteen and 32
+sequences give 1.32 and 1.05 dB there, and a 10 us aperture 0.94 dB, where TLINE's white noise
+(about 0.9 uV/sqrt(Hz)) starts to count (benches/readnoise.py on the densities of the run of commit
+54ea9f2, whose circuit is the same).
 
 ## Estimate and checks
 
-tester/procedure.py reads a file of four lines (`vdd = V`, the supply that the tester applies, and
-`base = V`, `input = V`, `output = V`, the TLINE readings, in volts) and exits 0 with
-`estimate_db = X`, 1 with `fail: REASON`, or 2 with `error: REASON`. A failed part gets no gain
-number.
+tester/procedure.py reads a file of `name = V` lines: `vdd`, the supply that the tester applies,
+once, and `base`, `input` and `output`, the TLINE readings in volts, 64 of each. It judges the mean
+of each step's readings and exits 0 with `estimate_db = X`, 1 with `fail: REASON`, or 2 with
+`error: REASON`. A failed part gets no gain number.
 
 | check | fails when | exit |
 |---|---|---|
-| reading file | a reading is missing, repeated, unknown or not a number | 2 |
+| reading file | a reading is missing, unknown or not a number, VDD is given twice, or a step is read other than 64 times | 2 |
 | TLINE range | a reading lies outside 0 to 1.32 V (meter or contact fault) | 1 |
 | input step sign | input below the baseline (detector, input tap or meter fault) | 1 |
 | output step sign | output below the baseline (detector, output tap or meter fault) | 1 |
@@ -118,31 +157,32 @@ low, so it is refused with the levels in its reason and no gain. The system benc
 readchain_top_mv, taken from the pins by a sweep of IREF, reads lower, because IREF also moves the
 cancel against M7 (doc/failures.md, Detector read chain: static).
 
-The detector's cancel is static: no node is held, so the baseline, input and output readings agree
-whatever the meter's integration time; the system bench holds the input and output reads 9 TCK.
+The detector's cancel is static: no node is held, so a reading does not drift with the meter's
+integration time; the system bench holds the input and output reads 9 TCK.
 
 The checks run in the order of the table. TLINE cannot rise above VDD, so a part whose baseline sits
-within 0.5 V of VDD (883 mV at 1.2 V in the CI run's sample 3) can never show an output step over
+within 0.5 V of VDD can never show an output step over
 0.5 V. The input step's ceiling catches a strong tone there: with 12 dB or more, an input step over
 31.5 mV means an output step over 0.5 V.
 
-The floor and the ceilings hold a margin over what a good part reads at -30 dBm. In the CI run the
-input step is 1.17 mV at least (ff_hot_low) and 2.13 mV at least across the samples, and the output
-step 146 mV at most (ff_cold). At the crossings where the detector reads least and most, the steps
-are 1.08 mV, and 5.46 mV and 251 mV (doc/crossings.md).
+The floor and the ceilings hold a margin over what a good part reads at -30 dBm. In the system run
+the input step is 1.46 mV at least (ff_hot_low) and 2.64 mV at least across the samples, and the
+output step 185 mV at most (ss_cold). At the crossings where the detector reads least and most, the
+steps are 1.34 mV (ss_hot_bcs), and 5.18 mV and 290 mV (ss_cold_high; doc/crossings.md).
 
 ## Limits
 
 The specification's self-test row holds the estimate within 1.5 dB of the AC voltage gain from RFIN
 to RFOUT, untrimmed, at every corner and across a fixed-seed mismatch run.
 
-| run (CI run of 2026-12-24, commit e1bde6e) | estimate | AC gain RFIN to RFOUT | error |
+| run (system run) | estimate | AC gain RFIN to RFOUT | error |
 |---|---|---|---|
-| tt | 15.97 dB | 16.58 dB | 0.60 dB |
-| five corners | 14.48 to 16.54 dB | 15.08 to 17.16 dB | 0.47 to 0.67 dB |
-| ten samples at tt | 14.81 to 16.29 dB | 15.62 to 17.12 dB | 0.56 to 1.05 dB |
+| tt | 16.80 dB | 17.22 dB | 0.41 dB |
+| five corners | 15.76 to 17.05 dB | 16.16 to 17.50 dB | 0.40 to 0.44 dB |
+| ten samples at tt | 16.62 to 17.02 dB | 16.97 to 17.39 dB | 0.35 to 0.44 dB |
 
-The estimate reads 0.47 to 1.05 dB under the AC gain in every run. A part passes the self-test when
+The estimate reads 0.35 to 0.44 dB under the AC gain in every run, and its read noise over 64
+sequences adds at most 0.46 dB at three sigma (Read noise, above). A part passes the self-test when
 the procedure gives an estimate and the estimate lies inside the window that the runs support: the
-AC gain over the corners and samples (15.08 to 17.16 dB) widened by the row's 1.5 dB, which is 13.6
-to 18.7 dB. The window is set again from each new CI run.
+AC gain over the corners and samples (16.16 to 17.50 dB) widened by the row's 1.5 dB, which is 14.7
+to 19.0 dB. The window is set again from each new run of the system bench.
