@@ -570,6 +570,35 @@ def bench_system(folder):
     return figures
 
 
+# THE TESTER'S VERDICT
+
+SELFTEST_BOUND_DB = 1.5  # the specification's self-test row
+
+
+def tester_verdict(vdd_v, vbase_mv, vin_mv, vout_mv, error_db):
+    """tester/procedure.py on the run's readings, and whether it refuses a part that meets the self-test row.
+
+    The transient is noiseless, so each state's reading stands for all of that state's readings.
+    Returns tester_passed (1 or 0), selftest_refused (1 when the error is within the row and the
+    procedure gives no estimate, else 0), tester_estimate_db when it gives one, and the reason.
+    """
+    readings = {"vdd": [vdd_v]}
+    for state, value in zip(procedure.STATES, (vbase_mv, vin_mv, vout_mv)):
+        readings[state] = [1e-3 * value] * procedure.REPEATS
+    try:
+        means = procedure.average_readings(readings)
+    except procedure.ReadingError as error:
+        raise FigureError(f"tester procedure: {error}")
+    verdict = procedure.judge(means["base"], means["input"], means["output"], means["vdd"])
+    figures = {
+        "tester_passed": 1 if verdict.passed else 0,
+        "selftest_refused": 1 if error_db <= SELFTEST_BOUND_DB and not verdict.passed else 0,
+    }
+    if verdict.passed:
+        figures["tester_estimate_db"] = verdict.estimate_db
+    return figures, verdict.reason
+
+
 def readchain_figures(folder, log, vout_mv):
     """Compression level and headroom of the read chain from the IREF sweep at the run's end."""
     columns = read_wrdata(os.path.join(folder, "tline.dat"))

@@ -47,6 +47,13 @@ def bench(folder, header, netlist, pdk_root):
         steps = [1e-3 * (figures.need(transient, name, "run.log") - figures.need(transient, "vbase_mv", "run.log"))
                  for name in ("vin_mv", "vout_mv")]
         results.update(figures.selftest_noise(freq, density, steps[0], steps[1], results["selftest_error_db"]))
+        verdict, reason = figures.tester_verdict(figures.need(transient, "vdd_v", "run.log"),
+                                                 *(figures.need(transient, name, "run.log")
+                                                   for name in ("vbase_mv", "vin_mv", "vout_mv")),
+                                                 results["selftest_error_db"])
+        if not verdict["tester_passed"]:
+            print(f"system.py: the tester procedure refuses the part: {reason}", file=sys.stderr)
+        results.update(verdict)
     values.update(results)
     return values
 

@@ -135,6 +135,9 @@ set wr_vecnames
 
 let sim_length_us = 1e6*sweep_t2_cs
 echo sim_length_us = $&sim_length_us
+* the supply that the tester applies and reads
+let vdd_v = vdd_cs
+echo vdd_v = $&vdd_v
 * Steps without the tone may grow to 0.5 ns; TLINE moves on tens of nanoseconds.
 tran 0.1n $&sweep_t2_cs 0 0.5n
 

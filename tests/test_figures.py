@@ -534,3 +534,29 @@ def test_main_without_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert figures.main(["figures.py", "sparam"]) == 1
     assert figures.main(["figures.py", "nobench"]) == 2
+
+
+# THE TESTER'S VERDICT
+
+@pytest.mark.parametrize("readings, error_db, passed, refused", [
+    ((1.2, 284.4, 287.2, 418.3, 0.41), 0.41, 1, 0),   # tt: an estimate
+    ((1.2, 284.4, 287.2, 418.3, 1.60), 1.60, 1, 0),   # an estimate, whatever the row says
+    ((1.2, 20.0, 22.8, 154.0, 0.41), 0.41, 0, 1),     # under the baseline floor, a good part
+    ((1.2, 20.0, 22.8, 154.0, 1.60), 1.60, 0, 0),     # under the floor and over the row
+    ((1.2, 284.4, 284.5, 418.3, 0.41), 0.41, 0, 1),   # no input step, the row met
+])
+def test_tester_verdict(readings, error_db, passed, refused):
+    figures_, reason = figures.tester_verdict(*readings[:4], error_db)
+    assert figures_["tester_passed"] == passed
+    assert figures_["selftest_refused"] == refused
+    assert ("tester_estimate_db" in figures_) == bool(passed)
+    if passed:
+        assert figures_["tester_estimate_db"] == pytest.approx(10 * math.log10((readings[3] - readings[1])
+                                                                              / (readings[2] - readings[1])))
+    else:
+        assert reason
+
+
+def test_tester_verdict_nan_reading_refused():
+    figures_, reason = figures.tester_verdict(1.2, 284.4, float("nan"), 418.3, 0.41)
+    assert figures_["selftest_refused"] == 1 and "not a finite number" in reason

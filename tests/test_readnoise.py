@@ -248,3 +248,4 @@ def test_same_part(noise_base, ok):
 def test_same_part_missing_value_fails():
     with pytest.raises(figures.FigureError):
         system.same_part({"vbase_mv": 284.0, "vin_mv": 286.9}, {})
+

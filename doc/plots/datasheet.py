@@ -118,6 +118,7 @@ LABELS = {
     "power": "Mission-mode power",
     "selftest": "Self-test error against the AC gain RFIN to RFOUT",
     "selftest_noise": "Self-test error plus three sigma of its read noise (the project's row)",
+    "selftest_refusals": "Good parts that the tester procedure refuses (the project's row)",
     "function_typical": "Whole-circuit transient gain at -30 dBm",
     "bias_loop": "Bias loop phase margin",
     "model_gain": "Model gain against the transistors",
