@@ -102,10 +102,12 @@ crossings: all layout extract
 	$(PYTHON) crossings/report.py crossings/mekra.toml build/crossings/short build/crossings/system \
 	  $(CROSSINGS_SHORT) $(CROSSINGS_SYSTEM) doc/crossings.md
 
-# READ-CHAIN HEADROOM (outside CI)
-# lna_det alone from an ideal idet at the locked corners and every crossing: the self-test's steps
-# and the level where the output step compresses by 0.1 dB (readchain/chain.sp). signoff prints
-# each corner's figures and the row; a corner with no figure fails the row and the target.
+# READ-CHAIN HEADROOM AND THE TESTER'S WINDOWS (outside CI)
+# lna_det alone from an ideal idet at the locked corners and every crossing: the self-test's steps,
+# the level where the output step compresses by 0.1 dB (readchain/chain.sp), and the tester
+# procedure's baseline floor and read-headroom level against the chain's own error in the estimate
+# (readchain/window.py). signoff prints each corner's figures and the rows; a corner with no figure
+# fails its row and the target.
 .PHONY: readchain
 READCHAIN_RUN := signoff sim readchain/mekra.toml chain --corner $(CROSSINGS_SHORT) --samples 0 -j 3 --out build/readchain
 
@@ -113,8 +115,9 @@ readchain: all
 	signoff validate readchain/mekra.toml
 	@mkdir -p build
 	$(READCHAIN_RUN) > build/readchain.txt; status=$$?; cat build/readchain.txt; test $$status -eq 0
-	@grep -q '^row readchain_chain_headroom, met on' build/readchain.txt || \
-	  { echo "readchain: the headroom row is not met at every corner, or a corner gave no figure" >&2; exit 1; }
+	@for row in readchain_chain_headroom readchain_floor_margin readchain_top_margin; do \
+	  grep -q "^row $$row, met on" build/readchain.txt || \
+	  { echo "readchain: $$row is not met at every corner, or a corner gave no figure" >&2; exit 1; }; done
 
 # RF MODEL BOUND (outside CI)
 # The ac, noise and sparam benches at the five CI corners on the signed-off extraction, then on

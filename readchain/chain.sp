@@ -10,6 +10,10 @@ lna_det alone: the self-test's steps and the read chain's compression, from an i
 *    level where TLINE's rise over the baseline, divided by the current drawn, falls 0.1 dB under
 *    the gain at the baseline. The node is named inside the leaf, so this deck runs on the
 *    schematic of lna_det.
+* 3. Windows: the same current from -2.5 to 5 uA in 1 nA steps moves the read current as a
+*    mismatch of M7 against the cancel does, from the read diode's cut-off past the chain's
+*    compression; readchain/window.py finds where the chain's own error in the estimate leaves
+*    the tester procedure's budget, and checks the procedure's windows against it.
 .include ../build/cells/lna_det.spice
 .csparam vdd_cs = {vdd}
 vdd vdd 0 {vdd}
@@ -68,5 +72,12 @@ echo dc_base_mv = $&dc_base_mv
 echo chain_gain_kohm = $&chain_gain_kohm
 echo chain_top_mv = $&chain_top_mv
 echo headroom_mv = $&headroom_mv
+
+* WINDOWS
+set wr_singlescale
+set wr_vecnames
+dc iinj -2.5u 5u 1n
+let tl = v(tline)
+wrdata window.dat tl
 .endc
 .end

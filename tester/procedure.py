@@ -10,18 +10,29 @@ INPUT_FLOOR_V = 1e-3
 OUTPUT_CEILING_V = 0.5  # top of the detector's square law
 TLINE_TOP_V = 1.32  # highest VDD
 
+# CHAIN BUDGETS
+# The read chain's own error in the estimate that the windows below allow, set from the
+# specification's 1.5 dB row: a good part reads 0.32 to 0.52 dB under its gain, and three sigma of
+# read noise add up to 0.46 dB, so -0.3 dB more at the top leaves 0.2 dB to spare. The chain reads a
+# low baseline's estimate high, against that systematic error, so +1.0 dB there leaves 0.3 dB.
+CHAIN_TOP_ERROR_DB = 0.3
+CHAIN_FLOOR_ERROR_DB = 1.0
+
 # BASELINE FLOOR
-# The static detector's read current is what the cancel leaves of M7's current; a part whose M7
-# offset eats it reads a baseline near VSS with the read diode cut off, and its input step reads
-# only what the tone lifts over the cut-off. 50 mV is 15% of the nominal baseline.
-BASELINE_FLOOR_V = 0.05
+# The static detector's read current is what the cancel leaves of M7's current, and a mismatch of
+# M7 against the cancel moves it by about a third. As it falls, the cancel's output conductance
+# takes a growing share of the tone's current from the read diode, so the input step reads low and
+# the estimate high; at VSS the read diode is cut off. Under 40 mV the chain's error passes +1.0 dB
+# at some corner or crossing (34.7 mV at ff, 1.32 V, 85 C, resistors and capacitors wcs; make
+# readchain), so a part with a lower baseline is refused, with no gain.
+BASELINE_FLOOR_V = 0.040
 
 # READ-CHAIN HEADROOM
-# The read chain holds the output step within 0.1 dB up to 0.32 to 0.48 V under VDD at the 19
-# corners and crossings (make readchain, doc/tester.md), so 0.6 V keeps at least 0.12 V under it.
-# One level serves every corner, since the tester does not know the part's corner. An output reading
-# above it may be compressed and read the gain low, so the part is refused, with no gain.
-READ_DROP_V = 0.60
+# Near VDD the read mirror and its cascode leave saturation and the output step reads low. An
+# output reading up to 0.415 V under VDD keeps the chain's error within -0.3 dB at every corner and
+# crossing (ss_cold_bcs the closest; make readchain). One level serves every corner, since the
+# tester does not know the part's corner, and a part that reads over it is refused, with no gain.
+READ_DROP_V = 0.42
 VDD_RANGE_V = (1.08, 1.32)
 
 # At 12 dB or more the output step is at least 10^1.2 times the input step, so an input step above

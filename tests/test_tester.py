@@ -128,7 +128,7 @@ def test_bad_readings_exit_two(name, words, tmp_path):
 # READ-CHAIN HEADROOM
 
 def test_headroom_edge_by_vdd():
-    # compression at VDD - 0.6 V: an output reading at that level passes, 1 mV over it fails
+    # the read-headroom level VDD - 0.42 V: an output reading at that level passes, 1 mV over it fails
     for vdd in (1.08, 1.2, 1.32):
         top = vdd - procedure.READ_DROP_V
         assert procedure.judge(top - 0.1, top - 0.097, top, vdd).passed
@@ -145,9 +145,9 @@ def test_headroom_follows_vdd_both_ways(tmp_path):
 
 
 def test_headroom_reason_names_levels():
-    verdict = procedure.judge(0.550, 0.553, 0.6505, 1.2)
+    verdict = procedure.judge(0.730, 0.733, 0.8305, 1.2)
     assert not verdict.passed and verdict.estimate_db is None
-    assert "650.5 mV is over 600 mV" in verdict.reason
+    assert "830.5 mV is over 780 mV" in verdict.reason
     assert "leaves 50 mV" in verdict.reason
 
 
@@ -166,7 +166,7 @@ def test_baseline_floor_edge():
     verdict = procedure.judge(floor - 0.001, floor + 0.002, floor + 0.0995)
     assert not verdict.passed and verdict.estimate_db is None
     assert "no read current" in verdict.reason
-    assert "49 mV is under the 50 mV floor" in verdict.reason
+    assert "39 mV is under the 40 mV floor" in verdict.reason
 
 
 def test_baseline_floor_before_steps():
