@@ -134,10 +134,13 @@ of TLINE in the read states (system bench, `signoff sim` of commit fcf1d7c; doc/
 noise). The gain estimate is 20 log10 sqrt((Vout - Vbase) / (Vin - Vbase)) from the means of each
 step's readings, with no constant. tester/procedure.py computes it and fails, with its reason and
 no gain number, a run whose VDD reading lies outside 1.08 to 1.32 V,
-whose baseline is under 50 mV (no read current), whose input step is under 1 mV (tone missing),
+whose baseline is under 40 mV (no read current), whose input step is under 1 mV (tone missing),
 whose output step is over 0.5 V or input step over 31.5 mV (tone too strong), whose readings fall
-below the baseline or give under 0 dB, or whose output reading lies over VDD - 0.6 V, where the read
-chain may compress (no read headroom). A readings file without 64 readings of each step is an
+below the baseline or give under 0 dB, or whose output reading lies over VDD - 0.42 V, where the read
+chain compresses (no read headroom). The floor and the level keep the read chain's own error in the
+estimate within +1.0 and -0.3 dB at every corner and crossing (make readchain), which the 1.5 dB
+row leaves after the systematic error and the read noise; the system bench holds at zero the parts
+that meet the self-test row but get no estimate, at every corner and over CI's samples. A readings file without 64 readings of each step is an
 error. doc/tester.md gives the whole procedure.
 
 ## Tools

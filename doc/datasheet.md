@@ -157,8 +157,9 @@ schedule; one sequence alone gave 2.16 to 4.23 dB.
 At tt the readings are 284.4 mV, 287.2 mV and 418.3 mV, and the estimate is 16.80 dB against 17.22 dB
 of AC gain from RFIN to RFOUT. The error is 0.40 to 0.44 dB over the corners and 0.35 to 0.44 dB
 over the samples, against the specification's 1.5 dB; the statistics run gives its spread (above).
-The tester also refuses a part whose baseline is under 50 mV, or whose output reading lies over
-VDD - 0.6 V, where the read chain may compress. The plot shows the whole sequence at three corners, and the lower panel
+The tester also refuses a part whose baseline is under 40 mV, or whose output reading lies over
+VDD - 0.42 V: past either the read chain's own error in the estimate leaves its budget of +1.0 or
+-0.3 dB at some corner or crossing (doc/tester.md, Windows on the baseline). The plot shows the whole sequence at three corners, and the lower panel
 the input step. The input tap's turn-on kicks TLINE by about 20 mV for a few tens of nanoseconds
 before it settles to the step. After the output read the tone goes off and the bench sweeps IREF
 for its headroom figure, the ramp at the right.

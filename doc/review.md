@@ -45,7 +45,8 @@ same circuit.
 | R30 the RF-path rework would undo the yield work | RF path first, then yield and statistics on the final circuit | order of work | met: the RF path and lna_rf's redraw land first; the yield work follows on this circuit |
 | R31 statistics run did not fit the time | short benches while designing, one final pass of 50 and 40 draws | make montecarlo | met: design runs were the short benches, the detector alone (make readchain) and single system runs; the final pass (`make montecarlo MONTECARLO_JOBS=8`, seed 2027, commit 8d96499, 2026-12-25) took 1.2 minutes for 50 short draws and 46.3 minutes for 40 system draws on 8 cores, and every draw gave every row its figure (doc/montecarlo.md). The pass before, on commit 5668a4e, lost 4 draws in ac, noise and sparam to the core output's 0.15 V guard: the loop held the replica, and the core's mismatch against it moved the core's output by 91 mV sigma; the loop now reads the core's own output (7.7 mV sigma; doc/failures.md, Statistics run) |
 | R32 self-test target could be met without cutting the spread | targets on the signed error | statistics run | met: sigma 0.050 dB against 0.2 dB, absolute mean plus three sigma 0.56 dB against 1.0 dB, worst draw 0.52 dB against 1.0 dB (doc/montecarlo.md, commit 8d96499); the spread fell from 0.360 dB because the static read chain keeps the output step off the read mirror's compression in every draw |
-| R33 a high detector baseline compresses the output read | baseline's spread cut at its source; read-chain headroom printed and positive at every corner, crossing and draw; the tester refuses a part without it | system bench (readchain_headroom_mv); `make readchain` (doc/sizing.md, Headroom); statistics run; tests/cases/tester/no_headroom.txt, no_headroom_low_vdd.txt and headroom_high_vdd.txt in tests/test_tester.py | in part: the cancel is static, seven eighths of M7's current from the idet mirror (4u/2u units, one array), the read diode and its 100:1 mirror both cascoded; the baseline runs 118 to 485 mV over the statistics run's 40 draws, sigma 91 mV (commit 8d96499; 387 to 954 mV over eight fresh draws before); the read chain alone holds the output step within 0.1 dB with 279 to 531 mV to spare at all 19 corners and crossings (make readchain, commit 1e1d8d9); the tester refuses an output reading over VDD - 0.6 V, at least 0.12 V under the chain's 0.1 dB level at every corner, with its reason and no gain. Pending (readchain_headroom): the system bench's pin figure, from a sweep of IREF, reads -124 to -163 mV over the statistics run's draws, because IREF moves the cancel with M7 and their tracking drift comes eight times larger in the read current (three attempts in doc/failures.md) |
+| R33 a high detector baseline compresses the output read | baseline's spread cut at its source; read-chain headroom printed and positive at every corner, crossing and draw; the tester refuses a part without it | system bench (readchain_headroom_mv); `make readchain` (doc/sizing.md, Headroom); statistics run; tests/cases/tester/no_headroom.txt, no_headroom_low_vdd.txt and headroom_high_vdd.txt in tests/test_tester.py | in part: the cancel is static, seven eighths of M7's current from the idet mirror (4u/2u units, one array), the read diode and its 100:1 mirror both cascoded; the baseline runs 118 to 485 mV over the statistics run's 40 draws, sigma 91 mV (commit 8d96499; 387 to 954 mV over eight fresh draws before); the read chain alone holds the output step within 0.1 dB with 279 to 531 mV to spare at all 19 corners and crossings (make readchain, commit 1e1d8d9); the tester refuses a baseline under 40 mV and an output reading over VDD - 0.42 V, past which the chain's own error in the estimate leaves +1.0 or -0.3 dB at some corner or crossing (make readchain), with its reason and no gain. Pending (readchain_headroom): the system bench's pin figure, from a sweep of IREF, reads -124 to -163 mV over the statistics run's draws, because IREF moves the cancel with M7 and their tracking drift comes eight times larger in the read current (three attempts in doc/failures.md) |
 | R34 two of the kit's rules that the specification asks to be measured by a script of the project's own | LU.b (N+ within 20 um of a substrate tie) and the wide-line spacing (M1.e, Mn.e and Mn.f on Metal2 to Metal5, TM2.bR) judged on every drawn block | signoff's drc on signoff/lna_rf.toml, which runs the kit's KLayout deck (ihp-sg13g2.drc: its front-end part includes the latch-up rules with LU.b, its back-end part the metal rules, with the kit's recommended rules on, so TM2.bR runs too) | judged by the kit's deck only: `signoff run signoff/lna_rf.toml --only drc` (2026-12-24, commit bda1a8d) passes, and its logs show the deck executing LU.b (front part) and M1.e to M5.e, M1.f to M5.f and TM2.bR (back part) on lna_rf. No script of the project's own measures either rule. The project writes no check of what signoff checks, and the kit's deck is where both rules are defined, so a second measurement of our own would be a copy of signoff's check rather than a design check; the specification's request for an own script is left unmet for that reason |
 | R35 the startup bench reads devices inside the leaves | every share from supply-terminal currents; no bench of a locked row reads a device inside a leaf | startup bench at tt; noise bench's poly-resistor check in benches/figures.py (tests in tests/test_figures.py) | met: the bias and the test circuits have supply nets of their own in spice/mekra.sp (vdd_bias, vdd_test), tied to VDD by every bench through sources of their own; at tt the split was 1.6971 mW, core 836.85 uA, follower 490.07 uA, bias 81.728 uA (0.10476 mW), test circuits 0.441 nA before the change (startup bench reading device currents), and is 1.8032 mW, core 837.58 uA, follower 503.25 uA, bias 156.96 uA at its terminal with IREF (0.19424 mW, the new Md and mirror branches included), test supply 0.152 nA and buffers 0.289 nA after (commit d13c65d); the noise bench's check that the follower bias's rppd makes noise now finds it by lna_bias's instance path (xdut.xbias) in figures.py, not by a device name inside bias_replica |
 | self-test read noise | estimate's error plus three noise sigmas within 1.5 dB | system bench, selftest_noise rows | met: 64 averaged sequences, 0.86 dB worst (ff_hot_low), against 4.23 dB for one (`signoff sim`, commit fcf1d7c) |
+| tester refuses good parts for their baseline | every part within the self-test row gets an estimate | system bench, selftest_refusals rows; statistics run | met: windows from the read chain's error, 40 mV and VDD - 0.42 V (make readchain, commit 0f93291) |

@@ -135,27 +135,72 @@ of each step's readings and exits 0 with `estimate_db = X`, 1 with `fail: REASON
 |---|---|---|
 | reading file | a reading is missing, unknown or not a number, VDD is given twice, or a step is read other than 64 times | 2 |
 | TLINE range | a reading lies outside 0 to 1.32 V (meter or contact fault) | 1 |
+| no read current | baseline under 40 mV, where the read chain reads the input step low | 1 |
 | input step sign | input below the baseline (detector, input tap or meter fault) | 1 |
 | output step sign | output below the baseline (detector, output tap or meter fault) | 1 |
 | tone missing | input step under 1 mV | 1 |
 | tone too strong | output step over 0.5 V, where the detector leaves its square law | 1 |
 | gain under 0 dB | input step over the output step (a broken tap or core) | 1 |
 | tone too strong | input step over 31.5 mV, the 0.5 V ceiling divided by the power ratio of 12 dB | 1 |
-| read headroom | output reading over VDD - 0.6 V, where the read chain may compress | 1 |
+| read headroom | output reading over VDD - 0.42 V, where the read chain compresses the output step | 1 |
 
 A VDD outside 1.08 to 1.32 V, or not a number, fails before the readings are judged.
 
-The read-headroom rule. The tester knows VDD and reads TLINE, so it judges the output reading
-against a level under VDD. The detector's read chain (read diode M8 and mirror M9, each cascoded
-from one bias, into R2) holds the output step within 0.1 dB up to VDD - 0.32 V (sf_cold_low) to
-VDD - 0.48 V (ss_cold_bcs) at the 19 corners and crossings (`make readchain` on commit 1e1d8d9:
-lna_det alone from an ideal idet, probed by a current drawn from the read diode's node;
-doc/sizing.md, Headroom). VDD - 0.6 V is one level for every corner, since the tester does not know
-the part's process or temperature, and it lies at least 0.12 V under the chain's 0.1 dB level at
-every one. A part whose baseline leaves less than the margin for its output step reads its gain
-low, so it is refused with the levels in its reason and no gain. The system bench's
-readchain_top_mv, taken from the pins by a sweep of IREF, reads lower, because IREF also moves the
-cancel against M7 (doc/failures.md, Detector read chain: static).
+### Windows on the baseline
+
+The baseline is the eighth of M7's current that the 7/8 cancel leaves, read through the 100:1
+mirror, so a mismatch of M7 against the cancel moves it by about a third: 118 to 485 mV over the
+statistics run's draws at tt (doc/montecarlo.md). The read chain's gain holds over most of that
+span but not at its ends. As the read current falls, the cancel's output conductance takes a
+growing share of the tone's current from the read diode, so the input step reads low and the
+estimate high; near VDD the read mirror and its cascode leave saturation and the output step reads
+low. The tester does not know the part's corner, so it puts one floor on the baseline and one
+level under VDD on the output reading, set where the chain's own error in the estimate leaves its
+budget at the worst corner or crossing.
+
+The budget comes from the specification's 1.5 dB row. A good part's estimate reads 0.32 to 0.52 dB
+under its gain (system run and statistics run), and three sigma of read noise add at most 0.46 dB
+(Read noise, above). At the top, where the chain's error adds to that, -0.3 dB leaves 0.2 dB of
+margin. At the floor the chain reads high, against the systematic error, so +1.0 dB there leaves
+0.3 dB.
+
+`make readchain` runs lna_det alone from an ideal 10 uA idet at the 19 corners and crossings. A DC
+current drawn from the read diode's node, from -2.5 to 5 uA, moves the read current as that
+mismatch does; the deck's own tone steps, turned into currents at the same node, give at each
+baseline the estimate's error against the nominal baseline's (readchain/window.py). The floor
+column is the lowest baseline whose error stays within the budget, the top column the highest
+output reading, and the margins are the procedure's 40 mV floor and VDD - 0.42 V level against them.
+Run on commit 0f93291, 2026-12-25:
+
+| corner | nominal baseline mV | lowest baseline mV | floor margin mV | highest output reading mV | VDD less it mV | level margin mV |
+|---|---|---|---|---|---|---|
+| tt | 278.3 | 18.5 | 21.5 | 839 | 361 | 59.3 |
+| ss_hot | 272.6 | 22.0 | 18.0 | 700 | 380 | 39.7 |
+| ss_cold | 199.6 | 17.7 | 22.3 | 728 | 352 | 68.0 |
+| ff_cold | 279.4 | 16.0 | 24.0 | 971 | 349 | 71.2 |
+| ff_hot_low | 297.3 | 28.2 | 11.8 | 709 | 371 | 49.1 |
+| ss_cold_high | 268.9 | 16.3 | 23.7 | 983 | 337 | 83.0 |
+| ss_hot_high | 327.9 | 21.0 | 19.0 | 919 | 401 | 18.8 |
+| ff_hot_high | 334.8 | 28.3 | 11.7 | 922 | 398 | 22.1 |
+| ff_cold_low | 237.6 | 17.0 | 23.0 | 752 | 328 | 91.9 |
+| sf_cold_low | 217.7 | 18.2 | 21.8 | 761 | 319 | 100.6 |
+| sf_hot_low | 284.0 | 26.6 | 13.4 | 712 | 368 | 52.4 |
+| sf_hot_high | 330.0 | 26.4 | 13.6 | 924 | 396 | 24.4 |
+| fs_cold_low | 229.9 | 16.5 | 23.5 | 733 | 347 | 73.3 |
+| fs_cold_high | 282.2 | 15.4 | 24.6 | 971 | 349 | 70.6 |
+| fs_hot_high | 338.2 | 20.5 | 19.5 | 911 | 409 | 10.6 |
+| ss_hot_bcs | 223.9 | 18.0 | 22.0 | 671 | 409 | 10.9 |
+| ss_cold_bcs | 164.1 | 14.4 | 25.6 | 665 | 415 | 4.6 |
+| ff_cold_wcs | 339.9 | 19.4 | 20.6 | 991 | 329 | 90.8 |
+| ff_hot_wcs | 407.5 | 34.7 | 5.3 | 932 | 388 | 31.7 |
+
+The deck's steps are at or over the whole circuit's (143 against 134 mV of output step at tt), so
+the top errs low. A part under the floor or over the level is refused with the levels in its reason
+and no gain; a part under 40 mV at a slow or cold corner would still read within the budget, but
+the same baseline at ff, 1.32 V, 85 C would not, and the tester cannot tell them apart. The system
+bench puts every corner's and sample's readings through tester/procedure.py and prints
+selftest_refused, 1 for a part that meets the self-test row but gets no estimate; its rows hold it
+at 0 at every corner, over CI's samples and over the statistics run's draws.
 
 The detector's cancel is static: no node is held, so a reading does not drift with the meter's
 integration time; the system bench holds the input and output reads 9 TCK.
