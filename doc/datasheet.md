@@ -168,11 +168,10 @@ for its headroom figure, the ramp at the right.
 
 ## Statistics
 
-Mismatch at tt, from the statistics run of 2026-12-25 at commit 8d96499 (`make montecarlo
+Mismatch at tt, from the statistics run of 2026-12-25 at commit 7c9c91d (`make montecarlo
 MONTECARLO_JOBS=8`, seed 2027, which CI does not use: 50 draws of the short benches, 40 of the
-system bench; lna_rf extracted, the rest schematic). The run's tree also held the two generated
-files of commit 89fbd79, model/params_tt.txt and doc/crossings.md, which no bench of the run reads;
-doc/montecarlo.md names it 8d96499-dirty. doc/montecarlo.md holds every row; no draw failed.
+system bench; lna_rf extracted, the rest schematic). doc/montecarlo.md holds every row; no draw
+failed.
 
 | figure | mean | sigma | least | greatest | draws with a figure |
 |---|---|---|---|---|---|
@@ -185,13 +184,18 @@ doc/montecarlo.md names it 8d96499-dirty. doc/montecarlo.md holds every row; no 
 | start-up (us) | 0.322 | 0.076 | 0.259 | 0.534 | 50 of 50 |
 | detector baseline (mV) | 273.6 | 91.1 | 118.5 | 485.2 | 40 of 40 |
 | signed self-test error (dB) | -0.410 | 0.050 | -0.515 | -0.320 | 40 of 40 |
+| self-test error plus three sigma of read noise (dB) | 0.679 | 0.055 | 0.583 | 0.789 | 40 of 40 |
+| good parts that the tester procedure refuses | 0 | 0 | 0 | 0 | 40 of 40 |
 
 Every draw gives every row its figure: the bias loop holds the core's own output at mid-supply
 (0.587 to 0.618 V over the 50 draws, sigma 7.7 mV, ac bench), where four draws of the earlier run
 lost their ac, noise and sparam figures with the output more than 0.15 V away. The core current's
 sigma (6.4 %) and the follower's (6.5 %) are over the 6 % target (core_current_sigma,
 follower_current_sigma). The self-test's signed error holds its targets: the absolute mean plus
-three sigma is 0.56 dB, and no draw is over 0.52 dB.
+three sigma is 0.56 dB, and no draw is over 0.52 dB. With its read noise over the tester's 64
+sequences no draw is over 0.79 dB, and tester/procedure.py gives every draw an estimate; with the
+earlier windows (a 50 mV floor and VDD - 0.6 V) the same readings lost two draws, whose baselines of
+474 and 485 mV put the output reading over 600 mV.
 
 ## Curves
 

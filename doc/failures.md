@@ -175,6 +175,19 @@ runs at tt unless said otherwise.
   to 0.86 dB (ff_hot_low) on the same densities; 16 and 32 sequences gave 1.32 and 1.05 dB at
   ff_hot_low, and a 10 us aperture 0.94 dB, where white noise starts to count (scratch evaluation
   of benches/readnoise.py on that run's densities).
+- **The tester's windows refused good parts for their baseline.** The baseline floor (50 mV, 15 %
+  of the nominal baseline) and the read-headroom level (VDD - 0.6 V, 0.12 V under the read chain's
+  0.1 dB compression at its worst crossing) were fixed margins, and the baseline's spread across
+  mismatch is as wide: the cancel leaves an eighth of M7's current, so M7's mismatch against it
+  comes eight times larger, sigma 91 mV at tt. The system bench never put its readings through
+  tester/procedure.py. The readings of the statistics run's 40 system draws (make montecarlo at
+  commit 7c9c91d, seed 2027), judged by the earlier windows, refuse 2 good parts: baselines 474 and 485 mV, output readings 617 and
+  628 mV over the 600 mV level, errors 0.49 and 0.37 dB. A 0.1 dB level on the chain's incremental
+  gain said nothing about what the estimate loses. The windows now come from the chain's own error
+  in the estimate as the baseline moves (make readchain, readchain/window.py): the floor where a
+  falling read current lifts that error past +1.0 dB (the cancel's output conductance takes the
+  tone's current from the read diode), the level where compression takes it past -0.3 dB, at the
+  worst corner or crossing. The same readings then give no refusal.
 
 ## Sequencer, its bench and flow
 

@@ -11,8 +11,8 @@ reason below.
 
 | run | command | date | commit | exit status | minutes | draws |
 |---|---|---|---|---|---|---|
-| short benches | `signoff sim montecarlo/mekra.toml ac noise sparam startup --corner tt --samples 50 --seed 2027 -j 8 --out build/montecarlo/short` | 2026-12-25 | 8d96499-dirty | 0 | 1.2 | 50 |
-| system bench | `signoff sim montecarlo/mekra.toml system --corner tt --samples 40 --seed 2027 -j 8 --out build/montecarlo/system` | 2026-12-25 | 8d96499-dirty | 0 | 46.3 | 40 |
+| short benches | `signoff sim montecarlo/mekra.toml ac noise sparam startup --corner tt --samples 50 --seed 2027 -j 8 --out build/montecarlo/short` | 2026-12-25 | 7c9c91d | 0 | 1.2 | 50 |
+| system bench | `signoff sim montecarlo/mekra.toml system --corner tt --samples 40 --seed 2027 -j 8 --out build/montecarlo/system` | 2026-12-25 | 7c9c91d | 0 | 44.5 | 40 |
 
 ## Rows
 
@@ -27,6 +27,8 @@ reason below.
 | mc_core_current | startup.core_ma | mA | none (spread) | 50 | 50 | 0 | 0 | 0.8541 | 0.05431 | 0.7657 | 0.9518 |
 | mc_follower_current | startup.follower_ua | uA | none (spread) | 50 | 50 | 0 | 0 | 493.6 | 32.17 | 421.6 | 577.1 |
 | mc_selftest | system.selftest_error_db | dB | at most 1.5 | 40 | 40 | 0 | 0 | 0.41 | 0.0496 | 0.3201 | 0.5151 |
+| mc_selftest_noise | system.selftest_noise_error_db | dB | at most 1.5 | 40 | 40 | 0 | 0 | 0.6786 | 0.05467 | 0.5834 | 0.789 |
+| mc_selftest_refusals | system.selftest_refused |  | at most 0 | 40 | 40 | 0 | 0 | 0 | 0 | 0 | 0 |
 | mc_baseline | system.vbase_mv | mV | none (spread) | 40 | 40 | 0 | 0 | 273.6 | 91.08 | 118.5 | 485.2 |
 | mc_selftest_signed | system.selftest_signed_db | dB | none (spread) | 40 | 40 | 0 | 0 | -0.41 | 0.0496 | -0.5151 | -0.3201 |
 | mc_readchain_headroom | system.readchain_headroom_mv | mV | none (spread) | 40 | 40 | 0 | 0 | -144.3 | 9.049 | -163.1 | -124.5 |
