@@ -23,15 +23,7 @@ def interpolate(current, tline, at):
     """TLINE at a drawn current inside the sweep, on straight lines between its points."""
     if not current[0] <= at <= current[-1]:
         raise figures.FigureError(f"window: {at:g} A lies outside the sweep")
-    low, high = 0, len(current) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if current[middle] <= at:
-            low = middle
-        else:
-            high = middle
-    share = (at - current[low]) / (current[high] - current[low])
-    return tline[low] + share * (tline[high] - tline[low])
+    return figures.interpolate(current, tline, at)
 
 
 def estimate_error(current, tline, offset, input_current, output_current):
