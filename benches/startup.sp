@@ -20,8 +20,13 @@ rref refsup iref 10Meg
 * EN's driver has a supply of its own. The sequencer's kit buffers for det_en, sel_in and sel_out
 * sit on drv, so their current is counted with the test circuits. EN's dc value (high) serves the
 * mission-mode operating point after the transient, which starts from zero.
+* EN rises 200 ns after the supply, as the port rule allows (low for at least 20 ns after VDD is
+* valid). While EN is low the bias lines drift from where the enabled loop will hold them, so a
+* later EN settles more slowly; from about 100 ns on the settling no longer grows.
+.param en_at = 200n
+.csparam en_at_cs = {en_at}
 vdrven drven 0 {vdd}
-ven en_s 0 dc {vdd} pwl(0 0 10n 0 11n {vdd})
+ven en_s 0 dc {vdd} pwl(0 0 {en_at} 0 {en_at + 1n} {vdd})
 ren en_s en_a 50
 xben en en_a drven 0 sg13g2_buf_1
 vdrv drv 0 {vdd}
@@ -53,7 +58,8 @@ set wr_singlescale
 set wr_vecnames
 
 tran 0.5n 2u uic
-echo en_time = 1e-08
+let en_time = en_at_cs
+echo en_time = $&en_time
 
 * CORE CURRENT AGAINST TIME
 let icore = l.xdut.xlsn.l1#branch

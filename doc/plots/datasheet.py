@@ -349,22 +349,26 @@ def plot_s11_k(pyplot, folder, name, path):
 
 
 def plot_startup(pyplot, folder, name, path):
-    """Core current after EN; the bench's supply step at time 0 rings for under 1 ns, off the scale."""
+    """Core current against time after EN, which the bench raises a while after the supply."""
     figure, axis = pyplot.subplots(figsize=(5.0, 3.2))
     for corner in PLOT_CORNERS:
         time, current = curve(folder, "startup", corner, "startup.dat", "icore")
         settle = figures.need(figures.read_log(os.path.join(folder, "spec", "startup", corner, "post.log")),
                               "settle_us", f"startup/{corner}/post.log")
-        shown = [(t * 1e6, i * 1e3) for t, i in zip(time, current) if t <= 1e-6]
+        en_time = figures.need(figures.read_log(os.path.join(folder, "spec", "startup", corner, "run.log")),
+                               "en_time", f"startup/{corner}/run.log")
+        shown = [((t - en_time) * 1e6, i * 1e3) for t, i in zip(time, current) if -0.05e-6 <= t - en_time <= 1.2e-6]
+        if not shown:
+            raise DatasheetError(f"startup/{corner}: no point of the record after EN")
         axis.plot(*zip(*shown), label=f"{corner}, 2% in {settle:.2f} us")
-    axis.axvline(0.01, color="0.5", linewidth=0.8, linestyle=":")
-    axis.text(0.02, 0.95, "EN rises at 10 ns", fontsize=7, color="0.35")
+    axis.axvline(0.0, color="0.5", linewidth=0.8, linestyle=":")
+    axis.text(0.01, 0.95, "EN rises", fontsize=7, color="0.35")
     axis.set_ylim(-0.05, 1.05)
-    axis.set_xlabel("time (us)")
+    axis.set_xlabel("time after EN (us)")
     axis.set_ylabel("core current (mA)")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7, loc="lower right")
-    footer(figure, "startup bench, VDD applied at 0 from zero state", name)
+    footer(figure, f"startup bench, VDD applied at 0 from zero state, EN {en_time * 1e9:.0f} ns later", name)
     figure.tight_layout(rect=(0, 0.08, 1, 1))
     figure.savefig(path, dpi=110)
     pyplot.close(figure)
