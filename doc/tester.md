@@ -50,9 +50,9 @@ at tt, with lna_rf extracted and the bias, detector and taps schematic.
 At a 10 MHz TCK the 64 sequences take about 20 ms.
 
 Commands are three bits, shifted MSB first on TDI. TDI is sampled on TCK rising edges while TSEL is
-high. A command is taken on the first TCK rising edge with TSEL low after three bits. A shorter frame
-is ignored, but a longer one is taken with its last three bits (an Icarus run of rtl/mekra_seq.sv at
-commit 48b8be8), so the tester must send exactly three. It changes TSEL and TDI on TCK falling edges.
+high. A command is taken on the first TCK rising edge with TSEL low after exactly three bits. A frame
+of another length, or an unknown code, is ignored and leaves the step as it was, so the tester must
+send exactly three bits. It changes TSEL and TDI on TCK falling edges.
 
 | command | code | action |
 |---|---|---|
