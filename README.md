@@ -33,8 +33,9 @@ within one reading. The core and its follower (lna_rf) are drawn by a Magic scri
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-25 at commit 212900e on a clean clone (`signoff run
-signoff/lna_rf.toml` and `signoff run signoff/mekra.toml`, both SIGNOFF PASS, 18.2 minutes on 8 cores).
+Every figure below comes from the CI run of 2026-12-25 at commit 1eebd28 on a clean clone (`signoff run
+signoff/lna_rf.toml` and `signoff run signoff/mekra.toml`, both SIGNOFF PASS, 23.1 minutes on 8 cores
+shared with `make crossings`; 17.5 and 17.8 minutes alone at commits 7b00bc6 and d8e15b5).
 lna_rf, the core with its follower, is simulated from its extracted layout with each device's fingers
 folded back into one instance and its drawn gate resistance in series with its gate; the bias, the
 detector and the taps are schematic (xschem leaves with estimated wire loads), and the kit buffers come
@@ -50,11 +51,12 @@ fixed-seed mismatch samples at tt where the row has samples.
 | noise figure at typical, stretch (noise.nf_db) | 2.88 dB | | at most 4.0 dB | extracted | met |
 | S11, 2.4 to 2.5 GHz (sparam.s11_db) | -26.7 dB | -16.3 dB (ff_hot_low) | at most -7 dB | extracted | met |
 | Rollett K, 0.1 to 10 GHz (sparam.k_min) | 15.7 | 14.8 (ff_cold) | above 1 | extracted | met |
-| core current settling to 2% (startup.settle_us) | 0.27 us | 0.40 us (ss_cold) | at most 1.0 us | extracted | met |
+| core current settling to 2%, EN 200 ns after VDD (startup.settle_us) | 0.57 us | 0.90 us (ss_cold) | at most 1.0 us | extracted | met |
 | mission-mode power (startup.power_mw) | 1.82 mW | | at most 2.6 mW at tt | extracted | met |
 | self-test error (system.selftest_error_db) | 0.41 dB | 0.44 dB (ss_cold) | at most 1.5 dB | extracted | met |
 | self-test error, mismatch (system.selftest_error_db) | | 0.44 dB (sample 2) | at most 1.5 dB | extracted | met |
-| self-test error plus three sigma of its read noise, the project's row (system.selftest_noise_error_db) | 0.68 dB | 0.86 dB (ff_hot_low); 0.73 dB (sample 2) | at most 1.5 dB | extracted | met (`signoff sim` of commit fcf1d7c) |
+| self-test error plus three sigma of its read noise, the project's row (system.selftest_noise_error_db) | 0.68 dB | 0.86 dB (ff_hot_low); 0.73 dB (sample 2) | at most 1.5 dB | extracted | met |
+| good parts that the tester procedure refuses, the project's row (system.selftest_refused) | 0 | 0 at every corner and sample | 0 | extracted | met |
 | whole-circuit transient gain at -30 dBm (system.gain_db) | 17.08 dB | 16.20 dB (ff_hot_low) | at least 12 dB | extracted | met (function_typical, function_corners) |
 | bias loop phase margin (biasloop.pm_deg) | 83.7 deg | 68.5 deg (ff_cold) | at least 45 deg | extracted | met |
 | lna_rf gain, lna_rf alone with its inductors and the schematic bias (rf.gain_db) | 17.04 dB | 16.31 dB (ss_hot) | at least 12 dB | extracted | met (DRC 0, LVS match) |
@@ -130,8 +132,7 @@ shifts START for the next sequence; it reads 64 sequences, about 20 ms at a 10 M
 about 0.3 mV/sqrt(Hz) of flicker noise at 1 Hz from the detector, which a longer reading does not
 average away; over the 64 sequences the self-test error plus three sigma of its read noise is 0.63
 to 0.86 dB at the five corners and 0.62 to 0.73 dB over the ten samples, an estimate from .noise
-of TLINE in the read states (system bench, `signoff sim` of commit fcf1d7c; doc/tester.md, Read
-noise). The gain estimate is 20 log10 sqrt((Vout - Vbase) / (Vin - Vbase)) from the means of each
+of TLINE in the read states (system bench in the CI run; doc/tester.md, Read noise). The gain estimate is 20 log10 sqrt((Vout - Vbase) / (Vin - Vbase)) from the means of each
 step's readings, with no constant. tester/procedure.py computes it and fails, with its reason and
 no gain number, a run whose VDD reading lies outside 1.08 to 1.32 V,
 whose baseline is under 40 mV (no read current), whose input step is under 1 mV (tone missing),

@@ -11,7 +11,7 @@ reason below.
 
 | run | command | date | commit | exit status | minutes | draws |
 |---|---|---|---|---|---|---|
-| short benches | `signoff sim montecarlo/mekra.toml ac noise sparam startup --corner tt --samples 50 --seed 2027 -j 8 --out build/montecarlo/short` | 2026-12-25 | 7c9c91d | 0 | 1.2 | 50 |
+| short benches | `signoff sim montecarlo/mekra.toml ac noise sparam startup --corner tt --samples 50 --seed 2027 -j 4 --out build/montecarlo/short` | 2026-12-25 | 1eebd28 | 0 | 4.5 | 50 |
 | system bench | `signoff sim montecarlo/mekra.toml system --corner tt --samples 40 --seed 2027 -j 8 --out build/montecarlo/system` | 2026-12-25 | 7c9c91d | 0 | 44.5 | 40 |
 
 ## Rows
@@ -22,7 +22,7 @@ reason below.
 | mc_noise_figure | noise.nf_db | dB | at most 5 | 50 | 50 | 0 | 0 | 2.881 | 0.0569 | 2.762 | 2.978 |
 | mc_s11 | sparam.s11_db | dB | at most -7 | 50 | 50 | 0 | 0 | -26.56 | 1.795 | -29.05 | -23.45 |
 | mc_stability | sparam.k_min |  | at least 1.0001 | 50 | 50 | 0 | 0 | 15.65 | 0.2259 | 15 | 16.07 |
-| mc_startup | startup.settle_us | us | at most 1 | 50 | 50 | 0 | 0 | 0.3221 | 0.07646 | 0.2589 | 0.5339 |
+| mc_startup | startup.settle_us | us | at most 1 | 50 | 50 | 0 | 0 | 0.5176 | 0.09824 | 0.3639 | 0.693 |
 | mc_power | startup.power_mw | mW | at most 2.6 | 50 | 50 | 0 | 0 | 1.812 | 0.07182 | 1.664 | 2.012 |
 | mc_core_current | startup.core_ma | mA | none (spread) | 50 | 50 | 0 | 0 | 0.8541 | 0.05431 | 0.7657 | 0.9518 |
 | mc_follower_current | startup.follower_ua | uA | none (spread) | 50 | 50 | 0 | 0 | 493.6 | 32.17 | 421.6 | 577.1 |

@@ -19,11 +19,11 @@ same circuit.
 | R4 AC reference taken with the LNA off | reference in mission mode, same netlist and run | system bench, ac_core_ma | met: reference in mission mode inside the same transient, before the command; core current 0.837 mA at tt |
 | R5 noise split against the input Q | NF at most 5.0 dB, largest contributors known | noise bench, nf_db and its contributor lines | met: 2.93 dB at tt, 3.64 dB at ff_hot_low; source 51%, Mp 16%, Mn 9%, Lg loss 9% at tt |
 | R6 gain target against self-test and follower | 12 dB at every corner, at most 18 dB at ff_cold | ac bench at the five corners | met: 16.29 dB at tt, 15.03 dB at ff_hot_low, 16.66 dB at ff_cold, 17.30 dB at most over the crossings (ss_cold_high) |
-| R7 start-up limited by charge from 10 uA | 2% settling within 1 us at ss_cold | startup bench at the five corners | met: 0.27 us at tt, 0.40 us at ss_cold (CI run at commit 212900e), 0.50 us at most over the 19 corners and crossings (make crossings on commit 8d96499); 0.33 us before the loop read the core's output |
+| R7 start-up limited by charge from 10 uA | 2% settling within 1 us at ss_cold | startup bench at the five corners | met: 0.57 us at tt, 0.90 us at ss_cold, the most over the 19 corners and crossings, with EN 200 ns after VDD (make crossings on commit 1eebd28); 0.40 us at ss_cold with EN at 10 ns, which the port rule forbids |
 | R8 bias-loop bench without the loop's load | phase margin at least 45 deg with every load | biasloop bench; tests/test_biasloop_copy.py checks the bench copy of the loop and its loop-gain formula against a loop of known gain | met: the bench opens the loop at vbp by a voltage and a current injection and combines the two, so the amplifier's side keeps Cc and the other side the core's gate network; 83.7 deg at tt, 68.5 deg at ff_cold (CI run at commit 212900e). The earlier break into the replica's pure gate was exact for the loop that held the replica (91.5 deg by injection against 91.8 deg at tt, commit 5800b0c), but an ideal source into vbp read 58 deg for the loop that reads the core, which has 84 deg (doc/failures.md) |
 | R9 first step read an unsettled baseline | each read settled against the input step | system bench, base_drift_uv, in_drift_uv and out_drift_uv; figures.py drops the estimate when a read drifts more than 2% of the input step | met: baseline drift at most 0.2 uV; the largest read drift is 37.9 uV on the 3.11 mV input step at ss_cold (1.2%, about 0.05 dB of estimate) |
 | R10 self-test row not judged off typical; CI time | selftest and selftest_mismatch as two rows; CI under 30 min | locked rows; CI time | met: two rows each; CI took 14.1 min on 8 cores at commit e1bde6e (clean clone, empty HOME), 18.6 to 25.1 min in earlier landings, with a system run of 5.1 to 6.0 min (pending: system_run_time, out of reach of the plan's 4 min) |
-| R11 EA input range at VDD/2 on slow cold silicon | loop holds the core's output at VDD/2 at ss_cold | biasloop and startup at ss_cold | met: 89.1 deg, start-up 0.40 us at ss_cold (`signoff run signoff/mekra.toml` on commit 8d96499, where the loop reads the core's own output; 98.3 deg and 0.33 us when it held the replica) |
+| R11 EA input range at VDD/2 on slow cold silicon | loop holds the core's output at VDD/2 at ss_cold | biasloop and startup at ss_cold | met: 89.1 deg (`signoff run signoff/mekra.toml` on commit 8d96499, where the loop reads the core's own output; 98.3 deg when it held the replica), start-up 0.90 us at ss_cold with EN 200 ns after VDD (make crossings on commit 1eebd28) |
 | R12 a run with the tone missing or too strong gives a number | the tester procedure rejects it with its reason and gives no gain | tester/procedure.py with tests/test_tester.py (known answer, tone missing, output step over 0.5 V, input step over 31.5 mV, steps below the baseline, gain under 0 dB, garbled, missing and repeated readings); seqbench runs the procedure on the model with no tone and with the tone 20 dB too strong | met: the procedure's tests pass; in the CI run, seqbench's nominal run passed with a 15.99 dB estimate (0.53 dB from the model's 16.52 dB pin-to-pin gain), the run with no tone failed for a missing tone, and the run 20 dB too strong failed for too strong a tone (its output step, 414 mV, stays under the 0.5 V ceiling; its 217 mV input step is over the 31.5 mV input-step ceiling) |
 | R13 input step under the 1 mV floor when hot | input step at least 1 mV at every corner and crossing, output step at most 0.5 V, self-test rows hold | system bench at the five corners, ten samples and the crossings ss_hot_bcs, ss_cold_high and ff_hot_wcs | met: lna_det cancels 7/8 of its square-law device's DC current from the idet mirror and reads the rest through a cascoded 100:1 mirror into 1.8 kohm; the taps' series passes are two fingers each, since one finger's on-resistance cut the tone at x and left 0.88 mV at ss_hot_bcs (doc/failures.md); input step 1.45 mV at least over the corners (ff_hot_low) and 1.33 mV at ss_hot_bcs, output step at most 295 mV (ss_cold_high); self-test error 0.40 to 0.45 dB over the corners, 0.29 to 0.48 dB across the samples (CI run of commit 5668a4e; crossings in doc/crossings.md) |
 | R14 test circuits' mission-mode current measured only where leakage is lowest | under 10 nA at every corner and crossing, every current counted | startup bench, testckt_na and its parts (det_na, tsw_na, shunt_na, drive_na, idet_line_na) at the five corners and 19 crossings | pending (testckt_drivers): lna_det, both tsw, the x shunt and the idet line draw at most 2.5 nA everywhere, after thick-oxide off devices in lna_det, tsw and the x shunt's NOR; the three kit buffers that drive det_en, sel_in and sel_out leak 14.4 nA at ff_hot_low and 17.7 nA at ff_hot_high, so the total is 16.0 and 20.2 nA there; the sequencer's own cells leak more (21 nA for one flip-flop at ff, 1.32 V, 85 C, scratch run) and no kit cell leaks less; the specification's no current needs the sequencer's supply switched off in mission mode, which is later work |

@@ -416,7 +416,8 @@ tt, ss_cold and ff_hot_low (sigma 0.12 V; an operating-point deck on the same co
 a current injection at vbp (benches/biasloop.sp), since vbp is no pure gate.
 
 Figures (`signoff run signoff/mekra.toml` on commit 8d96499, 2026-12-25, extracted lna_rf): phase
-margin 68.5 deg at ff_cold to 100.3 deg, start-up at most 0.40 us (ss_cold), over the five CI corners.
+margin 68.5 deg at ff_cold to 100.3 deg over the five CI corners; start-up at most 0.90 us (ss_cold)
+with EN 200 ns after VDD (`make crossings` at commit 1eebd28).
 Core output at tt (`signoff sim signoff/mekra.toml startup --corner tt`, same commit): 0.580 to
 0.613 V over CI's ten draws (sigma 10.2 mV), 0.590 to 0.617 V over seed 11's twenty (8.1 mV),
 0.583 to 0.622 V over seed 12's twenty (9.4 mV).
@@ -468,30 +469,31 @@ the startup bench. The pin sits at 0.585 V where Md put it at 0.665 V, so IREF's
 
 `make crossings` (`signoff sim crossings/mekra.toml startup biasloop --corner CROSSINGS_SHORT
 --samples 0 -j 3`, with the other short benches) at commit 8d96499, 2026-12-25, schematic bias,
-extracted lna_rf; doc/crossings.md holds the rest of that run. The last column is the core output's
-DC level from the ac bench.
+extracted lna_rf; doc/crossings.md holds the rest of that run. The start-up column comes from
+`make crossings` at commit 1eebd28, where the startup bench raises EN 200 ns after VDD (the other
+columns of that run are the same). The last column is the core output's DC level from the ac bench.
 
 | corner | core (mA) | vs tt | follower (uA) | bias (mW) | start-up (us) | loop PM (deg) | core out (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.852 | +0.0 % | 503 | 0.195 | 0.27 | 83.7 | 0.600 |
-| ss_hot | 0.816 | -4.1 % | 481 | 0.165 | 0.38 | 100.3 | 0.533 |
-| ss_cold | 0.814 | -4.4 % | 496 | 0.164 | 0.40 | 89.1 | 0.525 |
-| ff_cold | 0.867 | +1.8 % | 498 | 0.225 | 0.21 | 68.5 | 0.667 |
-| ff_hot_low | 0.809 | -5.0 % | 469 | 0.172 | 0.24 | 95.3 | 0.552 |
-| ss_cold_high | 0.903 | +6.1 % | 547 | 0.219 | 0.31 | 73.8 | 0.647 |
-| ss_hot_high | 0.912 | +7.1 % | 530 | 0.220 | 0.33 | 87.4 | 0.660 |
-| ff_hot_high | 0.892 | +4.7 % | 496 | 0.226 | 0.23 | 83.5 | 0.678 |
-| ff_cold_low | 0.785 | -7.8 % | 468 | 0.170 | 0.24 | 80.1 | 0.543 |
-| sf_cold_low | 0.815 | -4.3 % | 495 | 0.168 | 0.30 | 84.9 | 0.535 |
-| sf_hot_low | 0.828 | -2.8 % | 486 | 0.170 | 0.30 | 98.2 | 0.545 |
-| sf_hot_high | 0.914 | +7.3 % | 523 | 0.224 | 0.32 | 86.2 | 0.669 |
-| fs_cold_low | 0.780 | -8.4 % | 473 | 0.166 | 0.43 | 82.9 | 0.532 |
-| fs_cold_high | 0.866 | +1.7 % | 509 | 0.220 | 0.25 | 70.6 | 0.656 |
-| fs_hot_high | 0.889 | +4.3 % | 504 | 0.222 | 0.27 | 85.3 | 0.667 |
-| ss_hot_bcs | 0.821 | -3.6 % | 472 | 0.167 | 0.46 | 101.7 | 0.544 |
-| ss_cold_bcs | 0.819 | -3.8 % | 488 | 0.166 | 0.50 | 93.3 | 0.538 |
-| ff_cold_wcs | 0.861 | +1.1 % | 516 | 0.221 | 0.41 | 68.2 | 0.651 |
-| ff_hot_wcs | 0.886 | +4.1 % | 513 | 0.222 | 0.48 | 82.1 | 0.665 |
+| tt | 0.852 | +0.0 % | 503 | 0.195 | 0.57 | 83.7 | 0.600 |
+| ss_hot | 0.816 | -4.1 % | 481 | 0.165 | 0.82 | 100.3 | 0.533 |
+| ss_cold | 0.814 | -4.4 % | 496 | 0.164 | 0.90 | 89.1 | 0.525 |
+| ff_cold | 0.867 | +1.8 % | 498 | 0.225 | 0.40 | 68.5 | 0.667 |
+| ff_hot_low | 0.809 | -5.0 % | 469 | 0.172 | 0.47 | 95.3 | 0.552 |
+| ss_cold_high | 0.903 | +6.1 % | 547 | 0.219 | 0.68 | 73.8 | 0.647 |
+| ss_hot_high | 0.912 | +7.1 % | 530 | 0.220 | 0.67 | 87.4 | 0.660 |
+| ff_hot_high | 0.892 | +4.7 % | 496 | 0.226 | 0.40 | 83.5 | 0.678 |
+| ff_cold_low | 0.785 | -7.8 % | 468 | 0.170 | 0.48 | 80.1 | 0.543 |
+| sf_cold_low | 0.815 | -4.3 % | 495 | 0.168 | 0.64 | 84.9 | 0.535 |
+| sf_hot_low | 0.828 | -2.8 % | 486 | 0.170 | 0.61 | 98.2 | 0.545 |
+| sf_hot_high | 0.914 | +7.3 % | 523 | 0.224 | 0.50 | 86.2 | 0.669 |
+| fs_cold_low | 0.780 | -8.4 % | 473 | 0.166 | 0.64 | 82.9 | 0.532 |
+| fs_cold_high | 0.866 | +1.7 % | 509 | 0.220 | 0.54 | 70.6 | 0.656 |
+| fs_hot_high | 0.889 | +4.3 % | 504 | 0.222 | 0.54 | 85.3 | 0.667 |
+| ss_hot_bcs | 0.821 | -3.6 % | 472 | 0.167 | 0.60 | 101.7 | 0.544 |
+| ss_cold_bcs | 0.819 | -3.8 % | 488 | 0.166 | 0.70 | 93.3 | 0.538 |
+| ff_cold_wcs | 0.861 | +1.1 % | 516 | 0.221 | 0.53 | 68.2 | 0.651 |
+| ff_hot_wcs | 0.886 | +4.1 % | 513 | 0.222 | 0.52 | 82.1 | 0.665 |
 
 The core holds -8.4 % (fs_cold_low) to +7.3 % (sf_hot_high) of tt, and its output sits within
 18 mV of mid-supply at every corner (the loop holds it, where it held the replica before). The bias's power follows the

@@ -32,8 +32,10 @@ at tt, with lna_rf extracted and the bias, detector and taps schematic.
 1. Raise VDD with EN low. Keep EN low for at least 20 ns after VDD is valid, because the sequencer
    has no power-on reset and EN is its reset.
 2. Raise EN. Wait at least 1 us and 3 TCK rising edges. The core current settles to 2% within
-   0.40 us at the slowest CI corner and 0.50 us over the crossings (startup bench), and the sequencer
-   leaves reset on the second TCK edge.
+   0.90 us at ss_cold, the slowest of the corners and crossings, with EN raised 200 ns after VDD
+   (startup bench, `make crossings` at commit 1eebd28); EN raised 100 to 400 ns after VDD settles
+   within 0.89 to 0.90 us there (the same bench with `--at en_at`). The sequencer leaves reset on
+   the second TCK edge.
 3. Turn on the tone: -30 dBm available at 2.45 GHz from 50 ohm (20 mV peak open-circuit, 10 mV
    peak into a matched RFIN). It must be on at least 0.5 us before the baseline is read. The tone
    moves TLINE by about 5 uV through the bias lines, which settle in about 450 ns at tt (the system
