@@ -166,7 +166,7 @@ under its gain (system run and statistics run), and three sigma of read noise ad
 margin. At the floor the chain reads high, against the systematic error, so +1.0 dB there leaves
 0.3 dB.
 
-`make readchain` runs lna_det alone from an ideal 10 uA idet at the 19 corners and crossings. A DC
+`make readchain` runs lna_det alone, schematic, from an ideal 10 uA idet at the 19 corners and crossings. A DC
 current drawn from the read diode's node, from -2.5 to 5 uA, moves the read current as that
 mismatch does; the deck's own tone steps, turned into currents at the same node, give at each
 baseline the estimate's error against the nominal baseline's (readchain/window.py). The floor
